@@ -1,0 +1,42 @@
+# ANCOR build: cell libraries per corner, unit tests and the sign-off
+
+ANCOR    := bin/ancor
+CORNER   ?= hot_low
+JOBS     ?= 1
+SAMPLE   := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2
+CELLS    ?= $(SAMPLE)
+BUILD    := build
+# RUN = srun -c1 hands each corner to a batch scheduler
+RUN      ?=
+
+.PHONY: lib lib-reference sample test signoff check clean
+
+lib:
+	$(MAKE) corner CORNER=hot_low
+
+lib-reference:
+	$(MAKE) corner CORNER=tt_025C_1v80
+
+# the CI sample, one session a corner, side by side
+sample:
+	$(MAKE) -j2 corner-hot_low corner-tt_025C_1v80 CELLS="$(SAMPLE)"
+
+corner-%:
+	$(MAKE) corner CORNER=$*
+
+corner:
+	$(RUN) $(ANCOR) tools/characterise.tcl $(CORNER) $(JOBS) $(CELLS)
+	$(ANCOR) tools/merge.tcl $(CORNER)
+
+test:
+	$(ANCOR) tests/all.tcl
+
+signoff:
+	signoff run signoff/ancor.toml
+
+# the README's test command, as CI runs it
+check:
+	tools/check.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,238 @@
+# ancor::characterise: sessions, result cache and the cell Liberty files
+
+ancor::define_cmd_args "ancor::characterise" {corner [-cells cells] [-jobs count]\
+                                                [-out folder] [-cache folder] [-runs folder]\
+                                                [-command text]}
+
+proc ancor::characterise {args} {
+  ancor::parse_key_args "ancor::characterise" args keys {-cells -jobs -out -cache -runs -command} flags {}
+  if {[llength $args] != 1} {
+    error "ancor::characterise: one corner name is needed"
+  }
+  set corner_name [lindex $args 0]
+  set corner [corner_info $corner_name]
+  set cells [expr {[info exists keys(-cells)] ? $keys(-cells) : [ancor::arcs::cells]}]
+  set jobs [expr {[info exists keys(-jobs)] ? $keys(-jobs) : 1}]
+  if {![string is integer -strict $jobs] || $jobs < 1} {
+    error "ancor::characterise: -jobs '$jobs' is not a positive count"
+  }
+  set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join build lib $corner_name]}]
+  set cache [expr {[info exists keys(-cache)] ? $keys(-cache) : [file join build cache]}]
+  set runs [expr {[info exists keys(-runs)] ? $keys(-runs) : [file join build run $corner_name]}]
+  set command [expr {[info exists keys(-command)] ? $keys(-command)
+                     : "ancor::characterise $corner_name -cells {$cells}"}]
+
+  # Groups and their cache keys
+  set groups {}
+  foreach cell $cells {
+    lappend groups {*}[ancor::prepare_groups $cell $corner]
+  }
+  set results {}
+  set missing {}
+  foreach group $groups {
+    set entry [ancor::cache_read $cache [dict get $group key]]
+    if {$entry ne ""} {
+      dict set results [dict get $group id] $entry
+    } else {
+      lappend missing $group
+    }
+  }
+  ancor::note "$corner_name: [llength $groups] arcs, [expr {[llength $groups] - [llength $missing]}]\
+               from the cache, [llength $missing] to simulate"
+
+  # Sessions, cells split over the jobs
+  set failures {}
+  if {[llength $missing]} {
+    set missing_cells {}
+    foreach group $missing {
+      if {[dict get $group cell] ni $missing_cells} {
+        lappend missing_cells [dict get $group cell]
+      }
+    }
+    set jobs [expr {min($jobs, [llength $missing_cells])}]
+    set shares {}
+    set index 0
+    foreach cell $missing_cells {
+      dict lappend shares [expr {$index % $jobs}] $cell
+      incr index
+    }
+    set folders {}
+    dict for {share share_cells} $shares {
+      set share_groups [lmap group $missing {
+        expr {[dict get $group cell] in $share_cells ? $group : [continue]}
+      }]
+      set folder [file join $runs s$share]
+      ancor::session::create "$corner_name/s$share" $folder $corner $share_groups
+      lappend folders [file normalize $folder]
+    }
+    foreach state [ancor::session::run_all $folders] {
+      dict for {group_id group} [dict get $state groups] {
+        if {[dict get $group status] eq "done"} {
+          set entry [ancor::group_result $group]
+          ancor::cache_write $cache [dict get $group key] $entry
+          dict set results $group_id $entry
+        } else {
+          dict set failures $group_id [dict get $group reason]
+        }
+      }
+    }
+  }
+
+  # Cell files
+  file mkdir $out
+  set written {}
+  set left_out {}
+  foreach cell $cells {
+    set arcs {}
+    set capacitances {}
+    set cell_failures {}
+    foreach group $groups {
+      if {[dict get $group cell] ne $cell} {
+        continue
+      }
+      set group_id [dict get $group id]
+      if {[dict exists $failures $group_id]} {
+        lappend cell_failures "$group_id: [dict get $failures $group_id]"
+        continue
+      }
+      set entry [dict get $results $group_id]
+      lappend arcs [dict merge [dict remove $group testbenches subcircuit] $entry]
+      dict for {name value} [dict get $entry capacitances] {
+        lassign [split $name .] pin edge
+        set have [expr {[dict exists $capacitances $pin $edge] ? [dict get $capacitances $pin $edge] : 0}]
+        dict set capacitances $pin $edge [expr {max($have, $value)}]
+      }
+    }
+    set pin_capacitances {}
+    dict for {pin edges} $capacitances {
+      if {[dict exists $edges rise] && [dict exists $edges fall]} {
+        dict set pin_capacitances $pin [list [dict get $edges rise] [dict get $edges fall]]
+      }
+    }
+    set path [file join $out $cell.lib]
+    file delete $path
+    if {[llength $cell_failures]} {
+      foreach failure $cell_failures {
+        lappend left_out $failure
+      }
+    }
+    if {![llength $arcs]} {
+      lappend left_out "$cell: no arc could be characterised, the cell is left out"
+      continue
+    }
+    if {[catch {ancor::liberty::cell_text $corner_name $cell $arcs $pin_capacitances $command} text]} {
+      lappend left_out "$cell: $text"
+      continue
+    }
+    ancor::session::write_file $path $text
+    lappend written $path
+  }
+  ancor::session::write_file [file join $out left_out.txt] [join $left_out \n]
+  foreach line $left_out {
+    ancor::warn "left out at $corner_name: $line"
+  }
+  return $written
+}
+
+# Groups of a cell with kit axes, netlist and cache key
+proc ancor::prepare_groups {cell corner} {
+  set kit [dict get $corner kit]
+  set kit_cell [ancor::kit::cell $cell $kit]
+  set kit_header [ancor::kit::header $kit]
+  set subcircuit [ancor::netlist::cell $cell $kit]
+  set prepared {}
+  foreach group [ancor::arcs::groups $cell] {
+    set related [dict get $group related]
+    set output [dict get $group output]
+    set timing_type [dict get $group timing_type]
+    set table [lindex [dict get $group tables] 0]
+    set axes [ancor::kit::axes $kit_cell $output $related $timing_type $table]
+    set timing [ancor::kit::timing $kit_cell $output $related $timing_type]
+    set template_name [lindex [ancor::kit::subgroups $timing $table] 0 1 0]
+    set template [lindex [ancor::kit::subgroups $kit_header lu_table_template [ancor::kit::unquote $template_name]] 0]
+    set variables {}
+    foreach axis {1 2 3} {
+      set variable [ancor::kit::attribute $template variable_$axis]
+      if {$variable ne ""} {
+        lappend variables $variable
+      }
+    }
+    if {[llength $variables] != [llength $axes]} {
+      error "ancor: template $template_name does not match the $table axes of $cell"
+    }
+    dict set group id "$cell/[dict get $group name]"
+    dict set group axes $axes
+    dict set group variables $variables
+    dict set group subcircuit $subcircuit
+    dict set group key [ancor::cache_key $group $corner]
+    lappend prepared $group
+  }
+  return $prepared
+}
+
+# Everything that a testbench's figures depend on, and nothing of the Liberty writer
+proc ancor::cache_key {group corner} {
+  set lanes {}
+  foreach testbench [dict get $group testbenches] {
+    lappend lanes [ancor::session::lane_netlist l0 $group $testbench $corner [dict get $group subcircuit]]
+    lappend lanes $testbench
+  }
+  set text [list \
+    cell [dict get $group cell] arc [dict get $group name] tables [dict get $group tables] \
+    axes [dict get $group axes] lanes $lanes subcircuit [dict get $group subcircuit] \
+    models [ancor::netlist::model_signature $corner] \
+    process [dict get $corner process] temp [dict get $corner temp] vdd [dict get $corner vdd] \
+    options $ancor::session::options max_step $ancor::session::max_step \
+    bound $ancor::session::bound levels $ancor::grid::levels \
+    timing [list $ancor::session::short_phase $ancor::session::edge_offset \
+              $ancor::session::settle_base $ancor::session::settle_per_farad \
+              $ancor::arcs::fixed_slew] \
+    thresholds [ancor::session::thresholds]]
+  return [sha1::sha1 -hex $text]
+}
+
+proc ancor::cache_read {folder key} {
+  set path [file join $folder $key.tcl]
+  if {![file readable $path]} {
+    return ""
+  }
+  set channel [open $path]
+  set text [read $channel]
+  close $channel
+  if {[catch {dict size $text}] || ![dict exists $text values]} {
+    return ""
+  }
+  return $text
+}
+
+proc ancor::cache_write {folder key entry} {
+  file mkdir $folder
+  ancor::session::write_file [file join $folder $key.tcl] $entry
+}
+
+# Tables of a finished group on its final grid, and its input capacitances
+proc ancor::group_result {group} {
+  set plan [dict get $group plan]
+  set axes [dict get $plan axes]
+  set merged [dict get $group merged]
+  set values {}
+  foreach table [dict get $group tables] {
+    dict set values $table [ancor::grid::table_values $axes $merged $table]
+  }
+  # capacitance at the slew nearest 0.1 ns and the lightest load
+  set slew [lindex $axes 0 0]
+  foreach candidate [lindex $axes 0] {
+    if {abs($candidate - 0.1) < abs($slew - 0.1)} {
+      set slew $candidate
+    }
+  }
+  set point [ancor::grid::key $slew [lindex $axes 1 0]]
+  set capacitances {}
+  dict for {quantity value} [dict get $merged $point] {
+    if {[string match *.* $quantity]} {
+      dict set capacitances $quantity $value
+    }
+  }
+  return [dict create axes $axes values $values capacitances $capacitances\
+            levels [dict get $plan level] runs [dict size $merged]]
+}

@@ -1,0 +1,225 @@
+# Index grids: interpolation and refinement by one-third check points
+
+namespace eval ancor::grid {
+  variable levels 4
+}
+
+proc ancor::grid::key {args} {
+  return [join [lmap value $args {format %.6g $value}] ,]
+}
+
+# Position of x in an ascending axis: the interval's lower index and the fraction
+proc ancor::grid::locate {axis x} {
+  set count [llength $axis]
+  if {$count < 2} {
+    error "ancor: an axis needs two index values, got '$axis'"
+  }
+  set first [lindex $axis 0]
+  set last [lindex $axis end]
+  set tolerance [expr {1e-9 * max(abs($first), abs($last))}]
+  if {$x < $first - $tolerance || $x > $last + $tolerance} {
+    error "ancor: $x lies outside the table ($first to $last)"
+  }
+  for {set index 0} {$index < $count - 2} {incr index} {
+    if {$x <= [lindex $axis [expr {$index + 1}]]} {
+      break
+    }
+  }
+  set low [lindex $axis $index]
+  set high [lindex $axis [expr {$index + 1}]]
+  if {$high <= $low} {
+    error "ancor: axis '$axis' is not ascending"
+  }
+  return [list $index [expr {($x - $low) / ($high - $low)}]]
+}
+
+# Linear in one axis, bilinear in two; a point outside the table is an error
+proc ancor::grid::interpolate {axes values point} {
+  if {[llength $axes] == 1} {
+    lassign [locate [lindex $axes 0] [lindex $point 0]] index fraction
+    set low [lindex $values $index]
+    set high [lindex $values [expr {$index + 1}]]
+    return [expr {$low + $fraction * ($high - $low)}]
+  }
+  lassign [locate [lindex $axes 0] [lindex $point 0]] row u
+  lassign [locate [lindex $axes 1] [lindex $point 1]] column v
+  set next_row [expr {$row + 1}]
+  set next_column [expr {$column + 1}]
+  set f00 [lindex $values $row $column]
+  set f01 [lindex $values $row $next_column]
+  set f10 [lindex $values $next_row $column]
+  set f11 [lindex $values $next_row $next_column]
+  return [expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01
+                + $u * (1 - $v) * $f10 + $u * $v * $f11}]
+}
+
+proc ancor::grid::third_points {axis} {
+  set points {}
+  foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+    lappend points [expr {$low + ($high - $low) / 3.0}]
+  }
+  return $points
+}
+
+proc ancor::grid::sorted_union {args} {
+  set all {}
+  foreach list $args {
+    foreach value $list {
+      set found 0
+      foreach have $all {
+        if {abs($have - $value) <= 1e-12 * max(abs($have), 1e-15)} {
+          set found 1
+          break
+        }
+      }
+      if {!$found} {
+        lappend all $value
+      }
+    }
+  }
+  return [lsort -real $all]
+}
+
+# Cartesian product, 1 or 2 axes
+proc ancor::grid::product {first {second {}}} {
+  set points {}
+  foreach x $first {
+    if {[llength $second]} {
+      foreach y $second {
+        lappend points [list $x $y]
+      }
+    } else {
+      lappend points [list $x]
+    }
+  }
+  return $points
+}
+
+# A refinement plan holds the grid (index values), the pending check points and the
+# level. The bound is {relative absolute}: a check point misses when its simulated
+# value differs from the interpolation by more than both.
+
+proc ancor::grid::new_plan {axes bound} {
+  set checks [lmap axis $axes {third_points $axis}]
+  variable levels
+  return [dict create axes $axes checks $checks level 1 levels $levels bound $bound\
+            state open worst {}]
+}
+
+proc ancor::grid::points_needed {plan} {
+  set axes [dict get $plan axes]
+  set checks [dict get $plan checks]
+  if {[llength $axes] == 1} {
+    return [product [sorted_union [lindex $axes 0] [lindex $checks 0]]]
+  }
+  lassign $axes axis1 axis2
+  lassign $checks check1 check2
+  set points [product $check1 [sorted_union $axis2 $check2]]
+  lappend points {*}[product [sorted_union $axis1 $check1] $check2]
+  if {[dict get $plan level] == 1} {
+    lappend points {*}[product $axis1 $axis2]
+  }
+  return $points
+}
+
+proc ancor::grid::table_values {axes results quantity} {
+  if {[llength $axes] == 1} {
+    return [lmap x [lindex $axes 0] {lookup $results $quantity $x}]
+  }
+  set rows {}
+  foreach x [lindex $axes 0] {
+    lappend rows [lmap y [lindex $axes 1] {lookup $results $quantity $x $y}]
+  }
+  return $rows
+}
+
+proc ancor::grid::lookup {results quantity args} {
+  set point [key {*}$args]
+  if {![dict exists $results $point $quantity]} {
+    error "ancor: no $quantity simulated at ($point)"
+  }
+  return [dict get $results $point $quantity]
+}
+
+proc ancor::grid::allowance {bound value} {
+  lassign $bound relative absolute
+  return [expr {max($relative * abs($value), $absolute)}]
+}
+
+# Check the pending points against the current grid and promote those that miss.
+# results: dict point-key -> dict quantity -> value. Returns the updated plan.
+proc ancor::grid::refine {plan results quantities} {
+  set axes [dict get $plan axes]
+  set checks [dict get $plan checks]
+  set bound [dict get $plan bound]
+  set dimensions [llength $axes]
+  set promoted {}
+  set worst {}
+  foreach quantity $quantities {
+    dict set tables $quantity [table_values $axes $results $quantity]
+  }
+  for {set axis 0} {$axis < $dimensions} {incr axis} {
+    set missed {}
+    foreach check [lindex $checks $axis] {
+      if {$dimensions == 1} {
+        set lines [list {}]
+      } else {
+        set lines [lindex $axes [expr {1 - $axis}]]
+      }
+      set miss 0
+      foreach other $lines {
+        set point [expr {$dimensions == 1 ? [list $check]
+                         : ($axis == 0 ? [list $check $other] : [list $other $check])}]
+        foreach quantity $quantities {
+          set table [dict get $tables $quantity]
+          set simulated [lookup $results $quantity {*}$point]
+          set error [expr {$simulated - [interpolate $axes $table $point]}]
+          set ratio [expr {abs($error) / [allowance $bound $simulated]}]
+          if {![dict exists $worst $quantity] || $ratio > [lindex [dict get $worst $quantity] 0]} {
+            dict set worst $quantity [list $ratio $error $point]
+          }
+          if {$ratio > 0.5} {
+            set miss 1
+          }
+        }
+      }
+      if {$miss} {
+        lappend missed $check
+      }
+    }
+    lappend promoted $missed
+  }
+  dict set plan worst $worst
+  set total [llength [concat {*}$promoted]]
+  if {$total == 0} {
+    dict set plan state done
+    dict set plan checks [lmap axis $axes {list}]
+    return $plan
+  }
+  if {[dict get $plan level] >= [dict get $plan levels]} {
+    dict set plan state missed
+    return $plan
+  }
+  set new_axes {}
+  set new_checks {}
+  for {set axis 0} {$axis < $dimensions} {incr axis} {
+    set old [lindex $axes $axis]
+    set added [lindex $promoted $axis]
+    set grid [sorted_union $old $added]
+    set next {}
+    foreach low [lrange $grid 0 end-1] high [lrange $grid 1 end] {
+      foreach value $added {
+        if {abs($value - $low) < 1e-15 || abs($value - $high) < 1e-15} {
+          lappend next [expr {$low + ($high - $low) / 3.0}]
+          break
+        }
+      }
+    }
+    lappend new_axes $grid
+    lappend new_checks [sorted_union $next]
+  }
+  dict set plan axes $new_axes
+  dict set plan checks $new_checks
+  dict incr plan level
+  return $plan
+}

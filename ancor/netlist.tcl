@@ -1,0 +1,52 @@
+# Netlist step: the cells' subcircuits and the model includes of a corner
+
+namespace eval ancor::netlist {}
+
+# The kit's subcircuit, unchanged, so that we simulate what signoff simulates
+proc ancor::netlist::cell {name kit} {
+  return [ancor::kit::subcircuit $name $kit]
+}
+
+# Instance line: supplies and wells to the lane's own rail and ground, signals by name
+proc ancor::netlist::instance {instance cell_name subcircuit nodes} {
+  set line "X$instance"
+  foreach port [ancor::kit::ports $subcircuit] {
+    switch -- $port {
+      VPWR - VPB {
+        lappend line [dict get $nodes VPWR]
+      }
+      VGND - VNB {
+        lappend line 0
+      }
+      default {
+        if {![dict exists $nodes $port]} {
+          error "ancor: $cell_name port $port has no node in the testbench"
+        }
+        lappend line [dict get $nodes $port]
+      }
+    }
+  }
+  lappend line $cell_name
+  return [join $line " "]
+}
+
+# Model lines of the corner: the process section's files, temperature and options
+proc ancor::netlist::models {corner} {
+  set lines [ancor::kit::model_section [dict get $corner process]]
+  lappend lines ".option scale=1e-6"
+  lappend lines ".temp [dict get $corner temp]"
+  return $lines
+}
+
+# Files and sizes of a model section, for the cache key
+proc ancor::netlist::model_signature {corner} {
+  set signature {}
+  foreach line [ancor::kit::model_section [dict get $corner process]] {
+    if {[regexp {^\.include (.*)$} $line -> path]} {
+      lappend signature [file tail $path] [file size $path]
+    } else {
+      lappend signature $line
+    }
+  }
+  return $signature
+}

@@ -1,0 +1,4 @@
+# Corners of the project, sourced by make and by a user's shell
+
+ancor::corner hot_low -process tt -vdd 1.62 -temp 125
+ancor::corner tt_025C_1v80 -process tt -vdd 1.80 -temp 25 -reference

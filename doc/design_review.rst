@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and every fault found was fixed in the ANCOR architecture with no bound eased. The table keeps the nine findings of the Design review of the ANCOR plan with the test or run that covers each, and a row whose test comes with later work names that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - dfrtp_1 CLK to Q at a 10 ps input slew and 0.5 fF read 204.9 ps with a 50 ps step limit and 197.0 ps at 1 ps, with ngspice's default truncation tolerance. A limit of a tenth of the fastest edge would cost 1.1 s a run.
+     - Blocks the mission (bound or CI time)
+     - Every run uses signoff's simulator options with a 10 ps step limit.
+     - ``tests/step.test`` halves the 10 ps limit at each cell's fastest slew and lightest load and needs the delay to move by less than 0.5 ps.
+   * - 2
+     - A recount of the six cells gives 25 delay lanes, 58 constraint tables and 11 pulse-width tables, about 33,000 runs a corner instead of 8,000. Lockstep with idle lanes raises this to about 53,000 runs, or 88 min a corner on the CI machine.
+     - Breaks CI time
+     - CI builds a fixed sample (dfrtp_1 and dlclkp_2 complete, sdfxtp_1's CLK to Q) at both corners, and ``make lib`` builds the full set with a committed sign-off report. The planner packs passes, each session reports its lane use, and the budgets are recomputed per step.
+     - CI builds the sample of this work (dfrtp_1 and dlclkp_2 at both corners), each session reports its lane use, and CI prints each step's wall time. The measured times are given in ``doc/reports/first-cells.md``.
+   * - 3
+     - The kit's tt values for dlclkp_2 GATE setup (118, 47 and 91 ps at CLK slews of 0.01, 0.5 and 1.5 ns) through a quadratic miss by 28 ps at the one-third point and by 14 ps after one split. All 42 tables miss 5 ps after one level.
+     - Blocks the mission (constraint bound)
+     - Refinement is recursive, by passes inside the session, up to four levels and with no fallback to the first interval. Brackets are seeded from neighbouring points to keep a point near ten runs.
+     - Later work: the constraint bench at unseen interior points, held to 5 ps worst by a ``[[spec]]`` row.
+   * - 4
+     - The hot_low library was written with the tt header (``voltage_map VPWR 1.8``), so ``write_path_spice`` drove 1.8 V and dfrtp_1 CLK to Q read 309 ps against 364 ps at 1.62 V and 125 C.
+     - Blocks the mission (paths miss 10 %, signoff's view check)
+     - Supply, nominal values and operating conditions come from the corner, and only the corner-independent header lines are compared with the kit. The path decks' model file carries ``.temp``.
+     - ``tests/header.test`` checks supply, nominal values and operating conditions against the corner, and the corner-independent lines against the kit's. Later work: correlate's tests check a path deck's supply and temperature.
+   * - 5
+     - A ``*R_NET`` with ``*C2_R1_C1 0.01 200 0.04`` on a gated clock is kept by OpenSTA for rise and max only. CLK fall to GCLK fall then sees 3.4 fF and reads 0.172 ns against 0.269 ns for the same net as a ``*D_NET``.
+     - Makes figures wrong, and the SPEF fault could not turn a pass into a fail
+     - OpenSTA reads the reduced SPEF only to prove that it reads. Reduced models are timed through ``sta::set_pi_model`` and ``sta::set_elmore``, and the moments include the sink pin capacitances.
+     - Later work: the wire bench on both edges at min and max, and the SPEF-scaling fault.
+   * - 6
+     - dlxtp_1 setup_falling with D 2 ns before GATE falls. The latch is transparent, so there is no GATE to Q delay to push out, and a pushout rule either never brackets or writes 1.83 ns where the kit has 0.04 to 0.37 ns.
+     - Blocks the mission (a required arc)
+     - Trial criteria are set per arc kind in a table. The latch's setup is judged on D to Q from the D edge, and every hold on whether the stored value stands.
+     - Later work: a dlxtp_1 constraint test at one point against the same bisection run one step at a time in separate decks.
+   * - 7
+     - The pi sign fault flips y2, keeps both capacitances and turns R into -185 ohm. Ceff runs away and the net is only reported as an error, so the bench has no figure that can miss and signoff counts no catch.
+     - The planted fault cannot be shown
+     - Reduce checks R > 0, near C >= 0, far C > 0 and real negative poles. The wire bench always prints each model's worst error ratio and an invalid-model count, both held by ``[[spec]]`` rows.
+     - Later work: the pi fault's ``[[fault]]`` entry, which names the invalid-model row.
+   * - 8
+     - The rise/fall swap on dfrtp_1. At 0.0005 pF its two transitions differ by 0.3 to 0.5 ps, and its delays differ by 1.2 to 2.7 ps at 0.0248 pF, so signoff's one sampled point can miss the swap.
+     - Hides a failure
+     - The patch swaps both the delay and the transition tables of the arc, and the entry names the item that ``report.json`` shows differing by more than the bound at both corners.
+     - The ``[[fault]]`` entry for the swap in ``signoff/ancor.toml`` with ``tests/faults/dfrtp_swap_rise_fall.patch``, run on every landing.
+   * - 9
+     - ``write_path_spice`` writes ``.tran 1e-13 3.1e-08`` with no step limit. A deck with a clock gate, a 60-section net and eight flops took about 9 min for its 31 ns.
+     - Breaks CI time
+     - Each deck's ``.tran`` is rewritten to a 1 ps step with the 10 ps limit (about 8 s a deck), and the models come through direct includes.
+     - Later work: correlate's run time, printed in CI against its 4 min line.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan found four more cases. Their rules are part of the plan, but none of them is built in this work, and each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 40 20
+
+   * - Case
+     - Failing case
+     - Rule for the fix
+     - Status in this work
+   * - a
+     - A hold found with no CLK to Q pushout limit comes out too small.
+     - The constraint work adds a 10 % CLK to Q (or CLK to GCLK) pushout check to every hold trial whose output switches, against a reference with the data edge 2 ns after the clock.
+     - Not built yet, listed as pending
+   * - b
+     - The two-pole fit is unstable for a sink tapped 56 to 62 % along a uniform wire. The moments m1 = -0.42, m2 = 0.1694 and m3 = -0.0686 give a positive pole near +24.5.
+     - Reduction takes both poles from the first four driving-point admittance moments, which are real and negative for an RC tree, and matches only the residues per sink.
+     - Not built yet, listed as pending
+   * - c
+     - Whole paths at 125 C are judged against wires at 30 C. The tree SPEF is written at tref and ``write_path_spice`` copies its resistors unscaled, so at hot_low (tc1 near 0.003/K) they are about 1.29 times too low.
+     - Correlate writes a corner-scaled full SPEF under ``build/spef/CORNER`` and uses it for OpenSTA's full-wire timing and for every ``write_path_spice`` deck. A test compares one resistor with its scaled value.
+     - Not built yet, listed as pending
+   * - d
+     - No check holds the min_pulse_width tables to 5 ps.
+     - The constraint bench includes every min_pulse_width table, with fresh bisections at unseen slews for each pulse polarity and a ``[[spec]]`` row at 5 ps.
+     - Not built yet, listed as pending
