@@ -87,7 +87,11 @@ proc ancor::library_name {name} {
   set corner [corner_info $name]
   set temp [dict get $corner temp]
   set degrees [expr {round(abs($temp))}]
-  set temp_text [expr {$temp < 0 ? "n$degrees" : [format %03d $degrees]}]C
+  if {$temp < 0} {
+    set temp_text n${degrees}C
+  } else {
+    set temp_text [format %03dC $degrees]
+  }
   set millivolts [expr {round([dict get $corner vdd] * 100)}]
   set volt_text [expr {$millivolts / 100}]v[format %02d [expr {$millivolts % 100}]]
   return "ancor_[dict get $corner kit]__[dict get $corner process]_${temp_text}_$volt_text"

@@ -14,6 +14,9 @@ proc ancor::grid::locate {axis x} {
   if {$count < 2} {
     error "ancor: an axis needs two index values, got '$axis'"
   }
+  if {![string is double -strict $x]} {
+    error "ancor: '$x' is not a number"
+  }
   set first [lindex $axis 0]
   set last [lindex $axis end]
   set tolerance [expr {1e-9 * max(abs($first), abs($last))}]
@@ -99,13 +102,19 @@ proc ancor::grid::product {first {second {}}} {
 # level. The bound is {relative absolute}: a check point misses when its simulated
 # value differs from the interpolation by more than both.
 
+# With no levels the plan simulates its index points and checks nothing (probes, tests).
 proc ancor::grid::new_plan {axes bound} {
-  set checks [lmap axis $axes {third_points $axis}]
   variable levels
+  if {$levels == 0} {
+    set checks [lmap axis $axes {list}]
+  } else {
+    set checks [lmap axis $axes {third_points $axis}]
+  }
   return [dict create axes $axes checks $checks level 1 levels $levels bound $bound\
             state open worst {}]
 }
 
+# Every index point, and each check point on the index lines of the other axis
 proc ancor::grid::points_needed {plan} {
   set axes [dict get $plan axes]
   set checks [dict get $plan checks]
@@ -114,11 +123,8 @@ proc ancor::grid::points_needed {plan} {
   }
   lassign $axes axis1 axis2
   lassign $checks check1 check2
-  set points [product $check1 [sorted_union $axis2 $check2]]
-  lappend points {*}[product [sorted_union $axis1 $check1] $check2]
-  if {[dict get $plan level] == 1} {
-    lappend points {*}[product $axis1 $axis2]
-  }
+  set points [product $axis1 $axis2]
+  lappend points {*}[product $check1 $axis2] {*}[product $axis1 $check2]
   return $points
 }
 
@@ -149,6 +155,10 @@ proc ancor::grid::allowance {bound value} {
 # Check the pending points against the current grid and promote those that miss.
 # results: dict point-key -> dict quantity -> value. Returns the updated plan.
 proc ancor::grid::refine {plan results quantities} {
+  if {[dict get $plan levels] == 0} {
+    dict set plan state done
+    return $plan
+  }
   set axes [dict get $plan axes]
   set checks [dict get $plan checks]
   set bound [dict get $plan bound]

@@ -62,8 +62,7 @@ proc ancor::liberty::header_items {corner_name templates} {
   variable dropped_attributes
   set corner [ancor::corner_info $corner_name]
   set kit_header [ancor::kit::header [dict get $corner kit]]
-  set condition [ancor::library_name $corner_name]
-  regsub {^ancor_[^_]+_[^_]+_[^_]+__} $condition {} condition
+  set condition [string map [list "ancor_[dict get $corner kit]__" {}] [ancor::library_name $corner_name]]
   set vdd [dict get $corner vdd]
   set temp [dict get $corner temp]
 

@@ -1,0 +1,102 @@
+package require tcltest
+namespace import -force tcltest::*
+
+# f(x, y) = 1 + 2x + 3y + 4xy is exactly bilinear, and its four corners all differ
+proc plane {x y} {
+  return [expr {1 + 2 * $x + 3 * $y + 4 * $x * $y}]
+}
+set axes {{0.0 1.0 3.0} {0.0 2.0 5.0}}
+set table {}
+foreach x [lindex $axes 0] {
+  lappend table [lmap y [lindex $axes 1] {plane $x $y}]
+}
+
+proc near {a b} {
+  return [expr {abs($a - $b) < 1e-9}]
+}
+
+test interpolate-off-grid {off the grid on both axes} -body {
+  near [ancor::grid::interpolate $axes $table {0.4 1.3}] [plane 0.4 1.3]
+} -result 1
+
+test interpolate-last-interval {in the last interval of both axes} -body {
+  near [ancor::grid::interpolate $axes $table {2.5 4.0}] [plane 2.5 4.0]
+} -result 1
+
+test interpolate-corners-differ {the four corners of the cell used all differ} -body {
+  set corners [list [plane 1 2] [plane 1 5] [plane 3 2] [plane 3 5]]
+  llength [lsort -unique -real $corners]
+} -result 4
+
+test interpolate-on-grid {exactly the table value on a grid point} -body {
+  ancor::grid::interpolate $axes $table {3.0 5.0}
+} -result [plane 3.0 5.0]
+
+test interpolate-outside-error {a point outside the table is an error, not an extrapolation} -body {
+  ancor::grid::interpolate $axes $table {3.5 1.0}
+} -returnCodes error -match glob -result {*outside the table*}
+
+test interpolate-outside-low {below the first index is an error too} -body {
+  ancor::grid::interpolate $axes $table {1.0 -0.1}
+} -returnCodes error -match glob -result {*outside the table*}
+
+test interpolate-one-axis {one axis, last interval} -body {
+  near [ancor::grid::interpolate {{0.0 1.0 4.0}} {1.0 3.0 12.0} {3.0}] 9.0
+} -result 1
+
+test interpolate-not-a-number {a garbled point fails} -body {
+  ancor::grid::interpolate $axes $table {x 1.0}
+} -returnCodes error -result {ancor: 'x' is not a number}
+
+# Refinement: a table that is bilinear needs no point, a kink is found
+proc results_for {function plan} {
+  set results {}
+  foreach point [ancor::grid::points_needed $plan] {
+    dict set results [ancor::grid::key {*}$point] value [$function {*}$point]
+  }
+  return $results
+}
+
+test refine-bilinear-done {a bilinear table passes every check point at level 1} -body {
+  set plan [ancor::grid::new_plan {{0.0 1.0 3.0} {0.0 2.0 5.0}} {0.05 1e-3}]
+  set plan [ancor::grid::refine $plan [results_for plane $plan] value]
+  list [dict get $plan state] [dict get $plan axes]
+} -result {done {{0.0 1.0 3.0} {0.0 2.0 5.0}}}
+
+proc kink {x y} {
+  return [expr {1.0 + ($x > 1.5 ? 10.0 * ($x - 1.5) : 0.0) + $y}]
+}
+
+test refine-kink-promoted {a check point that misses becomes an index point, its intervals get checks} -body {
+  set plan [ancor::grid::new_plan {{0.0 1.0 3.0} {0.0 2.0 5.0}} {0.05 1e-3}]
+  set plan [ancor::grid::refine $plan [results_for kink $plan] value]
+  list [dict get $plan state] [dict get $plan level] [lindex [dict get $plan axes] 0] \
+    [lmap value [lindex [dict get $plan checks] 0] {format %.4f $value}] [lindex [dict get $plan checks] 1]
+} -result {open 2 {0.0 1.0 1.6666666666666665 3.0} {1.2222 2.1111} {}}
+
+test refine-just-past-half-bound {a miss of 0.51 of the allowance promotes, 0.49 does not} -body {
+  set outcome {}
+  foreach size {0.51 0.49} {
+    # f(0) = f(3) = 100 and f(1) off the line by size times the 5 % allowance of f(1)
+    set plan [ancor::grid::new_plan {{0.0 3.0}} {0.05 1e-3}]
+    set value [expr {100.0 / (1 - $size * 0.05)}]
+    set results [dict create [ancor::grid::key 0.0] {value 100.0} [ancor::grid::key 3.0] {value 100.0} \
+                   [ancor::grid::key 1.0] [list value $value]]
+    lappend outcome [dict get [ancor::grid::refine $plan $results value] state]
+  }
+  set outcome
+} -result {open done}
+
+test refine-missing-value {a missing simulated value fails} -body {
+  set plan [ancor::grid::new_plan {{0.0 3.0}} {0.05 1e-3}]
+  ancor::grid::refine $plan [dict create [ancor::grid::key 0.0] {value 1.0}] value
+} -returnCodes error -match glob -result {*no value simulated*}
+
+test refine-level-limit {a table that still misses at the last level is marked missed} -body {
+  set ancor::grid::levels 1
+  set plan [ancor::grid::new_plan {{0.0 1.0 3.0} {0.0 2.0 5.0}} {0.05 1e-3}]
+  set ancor::grid::levels 4
+  dict get [ancor::grid::refine $plan [results_for kink $plan] value] state
+} -result missed
+
+cleanupTests
