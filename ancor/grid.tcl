@@ -84,11 +84,11 @@ proc ancor::grid::sorted_union {args} {
 }
 
 # Cartesian product, 1 or 2 axes
-proc ancor::grid::product {first {second {}}} {
+proc ancor::grid::product {first args} {
   set points {}
   foreach x $first {
-    if {[llength $second]} {
-      foreach y $second {
+    if {[llength $args]} {
+      foreach y [lindex $args 0] {
         lappend points [list $x $y]
       }
     } else {

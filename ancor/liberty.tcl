@@ -142,7 +142,12 @@ proc ancor::liberty::own_header_groups {corner condition kit_header templates} {
     }
     lappend groups [list group [list lu_table_template [list "\"$name\""] $body]]
   }
-  lappend groups [list group [driver_waveform $kit_header]]
+  set waveform [driver_waveform $kit_header]
+  set waveform_template [ancor::kit::unquote [lindex $waveform 1 0]]
+  foreach template [ancor::kit::subgroups $kit_header lu_table_template $waveform_template] {
+    lappend groups [list group $template]
+  }
+  lappend groups [list group $waveform]
   return $groups
 }
 
@@ -178,7 +183,7 @@ proc ancor::liberty::table_text {type template axes values indent} {
   set text "$pad$type (\"$template\") \{\n"
   set axis 1
   foreach index $axes {
-    append text "$pad    index_$axis([quoted_list $index]);\n"
+    append text "$pad    index_${axis}([quoted_list $index]);\n"
     incr axis
   }
   if {[llength $axes] == 1} {

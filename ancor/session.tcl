@@ -178,9 +178,11 @@ proc ancor::session::pass_deck {state pass} {
       incr index
     }
   }
-  lappend lines "compose tstop values $stops"
+  # every vector gets one spare value, because ngspice makes a one-value vector a
+  # scalar that cannot be indexed
+  lappend lines "compose tstop values $stops 0"
   dict for {index starts} $phases {
-    lappend lines "compose phase$index values $starts"
+    lappend lines "compose phase$index values $starts 0"
   }
   dict for {lane record} $lanes {
     set slews {}
@@ -190,7 +192,7 @@ proc ancor::session::pass_deck {state pass} {
       lappend slews [format %.6g [ramp $slew]]
       lappend loads [format %.6g $load]
     }
-    lappend lines "compose ${lane}_ramp values $slews" "compose ${lane}_load values $loads"
+    lappend lines "compose ${lane}_ramp values $slews 0" "compose ${lane}_load values $loads 0"
   }
 
   lappend lines "let run = 0" "while run < $runs" "  let stop = tstop\[run\]"

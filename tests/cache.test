@@ -1,0 +1,110 @@
+package require tcltest
+namespace import -force tcltest::*
+
+# Cache entries made up for every arc of the two cells, and an ngspice that always
+# crashes: any arc that is simulated shows up as left out.
+proc fill_cache {folder corner} {
+  foreach cell {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2} {
+    foreach group [ancor::prepare_groups $cell [ancor::corner_info $corner]] {
+      set axes [dict get $group axes]
+      set values {}
+      foreach table [dict get $group tables] {
+        dict set values $table [lmap x [lindex $axes 0] {lmap y [lindex $axes 1] {expr {1e-10 + $x * 1e-10 + $y * 1e-9}}}]
+      }
+      set capacitances {}
+      foreach pin {CLK D RESET_B GATE} {
+        dict set capacitances $pin.rise 2e-15
+        dict set capacitances $pin.fall 2e-15
+      }
+      ancor::cache_write $folder [dict get $group key] \
+        [dict create axes $axes values $values capacitances $capacitances levels 1 runs 1]
+    }
+  }
+}
+
+proc crashing_ngspice {folder} {
+  set path [file join $folder fake-ngspice]
+  set channel [open $path w]
+  puts $channel "#!/bin/sh\nexit 3"
+  close $channel
+  file attributes $path -permissions 0755
+  return $path
+}
+
+proc run_cached {folder} {
+  set written [ancor::characterise probe_cache -out [file join $folder lib] \
+                 -cache [file join $folder cache] -runs [file join $folder run]]
+  set channel [open [file join $folder lib left_out.txt]]
+  set left_out [read $channel]
+  close $channel
+  return [list [lmap path $written {file tail $path}] $left_out]
+}
+
+set cache_setup {
+  set folder [file join [pwd] build test-cache]
+  file delete -force $folder
+  file mkdir $folder
+  ancor::corner probe_cache -process tt -vdd 1.61 -temp 125
+  fill_cache [file join $folder cache] probe_cache
+  set saved_ngspice $ancor::session::ngspice
+  set ancor::session::ngspice [crashing_ngspice $folder]
+}
+set cache_cleanup {
+  set ancor::session::ngspice $saved_ngspice
+}
+
+test cache-hit-runs-nothing {with every arc cached no session runs} -setup $cache_setup -body {
+  run_cached $folder
+} -cleanup $cache_cleanup -result {{sky130_fd_sc_hd__dfrtp_1.lib sky130_fd_sc_hd__dlclkp_2.lib} {}}
+
+test cache-writer-change {a change in the Liberty writer re-runs nothing} -setup $cache_setup -body {
+  rename ancor::liberty::number saved_number
+  proc ancor::liberty::number {value} {
+    return [format %.4f $value]
+  }
+  set outcome [run_cached $folder]
+  set channel [open [file join $folder lib sky130_fd_sc_hd__dfrtp_1.lib]]
+  set text [read $channel]
+  close $channel
+  lappend outcome [regexp {nom_voltage : 1.6100;} $text]
+} -cleanup {
+  rename ancor::liberty::number {}
+  rename saved_number ancor::liberty::number
+  eval $cache_cleanup
+} -result {{sky130_fd_sc_hd__dfrtp_1.lib sky130_fd_sc_hd__dlclkp_2.lib} {} 1}
+
+test cache-netlist-change {a change in one cell's netlist re-runs only that cell} -setup $cache_setup -body {
+  rename ancor::netlist::cell saved_cell
+  proc ancor::netlist::cell {name kit} {
+    set text [saved_cell $name $kit]
+    if {$name eq "sky130_fd_sc_hd__dfrtp_1"} {
+      regsub {l=150000u} $text {l=160000u} text
+    }
+    return $text
+  }
+  lassign [run_cached $folder] written left_out
+  list $written [regexp -all -line {^sky130_fd_sc_hd__dfrtp_1/\S+: ngspice ended} $left_out] \
+    [regexp {dlclkp_2} $left_out]
+} -cleanup {
+  rename ancor::netlist::cell {}
+  rename saved_cell ancor::netlist::cell
+  eval $cache_cleanup
+} -result {sky130_fd_sc_hd__dlclkp_2.lib 2 0}
+
+test cache-key-netlist-only {the netlist change moves the keys of that cell alone} -body {
+  set corner [ancor::corner_info hot_low]
+  set before [lmap group [concat [ancor::prepare_groups sky130_fd_sc_hd__dfrtp_1 $corner] \
+                            [ancor::prepare_groups sky130_fd_sc_hd__dlclkp_2 $corner]] {dict get $group key}]
+  rename ancor::netlist::cell saved_cell
+  proc ancor::netlist::cell {name kit} {
+    set text [saved_cell $name $kit]
+    return [expr {$name eq "sky130_fd_sc_hd__dlclkp_2" ? "$text\n* changed" : $text}]
+  }
+  set after [lmap group [concat [ancor::prepare_groups sky130_fd_sc_hd__dfrtp_1 $corner] \
+                           [ancor::prepare_groups sky130_fd_sc_hd__dlclkp_2 $corner]] {dict get $group key}]
+  rename ancor::netlist::cell {}
+  rename saved_cell ancor::netlist::cell
+  lmap a $before b $after {expr {$a eq $b}}
+} -result {1 1 0}
+
+cleanupTests

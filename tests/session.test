@@ -1,0 +1,79 @@
+package require tcltest
+namespace import -force tcltest::*
+
+# A one-point session state, as the planner sees it after pass 1
+proc probe_state {} {
+  set group [lindex [ancor::prepare_groups sky130_fd_sc_hd__dlclkp_2 [ancor::corner_info hot_low]] 0]
+  set ancor::grid::levels 0
+  dict set group plan [ancor::grid::new_plan {{0.01} {0.0005}} {0.05 2e-12}]
+  set ancor::grid::levels 4
+  dict set group status open
+  dict set group merged {}
+  dict set group raw {}
+  dict set group pending {{0.01 0.0005}}
+  set state [dict create groups [dict create g $group] lanes {l1 {g 0} l2 {g 1}} \
+               assigned {l1 {{0.01 0.0005}} l2 {{0.01 0.0005}}} runs 1 pass 1 \
+               run_count 0 lane_runs 0 busy_lane_runs 0 \
+               thresholds [ancor::session::thresholds] corner [ancor::corner_info hot_low]]
+  return $state
+}
+
+set good "R 0 l1 m0=1.1E-10 m1=2.2E-11 m2=1.2E-10 m3=2.0E-11 m4=-6.0E-15 m5=6.0E-15 m6=-3.0E-15 m7=3.0E-15"
+
+test results-good-line {a well-formed line is read} -body {
+  dict get [ancor::session::parse_results [probe_state] $good] l1 0
+} -result {1.1E-10 2.2E-11 1.2E-10 2.0E-11 -6.0E-15 6.0E-15 -3.0E-15 3.0E-15}
+
+test results-garbled-value {a garbled value fails with the lane named} -body {
+  ancor::session::parse_results [probe_state] [string map {m2=1.2E-10 m2=1.2E-1O} $good]
+} -returnCodes error -match glob -result {ancor: lane l1: garbled value '1.2E-1O'*}
+
+test results-garbled-line {a line cut short fails with the lane named} -body {
+  ancor::session::parse_results [probe_state] "R 0 l1 m0=1.1E-10 m1=2"
+} -returnCodes error -match glob -result {ancor: lane l1: garbled result line 1*}
+
+test results-unknown-lane {a line of no lane fails} -body {
+  ancor::session::parse_results [probe_state] "R 0 l9 m0=1"
+} -returnCodes error -match glob -result {ancor: garbled result line 1*}
+
+test results-missing-measure {a failed measurement leaves the arc out with the lane named} -body {
+  set state [probe_state]
+  set parsed [ancor::session::parse_results $state [string map {m3=2.0E-11 m3=} $good]]
+  dict set parsed l2 0 [dict get $parsed l1 0]
+  dict set parsed l2 0 [lreplace [dict get $parsed l2 0] 3 3 2.0E-11]
+  ancor::session::absorb state $parsed
+  list [dict get $state groups g status] [dict get $state groups g reason]
+} -result {failed {lane l1: measure fall_transition failed at (0.01,0.0005)}}
+
+test results-no-line {a lane with no result line leaves the arc out with the lane named} -body {
+  set state [probe_state]
+  ancor::session::absorb state [ancor::session::parse_results $state [string map {l1 l2} $good]]
+  list [dict get $state groups g status] [dict get $state groups g reason]
+} -result {failed {lane l1: no result at (0.01,0.0005), run 0 of pass 1}}
+
+# A crashed ngspice: a stand-in that prints and exits with an error
+test session-crash {a crashed ngspice fails every arc of its session with the lanes named, and stores nothing} -setup {
+  set folder [file join [pwd] build test-crash]
+  file delete -force $folder
+  set saved $ancor::session::ngspice
+  set stand_in [file join $folder fake-ngspice]
+  file mkdir $folder
+  set channel [open $stand_in w]
+  puts $channel "#!/bin/sh\necho 'ancor: pass 1 run 1 of 1'\nexit 3"
+  close $channel
+  file attributes $stand_in -permissions 0755
+  set ancor::session::ngspice $stand_in
+} -body {
+  ancor::corner probe_crash -process tt -vdd 1.61 -temp 125
+  set written [ancor::characterise probe_crash -cells sky130_fd_sc_hd__dlclkp_2 \
+                 -out [file join $folder lib] -cache [file join $folder cache] -runs [file join $folder run]]
+  set channel [open [file join $folder lib left_out.txt]]
+  set left_out [read $channel]
+  close $channel
+  list $written [string match "*ngspice ended before the session did*lanes l1, l2*" $left_out] \
+    [llength [glob -nocomplain [file join $folder cache *]]]
+} -cleanup {
+  set ancor::session::ngspice $saved
+} -result {{} 1 0}
+
+cleanupTests
