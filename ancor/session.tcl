@@ -651,7 +651,7 @@ proc ancor::session::read_output {folder} {
     if {[regexp {^ancor: pass (\d+) run (\d+) of (\d+)} $line -> pass run runs]} {
       set step [expr {max(1, $runs / 10)}]
       if {$run % $step == 0 || $run == $runs} {
-        ancor::note "[file tail $folder]: pass $pass, $run of $runs runs"
+        ancor::note "[file tail [file dirname $folder]]/[file tail $folder]: pass $pass, $run of $runs runs"
       }
     }
   }
