@@ -9,7 +9,7 @@ BUILD    := build
 # RUN = srun -c1 hands each corner to a batch scheduler
 RUN      ?=
 
-.PHONY: lib lib-reference sample test signoff check clean
+.PHONY: lib lib-reference sample rewrite test signoff check clean
 
 lib:
 	$(MAKE) corner CORNER=hot_low
@@ -23,6 +23,13 @@ sample:
 
 corner-%:
 	$(MAKE) corner CORNER=$*
+
+# the sample's Liberty written again from the result cache, simulating nothing
+rewrite:
+	for corner in hot_low tt_025C_1v80; do \
+	  $(ANCOR) tools/characterise.tcl $$corner cached $(SAMPLE) && \
+	  $(ANCOR) tools/merge.tcl $$corner || exit 1; \
+	done
 
 corner:
 	$(RUN) $(ANCOR) tools/characterise.tcl $(CORNER) $(JOBS) $(CELLS)

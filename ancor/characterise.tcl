@@ -2,10 +2,11 @@
 
 ancor::define_cmd_args "ancor::characterise" {corner [-cells cells] [-jobs count]\
                                                 [-out folder] [-cache folder] [-runs folder]\
-                                                [-command text]}
+                                                [-command text] [-cache_only]}
 
 proc ancor::characterise {args} {
-  ancor::parse_key_args "ancor::characterise" args keys {-cells -jobs -out -cache -runs -command} flags {}
+  ancor::parse_key_args "ancor::characterise" args keys {-cells -jobs -out -cache -runs -command}\
+    flags {-cache_only}
   if {[llength $args] != 1} {
     error "ancor::characterise: one corner name is needed"
   }
@@ -39,6 +40,9 @@ proc ancor::characterise {args} {
   }
   ancor::note "$corner_name: [llength $groups] arcs, [expr {[llength $groups] - [llength $missing]}]\
                from the cache, [llength $missing] to simulate"
+  if {[info exists flags(-cache_only)] && [llength $missing]} {
+    error "ancor::characterise $corner_name: -cache_only, and [join [lmap group $missing {dict get $group id}] {, }] are not cached"
+  }
 
   # Sessions, cells split over the jobs
   set failures {}

@@ -1,0 +1,64 @@
+# ANCOR
+
+ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit does not ship, for delay-calculator work. It is a Tcl package that runs inside OpenSTA's `sta` shell. It writes testbenches from the cell netlists of the kit, runs them in ngspice 45 batch sessions with every sweep inside the ngspice control loop, and writes one Liberty file per cell and corner, which `make` merges into a corner library.
+
+The design is described in the ANCOR architecture and the request in the ANCOR specification. `doc/design_review.rst` keeps the review of the plan.
+
+## Set-up
+
+The machine must have OpenSTA (`sta` 3.1), ngspice 45, the sky130A PDK under `$PDK_ROOT` and the `signoff` command. The rest comes from Debian:
+
+```
+apt-get install -y tcllib time make
+make lib
+```
+
+`make lib` is the main job. It characterises the cells at the delivered corner hot_low (tt, 1.62 V, 125 C) and writes `build/lib/hot_low/ancor_hot_low.lib`. `make lib-reference` does the same at tt_025C_1v80, a point that the kit ships, so that the tables can be compared with the kit's own.
+
+## Use
+
+`bin/ancor` opens an `sta` shell with the package and the corners of `corners.tcl` loaded:
+
+```
+ancor::corner hot_low -process tt -vdd 1.62 -temp 125
+ancor::characterise hot_low -cells {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2} -jobs 2
+```
+
+`help ancor::corner` and `help ancor::characterise` list the options. `-jobs N` splits the cells over N ngspice sessions, one core each. Results are kept under `build/cache/`, keyed by the SHA-1 of each testbench, so a second run simulates only what changed.
+
+| command | does |
+| --- | --- |
+| `make lib` | all cells at hot_low |
+| `make lib-reference` | all cells at tt_025C_1v80 |
+| `make sample` | the CI sample (dfrtp_1, dlclkp_2) at both corners, side by side |
+| `make rewrite` | the sample's Liberty again from the cache, with no simulation |
+| `make test` | the unit tests (tcltest) |
+| `make signoff` | `signoff run signoff/ancor.toml` |
+| `make check` | the test command below |
+
+## Tests and sign-off
+
+The test command is
+
+```
+make check
+```
+
+It runs the unit tests, characterises the CI sample afresh at both corners, runs `signoff run signoff/ancor.toml` whole, checks that no accuracy gate stands on `signoff/pending`, prints that list and each step's wall time, and ends with a line `N passed, N failed`. A unit test that fails and is listed in `tests/misses` is reported as a known miss and does not fail the run.
+
+The sign-off is the machine's `signoff` command, which the project needs and does not reimplement. It reads the libraries with OpenSTA and Yosys, simulates the cells again in ngspice and compares the tables, and plants the faults of `tests/faults/` in a copy of the project. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, which also lists every part of the specification not built yet.
+
+`signoff/ancor.limits.toml` is a locked copy of the specification's limits and must not be edited.
+
+## Layout
+
+| path | holds |
+| --- | --- |
+| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, sessions and planner, Liberty writer, reports |
+| `corners.tcl` | the project's corners |
+| `bin/ancor` | starts `sta` with the package loaded, or runs a script in it |
+| `tools/` | the scripts behind the make targets |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest files, `faults/` (planted-bug patches), `cases/` and `fixtures/` |
+| `liberty/hot_low/` | the committed per-cell libraries of the delivered corner |
+| `doc/` | the design review table and short reports |
