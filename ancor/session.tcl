@@ -27,6 +27,11 @@ proc ancor::session::source_name {lane pin} {
   return [string tolower v${lane}$pin]
 }
 
+proc ancor::session::use_thresholds {levels} {
+  variable ramp_factor
+  set ramp_factor [expr {[dict get $levels derate] / ([dict get $levels upper] - [dict get $levels lower])}]
+}
+
 # Rail to rail time of the driver ramp whose 20 to 80 % time, derated, is the slew
 proc ancor::session::ramp {slew} {
   variable ramp_factor
@@ -523,9 +528,7 @@ proc ancor::session::load {folder} {
   close $channel
   set state {}
   eval $text
-  set levels [dict get $state thresholds]
-  set ancor::session::ramp_factor [expr {[dict get $levels derate]
-                                         / ([dict get $levels upper] - [dict get $levels lower])}]
+  use_thresholds [dict get $state thresholds]
   return $state
 }
 
@@ -576,8 +579,7 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
     set max_step $ancor::session::max_step
   }
   set levels [thresholds]
-  set ancor::session::ramp_factor [expr {[dict get $levels derate]
-                                         / ([dict get $levels upper] - [dict get $levels lower])}]
+  use_thresholds $levels
   set state [dict create name $name folder $folder corner $corner thresholds $levels\
                max_step $max_step pass 1 runs 0 run_count 0 lane_runs 0 busy_lane_runs 0\
                groups {} lanes {} assigned {} finished 0]

@@ -91,6 +91,16 @@ test cache-netlist-change {a change in one cell's netlist re-runs only that cell
   eval $cache_cleanup
 } -result {sky130_fd_sc_hd__dlclkp_2.lib 2 0}
 
+test liberty-max-capacitance {max_capacitance is the last load index of the output's tables} -setup $cache_setup -body {
+  run_cached $folder
+  set channel [open [file join $folder lib sky130_fd_sc_hd__dfrtp_1.lib]]
+  set text [read $channel]
+  close $channel
+  set group [lindex [ancor::prepare_groups sky130_fd_sc_hd__dfrtp_1 [ancor::corner_info probe_cache]] 0]
+  regexp {max_capacitance : ([0-9.]+);} $text -> written
+  expr {abs($written - [lindex [dict get $group axes] 1 end]) < 1e-7}
+} -cleanup $cache_cleanup -result 1
+
 test cache-key-netlist-only {the netlist change moves the keys of that cell alone} -body {
   set corner [ancor::corner_info hot_low]
   set before [lmap group [concat [ancor::prepare_groups sky130_fd_sc_hd__dfrtp_1 $corner] \

@@ -21,6 +21,7 @@ proc corner_point_session {name step} {
 
 test step-halved {the delays move by less than 0.5 ps when the step limit is halved} -body {
   set coarse [corner_point_session limit10 10e-12]
+  set ::step_session $coarse
   set fine [corner_point_session limit5 5e-12]
   set moves {}
   dict for {group_id group} [dict get $coarse groups] {
@@ -43,5 +44,37 @@ test step-halved {the delays move by less than 0.5 ps when the step limit is hal
   }
   set moves
 } -result {}
+
+# Second simulation of a pin capacitance: a deck written out by hand, one dfrtp_1,
+# CLK rising in 16.7 ps with D high and Q low, as the clock_to_q lane has it
+test capacitance-second-simulation {CLK rise capacitance of the session equals a hand-written deck within 1 %} -body {
+  set corner [ancor::corner_info hot_low]
+  set folder [file join [pwd] build test-capacitance]
+  file delete -force $folder
+  file mkdir $folder
+  set deck [list "* dfrtp_1 CLK charge" {*}[ancor::netlist::models $corner] \
+    ".options $ancor::session::options" \
+    [ancor::kit::subcircuit sky130_fd_sc_hd__dfrtp_1] \
+    "vpwr vpwr 0 1.62" \
+    "vreset reset 0 pwl(0 0 0.5n 0 0.55n 1.62)" \
+    "vd d 0 pwl(0 0 1n 0 1.05n 1.62)" \
+    "vclk clk 0 pwl(0 0 2n 0 2.0166667n 1.62)" \
+    "x1 clk d reset 0 0 vpwr vpwr q sky130_fd_sc_hd__dfrtp_1" \
+    "cq q 0 0.5f" \
+    ".control" "tran 1e-12 4n 0 10p" "meas tran charge integ i(vclk) from=2n to=4n" \
+    "echo \"charge=\$&charge\"" ".endc" ".end"]
+  ancor::session::write_file [file join $folder deck.cir] [join $deck \n]\n
+  ancor::session::write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+  set output [exec sh -c "cd $folder && ngspice -b deck.cir 2>&1"]
+  if {![regexp {charge=(\S+)} $output -> charge] || ![string is double -strict $charge]} {
+    error "no charge from the hand-written deck"
+  }
+  set hand [expr {abs($charge) / 1.62}]
+  set group [dict get $::step_session groups sky130_fd_sc_hd__dfrtp_1/clock_to_q]
+  set session [dict get [lindex [dict values [dict get $group merged]] 0] CLK.rise]
+  puts "capacitance: CLK rise [format %.4f [expr {$session * 1e15}]] fF in the session,\
+        [format %.4f [expr {$hand * 1e15}]] fF by hand"
+  expr {abs($session - $hand) / $hand < 0.01}
+} -result 1
 
 cleanupTests
