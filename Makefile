@@ -2,7 +2,7 @@
 
 ANCOR    := bin/ancor
 CORNER   ?= hot_low
-JOBS     ?= 2
+JOBS     ?= 4
 SAMPLE   := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2
 CELLS    ?= $(SAMPLE)
 BUILD    := build

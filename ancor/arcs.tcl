@@ -16,23 +16,23 @@ proc ancor::arcs::cells {} {
   return {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2}
 }
 
-# Groups of a cell. A group is one arc's grid, simulated in every side state
-# (one testbench each); the worst state is written.
+# Groups of a cell. A group is one table's grid (delay groups: one arc's tables),
+# simulated in every side state (one testbench each); the worst state is written.
 proc ancor::arcs::groups {cell} {
   switch -- $cell {
     sky130_fd_sc_hd__dfrtp_1 {
-      return [dfrtp_groups $cell]
+      return [concat [dfrtp_groups $cell] [dfrtp_constraints $cell]]
     }
     sky130_fd_sc_hd__dlclkp_2 {
-      return [dlclkp_groups $cell]
+      return [concat [dlclkp_groups $cell] [dlclkp_constraints $cell]]
     }
   }
   error "ancor: no arc catalogue for cell '$cell'"
 }
 
 proc ancor::arcs::group {cell name related output timing_type sense tables testbenches} {
-  return [dict create cell $cell name $name related $related output $output\
-            timing_type $timing_type sense $sense tables $tables testbenches $testbenches]
+  return [dict create kind delay cell $cell name $name related $related output $output\
+            pin $output timing_type $timing_type sense $sense tables $tables testbenches $testbenches]
 }
 
 proc ancor::arcs::testbench {state initial phases measures} {
@@ -122,6 +122,103 @@ proc ancor::arcs::dlclkp_groups {cell} {
   return [list [group $cell clock_to_gclk CLK GCLK combinational positive_unate\
                   {cell_rise rise_transition cell_fall fall_transition}\
                   [list $gate_high $gate_low]]]
+}
+
+# Constraint groups
+#
+# A constraint testbench sets the cell's state in its first phases and runs one trial
+# in phase 4. The trial places the clock edge (or a pulse's first edge) at a common
+# time c, and the constrained edge at c - offset (before), c + offset (after), or the
+# pulse's second edge at c + offset (pulse). The check is
+#   capture OUT EDGE TRIG TRIG_EDGE: OUT switches to its new level, and TRIG to OUT is
+#     no more than 10 % longer than with the constrained edge 2 ns away
+#   stand OUT LEVEL: OUT stays within 10 % of the swing of LEVEL
+namespace eval ancor::arcs {
+  variable trial_phase 4
+}
+
+proc ancor::arcs::constraint {cell name pin related output timing_type table axis_type
+                              seed testbench} {
+  return [dict create kind constraint cell $cell name $name pin $pin related $related\
+            output $output timing_type $timing_type table $table tables [list $table]\
+            axis_type $axis_type seed $seed sense {} testbenches [list $testbench]]
+}
+
+proc ancor::arcs::trial_testbench {state initial phases trial check} {
+  variable trial_phase
+  while {[llength $phases] < $trial_phase} {
+    lappend phases {none {}}
+  }
+  lappend phases {trial {}}
+  return [dict create state $state initial $initial phases $phases trial $trial check $check\
+            measures {}]
+}
+
+proc ancor::arcs::dfrtp_constraints {cell} {
+  # Q low: reset released at the start; Q high: then a clock pulse with D high
+  set q_low {{short {{RESET_B 1 fixed}}}}
+  set q_high {{short {{RESET_B 1 fixed}}} {settle {{CLK 1 fixed}}} {short {{CLK 0 fixed}}}}
+  set groups {}
+
+  # setup: D settles before CLK rises, and Q must take it
+  lappend groups [constraint $cell setup_rise D CLK Q setup_rising rise_constraint pair 0.1e-9\
+    [trial_testbench "RESET_B=1" {CLK 0 D 0 RESET_B 0} $q_low\
+       {before {CLK rise} {D rise}} {capture Q rise CLK rise}]]
+  lappend groups [constraint $cell setup_fall D CLK Q setup_rising fall_constraint pair 0.1e-9\
+    [trial_testbench "RESET_B=1" {CLK 0 D 1 RESET_B 0} $q_high\
+       {before {CLK rise} {D fall}} {capture Q fall CLK rise}]]
+
+  # hold: D changes after CLK rises, and Q must keep the value before it
+  lappend groups [constraint $cell hold_rise D CLK Q hold_rising rise_constraint pair 0.0\
+    [trial_testbench "RESET_B=1" {CLK 0 D 1 RESET_B 0} [concat $q_high {{short {{D 0 fixed}}}}]\
+       {after {CLK rise} {D rise}} {capture Q fall CLK rise}]]
+  lappend groups [constraint $cell hold_fall D CLK Q hold_rising fall_constraint pair 0.0\
+    [trial_testbench "RESET_B=1" {CLK 0 D 0 RESET_B 0} [concat $q_low {{short {{D 1 fixed}}}}]\
+       {after {CLK rise} {D fall}} {capture Q rise CLK rise}]]
+
+  # recovery: reset released before CLK rises, and Q must take D
+  lappend groups [constraint $cell recovery RESET_B CLK Q recovery_rising rise_constraint pair 0.1e-9\
+    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} {}\
+       {before {CLK rise} {RESET_B rise}} {capture Q rise CLK rise}]]
+  # removal: reset released after CLK rises, and Q must stay low
+  lappend groups [constraint $cell removal RESET_B CLK Q removal_rising rise_constraint pair 0.0\
+    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} {}\
+       {after {CLK rise} {RESET_B rise}} {stand Q 0}]]
+
+  # pulse widths: CLK high and low must still capture D, RESET_B low must clear Q
+  lappend groups [constraint $cell pulse_clock_high CLK CLK Q min_pulse_width rise_constraint single 0.3e-9\
+    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} $q_low\
+       {pulse {CLK rise}} {capture Q rise CLK rise}]]
+  lappend groups [constraint $cell pulse_clock_low CLK CLK Q min_pulse_width fall_constraint single 0.3e-9\
+    [trial_testbench "D=1" {CLK 0 D 0 RESET_B 0} [concat $q_low {{settle {{CLK 1 fixed}}} {short {{D 1 fixed}}}}]\
+       {pulse {CLK fall}} {capture Q rise CLK rise}]]
+  lappend groups [constraint $cell pulse_reset_low RESET_B RESET_B Q min_pulse_width fall_constraint single 0.3e-9\
+    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} $q_high\
+       {pulse {RESET_B fall}} {capture Q fall RESET_B fall}]]
+  return $groups
+}
+
+proc ancor::arcs::dlclkp_constraints {cell} {
+  set groups {}
+  # setup: an enable before CLK rises passes the pulse, a disable stops it
+  lappend groups [constraint $cell setup_rise GATE CLK GCLK setup_rising rise_constraint pair 0.1e-9\
+    [trial_testbench "" {CLK 0 GATE 0} {}\
+       {before {CLK rise} {GATE rise}} {capture GCLK rise CLK rise}]]
+  lappend groups [constraint $cell setup_fall GATE CLK GCLK setup_rising fall_constraint pair 0.1e-9\
+    [trial_testbench "" {CLK 0 GATE 0} {{short {{GATE 1 fixed}}}}\
+       {before {CLK rise} {GATE fall}} {stand GCLK 0}]]
+  # hold: GATE changing after CLK rises must neither start nor cut the pulse
+  lappend groups [constraint $cell hold_rise GATE CLK GCLK hold_rising rise_constraint pair 0.0\
+    [trial_testbench "" {CLK 0 GATE 0} {}\
+       {after {CLK rise} {GATE rise}} {stand GCLK 0}]]
+  lappend groups [constraint $cell hold_fall GATE CLK GCLK hold_rising fall_constraint pair 0.0\
+    [trial_testbench "" {CLK 0 GATE 0} {{short {{GATE 1 fixed}}}}\
+       {after {CLK rise} {GATE fall}} {capture GCLK rise CLK rise}]]
+  # pulse width: CLK low must be long enough for the latch to take GATE
+  lappend groups [constraint $cell pulse_clock_low CLK CLK GCLK min_pulse_width fall_constraint single 0.3e-9\
+    [trial_testbench "" {CLK 0 GATE 0} {{settle {{CLK 1 fixed}}} {short {{GATE 1 fixed}}}}\
+       {pulse {CLK fall}} {capture GCLK rise CLK rise}]]
+  return $groups
 }
 
 # Worst side state: the largest value of each quantity at each point

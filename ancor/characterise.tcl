@@ -44,32 +44,29 @@ proc ancor::characterise {args} {
     error "ancor::characterise $corner_name: -cache_only, and [join [lmap group $missing {dict get $group id}] {, }] are not cached"
   }
 
-  # Sessions, cells split over the jobs
+  # Sessions: the delay arcs of a cell share one, and every constraint table has one of
+  # its own, because its trial edges move with its bracket and cannot line up with
+  # other lanes' (a trial cost 0.23 s alone and 1.8 s among 14 lanes). At most -jobs
+  # sessions run at a time.
   set failures {}
   if {[llength $missing]} {
-    set missing_cells {}
+    set shares {}
     foreach group $missing {
-      if {[dict get $group cell] ni $missing_cells} {
-        lappend missing_cells [dict get $group cell]
+      if {[dict get $group kind] eq "delay"} {
+        dict lappend shares "[dict get $group cell]/delay" $group
+      } else {
+        dict lappend shares [dict get $group id] $group
       }
     }
-    set jobs [expr {min($jobs, [llength $missing_cells])}]
-    set shares {}
+    set folders {}
     set index 0
-    foreach cell $missing_cells {
-      dict lappend shares [expr {$index % $jobs}] $cell
+    dict for {share share_groups} $shares {
+      set folder [file join $runs s$index]
+      ancor::session::create "$corner_name $share" $folder $corner $share_groups
+      lappend folders [file normalize $folder]
       incr index
     }
-    set folders {}
-    dict for {share share_cells} $shares {
-      set share_groups [lmap group $missing {
-        expr {[dict get $group cell] in $share_cells ? $group : [continue]}
-      }]
-      set folder [file join $runs s$share]
-      ancor::session::create "$corner_name/s$share" $folder $corner $share_groups
-      lappend folders [file normalize $folder]
-    }
-    foreach state [ancor::session::run_all $folders] {
+    foreach state [ancor::session::run_all $folders $jobs] {
       dict for {group_id group} [dict get $state groups] {
         if {[dict get $group status] eq "done"} {
           set entry [ancor::group_result $group]
@@ -147,11 +144,11 @@ proc ancor::prepare_groups {cell corner} {
   set prepared {}
   foreach group [ancor::arcs::groups $cell] {
     set related [dict get $group related]
-    set output [dict get $group output]
+    set pin [dict get $group pin]
     set timing_type [dict get $group timing_type]
     set table [lindex [dict get $group tables] 0]
-    set axes [ancor::kit::axes $kit_cell $output $related $timing_type $table]
-    set timing [ancor::kit::timing $kit_cell $output $related $timing_type]
+    set axes [ancor::kit::axes $kit_cell $pin $related $timing_type $table]
+    set timing [ancor::kit::timing $kit_cell $pin $related $timing_type]
     set template_name [lindex [ancor::kit::subgroups $timing $table] 0 1 0]
     set template [lindex [ancor::kit::subgroups $kit_header lu_table_template [ancor::kit::unquote $template_name]] 0]
     set variables {}
@@ -165,6 +162,7 @@ proc ancor::prepare_groups {cell corner} {
       error "ancor: template $template_name does not match the $table axes of $cell"
     }
     dict set group id "$cell/[dict get $group name]"
+    dict set group template [ancor::kit::unquote $template_name]
     dict set group axes $axes
     dict set group variables $variables
     dict set group subcircuit $subcircuit
@@ -191,6 +189,11 @@ proc ancor::cache_key {group corner} {
     timing [list $ancor::session::short_phase $ancor::session::edge_offset \
               $ancor::session::settle_base $ancor::session::settle_per_farad \
               $ancor::arcs::fixed_slew] \
+    group [dict remove $group subcircuit key testbenches] \
+    bisection [list $ancor::bisect::reference_offset $ancor::bisect::pushout \
+                 $ancor::bisect::disturbance $ancor::bisect::half_width $ancor::bisect::widen_factor \
+                 $ancor::bisect::widenings $ancor::bisect::resolution $ancor::bisect::converged \
+                 $ancor::bisect::load $ancor::bisect::bound] \
     thresholds [ancor::session::thresholds]]
   return [sha1::sha1 -hex $text]
 }
@@ -222,6 +225,10 @@ proc ancor::group_result {group} {
   set values {}
   foreach table [dict get $group tables] {
     dict set values $table [ancor::grid::table_values $axes $merged $table]
+  }
+  if {[ancor::session::group_kind $group] ne "delay"} {
+    return [dict create axes $axes values $values capacitances {} levels [dict get $plan level]\
+              runs [dict size $merged]]
   }
   # capacitance at the slew nearest 0.1 ns and the lightest load
   set slew [lindex $axes 0 0]

@@ -174,8 +174,15 @@ proc ancor::liberty::driver_waveform {kit_header} {
   return [list normalized_driver_waveform [lindex $kit 1] $body]
 }
 
-proc ancor::liberty::template_name {sizes} {
-  return "ancor_[join $sizes _]"
+proc ancor::liberty::template_name {variables sizes} {
+  if {[lindex $variables 0] eq "input_net_transition"} {
+    set kind delay
+  } elseif {[llength $variables] == 1} {
+    set kind pulse
+  } else {
+    set kind constraint
+  }
+  return "ancor_${kind}_[join $sizes _]"
 }
 
 proc ancor::liberty::table_text {type template axes values indent} {
@@ -211,7 +218,7 @@ proc ancor::liberty::cell_text {corner_name cell_name arcs capacitances command}
     set axes [dict get $arc axes]
     set sizes [lmap axis $axes {llength $axis}]
     set kit_variables [dict get $arc variables]
-    set name [template_name $sizes]
+    set name [template_name $kit_variables $sizes]
     if {[lsearch -exact -index 0 $templates $name] < 0} {
       lappend templates [list $name $kit_variables $sizes]
     }
@@ -313,7 +320,7 @@ proc ancor::liberty::pin_text {kit_pin arcs capacitances indent} {
   if {$direction eq "output"} {
     set loads {}
     foreach arc $arcs {
-      if {[dict get $arc output] eq $name} {
+      if {[dict get $arc kind] eq "delay" && [dict get $arc output] eq $name} {
         lappend loads [lindex [dict get $arc axes] 1 end]
       }
     }
@@ -321,11 +328,11 @@ proc ancor::liberty::pin_text {kit_pin arcs capacitances indent} {
       append text "${inner}max_capacitance : [number [tcl::mathfunc::min {*}$loads]];\n"
     }
     foreach arc $arcs {
-      if {[dict get $arc output] ne $name} {
+      if {[dict get $arc kind] ne "delay" || [dict get $arc output] ne $name} {
         continue
       }
       set axes [dict get $arc axes]
-      set template [template_name [lmap axis $axes {llength $axis}]]
+      set template [template_name [dict get $arc variables] [lmap axis $axes {llength $axis}]]
       append text "${inner}timing () \{\n"
       append text "${inner}    related_pin : \"[dict get $arc related]\";\n"
       append text "${inner}    timing_type : [dict get $arc timing_type];\n"
@@ -337,8 +344,42 @@ proc ancor::liberty::pin_text {kit_pin arcs capacitances indent} {
       append text "${inner}\}\n"
     }
   }
+
+  # Constraints and pulse widths, one timing group for the rise and fall tables of a check
+  set checks {}
+  foreach arc $arcs {
+    if {[dict get $arc kind] eq "constraint" && [dict get $arc pin] eq $name} {
+      dict lappend checks [list [dict get $arc related] [dict get $arc timing_type]] $arc
+    }
+  }
+  dict for {check tables} $checks {
+    lassign $check related timing_type
+    append text "${inner}timing () \{\n"
+    append text "${inner}    related_pin : \"$related\";\n"
+    if {$timing_type eq "min_pulse_width"} {
+      append text "${inner}    related_output_pin : \"[dict get [lindex $tables 0] output]\";\n"
+    }
+    append text "${inner}    timing_type : $timing_type;\n"
+    foreach arc [lsort -command ancor::liberty::compare_tables $tables] {
+      set axes [dict get $arc axes]
+      set template [template_name [dict get $arc variables] [lmap axis $axes {llength $axis}]]
+      set table [dict get $arc table]
+      set rows [dict get $arc values $table]
+      if {[llength $axes] == 1} {
+        set values [lmap value $rows {expr {$value * 1e9}}]
+      } else {
+        set values [lmap row $rows {lmap value $row {expr {$value * 1e9}}}]
+      }
+      append text [table_text $table $template $axes $values [expr {$indent + 2}]]
+    }
+    append text "${inner}\}\n"
+  }
   append text "$pad\}\n"
   return $text
+}
+
+proc ancor::liberty::compare_tables {a b} {
+  return [string compare [dict get $b table] [dict get $a table]]
 }
 
 # Merge the cell files of a corner into one library with one header

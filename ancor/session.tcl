@@ -86,20 +86,23 @@ proc ancor::session::lane_netlist {lane group testbench corner subcircuit} {
   return [join $lines \n]
 }
 
-# Phase lengths of a lane at one point: short phases hold fixed edges, edge phases an
+# Phase lengths of a lane at one run: short phases hold fixed edges, edge phases an
 # input ramp with no output to wait for, settle phases a fixed edge that moves the
-# output, long phases an input ramp that moves it, none nothing.
-proc ancor::session::phase_lengths {testbench slew load} {
+# output, long phases an input ramp that moves it, none nothing. A constraint's
+# trial phase is laid out by run_phases.
+proc ancor::session::phase_lengths {testbench info} {
   variable short_phase
   variable edge_offset
   variable settle_base
   variable settle_per_farad
   set fixed_ramp [ramp $ancor::arcs::fixed_slew]
+  set load [dict get $info load]
+  set slew [expr {[dict exists $info slew] ? [dict get $info slew] : 0}]
   set settle [expr {$settle_base + $settle_per_farad * $load}]
   set lengths {}
   foreach phase [dict get $testbench phases] {
     switch -- [lindex $phase 0] {
-      none {
+      none - trial {
         set length 0
       }
       short {
@@ -125,13 +128,17 @@ proc ancor::session::phase_lengths {testbench slew load} {
 
 # Phase starts of a run, shared by every lane: phase k lasts as long as the longest
 # phase k of any lane. Lanes place like edges in like phases, so the short time steps
-# around their edges fall together.
+# around their edges fall together. Every constraint lane puts its clock edge at the
+# same time, pre into the trial phase. Returns {starts pre}.
 proc ancor::session::run_phases {state run} {
   set slots {}
+  set pre 0
+  set post 0
   dict for {lane record} [dict get $state lanes] {
-    lassign [lane_point $state $lane $run] slew load
+    set info [lane_info $state $lane $run]
+    set testbench [lane_testbench $state $lane]
     set index 0
-    foreach length [phase_lengths [lane_testbench $state $lane] $slew $load] {
+    foreach length [phase_lengths $testbench $info] {
       if {$index >= [llength $slots]} {
         lappend slots $length
       } elseif {$length > [lindex $slots $index]} {
@@ -139,6 +146,18 @@ proc ancor::session::run_phases {state run} {
       }
       incr index
     }
+    if {[dict get $info kind] eq "constraint"} {
+      lassign [ancor::bisect::trial_extent $testbench $info] lane_pre lane_post
+      set pre [expr {max($pre, $lane_pre)}]
+      set post [expr {max($post, $lane_post)}]
+    }
+  }
+  if {$pre > 0} {
+    set trial $ancor::arcs::trial_phase
+    while {[llength $slots] <= $trial} {
+      lappend slots 0
+    }
+    lset slots $trial [expr {max([lindex $slots $trial], $pre + $post)}]
   }
   set starts {0}
   set time 0
@@ -146,7 +165,7 @@ proc ancor::session::run_phases {state run} {
     set time [expr {$time + $length}]
     lappend starts $time
   }
-  return $starts
+  return [list $starts $pre]
 }
 
 proc ancor::session::need {slew load} {
@@ -174,9 +193,11 @@ proc ancor::session::pass_deck {state pass} {
   # Run vectors
   set stops {}
   set phases {}
+  set pres {}
   for {set run 0} {$run < $runs} {incr run} {
-    set starts [run_phases $state $run]
+    lassign [run_phases $state $run] starts pre
     lappend stops [format %.6g [expr {[lindex $starts end] + 0.2e-9}]]
+    lappend pres [format %.6g $pre]
     set index 0
     foreach start $starts {
       dict lappend phases $index [format %.6g $start]
@@ -185,29 +206,53 @@ proc ancor::session::pass_deck {state pass} {
   }
   # every vector gets one spare value, because ngspice makes a one-value vector a
   # scalar that cannot be indexed
-  lappend lines "compose tstop values $stops 0"
+  lappend lines "compose tstop values $stops 0" "compose pre values $pres 0"
   dict for {index starts} $phases {
     lappend lines "compose phase$index values $starts 0"
   }
   dict for {lane record} $lanes {
-    set slews {}
-    set loads {}
+    set columns {}
     for {set run 0} {$run < $runs} {incr run} {
-      lassign [lane_point $state $lane $run] slew load
-      lappend slews [format %.6g [ramp $slew]]
-      lappend loads [format %.6g $load]
+      set info [lane_info $state $lane $run]
+      dict lappend columns load [format %.6g [dict get $info load]]
+      if {[dict get $info kind] eq "delay"} {
+        dict lappend columns ramp [format %.6g [ramp [dict get $info slew]]]
+      } else {
+        dict lappend columns rramp [format %.6g [ramp [dict get $info related]]]
+        dict lappend columns cramp [format %.6g [ramp [dict get $info constrained]]]
+        dict lappend columns step [dict get $info step]
+        # compose reads "a -b" as a difference, so brackets are stored shifted up by 10 ns
+        dict lappend columns lo0 [format %.15g [expr {[dict get $info lo] + 1e-8}]]
+        dict lappend columns hi0 [format %.15g [expr {[dict get $info hi] + 1e-8}]]
+      }
     }
-    lappend lines "compose ${lane}_ramp values $slews 0" "compose ${lane}_load values $loads 0"
+    dict for {name values} $columns {
+      lappend lines "compose ${lane}_$name values $values 0"
+    }
   }
 
-  lappend lines "let run = 0" "while run < $runs" "  let stop = tstop\[run\]"
+  dict for {lane record} $lanes {
+    if {[dict exists [lane_testbench $state $lane] trial]} {
+      lappend lines "let ${lane}_ref = 1" "let ${lane}_lo = 0" "let ${lane}_hi = 0"
+    }
+  }
+  lappend lines "let run = 0" "while run < $runs" "  let stop = tstop\[run\]" "  let clock_at = pre\[run\]"
+  lappend lines "  let tend = stop - 0.1e-9"
   foreach index [dict keys $phases] {
     lappend lines "  let p$index = phase$index\[run\]"
   }
+  set results [file join [dict get $state folder] results_$pass.txt]
   dict for {lane record} $lanes {
     set testbench [lane_testbench $state $lane]
-    lappend lines "  let ramp = ${lane}_ramp\[run\]" "  let load = ${lane}_load\[run\]"
-    lappend lines "  alter c${lane}load = \$&load"
+    set constraint [dict exists $testbench trial]
+    lappend lines "  let load = ${lane}_load\[run\]" "  alter c${lane}load = \$&load"
+    if {$constraint} {
+      lassign [ancor::bisect::trial_lines $lane $testbench $vdd $ancor::arcs::trial_phase] trial_lines trial_points
+      lappend lines {*}$trial_lines
+    } else {
+      lappend lines "  let ramp = ${lane}_ramp\[run\]"
+      set trial_points {}
+    }
     # Input waveforms
     set events {}
     dict for {pin level} [dict get $testbench initial] {
@@ -239,6 +284,9 @@ proc ancor::session::pass_deck {state pass} {
         set level $new_level
         incr edge
       }
+      if {[dict exists $trial_points $pin]} {
+        lappend points {*}[dict get $trial_points $pin]
+      }
       lappend lines "  alter @[source_name $lane $pin]\[pwl\] = \[ [join $points] \]"
     }
   }
@@ -249,9 +297,13 @@ proc ancor::session::pass_deck {state pass} {
   set out_half [format %.6g [expr {[dict get $levels output] * $vdd}]]
   set low [format %.6g [expr {[dict get $levels lower] * $vdd}]]
   set high [format %.6g [expr {[dict get $levels upper] * $vdd}]]
-  set echo {}
   dict for {lane record} $lanes {
     set testbench [lane_testbench $state $lane]
+    if {[dict exists $testbench trial]} {
+      lappend lines {*}[ancor::bisect::check_lines $lane $testbench $vdd $levels\
+                          $ancor::arcs::trial_phase $results]
+      continue
+    }
     set fields [list R \$&run $lane]
     set index 0
     foreach measure [dict get $testbench measures] {
@@ -289,7 +341,7 @@ proc ancor::session::pass_deck {state pass} {
       lappend fields "m$index=\$&$vector"
       incr index
     }
-    lappend lines "  echo \"[join $fields]\" >> [file join [dict get $state folder] results_$pass.txt]"
+    lappend lines "  echo \"[join $fields]\" >> $results"
   }
   lappend lines "  destroy all" "  let run = run + 1" "  echo \"ancor: pass $pass run \$&run of $runs\""
   lappend lines end
@@ -309,7 +361,7 @@ proc ancor::session::lane_testbench {state lane} {
   return [lindex [dict get $state groups $group_id testbenches] $testbench_index]
 }
 
-# Point of a lane at a run in seconds and farads; an idle lane repeats its first point
+# Point of a delay lane at a run in seconds and farads; an idle lane repeats its first point
 proc ancor::session::lane_point {state lane run} {
   set points [dict get $state assigned $lane]
   if {![llength $points]} {
@@ -319,6 +371,34 @@ proc ancor::session::lane_point {state lane run} {
     return [si [lindex $points 0]]
   }
   return [si [lindex $points $run]]
+}
+
+# What a lane simulates at a run. A constraint lane works through its jobs, each in
+# the pass's count of steps: 0 the reference, 1 and 2 the bracket's ends, then halvings.
+proc ancor::session::lane_info {state lane run} {
+  lassign [dict get $state lanes $lane] group_id
+  set group [dict get $state groups $group_id]
+  if {[dict get $group kind] eq "delay"} {
+    lassign [lane_point $state $lane $run] slew load
+    return [dict create kind delay slew $slew load $load]
+  }
+  set jobs [dict get $state assigned $lane]
+  set steps [dict get $state steps]
+  set index [expr {$steps > 0 ? $run / $steps : 0}]
+  set step [expr {$steps > 0 ? $run % $steps : 0}]
+  if {$index >= [llength $jobs]} {
+    set step -1
+    set job [expr {[llength $jobs] ? [lindex $jobs 0] : [dict get $group idle_job]}]
+  } else {
+    set job [lindex $jobs $index]
+  }
+  set point [lindex $job 0]
+  set related [expr {[lindex $point 0] * 1e-9}]
+  set constrained [expr {[llength $point] > 1 ? [lindex $point 1] * 1e-9 : $related}]
+  lassign [ancor::bisect::clamp [trial_type $group]\
+             {*}[ancor::bisect::job_bracket $job]] low high
+  return [dict create kind constraint step $step related $related constrained $constrained\
+            lo $low hi $high load $ancor::bisect::load]
 }
 
 # Grid points are in library units (ns, pF)
@@ -331,27 +411,85 @@ proc ancor::session::si {point} {
 proc ancor::session::assign {stateVar} {
   upvar 1 $stateVar state
   set runs 0
+  set width 0
   dict for {group_id group} [dict get $state groups] {
     set points {}
     if {[dict get $group status] eq "open"} {
-      foreach point [ancor::grid::points_needed [dict get $group plan]] {
-        if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
-          lappend points $point
+      if {[dict get $group kind] eq "constraint"} {
+        set points [constraint_jobs group]
+        foreach job $points {
+          lassign [ancor::bisect::clamp [trial_type $group]\
+                     {*}[ancor::bisect::job_bracket $job]] low high
+          set width [expr {max($width, $high - $low)}]
         }
+      } else {
+        foreach point [ancor::grid::points_needed [dict get $group plan]] {
+          if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
+            lappend points $point
+          }
+        }
+        set points [lsort -unique $points]
+        set points [lsort -command [list ancor::session::compare_need] $points]
       }
-      set points [lsort -unique $points]
-      set points [lsort -command [list ancor::session::compare_need] $points]
     }
-    dict set state groups $group_id pending $points
+    dict set group pending $points
+    dict set state groups $group_id $group
   }
+  set steps [expr {$width > 0 ? 3 + [ancor::bisect::halvings $width] : 0}]
+  dict set state steps $steps
   dict for {lane record} [dict get $state lanes] {
     lassign $record group_id testbench_index
-    set points [dict get $state groups $group_id pending]
+    set group [dict get $state groups $group_id]
+    set points [dict get $group pending]
     dict set state assigned $lane $points
-    set runs [expr {max($runs, [llength $points])}]
+    set count [expr {[dict get $group kind] eq "constraint" ? [llength $points] * $steps : [llength $points]}]
+    set runs [expr {max($runs, $count)}]
   }
   dict set state runs $runs
   return $runs
+}
+
+# Jobs of a constraint group for the next pass: brackets to widen, then the points that
+# its grid needs, each centred on the nearest value found. The first pass of a table
+# finds its first kit point alone, so that every other point has a neighbour to start from.
+proc ancor::session::constraint_jobs {groupVar} {
+  upvar 1 $groupVar group
+  set jobs [dict get $group retry]
+  dict set group retry {}
+  set merged [dict get $group merged]
+  set plan [dict get $group plan]
+  if {![dict size $merged]} {
+    if {![llength $jobs]} {
+      set first [lmap axis [dict get $plan axes] {lindex $axis 0}]
+      set jobs [list [ancor::bisect::job $first [dict get $group seed] $ancor::bisect::half_width 0]]
+    }
+    return $jobs
+  }
+  set busy [lmap job $jobs {ancor::grid::key {*}[lindex $job 0]}]
+  foreach point [lsort -unique [ancor::grid::points_needed $plan]] {
+    set key [ancor::grid::key {*}$point]
+    if {[dict exists $merged $key] || $key in $busy} {
+      continue
+    }
+    lappend jobs [ancor::bisect::job $point [nearest_value $merged $point [dict get $group table]]\
+                    $ancor::bisect::half_width 0]
+  }
+  return $jobs
+}
+
+proc ancor::session::nearest_value {merged point quantity} {
+  set best ""
+  dict for {key values} $merged {
+    set other [split $key ,]
+    set distance 0
+    foreach a $point b $other {
+      set distance [expr {$distance + abs(log($a) - log($b))}]
+    }
+    if {$best eq "" || $distance < [lindex $best 0]} {
+      set best [list $distance [dict get $values $quantity]]
+    }
+  }
+  return [lindex $best 1]
 }
 
 proc ancor::session::compare_need {a b} {
@@ -370,14 +508,26 @@ proc ancor::session::parse_results {state text} {
     }
     set words [split [string trim $line]]
     set lane [lindex $words 2]
-    if {[lindex $words 0] ne "R" || ![dict exists $state lanes $lane]} {
+    if {[lindex $words 0] ni {R C} || ![dict exists $state lanes $lane]} {
       error "ancor: garbled result line $line_number: '$line'"
     }
     set run [lindex $words 1]
     if {![string is integer -strict $run] || $run < 0 || $run >= [dict get $state runs]} {
       error "ancor: lane $lane: garbled result line $line_number: '$line'"
     }
-    set measures [dict get [lane_testbench $state $lane] measures]
+    set testbench [lane_testbench $state $lane]
+    if {[lindex $words 0] eq "C"} {
+      # C RUN LANE STEP OFFSET PASS VALUE
+      lassign [lrange $words 3 end] step offset pass value
+      if {![dict exists $testbench trial] || [llength $words] != 7 || ![string is integer -strict $step]
+          || ![string is double -strict $offset] || ![string is double -strict $pass]
+          || ![string is double -strict $value]} {
+        error "ancor: lane $lane: garbled result line $line_number: '$line'"
+      }
+      dict set parsed $lane $run [list $step $offset [expr {$pass != 0}] $value]
+      continue
+    }
+    set measures [dict get $testbench measures]
     set values {}
     set index 0
     foreach measure $measures {
@@ -399,6 +549,17 @@ proc ancor::session::parse_results {state text} {
     dict set parsed $lane $run $values
   }
   return $parsed
+}
+
+proc ancor::session::trial_type {group} {
+  return [lindex [dict get [lindex [dict get $group testbenches] 0] trial] 0]
+}
+
+proc ancor::session::group_kind {group} {
+  if {[dict exists $group kind]} {
+    return [dict get $group kind]
+  }
+  return delay
 }
 
 # Value of a measure as the table holds it
@@ -423,12 +584,23 @@ proc ancor::session::absorb {stateVar parsed} {
   upvar 1 $stateVar state
   set busy 0
   set total 0
+  set retries {}
   dict for {lane record} [dict get $state lanes] {
     lassign $record group_id testbench_index
+    set group [dict get $state groups $group_id]
     set points [dict get $state assigned $lane]
+    set kind [group_kind $group]
     incr total [dict get $state runs]
-    incr busy [llength $points]
-    if {[dict get $state groups $group_id status] ne "open"} {
+    if {$kind eq "constraint"} {
+      incr busy [expr {[llength $points] * [dict get $state steps]}]
+    } else {
+      incr busy [llength $points]
+    }
+    if {[dict get $group status] ne "open"} {
+      continue
+    }
+    if {$kind eq "constraint"} {
+      absorb_jobs state $lane $parsed retries
       continue
     }
     set measures [dict get [lane_testbench $state $lane] measures]
@@ -464,8 +636,19 @@ proc ancor::session::absorb {stateVar parsed} {
       continue
     }
     set testbench_count [llength [dict get $group testbenches]]
+    set constraint [expr {[group_kind $group] eq "constraint"}]
+    if {$constraint} {
+      dict set group retry [expr {[dict exists $retries $group_id] ? [dict get $retries $group_id] : {}}]
+      set retry_keys [lmap job [dict get $group retry] {ancor::grid::key {*}[lindex $job 0]}]
+    }
     foreach point [dict get $group pending] {
+      if {$constraint} {
+        set point [lindex $point 0]
+      }
       set key [ancor::grid::key {*}$point]
+      if {$constraint && $key in $retry_keys} {
+        continue
+      }
       set merged {}
       foreach quantity [dict keys [dict get $group raw 0 $key]] {
         set values {}
@@ -475,6 +658,19 @@ proc ancor::session::absorb {stateVar parsed} {
         dict set merged $quantity [ancor::arcs::worst $values]
       }
       dict set group merged $key $merged
+    }
+    if {$constraint} {
+      # refine once every point of the level is found
+      set complete [expr {![llength [dict get $group retry]]}]
+      foreach point [ancor::grid::points_needed [dict get $group plan]] {
+        if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
+          set complete 0
+        }
+      }
+      if {!$complete} {
+        dict set state groups $group_id $group
+        continue
+      }
     }
     set plan [ancor::grid::refine [dict get $group plan] [dict get $group merged]\
                 [dict get $group tables]]
@@ -490,6 +686,51 @@ proc ancor::session::absorb {stateVar parsed} {
       }
     }
     dict set state groups $group_id $group
+  }
+}
+
+# Judge the jobs of one constraint lane; brackets to widen go to retries
+proc ancor::session::absorb_jobs {stateVar lane parsed retriesVar} {
+  upvar 1 $stateVar state $retriesVar retries
+  lassign [dict get $state lanes $lane] group_id testbench_index
+  set group [dict get $state groups $group_id]
+  set steps [dict get $state steps]
+  set type [trial_type $group]
+  set table [dict get $group table]
+  set run 0
+  foreach job [dict get $state assigned $lane] {
+    set key [ancor::grid::key {*}[lindex $job 0]]
+    set records {}
+    for {set step 0} {$step < $steps} {incr step} {
+      if {[dict exists $parsed $lane $run]} {
+        lappend records [dict get $parsed $lane $run]
+      }
+      incr run
+    }
+    lassign [ancor::bisect::judge $job $records $steps $type] outcome value
+    switch -- $outcome {
+      converged {
+        dict set state groups $group_id raw $testbench_index $key $table $value
+      }
+      widen {
+        lassign $job point center half_width widenings
+        if {$widenings >= $ancor::bisect::widenings} {
+          fail_group state $group_id "lane $lane: point ($key) did not converge: $value after\
+                                       $widenings widenings"
+          return
+        }
+        set widened [ancor::bisect::job $point $center [expr {$half_width * $ancor::bisect::widen_factor}]\
+                       [expr {$widenings + 1}]]
+        set have [expr {[dict exists $retries $group_id] ? [dict get $retries $group_id] : {}}]
+        if {[lsearch -exact -index 0 $have [lindex $job 0]] < 0} {
+          dict lappend retries $group_id $widened
+        }
+      }
+      failed {
+        fail_group state $group_id "lane $lane: point ($key) did not converge: $value"
+        return
+      }
+    }
   }
 }
 
@@ -582,7 +823,7 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
   use_thresholds $levels
   set state [dict create name $name folder $folder corner $corner thresholds $levels\
                max_step $max_step pass 1 runs 0 run_count 0 lane_runs 0 busy_lane_runs 0\
-               groups {} lanes {} assigned {} finished 0]
+               groups {} lanes {} assigned {} finished 0 steps 0]
   set circuit [list "* ancor session $name" {*}[ancor::netlist::models $corner]\
                  ".options $options"]
   set subcircuits {}
@@ -592,7 +833,14 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
     dict set group status open
     dict set group merged {}
     dict set group raw {}
-    dict set group plan [ancor::grid::new_plan [dict get $group axes] $bound]
+    if {[group_kind $group] eq "constraint"} {
+      dict set group plan [ancor::grid::new_plan [dict get $group axes] $ancor::bisect::bound]
+      dict set group retry {}
+      set first [lmap axis [dict get $group axes] {lindex $axis 0}]
+      dict set group idle_job [ancor::bisect::job $first [dict get $group seed] $ancor::bisect::half_width 0]
+    } else {
+      dict set group plan [ancor::grid::new_plan [dict get $group axes] $bound]
+    }
     dict set state groups $group_id $group
     set cell [dict get $group cell]
     if {![dict exists $subcircuits $cell]} {
@@ -610,8 +858,13 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
   dict for {cell text} $subcircuits {
     lappend circuit $text
   }
-  dict set state idle_point [lindex [dict get [lindex $groups 0] axes] 0 0]\
-    [lindex [dict get [lindex $groups 0] axes] 1 0]
+  dict set state idle_point {0.01 0.0005}
+  foreach group $groups {
+    if {[group_kind $group] eq "delay"} {
+      dict set state idle_point [lmap axis [dict get $group axes] {lindex $axis 0}]
+      break
+    }
+  }
   assign state
   lappend circuit .control "source [file join $folder pass_1.cir]" .endc .end
   write_file [file join $folder circuit.cir] [join $circuit \n]\n
@@ -666,26 +919,33 @@ proc ancor::session::read_output {folder} {
     close $log
     dict set running($folder) done 1
     dict set running($folder) status $status
-    set ::ancor::session::event($folder) done
+    set ::ancor::session::finished $folder
   }
 }
 
 # Run the sessions side by side and return their final states
-proc ancor::session::run_all {folders} {
+proc ancor::session::run_all {folders {limit 0}} {
   variable running
-  set here [pwd]
-  foreach folder $folders {
-    cd $folder
-    if {[catch {start $folder} message]} {
-      cd $here
-      error $message
-    }
-    cd $here
+  if {$limit <= 0} {
+    set limit [llength $folders]
   }
-  foreach folder $folders {
-    while {![dict get $running($folder) done]} {
-      vwait ::ancor::session::event($folder)
+  set here [pwd]
+  set waiting $folders
+  set active {}
+  while {[llength $waiting] || [llength $active]} {
+    while {[llength $waiting] && [llength $active] < $limit} {
+      set folder [lindex $waiting 0]
+      set waiting [lrange $waiting 1 end]
+      cd $folder
+      if {[catch {start $folder} message]} {
+        cd $here
+        error $message
+      }
+      cd $here
+      lappend active $folder
     }
+    vwait ::ancor::session::finished
+    set active [lmap folder $active {expr {[dict get $running($folder) done] ? [continue] : $folder}}]
   }
   set states {}
   foreach folder $folders {

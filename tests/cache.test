@@ -9,7 +9,11 @@ proc fill_cache {folder corner} {
       set axes [dict get $group axes]
       set values {}
       foreach table [dict get $group tables] {
-        dict set values $table [lmap x [lindex $axes 0] {lmap y [lindex $axes 1] {expr {1e-10 + $x * 1e-10 + $y * 1e-9}}}]
+        if {[llength $axes] == 1} {
+          dict set values $table [lmap x [lindex $axes 0] {expr {1e-10 + $x * 1e-10}}]
+        } else {
+          dict set values $table [lmap x [lindex $axes 0] {lmap y [lindex $axes 1] {expr {1e-10 + $x * 1e-10 + $y * 1e-9}}}]
+        }
       }
       set capacitances {}
       foreach pin {CLK D RESET_B GATE} {
@@ -89,7 +93,7 @@ test cache-netlist-change {a change in one cell's netlist re-runs only that cell
   rename ancor::netlist::cell {}
   rename saved_cell ancor::netlist::cell
   eval $cache_cleanup
-} -result {sky130_fd_sc_hd__dlclkp_2.lib 2 0}
+} -result {sky130_fd_sc_hd__dlclkp_2.lib 11 0}
 
 test liberty-max-capacitance {max_capacitance is the last load index of the output's tables} -setup $cache_setup -body {
   run_cached $folder
@@ -115,6 +119,6 @@ test cache-key-netlist-only {the netlist change moves the keys of that cell alon
   rename ancor::netlist::cell {}
   rename saved_cell ancor::netlist::cell
   lmap a $before b $after {expr {$a eq $b}}
-} -result {1 1 0}
+} -result {1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0}
 
 cleanupTests

@@ -8,6 +8,9 @@ proc corner_point_session {name step} {
   set groups {}
   foreach cell {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2} {
     foreach group [ancor::prepare_groups $cell $corner] {
+      if {[dict get $group kind] ne "delay"} {
+        continue
+      }
       lassign [dict get $group axes] slews loads
       dict set group axes [list [list [lindex $slews 0]] [list [lindex $loads 0]]]
       lappend groups $group
