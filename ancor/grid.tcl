@@ -114,8 +114,17 @@ proc ancor::grid::new_plan {axes bound} {
             state open worst {}]
 }
 
+# A plan of given points only, checked against nothing (the constraint bench)
+proc ancor::grid::point_plan {points} {
+  return [dict create axes {} checks {} points $points level 1 levels 0 bound {0 0}\
+            state open worst {}]
+}
+
 # Every index point, and each check point on the index lines of the other axis
 proc ancor::grid::points_needed {plan} {
+  if {[dict exists $plan points]} {
+    return [dict get $plan points]
+  }
   set axes [dict get $plan axes]
   set checks [dict get $plan checks]
   if {[llength $axes] == 1} {

@@ -30,8 +30,12 @@ proc ancor::netlist::instance {instance cell_name subcircuit nodes} {
   return [join $line " "]
 }
 
-# Model lines of the corner: the process section's files, temperature and options
+# Model lines of the corner: the process section's files, temperature and options.
+# A corner that carries a header (signoff's, in a bench) takes its models from there.
 proc ancor::netlist::models {corner} {
+  if {[dict exists $corner header]} {
+    return [list ".include [dict get $corner header]" ".option scale=1e-6"]
+  }
   set lines [ancor::kit::model_section [dict get $corner process]]
   lappend lines ".option scale=1e-6"
   lappend lines ".temp [dict get $corner temp]"

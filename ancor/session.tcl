@@ -459,7 +459,9 @@ proc ancor::session::constraint_jobs {groupVar} {
   set merged [dict get $group merged]
   set plan [dict get $group plan]
   if {![dict size $merged]} {
-    if {![llength $jobs]} {
+    if {![llength $jobs] && [dict exists $group bench_jobs]} {
+      set jobs [dict get $group bench_jobs]
+    } elseif {![llength $jobs]} {
       set first [lmap axis [dict get $plan axes] {lindex $axis 0}]
       set jobs [list [ancor::bisect::job $first [dict get $group seed] $ancor::bisect::half_width 0]]
     }
@@ -833,7 +835,11 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
     dict set group status open
     dict set group merged {}
     dict set group raw {}
-    if {[group_kind $group] eq "constraint"} {
+    if {[dict exists $group bench_jobs]} {
+      dict set group plan [ancor::grid::point_plan [lmap job [dict get $group bench_jobs] {lindex $job 0}]]
+      dict set group retry {}
+      dict set group idle_job [lindex [dict get $group bench_jobs] 0]
+    } elseif {[group_kind $group] eq "constraint"} {
       dict set group plan [ancor::grid::new_plan [dict get $group axes] $ancor::bisect::bound]
       dict set group retry {}
       set first [lmap axis [dict get $group axes] {lindex $axis 0}]

@@ -1,0 +1,88 @@
+package require tcltest
+namespace import -force tcltest::*
+
+test bench-worst-first {the worst error is found when it comes first} -body {
+  lindex [ancor::bench::summarise {{setup -4.2} {setup 1.0} {setup 0.5}}] 0
+} -result {setup 4.2}
+
+test bench-worst-last {the worst error is found when it comes last} -body {
+  lindex [ancor::bench::summarise {{setup 0.5} {setup 1.0} {setup -4.2}}] 0
+} -result {setup 4.2}
+
+test bench-just-past-bound {a table that misses by 5.1 ps fails} -body {
+  ancor::bench::misses [ancor::bench::summarise {{hold 1.0} {hold -5.1}}]
+} -result {{hold 5.10 ps}}
+
+test bench-just-inside-bound {a table that misses by 4.9 ps passes} -body {
+  ancor::bench::misses [ancor::bench::summarise {{hold 1.0} {hold -4.9}}]
+} -result {}
+
+test bench-undecided {an undecided point fails} -body {
+  ancor::bench::misses [ancor::bench::summarise {{pulse 1.0} {pulse undecided}}]
+} -result {{1 undecided}}
+
+test bench-garbled-error {a garbled error fails} -body {
+  ancor::bench::summarise {{setup 1.0} {setup 1,5}}
+} -returnCodes error -match glob -result {*is not an error in ps}
+
+proc library_file {text} {
+  set path [file join [pwd] build test-bench.lib]
+  file mkdir [file dirname $path]
+  set channel [open $path w]
+  puts -nonewline $channel $text
+  close $channel
+  return $path
+}
+
+set table_cell {library ("x") {
+  cell ("c") {
+    pin ("D") {
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("t") {
+          index_1("0.01, 0.5, 1.5");
+          index_2("0.01, 0.5, 1.5");
+          values("0.1, 0.2, 0.3", "0.1, 0.2, 0.3", "0.1, 0.2, 0.3");
+        }
+      }
+    }
+  }
+}}
+
+test bench-table-read {a written table is read with its axes} -body {
+  set table [lindex [ancor::bench::tables [library_file $table_cell] c] 0]
+  list [dict get $table timing_type] [dict get $table axes] [lindex [dict get $table values] 2]
+} -result {setup_rising {{0.01 0.5 1.5} {0.01 0.5 1.5}} {0.1 0.2 0.3}}
+
+test bench-table-unreadable {a table whose rows do not fit its axes fails} -body {
+  ancor::bench::tables [library_file [string map {{"0.1, 0.2, 0.3", "0.1, 0.2, 0.3", "0.1, 0.2, 0.3"} {"0.1, 0.2", "0.1, 0.2, 0.3", "0.1, 0.2, 0.3"}} $table_cell]] c
+} -returnCodes error -match glob -result {*unreadable rise_constraint*}
+
+test bench-table-missing {a missing library fails} -body {
+  ancor::bench::tables [file join [pwd] build no-such.lib] c
+} -returnCodes error -match glob -result {*is missing}
+
+test bench-draw-clear {drawn points are interior and clear of index and one-third points} -body {
+  set axes {{0.01 0.5 1.5} {0.01 0.5 1.5}}
+  set bad 0
+  foreach point [ancor::bench::draw $axes 40 7] {
+    foreach value $point axis $axes {
+      if {![ancor::bench::clear_of_grid $axis $value]} {
+        incr bad
+      }
+      foreach mark {0.01 0.1733333 0.5 0.8333333 1.5} {
+        if {abs($value - $mark) < 1e-4} {
+          incr bad
+        }
+      }
+    }
+  }
+  set bad
+} -result 0
+
+test bench-draw-fixed-seed {the same seed draws the same points} -body {
+  expr {[ancor::bench::draw {{0.01 1.5}} 4 11] eq [ancor::bench::draw {{0.01 1.5}} 4 11]}
+} -result 1
+
+cleanupTests
