@@ -5,6 +5,9 @@ CORNER   ?= hot_low
 JOBS     ?= 4
 SAMPLE   := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2
 CELLS    ?= $(SAMPLE)
+# the CI sample's arcs: every delay arc, and one constraint table of each kind a cell
+SAMPLE_ARCS := */clock_to_* */clear */setup_rise */hold_fall */recovery */removal \
+               *dfrtp_1/pulse_clock_high *dlclkp_2/pulse_clock_low
 BUILD    := build
 # RUN = srun -c1 hands each corner to a batch scheduler
 RUN      ?=
@@ -17,9 +20,9 @@ lib:
 lib-reference:
 	$(MAKE) corner CORNER=tt_025C_1v80
 
-# the CI sample, one session a corner, side by side
+# the CI sample at both corners, side by side
 sample:
-	$(MAKE) -j2 corner-hot_low corner-tt_025C_1v80 CELLS="$(SAMPLE)"
+	$(MAKE) -j2 corner-hot_low corner-tt_025C_1v80 CELLS="$(SAMPLE)" ARCS="$(SAMPLE_ARCS)"
 
 corner-%:
 	$(MAKE) corner CORNER=$*
@@ -27,12 +30,12 @@ corner-%:
 # the sample's Liberty written again from the result cache, simulating nothing
 rewrite:
 	for corner in hot_low tt_025C_1v80; do \
-	  $(ANCOR) tools/characterise.tcl $$corner cached $(SAMPLE) && \
+	  ARCS="$(SAMPLE_ARCS)" $(ANCOR) tools/characterise.tcl $$corner cached $(SAMPLE) && \
 	  $(ANCOR) tools/merge.tcl $$corner || exit 1; \
 	done
 
 corner:
-	$(RUN) $(ANCOR) tools/characterise.tcl $(CORNER) $(JOBS) $(CELLS)
+	ARCS="$(ARCS)" $(RUN) $(ANCOR) tools/characterise.tcl $(CORNER) $(JOBS) $(CELLS)
 	$(ANCOR) tools/merge.tcl $(CORNER)
 
 test:

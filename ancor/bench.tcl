@@ -159,31 +159,33 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
   variable kinds
   set corner [ancor::corner_info $corner_name]
   set written [tables $library $cell_name]
+  set catalogue [lmap group [ancor::prepare_groups $cell_name $corner] {
+    expr {[dict get $group kind] eq "constraint" ? $group : [continue]}
+  }]
+
+  # every constraint table of the library, with the testbench that made it
   set groups {}
-  foreach group [ancor::prepare_groups $cell_name $corner] {
-    if {[dict get $group kind] ne "constraint"} {
-      continue
-    }
+  foreach table $written {
     set match {}
-    foreach table $written {
+    foreach group $catalogue {
       if {[dict get $table pin] eq [dict get $group pin] && [dict get $table related] eq [dict get $group related]
           && [dict get $table timing_type] eq [dict get $group timing_type]
           && [dict get $table table] eq [dict get $group table]} {
-        set match $table
+        set match $group
       }
     }
     if {$match eq ""} {
-      error "ancor: bench: $cell_name has no [dict get $group table] of [dict get $group name] in $library"
+      error "ancor: bench: no testbench for the [dict get $table table] of [dict get $table pin]\
+             ([dict get $table timing_type]) in $library"
     }
-    set points [draw [dict get $match axes] $points_per_table [expr {$seed + [llength $groups]}]]
+    set points [draw [dict get $table axes] $points_per_table [expr {$seed + [llength $groups]}]]
     set jobs_of_group {}
     foreach point $points {
-      set expected [expr {[ancor::grid::interpolate [dict get $match axes] [dict get $match values] $point] * 1e-9}]
+      set expected [expr {[ancor::grid::interpolate [dict get $table axes] [dict get $table values] $point] * 1e-9}]
       lappend jobs_of_group [ancor::bisect::job $point $expected $ancor::bisect::half_width 0]
     }
-    dict set group bench_jobs $jobs_of_group
-    dict set group bench_table $match
-    lappend groups $group
+    dict set match bench_jobs $jobs_of_group
+    lappend groups $match
   }
 
   # one session a table, the points as given

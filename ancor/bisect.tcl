@@ -61,7 +61,7 @@ proc ancor::bisect::trial_extent {testbench info} {
 
 # Control-loop lines that set a lane's trial offset and its trial edges; returns
 # {lines points} where points maps a pin to its trial PWL points
-proc ancor::bisect::trial_lines {lane testbench vdd trial_phase} {
+proc ancor::bisect::trial_lines {lane testbench vdd trial_phase steps} {
   variable reference_offset
   set lines {}
   lappend lines "  let rr = ${lane}_rramp\[run\]" "  let cr = ${lane}_cramp\[run\]"
@@ -70,7 +70,9 @@ proc ancor::bisect::trial_lines {lane testbench vdd trial_phase} {
   lappend lines "  let ${lane}_off = [format %.6g $reference_offset]"
   lappend lines "  if st eq 1" "    let ${lane}_off = ${lane}_lo" "  end"
   lappend lines "  if st eq 2" "    let ${lane}_off = ${lane}_hi" "  end"
-  lappend lines "  if st gt 2" "    let ${lane}_off = (${lane}_lo + ${lane}_hi) / 2" "  end"
+  lappend lines "  if (st gt 2) and (st lt [expr {$steps - 2}])" "    let ${lane}_off = (${lane}_lo + ${lane}_hi) / 2" "  end"
+  lappend lines "  if st eq [expr {$steps - 2}]" "    let ${lane}_off = ${lane}_lo" "  end"
+  lappend lines "  if st eq [expr {$steps - 1}]" "    let ${lane}_off = ${lane}_hi" "  end"
   lappend lines "  let ${lane}_c = p$trial_phase + clock_at"
 
   lassign [dict get $testbench trial] type clock data
@@ -104,7 +106,7 @@ proc ancor::bisect::trial_lines {lane testbench vdd trial_phase} {
 }
 
 # Control-loop lines after the run: the check, the bisection step, the result line
-proc ancor::bisect::check_lines {lane testbench vdd levels trial_phase results} {
+proc ancor::bisect::check_lines {lane testbench vdd levels trial_phase results steps} {
   variable pushout
   variable disturbance
   set half [format %.6g [expr {[dict get $levels output] * $vdd}]]
@@ -139,8 +141,8 @@ proc ancor::bisect::check_lines {lane testbench vdd levels trial_phase results} 
       error "ancor: unknown check '[dict get $testbench check]'"
     }
   }
-  lappend lines "  if st gt 2" "    if ${lane}_pass" "      let ${lane}_hi = ${lane}_off" "    else"\
-    "      let ${lane}_lo = ${lane}_off" "    end" "  end"
+  lappend lines "  if (st gt 2) and (st lt [expr {$steps - 2}])" "    if ${lane}_pass" "      let ${lane}_hi = ${lane}_off"\
+    "    else" "      let ${lane}_lo = ${lane}_off" "    end" "  end"
   lappend lines "  echo \"C \$&run $lane \$&st \$&${lane}_off \$&${lane}_pass \$&${lane}_d\" >> $results"
   return $lines
 }
@@ -166,11 +168,12 @@ proc ancor::bisect::clamp {type low high} {
   return [list $low $high]
 }
 
-# Outcome of one job from its result records {step offset pass delay}, in run order.
+# Outcome of one job from its result records {step offset pass delay}, in run order:
+# the reference, the two ends, the halvings, and the two ends of the last bracket again.
 # Returns {converged VALUE}, {widen REASON} or {failed REASON}.
 proc ancor::bisect::judge {job records steps type} {
   variable converged
-  if {[llength $records] != $steps} {
+  if {[llength $records] != $steps || $steps < 5} {
     return [list failed "[llength $records] of $steps trials reported"]
   }
   lassign [clamp $type {*}[job_bracket $job]] low high
@@ -184,13 +187,19 @@ proc ancor::bisect::judge {job records steps type} {
     return [list widen "bracket [format %.1f [expr {$low * 1e12}]] to [format %.1f [expr {$high * 1e12}]] ps\
                         does not fail and pass at its ends"]
   }
-  foreach record [lrange $records 3 end] {
+  foreach record [lrange $records 3 end-2] {
     lassign $record step offset pass
     if {$pass} {
       set high $offset
     } else {
       set low $offset
     }
+  }
+  lassign [lindex $records end-1] step low_offset low_pass
+  lassign [lindex $records end] step high_offset high_pass
+  if {$low_pass || !$high_pass || abs($low_offset - $low) > 1e-15 || abs($high_offset - $high) > 1e-15} {
+    return [list failed "the ends of its last bracket, [format %.2f [expr {$low * 1e12}]] and\
+                         [format %.2f [expr {$high * 1e12}]] ps, no longer fail and pass"]
   }
   if {$high - $low >= $converged} {
     return [list failed "bracket still [format %.2f [expr {($high - $low) * 1e12}]] ps wide"]

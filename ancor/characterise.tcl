@@ -2,10 +2,10 @@
 
 ancor::define_cmd_args "ancor::characterise" {corner [-cells cells] [-jobs count]\
                                                 [-out folder] [-cache folder] [-runs folder]\
-                                                [-command text] [-cache_only]}
+                                                [-command text] [-arcs names] [-cache_only]}
 
 proc ancor::characterise {args} {
-  ancor::parse_key_args "ancor::characterise" args keys {-cells -jobs -out -cache -runs -command}\
+  ancor::parse_key_args "ancor::characterise" args keys {-cells -jobs -out -cache -runs -command -arcs}\
     flags {-cache_only}
   if {[llength $args] != 1} {
     error "ancor::characterise: one corner name is needed"
@@ -24,9 +24,18 @@ proc ancor::characterise {args} {
                      : "ancor::characterise $corner_name -cells {$cells}"}]
 
   # Groups and their cache keys
+  # -arcs keeps only the named groups (CELL/ARC, with * allowed)
+  set patterns [expr {[info exists keys(-arcs)] ? $keys(-arcs) : {*}}]
   set groups {}
   foreach cell $cells {
-    lappend groups {*}[ancor::prepare_groups $cell $corner]
+    foreach group [ancor::prepare_groups $cell $corner] {
+      foreach pattern $patterns {
+        if {[string match $pattern [dict get $group id]]} {
+          lappend groups $group
+          break
+        }
+      }
+    }
   }
   set results {}
   set missing {}

@@ -247,7 +247,8 @@ proc ancor::session::pass_deck {state pass} {
     set constraint [dict exists $testbench trial]
     lappend lines "  let load = ${lane}_load\[run\]" "  alter c${lane}load = \$&load"
     if {$constraint} {
-      lassign [ancor::bisect::trial_lines $lane $testbench $vdd $ancor::arcs::trial_phase] trial_lines trial_points
+      lassign [ancor::bisect::trial_lines $lane $testbench $vdd $ancor::arcs::trial_phase\
+                 [dict get $state steps]] trial_lines trial_points
       lappend lines {*}$trial_lines
     } else {
       lappend lines "  let ramp = ${lane}_ramp\[run\]"
@@ -301,7 +302,7 @@ proc ancor::session::pass_deck {state pass} {
     set testbench [lane_testbench $state $lane]
     if {[dict exists $testbench trial]} {
       lappend lines {*}[ancor::bisect::check_lines $lane $testbench $vdd $levels\
-                          $ancor::arcs::trial_phase $results]
+                          $ancor::arcs::trial_phase $results [dict get $state steps]]
       continue
     }
     set fields [list R \$&run $lane]
@@ -435,7 +436,8 @@ proc ancor::session::assign {stateVar} {
     dict set group pending $points
     dict set state groups $group_id $group
   }
-  set steps [expr {$width > 0 ? 3 + [ancor::bisect::halvings $width] : 0}]
+  # reference, two ends, the halvings, and the last bracket's two ends again
+  set steps [expr {$width > 0 ? 5 + [ancor::bisect::halvings $width] : 0}]
   dict set state steps $steps
   dict for {lane record} [dict get $state lanes] {
     lassign $record group_id testbench_index

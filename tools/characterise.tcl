@@ -1,16 +1,21 @@
 # make corner: characterise CELLS at CORNER with JOBS sessions; "cached" as JOBS
-# writes the Liberty from the result cache and simulates nothing
+# writes the Liberty from the result cache and simulates nothing. ARCS, when set in the
+# environment, keeps only the named arcs (the CI sample).
 lassign $argv corner jobs
 set cells [lrange $argv 2 end]
 set options {}
+if {[info exists env(ARCS)] && $env(ARCS) ne ""} {
+  lappend options -arcs $env(ARCS)
+}
 if {$jobs eq "cached"} {
   set jobs 1
-  set options -cache_only
+  lappend options -cache_only
 }
-set command "make lib (ancor::characterise $corner -jobs $jobs -cells {$cells})"
-if {$corner eq "tt_025C_1v80"} {
-  set command "make lib-reference (ancor::characterise $corner -jobs $jobs -cells {$cells})"
+set target [expr {$corner eq "tt_025C_1v80" ? "make lib-reference" : "make lib"}]
+if {[info exists env(ARCS)] && $env(ARCS) ne ""} {
+  set target "make sample"
 }
+set command "$target (ancor::characterise $corner -cells {$cells} $options)"
 set written [ancor::characterise $corner -cells $cells -jobs $jobs -command $command {*}$options]
 if {[llength $written] != [llength $cells]} {
   ancor::warn "[expr {[llength $cells] - [llength $written]}] of [llength $cells] cells left out at $corner"
