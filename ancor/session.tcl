@@ -204,11 +204,9 @@ proc ancor::session::pass_deck {state pass} {
       incr index
     }
   }
-  # every vector gets one spare value, because ngspice makes a one-value vector a
-  # scalar that cannot be indexed
-  lappend lines "compose tstop values $stops 0" "compose pre values $pres 0"
+  lappend lines {*}[vector_lines tstop $stops] {*}[vector_lines pre $pres]
   dict for {index starts} $phases {
-    lappend lines "compose phase$index values $starts 0"
+    lappend lines {*}[vector_lines phase$index $starts]
   }
   dict for {lane record} $lanes {
     set columns {}
@@ -227,7 +225,7 @@ proc ancor::session::pass_deck {state pass} {
       }
     }
     dict for {name values} $columns {
-      lappend lines "compose ${lane}_$name values $values 0"
+      lappend lines {*}[vector_lines ${lane}_$name $values]
     }
   }
 
@@ -350,6 +348,23 @@ proc ancor::session::pass_deck {state pass} {
   lappend lines "source [file join [dict get $state folder] pass_[expr {$pass + 1}].cir]"
   lappend lines .endc
   return [join $lines \n]\n
+}
+
+# Control lines that make a vector. Every vector gets one spare value, because ngspice
+# makes a one-value vector a scalar that cannot be indexed. A long compose line is
+# dropped without a word (seen at 13,000 characters), so long vectors are set element
+# by element.
+proc ancor::session::vector_lines {name values} {
+  if {[llength $values] <= 100} {
+    return [list "compose $name values [join $values] 0"]
+  }
+  set lines [list "let $name = vector([expr {[llength $values] + 1}])"]
+  set index 0
+  foreach value $values {
+    lappend lines "let $name\[$index\] = $value"
+    incr index
+  }
+  return $lines
 }
 
 proc ancor::session::planner_command {state pass} {

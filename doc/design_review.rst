@@ -61,7 +61,7 @@ The plan was reviewed before any design work, and every fault found was fixed in
 Second review of the plan
 -------------------------
 
-A second review of the plan found four more cases. Their rules are part of the plan, but none of them is built in this work, and each stands on the pending list.
+A second review of the plan found four more cases. Cases a and d came with the constraint work and are built. Cases b and c stand on the pending list until reduction and correlation are built.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ A second review of the plan found four more cases. Their rules are part of the p
    * - a
      - A hold found with no CLK to Q pushout limit comes out too small.
      - The constraint work adds a 10 % CLK to Q (or CLK to GCLK) pushout check to every hold trial whose output switches, against a reference with the data edge 2 ns after the clock.
-     - Not built yet, listed as pending
+     - Built. The hold trials of dfrtp_1 (D rising and falling) and the falling-GATE hold of dlclkp_2 fail on a 10 % pushout. ``tests/second.test`` judges dfrtp_1's two boundary hold trials off their waveforms: at -27.15 ps CLK to Q is 238.2 ps against a 216.1 ps reference and fails, at -26.95 ps it is 237.0 ps and passes.
    * - b
      - The two-pole fit is unstable for a sink tapped 56 to 62 % along a uniform wire. The moments m1 = -0.42, m2 = 0.1694 and m3 = -0.0686 give a positive pole near +24.5.
      - Reduction takes both poles from the first four driving-point admittance moments, which are real and negative for an RC tree, and matches only the residues per sink.
@@ -86,4 +86,24 @@ A second review of the plan found four more cases. Their rules are part of the p
    * - d
      - No check holds the min_pulse_width tables to 5 ps.
      - The constraint bench includes every min_pulse_width table, with fresh bisections at unseen slews for each pulse polarity and a ``[[spec]]`` row at 5 ps.
-     - Not built yet, listed as pending
+     - Built. The bench bisects every constraint table of the written library, pulse widths included, and ``[[spec]]`` rows hold the worst pulse error of each cell to 5 ps.
+
+Constraint sessions
+-------------------
+
+Building the constraints showed a case that the plan had not priced, so it is kept here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - Fourteen constraint lanes in one circuit at hot_low: a trial cost 1.8 s a lane, against 0.23 s for the same lane alone. Each lane's bisection moves its own data edge, so the short time steps around edges never fall together, and a corner's constraints would have taken hours. Delay lanes, whose edges are placed in shared phases, cost 0.86 s a lane run against 0.5 s alone.
+     - Breaks CI time
+     - Every constraint table runs in a session of its own, which still reads the models once and runs all its passes in one ngspice process. Delay arcs keep their shared sessions. At most ``-jobs`` sessions run at a time, and the CI sample builds one constraint table of each kind a cell, while ``make lib`` builds them all.
+     - The session times in ``doc/reports/constraints.md``; CI prints each step's wall time.

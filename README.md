@@ -1,6 +1,8 @@
 # ANCOR
 
-ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit does not ship, for delay-calculator work. It is a Tcl package that runs inside OpenSTA's `sta` shell. It writes testbenches from the cell netlists of the kit, runs them in ngspice 45 batch sessions with every sweep inside the ngspice control loop, and writes one Liberty file per cell and corner, which `make` merges into a corner library.
+ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit does not ship, for delay-calculator work. It is a Tcl package that runs inside OpenSTA's `sta` shell. It writes testbenches from the cell netlists of the kit, runs them in ngspice 45 batch sessions with every sweep and every bisection inside the ngspice control loop, and writes one Liberty file per cell and corner, which `make` merges into a corner library.
+
+Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound. Setup, hold, recovery, removal and pulse-width tables come from bisection on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
 
 The design is described in the ANCOR architecture and the request in the ANCOR specification. `doc/design_review.rst` keeps the review of the plan.
 
@@ -24,13 +26,13 @@ ancor::corner hot_low -process tt -vdd 1.62 -temp 125
 ancor::characterise hot_low -cells {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2} -jobs 2
 ```
 
-`help ancor::corner` and `help ancor::characterise` list the options. `-jobs N` splits the cells over N ngspice sessions, one core each. Results are kept under `build/cache/`, keyed by the SHA-1 of each testbench, so a second run simulates only what changed.
+`help ancor::corner` and `help ancor::characterise` list the options. `-jobs N` runs up to N ngspice sessions at a time, one core each (`make` uses `JOBS=4` a corner). Results are kept under `build/cache/`, keyed by the SHA-1 of each testbench, so a second run simulates only what changed.
 
 | command | does |
 | --- | --- |
 | `make lib` | all cells at hot_low |
 | `make lib-reference` | all cells at tt_025C_1v80 |
-| `make sample` | the CI sample (dfrtp_1, dlclkp_2) at both corners, side by side |
+| `make sample` | the CI sample at both corners, side by side: every delay arc of dfrtp_1 and dlclkp_2 and one constraint table of each kind a cell |
 | `make rewrite` | the sample's Liberty again from the cache, with no simulation |
 | `make test` | the unit tests (tcltest) |
 | `make signoff` | `signoff run signoff/ancor.toml` |
@@ -45,6 +47,10 @@ make check
 ```
 
 It runs the unit tests, characterises the CI sample afresh at both corners, runs `signoff run signoff/ancor.toml` whole, checks that no accuracy gate stands on `signoff/pending`, prints that list and each step's wall time, and ends with a line `N passed, N failed`. A unit test that fails and is listed in `tests/misses` is reported as a known miss and does not fail the run.
+
+The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It bisects every constraint table of the library afresh at four slew pairs drawn with a fixed seed, clear of every index and check point, and prints the worst error of each kind against the table's interpolation and the count of points that did not converge. `[[spec]]` rows hold the worst to 5 ps and the count to 0.
+
+The full libraries (`make lib` and `make lib-reference`) are signed off with `signoff run signoff/ancor-full.toml`, which adds nothing to the CI configuration but runs on every arc. Its report is committed under `doc/reports/`.
 
 The sign-off is the machine's `signoff` command, which the project needs and does not reimplement. It reads the libraries with OpenSTA and Yosys, simulates the cells again in ngspice and compares the tables, and plants the faults of `tests/faults/` in a copy of the project. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, which also lists every part of the specification not built yet.
 
