@@ -76,4 +76,26 @@ test session-crash {a crashed ngspice fails every arc of its session with the la
   set ancor::session::ngspice $saved
 } -result {{} 1 0}
 
+
+# ngspice drops a long compose line without a word: a vector of 1,200 values must still
+# read back whole
+test vector-lines-long {a long control vector reads back in ngspice, negative values too} -body {
+  set folder [file join [pwd] build test-vector]
+  file delete -force $folder
+  file mkdir $folder
+  set values {}
+  for {set index 0} {$index < 1200} {incr index} {
+    lappend values [format %.15g [expr {1e-8 + $index * 1e-13 - 5e-9}]]
+  }
+  lset values 7 -2.5e-11
+  set lines [list "* vector" "v1 a 0 1" .control "compose x values 5 6 7" \
+               {*}[ancor::session::vector_lines x $values] \
+               "let last = x\[1199\]" "let seventh = x\[7\]" "let n = length(x)" \
+               "echo \"read \$&last \$&seventh \$&n\"" .endc .end]
+  ancor::session::write_file [file join $folder deck.cir] [join $lines \n]\n
+  set output [exec sh -c "cd $folder && ngspice -b deck.cir 2>&1"]
+  regexp {read (\S+) (\S+) (\S+)} $output -> last seventh count
+  list [expr {abs($last - [lindex $values end]) < 1e-15}] [expr {abs($seventh + 2.5e-11) < 1e-16}] $count
+} -result {1 1 1201}
+
 cleanupTests
