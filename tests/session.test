@@ -93,7 +93,8 @@ test vector-lines-long {a long control vector reads back in ngspice, negative va
                "let last = x\[1199\]" "let seventh = x\[7\]" "let n = length(x)" \
                "echo \"read \$&last \$&seventh \$&n\"" .endc .end]
   ancor::session::write_file [file join $folder deck.cir] [join $lines \n]\n
-  set output [exec sh -c "cd $folder && ngspice -b deck.cir 2>&1"]
+  # the deck runs no analysis, so ngspice ends with an error status after the echo
+  catch {exec sh -c "cd $folder && ngspice -b deck.cir 2>&1"} output
   regexp {read (\S+) (\S+) (\S+)} $output -> last seventh count
   list [expr {abs($last - [lindex $values end]) < 1e-15}] [expr {abs($seventh + 2.5e-11) < 1e-16}] $count
 } -result {1 1 1201}
