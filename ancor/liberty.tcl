@@ -19,10 +19,6 @@ proc ancor::liberty::number {value} {
   return [format %.7f $value]
 }
 
-proc ancor::liberty::value_text {value} {
-  return $value
-}
-
 proc ancor::liberty::quoted_list {values} {
   return "\"[join [lmap value $values {number $value}] {, }]\""
 }

@@ -915,10 +915,7 @@ proc ancor::session::start {folder} {
   chan configure $channel -blocking 0 -buffering line
   set running($folder) [dict create channel $channel log $log printed 0 done 0]
   chan event $channel readable [list ancor::session::read_output $folder]
-  cd_restore
 }
-
-proc ancor::session::cd_restore {} {}
 
 proc ancor::session::read_output {folder} {
   variable running
