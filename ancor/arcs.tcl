@@ -133,6 +133,7 @@ proc ancor::arcs::dlclkp_groups {cell} {
 #   capture OUT EDGE TRIG TRIG_EDGE: OUT switches to its new level, and TRIG to OUT is
 #     no more than 10 % longer than with the constrained edge 2 ns away
 #   stand OUT LEVEL: OUT stays within 10 % of the swing of LEVEL
+#   stand_after OUT LEVEL: the same from the pulse's second edge on
 namespace eval ancor::arcs {
   variable trial_phase 4
 }
@@ -185,13 +186,22 @@ proc ancor::arcs::dfrtp_constraints {cell} {
     [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} {}\
        {after {CLK rise} {RESET_B rise}} {stand Q 0}]]
 
-  # pulse widths: CLK high and low must still capture D, RESET_B low must clear Q
-  lappend groups [constraint $cell pulse_clock_high CLK CLK Q min_pulse_width rise_constraint single 0.3e-9\
+  # pulse widths: CLK high and low must still capture D at either level, RESET_B low
+  # must clear Q
+  set high_pulse [constraint $cell pulse_clock_high CLK CLK Q min_pulse_width rise_constraint single 0.3e-9\
     [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} $q_low\
        {pulse {CLK rise}} {capture Q rise CLK rise}]]
-  lappend groups [constraint $cell pulse_clock_low CLK CLK Q min_pulse_width fall_constraint single 0.3e-9\
+  dict lappend high_pulse testbenches \
+    [trial_testbench "D=0" {CLK 0 D 1 RESET_B 0} [concat $q_high {{short {{D 0 fixed}}}}]\
+       {pulse {CLK rise}} {capture Q fall CLK rise}]
+  lappend groups $high_pulse
+  set low_pulse [constraint $cell pulse_clock_low CLK CLK Q min_pulse_width fall_constraint single 0.3e-9\
     [trial_testbench "D=1" {CLK 0 D 0 RESET_B 0} [concat $q_low {{settle {{CLK 1 fixed}}} {short {{D 1 fixed}}}}]\
        {pulse {CLK fall}} {capture Q rise CLK rise}]]
+  dict lappend low_pulse testbenches \
+    [trial_testbench "D=0" {CLK 0 D 1 RESET_B 0} {{short {{RESET_B 1 fixed}}} {settle {{CLK 1 fixed}}} {short {{D 0 fixed}}}}\
+       {pulse {CLK fall}} {capture Q fall CLK rise}]
+  lappend groups $low_pulse
   lappend groups [constraint $cell pulse_reset_low RESET_B RESET_B Q min_pulse_width fall_constraint single 0.3e-9\
     [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} $q_high\
        {pulse {RESET_B fall}} {capture Q fall RESET_B fall}]]
@@ -214,10 +224,14 @@ proc ancor::arcs::dlclkp_constraints {cell} {
   lappend groups [constraint $cell hold_fall GATE CLK GCLK hold_rising fall_constraint pair 0.0\
     [trial_testbench "" {CLK 0 GATE 0} {{short {{GATE 1 fixed}}}}\
        {after {CLK rise} {GATE fall}} {capture GCLK rise CLK rise}]]
-  # pulse width: CLK low must be long enough for the latch to take GATE
-  lappend groups [constraint $cell pulse_clock_low CLK CLK GCLK min_pulse_width fall_constraint single 0.3e-9\
-    [trial_testbench "" {CLK 0 GATE 0} {{settle {{CLK 1 fixed}}} {short {{GATE 1 fixed}}}}\
+  # pulse width: CLK low must be long enough for the latch to take GATE at either level
+  set low_pulse [constraint $cell pulse_clock_low CLK CLK GCLK min_pulse_width fall_constraint single 0.3e-9\
+    [trial_testbench "GATE=1" {CLK 0 GATE 0} {{settle {{CLK 1 fixed}}} {short {{GATE 1 fixed}}}}\
        {pulse {CLK fall}} {capture GCLK rise CLK rise}]]
+  dict lappend low_pulse testbenches \
+    [trial_testbench "GATE=0" {CLK 0 GATE 1} {{settle {{CLK 1 fixed}}} {short {{GATE 0 fixed}}}}\
+       {pulse {CLK fall}} {stand_after GCLK 0}]
+  lappend groups $low_pulse
   return $groups
 }
 

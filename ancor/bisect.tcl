@@ -127,13 +127,14 @@ proc ancor::bisect::check_lines {lane testbench vdd levels trial_phase results s
       set final [expr {$edge eq "rise" ? "${lane}_v gt $high" : "${lane}_v lt $low"}]
       lappend lines "  let ${lane}_pass = ($final) and (${lane}_d le [format %.6g [expr {1 + $pushout}]] * ${lane}_ref)"
     }
-    stand {
+    stand - stand_after {
       lassign [dict get $testbench check] kind out level
+      set from [expr {$kind eq "stand" ? "p$trial_phase" : "${lane}_t2"}]
       if {$level} {
-        lappend lines "  let ${lane}_d = 0" "  meas tran ${lane}_d min v($output_node) from=\$&p$trial_phase to=\$&tend"
+        lappend lines "  let ${lane}_d = 0" "  meas tran ${lane}_d min v($output_node) from=\$&$from to=\$&tend"
         lappend lines "  let ${lane}_pass = ${lane}_d gt $high"
       } else {
-        lappend lines "  let ${lane}_d = $vdd" "  meas tran ${lane}_d max v($output_node) from=\$&p$trial_phase to=\$&tend"
+        lappend lines "  let ${lane}_d = $vdd" "  meas tran ${lane}_d max v($output_node) from=\$&$from to=\$&tend"
         lappend lines "  let ${lane}_pass = ${lane}_d lt $low"
       }
     }

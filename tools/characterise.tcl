@@ -12,10 +12,11 @@ if {$jobs eq "cached"} {
   lappend options -cache_only
 }
 set target [expr {$corner eq "tt_025C_1v80" ? "make lib-reference" : "make lib"}]
+set command "$target (ancor::characterise $corner -cells {$cells})"
 if {[info exists env(ARCS)] && $env(ARCS) ne ""} {
-  set target "make sample"
+  # the arc patterns hold "*/", which would end the Liberty comment that names the command
+  set command "make sample (ancor::characterise $corner -cells {$cells} -arcs SAMPLE_ARCS of the Makefile)"
 }
-set command "$target (ancor::characterise $corner -cells {$cells} $options)"
 set written [ancor::characterise $corner -cells $cells -jobs $jobs -command $command {*}$options]
 if {[llength $written] != [llength $cells]} {
   ancor::warn "[expr {[llength $cells] - [llength $written]}] of [llength $cells] cells left out at $corner"
