@@ -73,7 +73,7 @@ proc ancor::bisect::trial_lines {lane testbench vdd trial_phase steps} {
   lappend lines "  if (st gt 2) and (st lt [expr {$steps - 2}])" "    let ${lane}_off = (${lane}_lo + ${lane}_hi) / 2" "  end"
   lappend lines "  if st eq [expr {$steps - 2}]" "    let ${lane}_off = ${lane}_lo" "  end"
   lappend lines "  if st eq [expr {$steps - 1}]" "    let ${lane}_off = ${lane}_hi" "  end"
-  lappend lines "  let ${lane}_c = p$trial_phase + clock_at"
+  lappend lines "  let ${lane}_c = p$trial_phase + clock_at$trial_phase"
 
   lassign [dict get $testbench trial] type clock data
   lassign $clock clock_pin clock_edge

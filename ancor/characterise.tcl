@@ -204,6 +204,10 @@ proc ancor::cache_key {group corner} {
                  $ancor::bisect::widenings $ancor::bisect::resolution $ancor::bisect::converged \
                  $ancor::bisect::load $ancor::bisect::bound] \
     thresholds [ancor::session::thresholds]]
+  # side states of a constraint table run one after another in their own trial phases
+  if {[dict get $group kind] eq "constraint" && [llength [dict get $group testbenches]] > 1} {
+    lappend text side_states serial
+  }
   return [sha1::sha1 -hex $text]
 }
 

@@ -128,12 +128,15 @@ proc ancor::session::phase_lengths {testbench info} {
 
 # Phase starts of a run, shared by every lane: phase k lasts as long as the longest
 # phase k of any lane. Lanes place like edges in like phases, so the short time steps
-# around their edges fall together. Every constraint lane puts its clock edge at the
-# same time, pre into the trial phase. Returns {starts pre}.
+# around their edges fall together. A constraint lane has a trial phase of its own,
+# because its edges move with its bracket; a lane in lockstep with moving edges reads
+# a few femtoseconds differently with each run's company, which is enough to flip a
+# trial within the last bracket. Returns {starts pres}, pres mapping a trial phase to
+# the time of its clock edge from the phase start.
 proc ancor::session::run_phases {state run} {
   set slots {}
-  set pre 0
-  set post 0
+  set pres {}
+  set posts {}
   dict for {lane record} [dict get $state lanes] {
     set info [lane_info $state $lane $run]
     set testbench [lane_testbench $state $lane]
@@ -147,17 +150,19 @@ proc ancor::session::run_phases {state run} {
       incr index
     }
     if {[dict get $info kind] eq "constraint"} {
+      set trial [trial_slot $state $lane]
       lassign [ancor::bisect::trial_extent $testbench $info] lane_pre lane_post
-      set pre [expr {max($pre, $lane_pre)}]
-      set post [expr {max($post, $lane_post)}]
+      foreach {name value} [list pres $lane_pre posts $lane_post] {
+        set have [expr {[dict exists [set $name] $trial] ? [dict get [set $name] $trial] : 0}]
+        dict set $name $trial [expr {max($have, $value)}]
+      }
     }
   }
-  if {$pre > 0} {
-    set trial $ancor::arcs::trial_phase
+  dict for {trial pre} $pres {
     while {[llength $slots] <= $trial} {
       lappend slots 0
     }
-    lset slots $trial [expr {max([lindex $slots $trial], $pre + $post)}]
+    lset slots $trial [expr {max([lindex $slots $trial], $pre + [dict get $posts $trial])}]
   }
   set starts {0}
   set time 0
@@ -165,7 +170,13 @@ proc ancor::session::run_phases {state run} {
     set time [expr {$time + $length}]
     lappend starts $time
   }
-  return [list $starts $pre]
+  return [list $starts $pres]
+}
+
+# The trial phase of a constraint lane: one after another for the side states of a table
+proc ancor::session::trial_slot {state lane} {
+  lassign [dict get $state lanes $lane] group_id testbench_index
+  return [expr {$ancor::arcs::trial_phase + $testbench_index}]
 }
 
 proc ancor::session::need {slew load} {
@@ -193,18 +204,30 @@ proc ancor::session::pass_deck {state pass} {
   # Run vectors
   set stops {}
   set phases {}
-  set pres {}
+  set clock_times {}
+  set trial_slots {}
+  dict for {lane record} $lanes {
+    if {[dict exists [lane_testbench $state $lane] trial]} {
+      lappend trial_slots [trial_slot $state $lane]
+    }
+  }
+  set trial_slots [lsort -unique -integer $trial_slots]
   for {set run 0} {$run < $runs} {incr run} {
-    lassign [run_phases $state $run] starts pre
+    lassign [run_phases $state $run] starts pres
     lappend stops [format %.6g [expr {[lindex $starts end] + 0.2e-9}]]
-    lappend pres [format %.6g $pre]
+    foreach slot $trial_slots {
+      dict lappend clock_times $slot [format %.6g [dict get $pres $slot]]
+    }
     set index 0
     foreach start $starts {
       dict lappend phases $index [format %.6g $start]
       incr index
     }
   }
-  lappend lines {*}[vector_lines tstop $stops] {*}[vector_lines pre $pres]
+  lappend lines {*}[vector_lines tstop $stops]
+  dict for {slot values} $clock_times {
+    lappend lines {*}[vector_lines pre$slot $values]
+  }
   dict for {index starts} $phases {
     lappend lines {*}[vector_lines phase$index $starts]
   }
@@ -234,7 +257,10 @@ proc ancor::session::pass_deck {state pass} {
       lappend lines "let ${lane}_ref = 1" "let ${lane}_lo = 0" "let ${lane}_hi = 0"
     }
   }
-  lappend lines "let run = 0" "while run < $runs" "  let stop = tstop\[run\]" "  let clock_at = pre\[run\]"
+  lappend lines "let run = 0" "while run < $runs" "  let stop = tstop\[run\]"
+  foreach slot [dict keys $clock_times] {
+    lappend lines "  let clock_at$slot = pre$slot\[run\]"
+  }
   lappend lines "  let tend = stop - 0.1e-9"
   foreach index [dict keys $phases] {
     lappend lines "  let p$index = phase$index\[run\]"
@@ -245,7 +271,7 @@ proc ancor::session::pass_deck {state pass} {
     set constraint [dict exists $testbench trial]
     lappend lines "  let load = ${lane}_load\[run\]" "  alter c${lane}load = \$&load"
     if {$constraint} {
-      lassign [ancor::bisect::trial_lines $lane $testbench $vdd $ancor::arcs::trial_phase\
+      lassign [ancor::bisect::trial_lines $lane $testbench $vdd [trial_slot $state $lane]\
                  [dict get $state steps]] trial_lines trial_points
       lappend lines {*}$trial_lines
     } else {
@@ -300,7 +326,7 @@ proc ancor::session::pass_deck {state pass} {
     set testbench [lane_testbench $state $lane]
     if {[dict exists $testbench trial]} {
       lappend lines {*}[ancor::bisect::check_lines $lane $testbench $vdd $levels\
-                          $ancor::arcs::trial_phase $results [dict get $state steps]]
+                          [trial_slot $state $lane] $results [dict get $state steps]]
       continue
     }
     set fields [list R \$&run $lane]
