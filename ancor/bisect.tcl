@@ -9,6 +9,7 @@ namespace eval ancor::bisect {
   variable widenings 3
   variable resolution 0.25e-12
   variable converged 0.5e-12
+  variable recheck_margin 0.5e-12
   variable load 0.5e-15
   variable bound {0.0 5e-12}
 }
@@ -63,6 +64,7 @@ proc ancor::bisect::trial_extent {testbench info} {
 # {lines points} where points maps a pin to its trial PWL points
 proc ancor::bisect::trial_lines {lane testbench vdd trial_phase steps} {
   variable reference_offset
+  variable recheck_margin
   set lines {}
   lappend lines "  let rr = ${lane}_rramp\[run\]" "  let cr = ${lane}_cramp\[run\]"
   lappend lines "  let st = ${lane}_step\[run\]"
@@ -71,8 +73,9 @@ proc ancor::bisect::trial_lines {lane testbench vdd trial_phase steps} {
   lappend lines "  if st eq 1" "    let ${lane}_off = ${lane}_lo" "  end"
   lappend lines "  if st eq 2" "    let ${lane}_off = ${lane}_hi" "  end"
   lappend lines "  if (st gt 2) and (st lt [expr {$steps - 2}])" "    let ${lane}_off = (${lane}_lo + ${lane}_hi) / 2" "  end"
-  lappend lines "  if st eq [expr {$steps - 2}]" "    let ${lane}_off = ${lane}_lo" "  end"
-  lappend lines "  if st eq [expr {$steps - 1}]" "    let ${lane}_off = ${lane}_hi" "  end"
+  # the last bracket's ends again, one margin outside it (see judge)
+  lappend lines "  if st eq [expr {$steps - 2}]" "    let ${lane}_off = ${lane}_lo - [format %.6g $recheck_margin]" "  end"
+  lappend lines "  if st eq [expr {$steps - 1}]" "    let ${lane}_off = ${lane}_hi + [format %.6g $recheck_margin]" "  end"
   lappend lines "  let ${lane}_c = p$trial_phase + clock_at$trial_phase"
 
   lassign [dict get $testbench trial] type clock data
@@ -171,9 +174,12 @@ proc ancor::bisect::clamp {type low high} {
 
 # Outcome of one job from its result records {step offset pass delay}, in run order:
 # the reference, the two ends, the halvings, and the two ends of the last bracket again.
-# Returns {converged VALUE}, {widen REASON} or {failed REASON}.
+# The ends are run again 0.5 ps outside the bracket, because a trial inside it can flip
+# with the few femtoseconds that the other lanes' edges move it; a cell that passes and
+# fails at random still shows. Returns {converged VALUE}, {widen REASON} or {failed REASON}.
 proc ancor::bisect::judge {job records steps type} {
   variable converged
+  variable recheck_margin
   if {[llength $records] != $steps || $steps < 5} {
     return [list failed "[llength $records] of $steps trials reported"]
   }
@@ -198,7 +204,8 @@ proc ancor::bisect::judge {job records steps type} {
   }
   lassign [lindex $records end-1] step low_offset low_pass
   lassign [lindex $records end] step high_offset high_pass
-  if {$low_pass || !$high_pass || abs($low_offset - $low) > 1e-15 || abs($high_offset - $high) > 1e-15} {
+  if {$low_pass || !$high_pass || abs($low_offset - ($low - $recheck_margin)) > 1e-15
+      || abs($high_offset - ($high + $recheck_margin)) > 1e-15} {
     return [list failed "the ends of its last bracket, [format %.2f [expr {$low * 1e12}]] and\
                          [format %.2f [expr {$high * 1e12}]] ps, no longer fail and pass"]
   }

@@ -202,7 +202,7 @@ proc ancor::cache_key {group corner} {
     bisection [list $ancor::bisect::reference_offset $ancor::bisect::pushout \
                  $ancor::bisect::disturbance $ancor::bisect::half_width $ancor::bisect::widen_factor \
                  $ancor::bisect::widenings $ancor::bisect::resolution $ancor::bisect::converged \
-                 $ancor::bisect::load $ancor::bisect::bound] \
+                 $ancor::bisect::load $ancor::bisect::bound $ancor::bisect::recheck_margin] \
     thresholds [ancor::session::thresholds]]
   # side states of a constraint table run one after another in their own trial phases
   if {[dict get $group kind] eq "constraint" && [llength [dict get $group testbenches]] > 1} {

@@ -15,7 +15,8 @@ test judge-converged {a bracket halved below 0.5 ps gives its passing end} -body
     lappend records [list $step $offset $pass 2e-10]
     if {$pass} {set high $offset} else {set low $offset}
   }
-  lappend records [list [llength $records] $low 0 2e-10] [list [expr {[llength $records] + 1}] $high 1 2e-10]
+  lappend records [list [llength $records] [expr {$low - 0.5e-12}] 0 2e-10] \
+    [list [expr {[llength $records] + 1}] [expr {$high + 0.5e-12}] 1 2e-10]
   lassign [ancor::bisect::judge $job $records [llength $records] before] outcome value
   list $outcome [expr {$value >= $truth && $value - $truth < 0.5e-12}]
 } -result {converged 1}
@@ -32,7 +33,7 @@ test judge-reference-fails {a failing reference trial leaves the point undecided
 
 test judge-ends-change {last-bracket ends that no longer fail and pass leave the point undecided} -body {
   ancor::bisect::judge $job {{0 2e-9 1 0} {1 50e-12 0 0} {2 150e-12 1 0} {3 100e-12 1 0}
-                             {4 50e-12 1 0} {5 100e-12 1 0}} 6 before
+                             {4 49.5e-12 1 0} {5 100.5e-12 1 0}} 6 before
 } -result {failed {the ends of its last bracket, 50.00 and 100.00 ps, no longer fail and pass}}
 
 test judge-missing-trial {a trial with no result line fails} -body {
