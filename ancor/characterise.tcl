@@ -49,15 +49,20 @@ proc ancor::characterise {args} {
   }
   ancor::note "$corner_name: [llength $groups] arcs, [expr {[llength $groups] - [llength $missing]}]\
                from the cache, [llength $missing] to simulate"
-  if {[info exists flags(-cache_only)] && [llength $missing]} {
-    error "ancor::characterise $corner_name: -cache_only, and [join [lmap group $missing {dict get $group id}] {, }] are not cached"
+  # -cache_only simulates nothing: an arc that is not cached (its characterisation
+  # failed, or never ran) is left out as it was when the cache was filled
+  set failures {}
+  if {[info exists flags(-cache_only)]} {
+    foreach group $missing {
+      dict set failures [dict get $group id] "not in the result cache, so left out"
+    }
+    set missing {}
   }
 
   # Sessions: the delay arcs of a cell share one, and every constraint table has one of
   # its own, because its trial edges move with its bracket and cannot line up with
   # other lanes' (a trial cost 0.23 s alone and 1.8 s among 14 lanes). At most -jobs
   # sessions run at a time.
-  set failures {}
   if {[llength $missing]} {
     set shares {}
     foreach group $missing {
