@@ -107,3 +107,8 @@ Building the constraints showed a case that the plan had not priced, so it is ke
      - Breaks CI time
      - Every constraint table runs in a session of its own, which still reads the models once and runs all its passes in one ngspice process. Delay arcs keep their shared sessions. At most ``-jobs`` sessions run at a time, and the CI sample builds one constraint table of each kind a cell, while ``make lib`` builds them all.
      - The session times in ``doc/reports/constraints.md``; CI prints each step's wall time.
+   * - 11
+     - dlclkp_2's CLK pulse width with GATE high and GATE low as two lanes of one session: the re-run of the last bracket's ends (615.40 ps failing, 615.60 ps passing) flipped, because each lane's trial moved the other's time steps by femtoseconds, and the point was left out although the cell is deterministic.
+     - Makes figures wrong (arcs left out for no fault of the cell)
+     - The side states of a table run their trials one after another in their own phases of each run, and the last bracket's ends are run again 0.5 ps outside the bracket. A cell that passes and fails at random still fails this check.
+     - ``tests/random.test`` (a stand-in flop with a random output is left out and named); ``tests/bisect.test`` (ends that no longer fail and pass).

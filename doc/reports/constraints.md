@@ -1,0 +1,61 @@
+# Constraints of dfrtp_1 and dlclkp_2
+
+Each constraint table is found by bisection on its trial inside one ngspice session of its own, and refined by passes until a one-third check point in every interval is within 2.5 ps of bilinear interpolation, for at most four levels. The first pass of a table finds its first kit point alone. Every later point starts from a bracket of 100 ps around its nearest found neighbour, which is widened four times over when its ends do not fail and pass. A point takes a reference trial, the two ends, nine halvings (more for a widened bracket) and the two ends of the last bracket run again 0.5 ps outside it.
+
+## CI sample
+
+The figures below come from `make sample` with `JOBS=4` (four sessions at a time for each corner, so eight ngspice processes on this 8-core machine), run from an empty cache. It took 21 min 44 s of wall time and 128 CPU-minutes. Every session uses its one lane in every run (lane use 100 %).
+
+| corner | session | passes | runs | CPU (s) | wall (s) |
+| --- | --- | --- | --- | --- | --- |
+| hot_low | dfrtp_1 delay arcs | 1 | 133 | 485 | 491 |
+| hot_low | dfrtp_1 setup, D rising | 7 | 2478 | 496 | 503 |
+| hot_low | dfrtp_1 hold, D falling | 8 | 2258 | 576 | 583 |
+| hot_low | dfrtp_1 recovery | 11 | 2328 | 351 | 357 |
+| hot_low | dfrtp_1 removal | 9 | 2726 | 340 | 342 |
+| hot_low | dfrtp_1 CLK high pulse | 9 | 369 | 332 | 334 |
+| hot_low | dlclkp_2 delay arcs | 2 | 147 | 100 | 100 |
+| hot_low | dlclkp_2 setup, GATE rising | 7 | 2170 | 239 | 241 |
+| hot_low | dlclkp_2 hold, GATE falling | 8 | 2140 | 351 | 356 |
+| hot_low | dlclkp_2 CLK low pulse | 15 | 918 | 598 | 603 |
+| tt_025C_1v80 | dfrtp_1 delay arcs | 1 | 133 | 488 | 493 |
+| tt_025C_1v80 | dfrtp_1 setup, D rising | 7 | 2430 | 486 | 492 |
+| tt_025C_1v80 | dfrtp_1 hold, D falling | 8 | 2374 | 616 | 621 |
+| tt_025C_1v80 | dfrtp_1 recovery | 9 | 1802 | 289 | 294 |
+| tt_025C_1v80 | dfrtp_1 removal | 9 | 2788 | 372 | 374 |
+| tt_025C_1v80 | dfrtp_1 CLK high pulse | 9 | 364 | 348 | 351 |
+| tt_025C_1v80 | dlclkp_2 delay arcs | 4 | 175 | 122 | 123 |
+| tt_025C_1v80 | dlclkp_2 setup, GATE rising | 7 | 2202 | 272 | 276 |
+| tt_025C_1v80 | dlclkp_2 hold, GATE falling | 9 | 2570 | 438 | 443 |
+| tt_025C_1v80 | dlclkp_2 CLK low pulse | 14 | 804 | 547 | 551 |
+
+A trial costs 0.14 to 0.26 s, and a 2-D table needs 2,000 to 2,800 of them. The pulse-width sessions run two side states (the captured level high and low), one after the other in each run, so their trials cost about twice as much.
+
+The dlclkp_2 CLK low pulse table missed at both corners and was left out: after four levels a check point was still 4.43 ps (hot_low, at a CLK slew of 0.040 ns) and 4.75 ps (tt_025C_1v80, at 0.234 ns) off the interpolation, against 2.5 ps. With GATE low the latch must take the low level within the pulse, and the width curves sharply against the slew there. The table stands on `signoff/pending`.
+
+## Levels and grids at hot_low
+
+| table | levels | grid | points found |
+| --- | --- | --- | --- |
+| dfrtp_1 setup, D rising | 4 | 8 x 8 | 161 |
+| dfrtp_1 hold, D falling | 3 | 7 x 7 | 125 |
+| dfrtp_1 recovery | 4 | 11 x 5 | 131 |
+| dfrtp_1 removal | 3 | 8 x 7 | 145 |
+| dfrtp_1 CLK high pulse | 3 | 9 | 17 |
+| dlclkp_2 setup, GATE rising | 4 | 8 x 7 | 139 |
+| dlclkp_2 hold, GATE falling | 3 | 7 x 7 | 125 |
+
+The kit's 3 by 3 grid of every table needed at least three levels, as the architecture expected.
+
+## Constraint bench
+
+`signoff run signoff/ancor.toml` on the same sample ran the bench (`tools/bench.tcl`) at both corners: four slew pairs a table, drawn with a fixed seed and clear of every index and check point, each bisected afresh. The worst error against the written table's interpolation, in ps:
+
+| corner | cell | setup | hold | recovery | removal | pulse | undecided |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| hot_low | dfrtp_1 | 1.56 | 1.56 | 1.17 | 1.95 | 2.73 | 0 |
+| hot_low | dlclkp_2 | 0.59 | 0.98 | | | (left out) | 0 |
+| tt_025C_1v80 | dfrtp_1 | 1.76 | 1.37 | 1.37 | 2.15 | 1.17 | 0 |
+| tt_025C_1v80 | dlclkp_2 | 0.39 | 0.98 | | | (left out) | 0 |
+
+The errors come in steps of 0.195 ps, the width of the last bracket. The sign-off run took 76 s, of which the two benches at both corners took 72 s. Its `arcs` check passed all 64 items, so every written setup, hold, recovery, removal and pulse width works at one grid point and is disturbed 30 % short of it at both corners.
