@@ -52,6 +52,8 @@ The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a
 
 The full libraries (`make lib` and `make lib-reference`) are signed off with `signoff run signoff/ancor-full.toml`, which adds nothing to the CI configuration but runs on every arc. Its report is committed under `doc/reports/`.
 
+An arc whose table misses its bound, or whose bisection does not converge, is left out of the library. `build/lib/CORNER/left_out.txt` names it with the reason, and it stands on `signoff/pending` with its measured error until it passes.
+
 The sign-off is the machine's `signoff` command, which the project needs and does not reimplement. It reads the libraries with OpenSTA and Yosys, simulates the cells again in ngspice and compares the tables, and plants the faults of `tests/faults/` in a copy of the project. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, which also lists every part of the specification not built yet.
 
 `signoff/ancor.limits.toml` is a locked copy of the specification's limits and must not be edited.
