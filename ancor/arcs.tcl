@@ -202,9 +202,13 @@ proc ancor::arcs::dfrtp_constraints {cell} {
     [trial_testbench "D=0" {CLK 0 D 1 RESET_B 0} {{short {{RESET_B 1 fixed}}} {settle {{CLK 1 fixed}}} {short {{D 0 fixed}}}}\
        {pulse {CLK fall}} {capture Q fall CLK rise}]
   lappend groups $low_pulse
-  lappend groups [constraint $cell pulse_reset_low RESET_B RESET_B Q min_pulse_width fall_constraint single 0.3e-9\
-    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} $q_high\
+  set reset_pulse [constraint $cell pulse_reset_low RESET_B RESET_B Q min_pulse_width fall_constraint single 0.3e-9\
+    [trial_testbench "CLK=0" {CLK 0 D 1 RESET_B 0} $q_high\
        {pulse {RESET_B fall}} {capture Q fall RESET_B fall}]]
+  dict lappend reset_pulse testbenches \
+    [trial_testbench "CLK=1" {CLK 0 D 1 RESET_B 0} {{short {{RESET_B 1 fixed}}} {settle {{CLK 1 fixed}}}}\
+       {pulse {RESET_B fall}} {capture Q fall RESET_B fall}]
+  lappend groups $reset_pulse
   return $groups
 }
 

@@ -37,6 +37,10 @@ proc ancor::characterise {args} {
       }
     }
   }
+  # an arc that corners.tcl leaves out is neither simulated nor written
+  set groups [lmap group $groups {
+    expr {[ancor::left_out_reason $corner_name [dict get $group id]] eq "" ? $group : [continue]}
+  }]
   set results {}
   set missing {}
   foreach group $groups {
@@ -97,6 +101,14 @@ proc ancor::characterise {args} {
   file mkdir $out
   set written {}
   set left_out {}
+  foreach cell $cells {
+    foreach group [ancor::arcs::groups $cell] {
+      set reason [ancor::left_out_reason $corner_name $cell/[dict get $group name]]
+      if {$reason ne ""} {
+        lappend left_out "$cell/[dict get $group name]: left out by corners.tcl: $reason"
+      }
+    }
+  }
   foreach cell $cells {
     set arcs {}
     set capacitances {}

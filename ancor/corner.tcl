@@ -96,3 +96,20 @@ proc ancor::library_name {name} {
   set volt_text [expr {$millivolts / 100}]v[format %02d [expr {$millivolts % 100}]]
   return "ancor_[dict get $corner kit]__[dict get $corner process]_${temp_text}_$volt_text"
 }
+
+# Arcs left out of a corner's library after a check found them missing a bound; each
+# stands on signoff/pending with its measured error
+ancor::define_cmd_args "ancor::leave_out" {corner arc reason}
+
+proc ancor::leave_out {corner arc reason} {
+  variable left_out
+  dict set left_out $corner $arc $reason
+}
+
+proc ancor::left_out_reason {corner arc} {
+  variable left_out
+  if {[info exists left_out] && [dict exists $left_out $corner $arc]} {
+    return [dict get $left_out $corner $arc]
+  }
+  return ""
+}
