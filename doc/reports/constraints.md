@@ -59,3 +59,21 @@ The kit's 3 by 3 grid of every table needed at least three levels, as the archit
 | tt_025C_1v80 | dlclkp_2 | 0.39 | 0.98 | | | (left out) | 0 |
 
 The errors come in steps of 0.195 ps, the width of the last bracket. The sign-off run took 76 s, of which the two benches at both corners took 72 s. Its `arcs` check passed all 64 items, so every written setup, hold, recovery, removal and pulse width works at one grid point and is disturbed 30 % short of it at both corners.
+
+## Full libraries
+
+`make lib` and `make lib-reference` built every constraint table of both cells from the same cache, and `signoff run signoff/ancor-full.toml` judged them. The first full run failed in two places, which were fixed or left out before the run reported here:
+
+- signoff's `arcs` found dfrtp_1's RESET_B low pulse too short with CLK high (the table gave 132 ps at hot_low, the cell still failed at 138.6 ps). The testbench had only CLK low. CLK high is now a second side state, and the table is the worse of the two.
+- The constraint bench found dfrtp_1's CLK low pulse at tt_025C_1v80 9.4 ps above a fresh bisection at a CLK slew of 0.034 ns. `corners.tcl` leaves that table out at tt_025C_1v80, and it stands on `signoff/pending`. At hot_low the same table is within 2.7 ps.
+
+The second full run ended SIGNOFF PASS. All 75 `arcs` items passed, 25 of them on the setup, hold, recovery, removal and pulse tables of both cells at both corners (works at the table's value, disturbed 30 % short of it). The bench's worst errors, in ps:
+
+| corner | cell | setup | hold | recovery | removal | pulse | undecided |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| hot_low | dfrtp_1 | 2.15 | 0.98 | 1.95 | 3.32 | 2.73 | 0 |
+| hot_low | dlclkp_2 | 1.76 | 0.98 | | | (left out) | 0 |
+| tt_025C_1v80 | dfrtp_1 | 1.95 | 2.73 | 1.95 | 2.15 | 1.95 | 0 |
+| tt_025C_1v80 | dlclkp_2 | 0.98 | 1.17 | | | (left out) | 0 |
+
+The tables that the CI sample does not build took 18 min 46 s of wall time and 109 CPU-minutes for both corners with `JOBS=4` each. The kit's tt constraint tables are 30 % from ours at the median, which signoff reports without judging it, because definitions of constraints vary.
