@@ -76,4 +76,4 @@ The second full run ended SIGNOFF PASS. All 75 `arcs` items passed, 25 of them o
 | tt_025C_1v80 | dfrtp_1 | 1.95 | 2.73 | 1.95 | 2.15 | 1.95 | 0 |
 | tt_025C_1v80 | dlclkp_2 | 0.98 | 1.17 | | | (left out) | 0 |
 
-The tables that the CI sample does not build took 18 min 46 s of wall time and 109 CPU-minutes for both corners with `JOBS=4` each. The kit's tt constraint tables are 30 % from ours at the median, which signoff reports without judging it, because definitions of constraints vary.
+The first full build simulated the seven tables a corner that the sample had not cached (the failing dlclkp_2 pulse table among them) in 18 min 46 s of wall time and 109 CPU-minutes, with `JOBS=4` a corner. After the fixes, the second re-simulated the RESET_B pulse table in 6 min 36 s. The kit's tt constraint tables are 30 % from ours at the median, which signoff reports without judging it, because definitions of constraints vary.
