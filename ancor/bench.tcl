@@ -17,14 +17,11 @@ proc ancor::bench::tables {path cell_name} {
     error "ancor: bench: library $path is missing"
   }
   set channel [open $path]
-  set text [read $channel]
+  set cell [ancor::kit::cell_group [read $channel] $cell_name]
   close $channel
-  set start [string first "cell (\"$cell_name\")" $text]
-  if {$start < 0} {
+  if {$cell eq ""} {
     error "ancor: bench: $path holds no cell $cell_name"
   }
-  set close [ancor::kit::matching_brace $text [string first "\{" $text $start]]
-  set cell [ancor::kit::parse_group_text [string range $text $start $close]]
   set found {}
   foreach pin [ancor::kit::subgroups $cell pin] {
     set pin_name [ancor::kit::unquote [lindex $pin 1 0]]

@@ -242,13 +242,20 @@ proc ancor::kit::header {{kit ""}} {
 }
 
 proc ancor::kit::cell {name {kit ""}} {
-  set text [liberty_text [reference_liberty $kit]]
-  set start [string first "cell (\"$name\")" $text]
-  if {$start < 0} {
+  set group [cell_group [liberty_text [reference_liberty $kit]] $name]
+  if {$group eq ""} {
     error "ancor: kit has no cell '$name'"
   }
-  set open [string first "\{" $text $start]
-  set close [matching_brace $text $open]
+  return $group
+}
+
+# The parsed group of one cell in a Liberty text, or nothing
+proc ancor::kit::cell_group {text name} {
+  set start [string first "cell (\"$name\")" $text]
+  if {$start < 0} {
+    return ""
+  }
+  set close [matching_brace $text [string first "\{" $text $start]]
   return [parse_group_text [string range $text $start $close]]
 }
 
