@@ -33,6 +33,8 @@ A trial costs 0.14 to 0.26 s, and a 2-D table needs 2,000 to 2,800 of them. The 
 
 The dlclkp_2 CLK low pulse table missed at both corners and was left out: after four levels a check point was still 4.43 ps (hot_low, at a CLK slew of 0.040 ns) and 4.75 ps (tt_025C_1v80, at 0.234 ns) off the interpolation, against 2.5 ps. With GATE low the latch must take the low level within the pulse, and the width curves sharply against the slew there. The table stands on `signoff/pending`.
 
+After dlclkp_2's pulse table was left out in `corners.tcl` (below), CI on a clean clone of main (`HOME=$(mktemp -d) bash .ci/run`, commit 90a1940) took 19 min 17 s in all: unit tests 42 s, the sample 1,027 s, and `signoff run` 84 s, against the 60 minutes that the specification allows.
+
 ## Levels and grids at hot_low
 
 | table | levels | grid | points found |
