@@ -4,7 +4,8 @@
 lassign $argv corner jobs
 set cells [lrange $argv 2 end]
 set options {}
-if {[info exists env(ARCS)] && $env(ARCS) ne ""} {
+set sample [expr {[info exists env(ARCS)] && $env(ARCS) ne ""}]
+if {$sample} {
   lappend options -arcs $env(ARCS)
 }
 if {$jobs eq "cached"} {
@@ -13,7 +14,7 @@ if {$jobs eq "cached"} {
 }
 set target [expr {$corner eq "tt_025C_1v80" ? "make lib-reference" : "make lib"}]
 set command "$target (ancor::characterise $corner -cells {$cells})"
-if {[info exists env(ARCS)] && $env(ARCS) ne ""} {
+if {$sample} {
   # the arc patterns hold "*/", which would end the Liberty comment that names the command
   set command "make sample (ancor::characterise $corner -cells {$cells} -arcs SAMPLE_ARCS of the Makefile)"
 }
