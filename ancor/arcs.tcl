@@ -1,8 +1,9 @@
 # Arc catalogue: the delay testbenches of each cell
 #
-# A testbench drives the cell's inputs through phases (short, edge, settle, long; see
-# session::phase_starts). Each phase holds input edges, which start 0.1 ns into it.
-# An edge's slew is the table's input slew (var) or a fixed 50 ps. Measures name
+# A testbench drives the cell's inputs through named phases {NAME KIND EDGES}, KIND one
+# of short, edge, settle, long or none (see session::phase_lengths). A phase is named
+# for its edge (rise1 is the first measured CLK rise), and its edges start 0.1 ns into
+# it. An edge's slew is the table's input slew (var) or a fixed 50 ps. Measures name
 # their phase:
 #   delay NAME IN EDGE OUT EDGE PHASE    50 % of IN to 50 % of OUT
 #   slew NAME OUT EDGE PHASE             20 to 80 % of OUT
@@ -44,35 +45,35 @@ proc ancor::arcs::testbench {state initial phases measures} {
 # 5 the second measured edge, 6 a last input edge with no output.
 proc ancor::arcs::dfrtp_groups {cell} {
   set clock_to_q [testbench "RESET_B=1" {CLK 0 D 0 RESET_B 0} {
-    {short {{RESET_B 1 fixed}}}
-    {short {{D 1 fixed}}}
-    {long {{CLK 1 var}}}
-    {edge {{CLK 0 var}}}
-    {short {{D 0 fixed}}}
-    {long {{CLK 1 var}}}
+    {release short {{RESET_B 1 fixed}}}
+    {d_rise short {{D 1 fixed}}}
+    {rise1 long {{CLK 1 var}}}
+    {fall1 edge {{CLK 0 var}}}
+    {d_fall short {{D 0 fixed}}}
+    {rise2 long {{CLK 1 var}}}
   } {
-    {delay cell_rise CLK rise Q rise 2}
-    {slew rise_transition Q rise 2}
-    {delay cell_fall CLK rise Q fall 5}
-    {slew fall_transition Q fall 5}
-    {charge CLK.rise CLK 2}
-    {charge CLK.fall CLK 3}
-    {charge D.rise D 1}
-    {charge D.fall D 4}
+    {delay cell_rise CLK rise Q rise rise1}
+    {slew rise_transition Q rise rise1}
+    {delay cell_fall CLK rise Q fall rise2}
+    {slew fall_transition Q fall rise2}
+    {charge CLK.rise CLK rise1}
+    {charge CLK.fall CLK fall1}
+    {charge D.rise D d_rise}
+    {charge D.fall D d_fall}
   }]
 
   set clear {}
   foreach clock {0 1} {
     foreach data {0 1} {
-      set clock_edge [expr {$clock == 0 ? {short {{CLK 0 fixed}}} : {none {}}}]
-      set data_edge [expr {$data == 0 ? {short {{D 0 fixed}}} : {none {}}}]
-      set phases [list {short {{RESET_B 1 fixed}}} {none {}} {settle {{CLK 1 fixed}}}\
-                    $clock_edge $data_edge {long {{RESET_B 0 var}}} {edge {{RESET_B 1 var}}}]
+      set clock_edge [expr {$clock == 0 ? {fall1 short {{CLK 0 fixed}}} : {wait3 none {}}}]
+      set data_edge [expr {$data == 0 ? {d_fall short {{D 0 fixed}}} : {wait4 none {}}}]
+      set phases [list {release short {{RESET_B 1 fixed}}} {wait1 none {}} {rise1 settle {{CLK 1 fixed}}}\
+                    $clock_edge $data_edge {reset long {{RESET_B 0 var}}} {release2 edge {{RESET_B 1 var}}}]
       lappend clear [testbench "CLK=$clock D=$data" {CLK 0 D 1 RESET_B 0} $phases {
-        {delay cell_fall RESET_B fall Q fall 5}
-        {slew fall_transition Q fall 5}
-        {charge RESET_B.fall RESET_B 5}
-        {charge RESET_B.rise RESET_B 6}
+        {delay cell_fall RESET_B fall Q fall reset}
+        {slew fall_transition Q fall reset}
+        {charge RESET_B.fall RESET_B reset}
+        {charge RESET_B.rise RESET_B release2}
       }]
     }
   }
@@ -87,37 +88,37 @@ proc ancor::arcs::dfrtp_groups {cell} {
 proc ancor::arcs::dlclkp_groups {cell} {
   # GATE high or low while the latch opens again on the falling CLK edge
   set gate_high [testbench "GATE=1 at CLK fall" {CLK 0 GATE 0} {
-    {short {{GATE 1 fixed}}}
-    {none {}}
-    {long {{CLK 1 var}}}
-    {long {{CLK 0 var}}}
-    {short {{GATE 0 fixed}}}
+    {gate_rise short {{GATE 1 fixed}}}
+    {wait1 none {}}
+    {rise1 long {{CLK 1 var}}}
+    {fall1 long {{CLK 0 var}}}
+    {gate_fall short {{GATE 0 fixed}}}
   } {
-    {delay cell_rise CLK rise GCLK rise 2}
-    {slew rise_transition GCLK rise 2}
-    {delay cell_fall CLK fall GCLK fall 3}
-    {slew fall_transition GCLK fall 3}
-    {charge CLK.rise CLK 2}
-    {charge CLK.fall CLK 3}
-    {charge GATE.rise GATE 0}
-    {charge GATE.fall GATE 4}
+    {delay cell_rise CLK rise GCLK rise rise1}
+    {slew rise_transition GCLK rise rise1}
+    {delay cell_fall CLK fall GCLK fall fall1}
+    {slew fall_transition GCLK fall fall1}
+    {charge CLK.rise CLK rise1}
+    {charge CLK.fall CLK fall1}
+    {charge GATE.rise GATE gate_rise}
+    {charge GATE.fall GATE gate_fall}
   }]
   set gate_low [testbench "GATE=0 at CLK fall" {CLK 0 GATE 0} {
-    {short {{GATE 1 fixed}}}
-    {none {}}
-    {long {{CLK 1 var}}}
-    {none {}}
-    {short {{GATE 0 fixed}}}
-    {long {{CLK 0 var}}}
+    {gate_rise short {{GATE 1 fixed}}}
+    {wait1 none {}}
+    {rise1 long {{CLK 1 var}}}
+    {wait3 none {}}
+    {gate_fall short {{GATE 0 fixed}}}
+    {fall1 long {{CLK 0 var}}}
   } {
-    {delay cell_rise CLK rise GCLK rise 2}
-    {slew rise_transition GCLK rise 2}
-    {delay cell_fall CLK fall GCLK fall 5}
-    {slew fall_transition GCLK fall 5}
-    {charge CLK.rise CLK 2}
-    {charge CLK.fall CLK 5}
-    {charge GATE.rise GATE 0}
-    {charge GATE.fall GATE 4}
+    {delay cell_rise CLK rise GCLK rise rise1}
+    {slew rise_transition GCLK rise rise1}
+    {delay cell_fall CLK fall GCLK fall fall1}
+    {slew fall_transition GCLK fall fall1}
+    {charge CLK.rise CLK rise1}
+    {charge CLK.fall CLK fall1}
+    {charge GATE.rise GATE gate_rise}
+    {charge GATE.fall GATE gate_fall}
   }]
   return [list [group $cell clock_to_gclk CLK GCLK combinational positive_unate\
                   {cell_rise rise_transition cell_fall fall_transition}\
@@ -136,6 +137,8 @@ proc ancor::arcs::dlclkp_groups {cell} {
 #   stand_after OUT LEVEL: the same from the pulse's second edge on
 namespace eval ancor::arcs {
   variable trial_phase 4
+  # the steps of one point's search, in run order; halvings repeat until the rechecks
+  variable search_steps {reference low_end high_end halving low_recheck high_recheck}
 }
 
 proc ancor::arcs::constraint {cell name pin related output timing_type table axis_type
@@ -148,17 +151,17 @@ proc ancor::arcs::constraint {cell name pin related output timing_type table axi
 proc ancor::arcs::trial_testbench {state initial phases trial check} {
   variable trial_phase
   while {[llength $phases] < $trial_phase} {
-    lappend phases {none {}}
+    lappend phases [list wait[llength $phases] none {}]
   }
-  lappend phases {trial {}}
+  lappend phases {trial trial {}}
   return [dict create state $state initial $initial phases $phases trial $trial check $check\
             measures {}]
 }
 
 proc ancor::arcs::dfrtp_constraints {cell} {
   # Q low: reset released at the start; Q high: then a clock pulse with D high
-  set q_low {{short {{RESET_B 1 fixed}}}}
-  set q_high {{short {{RESET_B 1 fixed}}} {settle {{CLK 1 fixed}}} {short {{CLK 0 fixed}}}}
+  set q_low {{release short {{RESET_B 1 fixed}}}}
+  set q_high {{release short {{RESET_B 1 fixed}}} {rise0 settle {{CLK 1 fixed}}} {fall0 short {{CLK 0 fixed}}}}
   set groups {}
 
   # setup: D settles before CLK rises, and Q must take it
@@ -171,10 +174,10 @@ proc ancor::arcs::dfrtp_constraints {cell} {
 
   # hold: D changes after CLK rises, and Q must keep the value before it
   lappend groups [constraint $cell hold_rise D CLK Q hold_rising rise_constraint pair 0.0\
-    [trial_testbench "RESET_B=1" {CLK 0 D 1 RESET_B 0} [concat $q_high {{short {{D 0 fixed}}}}]\
+    [trial_testbench "RESET_B=1" {CLK 0 D 1 RESET_B 0} [concat $q_high {{d_fall short {{D 0 fixed}}}}]\
        {after {CLK rise} {D rise}} {capture Q fall CLK rise}]]
   lappend groups [constraint $cell hold_fall D CLK Q hold_rising fall_constraint pair 0.0\
-    [trial_testbench "RESET_B=1" {CLK 0 D 0 RESET_B 0} [concat $q_low {{short {{D 1 fixed}}}}]\
+    [trial_testbench "RESET_B=1" {CLK 0 D 0 RESET_B 0} [concat $q_low {{d_rise short {{D 1 fixed}}}}]\
        {after {CLK rise} {D fall}} {capture Q rise CLK rise}]]
 
   # recovery: reset released before CLK rises, and Q must take D
@@ -192,21 +195,21 @@ proc ancor::arcs::dfrtp_constraints {cell} {
     [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} $q_low\
        {pulse {CLK rise}} {capture Q rise CLK rise}]]
   dict lappend high_pulse testbenches \
-    [trial_testbench "D=0" {CLK 0 D 1 RESET_B 0} [concat $q_high {{short {{D 0 fixed}}}}]\
+    [trial_testbench "D=0" {CLK 0 D 1 RESET_B 0} [concat $q_high {{d_fall short {{D 0 fixed}}}}]\
        {pulse {CLK rise}} {capture Q fall CLK rise}]
   lappend groups $high_pulse
   set low_pulse [constraint $cell pulse_clock_low CLK CLK Q min_pulse_width fall_constraint single 0.3e-9\
-    [trial_testbench "D=1" {CLK 0 D 0 RESET_B 0} [concat $q_low {{settle {{CLK 1 fixed}}} {short {{D 1 fixed}}}}]\
+    [trial_testbench "D=1" {CLK 0 D 0 RESET_B 0} [concat $q_low {{rise0 settle {{CLK 1 fixed}}} {d_rise short {{D 1 fixed}}}}]\
        {pulse {CLK fall}} {capture Q rise CLK rise}]]
   dict lappend low_pulse testbenches \
-    [trial_testbench "D=0" {CLK 0 D 1 RESET_B 0} {{short {{RESET_B 1 fixed}}} {settle {{CLK 1 fixed}}} {short {{D 0 fixed}}}}\
+    [trial_testbench "D=0" {CLK 0 D 1 RESET_B 0} {{release short {{RESET_B 1 fixed}}} {rise0 settle {{CLK 1 fixed}}} {d_fall short {{D 0 fixed}}}}\
        {pulse {CLK fall}} {capture Q fall CLK rise}]
   lappend groups $low_pulse
   set reset_pulse [constraint $cell pulse_reset_low RESET_B RESET_B Q min_pulse_width fall_constraint single 0.3e-9\
     [trial_testbench "CLK=0" {CLK 0 D 1 RESET_B 0} $q_high\
        {pulse {RESET_B fall}} {capture Q fall RESET_B fall}]]
   dict lappend reset_pulse testbenches \
-    [trial_testbench "CLK=1" {CLK 0 D 1 RESET_B 0} {{short {{RESET_B 1 fixed}}} {settle {{CLK 1 fixed}}}}\
+    [trial_testbench "CLK=1" {CLK 0 D 1 RESET_B 0} {{release short {{RESET_B 1 fixed}}} {rise0 settle {{CLK 1 fixed}}}}\
        {pulse {RESET_B fall}} {capture Q fall RESET_B fall}]
   lappend groups $reset_pulse
   return $groups
@@ -219,21 +222,21 @@ proc ancor::arcs::dlclkp_constraints {cell} {
     [trial_testbench "" {CLK 0 GATE 0} {}\
        {before {CLK rise} {GATE rise}} {capture GCLK rise CLK rise}]]
   lappend groups [constraint $cell setup_fall GATE CLK GCLK setup_rising fall_constraint pair 0.1e-9\
-    [trial_testbench "" {CLK 0 GATE 0} {{short {{GATE 1 fixed}}}}\
+    [trial_testbench "" {CLK 0 GATE 0} {{gate_rise short {{GATE 1 fixed}}}}\
        {before {CLK rise} {GATE fall}} {stand GCLK 0}]]
   # hold: GATE changing after CLK rises must neither start nor cut the pulse
   lappend groups [constraint $cell hold_rise GATE CLK GCLK hold_rising rise_constraint pair 0.0\
     [trial_testbench "" {CLK 0 GATE 0} {}\
        {after {CLK rise} {GATE rise}} {stand GCLK 0}]]
   lappend groups [constraint $cell hold_fall GATE CLK GCLK hold_rising fall_constraint pair 0.0\
-    [trial_testbench "" {CLK 0 GATE 0} {{short {{GATE 1 fixed}}}}\
+    [trial_testbench "" {CLK 0 GATE 0} {{gate_rise short {{GATE 1 fixed}}}}\
        {after {CLK rise} {GATE fall}} {capture GCLK rise CLK rise}]]
   # pulse width: CLK low must be long enough for the latch to take GATE at either level
   set low_pulse [constraint $cell pulse_clock_low CLK CLK GCLK min_pulse_width fall_constraint single 0.3e-9\
-    [trial_testbench "GATE=1" {CLK 0 GATE 0} {{settle {{CLK 1 fixed}}} {short {{GATE 1 fixed}}}}\
+    [trial_testbench "GATE=1" {CLK 0 GATE 0} {{rise0 settle {{CLK 1 fixed}}} {gate_rise short {{GATE 1 fixed}}}}\
        {pulse {CLK fall}} {capture GCLK rise CLK rise}]]
   dict lappend low_pulse testbenches \
-    [trial_testbench "GATE=0" {CLK 0 GATE 1} {{settle {{CLK 1 fixed}}} {short {{GATE 0 fixed}}}}\
+    [trial_testbench "GATE=0" {CLK 0 GATE 1} {{rise0 settle {{CLK 1 fixed}}} {gate_fall short {{GATE 0 fixed}}}}\
        {pulse {CLK fall}} {stand_after GCLK 0}]
   lappend groups $low_pulse
   return $groups

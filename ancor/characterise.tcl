@@ -198,13 +198,21 @@ proc ancor::prepare_groups {cell corner} {
   return $prepared
 }
 
-# Everything that a testbench's figures depend on, and nothing of the Liberty writer
+# Everything that a testbench's figures depend on, and nothing of the Liberty writer:
+# each lane's filled templates, netlist and run-loop blocks, and the pass skeleton
 proc ancor::cache_key {group corner} {
   set lanes {}
+  set state [dict create corner $corner thresholds [ancor::session::thresholds]\
+               groups [dict create g $group] lanes {}]
+  set index 0
   foreach testbench [dict get $group testbenches] {
+    dict set state lanes l0 [list g $index]
     lappend lanes [ancor::session::lane_netlist l0 $group $testbench $corner [dict get $group subcircuit]]
+    lappend lanes {*}[ancor::session::lane_blocks $state l0 results.txt]
     lappend lanes $testbench
+    incr index
   }
+  lappend lanes [ancor::deck::text pass] [ancor::deck::text circuit]
   set text [list \
     cell [dict get $group cell] arc [dict get $group name] tables [dict get $group tables] \
     axes [dict get $group axes] lanes $lanes subcircuit [dict get $group subcircuit] \

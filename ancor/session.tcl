@@ -11,6 +11,7 @@ namespace eval ancor::session {
   variable settle_per_farad 2.2e4
   variable bound {0.05 2e-12}
   variable ramp_factor [expr {1 / 0.6}]
+  variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
   variable running
   array set running {}
 }
@@ -21,10 +22,6 @@ proc ancor::session::lane_name {index} {
 
 proc ancor::session::node {lane pin} {
   return [string tolower ${lane}_$pin]
-}
-
-proc ancor::session::source_name {lane pin} {
-  return [string tolower v${lane}$pin]
 }
 
 proc ancor::session::use_thresholds {levels} {
@@ -68,22 +65,20 @@ proc ancor::session::thresholds {} {
 
 # Testbench netlist of one lane
 proc ancor::session::lane_netlist {lane group testbench corner subcircuit} {
-  set cell [dict get $group cell]
   set vdd [dict get $corner vdd]
-  set lines [list "* lane $lane: $cell [dict get $group name], [dict get $testbench state]"]
-  set supply [node $lane vpwr]
-  lappend lines "[source_name $lane pwr] $supply 0 $vdd"
-  set nodes [dict create VPWR $supply]
+  set nodes [dict create VPWR [node $lane vpwr]]
+  set inputs {}
   dict for {pin level} [dict get $testbench initial] {
-    set volts [expr {$level ? $vdd : 0}]
-    lappend lines "[source_name $lane $pin] [node $lane $pin] 0 pwl(0 $volts 1 $volts)"
+    lappend inputs [ancor::deck::fill lane input [list LANE $lane PIN [string tolower $pin]\
+                                                    LEVEL [expr {$level ? $vdd : 0}]]]
     dict set nodes $pin [node $lane $pin]
   }
   set output [dict get $group output]
   dict set nodes $output [node $lane $output]
-  lappend lines [ancor::netlist::instance $lane $cell $subcircuit $nodes]
-  lappend lines "c${lane}load [node $lane $output] 0 1e-15"
-  return [join $lines \n]
+  set instance [ancor::netlist::instance $lane [dict get $group cell] $subcircuit $nodes]
+  return [ancor::deck::fill lane lane [list LANE $lane CELL [dict get $group cell]\
+            ARC [dict get $group name] STATE [dict get $testbench state] VDD $vdd\
+            INPUTS [join $inputs \n] INSTANCE $instance OUTPUT [string tolower $output]]]
 }
 
 # Phase lengths of a lane at one run: short phases hold fixed edges, edge phases an
@@ -101,7 +96,7 @@ proc ancor::session::phase_lengths {testbench info} {
   set settle [expr {$settle_base + $settle_per_farad * $load}]
   set lengths {}
   foreach phase [dict get $testbench phases] {
-    switch -- [lindex $phase 0] {
+    switch -- [lindex $phase 1] {
       none - trial {
         set length 0
       }
@@ -118,7 +113,7 @@ proc ancor::session::phase_lengths {testbench info} {
         set length [expr {$edge_offset + [ramp $slew] + $settle}]
       }
       default {
-        error "ancor: unknown phase '[lindex $phase 0]'"
+        error "ancor: unknown phase '[lindex $phase 1]'"
       }
     }
     lappend lengths $length
@@ -188,18 +183,17 @@ proc ancor::session::need {slew load} {
 
 # Text of one pass: every run of every lane inside one .control loop
 proc ancor::session::pass_deck {state pass} {
-  variable edge_offset
-  set corner [dict get $state corner]
-  set vdd [dict get $corner vdd]
-  set levels [dict get $state thresholds]
-  set fixed_ramp [ramp $ancor::arcs::fixed_slew]
+  set folder [dict get $state folder]
+  set loop [loop_text $state $pass [file join $folder results_$pass.txt]]
+  return [ancor::deck::fill pass pass [list SESSION [dict get $state name] PASS $pass\
+            CIRCUIT [expr {$pass + 1}] LOOP $loop PLANNER [planner_command $state $pass]\
+            NEXT_PASS [file join $folder pass_[expr {$pass + 1}].cir]]]\n
+}
+
+# The run loop of a pass: run vectors, then each run's edges, transient and measures
+proc ancor::session::loop_text {state pass results} {
   set runs [dict get $state runs]
   set lanes [dict get $state lanes]
-
-  set lines [list "* ancor [dict get $state name] pass $pass" .control]
-  # A sourced deck adds an empty circuit of its own. Circuits are numbered newest
-  # first, so after pass P the loaded one is number P + 1.
-  lappend lines "setcirc [expr {$pass + 1}]"
 
   # Run vectors
   set stops {}
@@ -224,12 +218,12 @@ proc ancor::session::pass_deck {state pass} {
       incr index
     }
   }
-  lappend lines {*}[vector_lines tstop $stops]
+  set vectors [vector_lines tstop $stops]
   dict for {slot values} $clock_times {
-    lappend lines {*}[vector_lines pre$slot $values]
+    lappend vectors {*}[vector_lines pre$slot $values]
   }
   dict for {index starts} $phases {
-    lappend lines {*}[vector_lines phase$index $starts]
+    lappend vectors {*}[vector_lines phase$index $starts]
   }
   dict for {lane record} $lanes {
     set columns {}
@@ -248,132 +242,230 @@ proc ancor::session::pass_deck {state pass} {
       }
     }
     dict for {name values} $columns {
-      lappend lines {*}[vector_lines ${lane}_$name $values]
+      lappend vectors {*}[vector_lines ${lane}_$name $values]
     }
   }
 
+  # Search steps and brackets of the constraint lanes
+  set search {}
+  set steps [dict get $state steps]
   dict for {lane record} $lanes {
     if {[dict exists [lane_testbench $state $lane] trial]} {
-      lappend lines "let ${lane}_ref = 1" "let ${lane}_lo = 0" "let ${lane}_hi = 0"
-    }
-  }
-  lappend lines "let run = 0" "while run < $runs" "  let stop = tstop\[run\]"
-  foreach slot [dict keys $clock_times] {
-    lappend lines "  let clock_at$slot = pre$slot\[run\]"
-  }
-  lappend lines "  let tend = stop - 0.1e-9"
-  foreach index [dict keys $phases] {
-    lappend lines "  let p$index = phase$index\[run\]"
-  }
-  set results [file join [dict get $state folder] results_$pass.txt]
-  dict for {lane record} $lanes {
-    set testbench [lane_testbench $state $lane]
-    set constraint [dict exists $testbench trial]
-    lappend lines "  let load = ${lane}_load\[run\]" "  alter c${lane}load = \$&load"
-    if {$constraint} {
-      lassign [ancor::bisect::trial_lines $lane $testbench $vdd [trial_slot $state $lane]\
-                 [dict get $state steps]] trial_lines trial_points
-      lappend lines {*}$trial_lines
-    } else {
-      lappend lines "  let ramp = ${lane}_ramp\[run\]"
-      set trial_points {}
-    }
-    # Input waveforms
-    set events {}
-    dict for {pin level} [dict get $testbench initial] {
-      dict set events $pin {}
-    }
-    set phase_index 0
-    foreach phase [dict get $testbench phases] {
-      foreach event [lindex $phase 1] {
-        lassign $event pin level slew
-        dict lappend events $pin [list $phase_index $level $slew]
+      if {![llength $search]} {
+        lappend search [ancor::deck::fill pass search [list\
+          LOW_RECHECK [ancor::bisect::step low_recheck $steps]\
+          HIGH_RECHECK [ancor::bisect::step high_recheck $steps]]]
       }
-      incr phase_index
-    }
-    set edge 0
-    dict for {pin pin_events} $events {
-      set level [dict get $testbench initial $pin]
-      set points [list 0 [expr {$level ? $vdd : 0}]]
-      foreach event $pin_events {
-        lassign $event phase_index new_level slew
-        set start ${lane}_e$edge
-        set end ${lane}_f$edge
-        lappend lines "  let $start = p$phase_index + [format %.6g $edge_offset]"
-        if {$slew eq "var"} {
-          lappend lines "  let $end = $start + ramp"
-        } else {
-          lappend lines "  let $end = $start + [format %.6g $fixed_ramp]"
-        }
-        lappend points "\$&$start" [expr {$level ? $vdd : 0}] "\$&$end" [expr {$new_level ? $vdd : 0}]
-        set level $new_level
-        incr edge
-      }
-      if {[dict exists $trial_points $pin]} {
-        lappend points {*}[dict get $trial_points $pin]
-      }
-      lappend lines "  alter @[source_name $lane $pin]\[pwl\] = \[ [join $points] \]"
+      lappend search [ancor::deck::fill constraint_trial search [list LANE $lane]]
     }
   }
-  lappend lines "  tran 1e-12 \$&stop 0 [format %.6g [dict get $state max_step]]"
 
-  # Measures
+  set stimuli {}
+  set measures {}
+  dict for {lane record} $lanes {
+    lassign [lane_blocks $state $lane $results] stimulus measure
+    lappend stimuli $stimulus
+    lappend measures $measure
+  }
+  set clock_lines [lmap slot [dict keys $clock_times] {ancor::deck::fill pass trial_clock [list SLOT $slot]}]
+  set phase_lines [lmap index [dict keys $phases] {ancor::deck::fill pass phase [list SLOT $index]}]
+  set loop [ancor::deck::fill pass loop [list VECTORS [join $vectors \n] SEARCH [join $search \n]\
+    RUNS $runs PASS $pass MAX_STEP [format %.6g [dict get $state max_step]]\
+    TRIAL_CLOCKS [join $clock_lines \n] PHASES [join $phase_lines \n]\
+    STIMULI [join $stimuli \n] MEASURES [join $measures \n]]]
+  return [join [ancor::deck::lines $loop] \n]
+}
+
+# A lane's part of the run loop, {stimulus measures}: its point or search step, its
+# input edges, and its measures or trial check
+proc ancor::session::lane_blocks {state lane results} {
+  lassign [dict get $state lanes $lane] group_id
+  set group [dict get $state groups $group_id]
+  set testbench [lane_testbench $state $lane]
+  set vdd [dict get $state corner vdd]
+  set labels [list LANE $lane CELL [dict get $group cell] ARC [dict get $group name]\
+                STATE [dict get $testbench state]]
+  if {[dict exists $testbench trial]} {
+    set slot [trial_slot $state $lane]
+    set lines [list [ancor::deck::fill constraint_trial step [concat $labels [list\
+      REFERENCE_OFFSET [format %.6g $ancor::bisect::reference_offset]\
+      RECHECK_MARGIN [format %.6g $ancor::bisect::recheck_margin]]]]]
+    lappend lines {*}[phase_lines $lane $testbench $slot]
+    lassign [trial_edges $lane $testbench $vdd $slot] trial_lines trial_points
+    lappend lines {*}$trial_lines
+    lappend lines {*}[pin_lines $lane $testbench $vdd $trial_points]
+    set measures [check_lines $state $lane $testbench $results]
+  } else {
+    set lines [list [ancor::deck::fill stimulus delay $labels]]
+    lappend lines {*}[phase_lines $lane $testbench ""]
+    lappend lines {*}[pin_lines $lane $testbench $vdd {}]
+    set measures [measure_lines $state $lane $testbench $results]
+  }
+  return [list [join $lines \n] [join $measures \n]]
+}
+
+# A lane's name for the start of each of its phases. A delay lane's last phase ends
+# at "end"; a constraint lane's trial phase lies in its own slot.
+proc ancor::session::phase_lines {lane testbench trial_slot} {
+  set lines {}
+  set pins [lmap pin [dict keys [dict get $testbench initial]] {string tolower $pin}]
+  set index 0
+  foreach phase [dict get $testbench phases] {
+    lassign $phase name kind
+    if {$name in $pins} {
+      error "ancor: phase $name has the name of a pin, whose node vector it would hide"
+    }
+    set slot [expr {$kind eq "trial" ? $trial_slot : $index}]
+    lappend lines [ancor::deck::fill stimulus phase [list LANE $lane PHASE $name SLOT $slot]]
+    incr index
+  }
+  if {$trial_slot eq ""} {
+    lappend lines [ancor::deck::fill stimulus phase [list LANE $lane PHASE end SLOT $index]]
+  }
+  return $lines
+}
+
+# Input edges of the phases, and each pin's PWL with its trial points
+proc ancor::session::pin_lines {lane testbench vdd trial_points} {
+  variable edge_offset
+  set fixed_ramp [format %.6g [ramp $ancor::arcs::fixed_slew]]
+  set events {}
+  dict for {pin level} [dict get $testbench initial] {
+    dict set events $pin {}
+  }
+  foreach phase [dict get $testbench phases] {
+    lassign $phase name kind edges
+    foreach edge $edges {
+      lassign $edge pin level slew
+      dict lappend events $pin [list $name $level $slew]
+    }
+  }
+  set lines {}
+  dict for {pin pin_events} $events {
+    set level [dict get $testbench initial $pin]
+    set points [list 0 [expr {$level ? $vdd : 0}]]
+    foreach event $pin_events {
+      lassign $event phase new_level slew
+      set edge ${phase}_[string tolower $pin]
+      lappend lines [ancor::deck::fill stimulus edge [list LANE $lane EDGE $edge PHASE $phase\
+        EDGE_OFFSET [format %.6g $edge_offset] RAMP [expr {$slew eq "var" ? "ramp" : $fixed_ramp}]]]
+      lappend points [ancor::deck::fill stimulus points [list LANE $lane EDGE $edge\
+        FROM [expr {$level ? $vdd : 0}] TO [expr {$new_level ? $vdd : 0}]]]
+      set level $new_level
+    }
+    if {[dict exists $trial_points $pin]} {
+      lappend points [dict get $trial_points $pin]
+    }
+    lappend lines [ancor::deck::fill stimulus pin [list LANE $lane PIN [string tolower $pin]\
+      POINTS [join $points]]]
+  }
+  return $lines
+}
+
+# Trial edges of a constraint lane: {lines points}, points mapping a pin to its trial
+# PWL points. The clock edge (or a pulse's first edge) is centred on the trial phase's
+# clock time, the constrained edge lies the lane's offset before or after it.
+proc ancor::session::trial_edges {lane testbench vdd slot} {
+  lassign [dict get $testbench trial] type clock data
+  lassign $clock clock_pin clock_edge
+  set levels [list FROM [expr {$clock_edge eq "rise" ? 0 : $vdd}] TO [expr {$clock_edge eq "rise" ? $vdd : 0}]]
+  set lines [list [ancor::deck::fill constraint_trial clock [list LANE $lane SLOT $slot]]]
+  if {$type eq "pulse"} {
+    lappend lines [ancor::deck::fill constraint_trial pulse [concat [list LANE $lane] $levels]]
+    dict set points $clock_pin [ancor::deck::fill constraint_trial pulse_points [list LANE $lane\
+                                  FROM [dict get $levels FROM]]]
+    return [list $lines $points]
+  }
+  dict set points $clock_pin [ancor::deck::fill constraint_trial clock_points [concat [list LANE $lane] $levels]]
+  lappend lines [ancor::deck::fill constraint_trial $type [list LANE $lane]]
+  lassign $data data_pin data_edge
+  dict set points $data_pin [ancor::deck::fill constraint_trial data_points [list LANE $lane\
+    FROM [expr {$data_edge eq "rise" ? 0 : $vdd}] TO [expr {$data_edge eq "rise" ? $vdd : 0}]]]
+  return [list $lines $points]
+}
+
+# Measures of a delay lane and its result line
+proc ancor::session::measure_lines {state lane testbench results} {
+  set vdd [dict get $state corner vdd]
+  set levels [dict get $state thresholds]
   set half [format %.6g [expr {[dict get $levels input] * $vdd}]]
   set out_half [format %.6g [expr {[dict get $levels output] * $vdd}]]
   set low [format %.6g [expr {[dict get $levels lower] * $vdd}]]
   set high [format %.6g [expr {[dict get $levels upper] * $vdd}]]
-  dict for {lane record} $lanes {
-    set testbench [lane_testbench $state $lane]
-    if {[dict exists $testbench trial]} {
-      lappend lines {*}[ancor::bisect::check_lines $lane $testbench $vdd $levels\
-                          [trial_slot $state $lane] $results [dict get $state steps]]
-      continue
-    }
-    set fields [list R \$&run $lane]
-    set index 0
-    foreach measure [dict get $testbench measures] {
-      set vector ${lane}_m$index
-      switch -- [lindex $measure 0] {
-        delay {
-          lassign $measure kind name in in_edge out out_edge phase
-          set td "\$&p$phase"
-          lappend lines "  meas tran $vector trig v([node $lane $in]) val=$half $in_edge=1 td=$td\
-                           targ v([node $lane $out]) val=$out_half $out_edge=1 td=$td"
-        }
-        slew {
-          lassign $measure kind name out edge phase
-          set td "\$&p$phase"
-          if {$edge eq "rise"} {
-            set first $low
-            set second $high
-          } else {
-            set first $high
-            set second $low
-          }
-          lappend lines "  meas tran $vector trig v([node $lane $out]) val=$first $edge=1 td=$td\
-                           targ v([node $lane $out]) val=$second $edge=1 td=$td"
-        }
-        charge {
-          lassign $measure kind name pin phase
-          set next [expr {$phase + 1}]
-          lappend lines "  meas tran $vector integ i([source_name $lane $pin])\
-                           from=\$&p$phase to=\$&p$next"
-        }
-        default {
-          error "ancor: unknown measure '$measure'"
-        }
+  set phase_names [lmap phase [dict get $testbench phases] {lindex $phase 0}]
+  lappend phase_names end
+  set lines {}
+  set fields {}
+  foreach measure [dict get $testbench measures] {
+    set quantity [lindex $measure 1]
+    switch -- [lindex $measure 0] {
+      delay {
+        lassign $measure kind name in in_edge out out_edge phase
+        set vector $name
+        lappend lines [ancor::deck::fill delay_measures delay [list LANE $lane NAME $vector\
+          IN [string tolower $in] IN_LEVEL $half IN_EDGE $in_edge OUT [string tolower $out]\
+          OUT_LEVEL $out_half OUT_EDGE $out_edge PHASE $phase]]
       }
-      lappend fields "m$index=\$&$vector"
-      incr index
+      slew {
+        lassign $measure kind name out edge phase
+        set vector $name
+        lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] first second
+        lappend lines [ancor::deck::fill delay_measures slew [list LANE $lane NAME $vector\
+          OUT [string tolower $out] FIRST $first SECOND $second EDGE $edge PHASE $phase]]
+      }
+      charge {
+        lassign $measure kind name pin phase
+        set vector [string tolower [string map {. _} $name]]_charge
+        set next [lindex $phase_names [expr {[lsearch -exact $phase_names $phase] + 1}]]
+        lappend lines [ancor::deck::fill delay_measures charge [list LANE $lane NAME $vector\
+          PIN [string tolower $pin] PHASE $phase NEXT $next]]
+      }
+      default {
+        error "ancor: unknown measure '$measure'"
+      }
     }
-    lappend lines "  echo \"[join $fields]\" >> $results"
+    lappend fields [ancor::deck::fill delay_measures field [list QUANTITY $quantity LANE $lane NAME $vector]]
   }
-  lappend lines "  destroy all" "  let run = run + 1" "  echo \"ancor: pass $pass run \$&run of $runs\""
-  lappend lines end
-  lappend lines "shell [planner_command $state $pass]"
-  lappend lines "source [file join [dict get $state folder] pass_[expr {$pass + 1}].cir]"
-  lappend lines .endc
-  return [join $lines \n]\n
+  lappend lines [ancor::deck::fill delay_measures result [list LANE $lane FIELDS [join $fields] RESULTS $results]]
+  return $lines
+}
+
+# Trial check of a constraint lane, its bisection step and its result line
+proc ancor::session::check_lines {state lane testbench results} {
+  set vdd [dict get $state corner vdd]
+  set levels [dict get $state thresholds]
+  set disturbance $ancor::bisect::disturbance
+  set high [format %.6g [expr {(1 - $disturbance) * $vdd}]]
+  set low [format %.6g [expr {$disturbance * $vdd}]]
+  set check [dict get $testbench check]
+  switch -- [lindex $check 0] {
+    capture {
+      lassign $check kind out edge trigger trigger_edge
+      set lines [list [ancor::deck::fill constraint_trial capture [list LANE $lane\
+        TRIGGER [string tolower $trigger] TRIGGER_EDGE $trigger_edge\
+        IN_LEVEL [format %.6g [expr {[dict get $levels input] * $vdd}]]\
+        OUT [string tolower $out] OUT_EDGE $edge\
+        OUT_LEVEL [format %.6g [expr {[dict get $levels output] * $vdd}]]\
+        SETTLED [expr {$edge eq "rise" ? "gt $high" : "lt $low"}]\
+        PUSHOUT [format %.6g [expr {1 + $ancor::bisect::pushout}]]]]]
+    }
+    stand - stand_after {
+      lassign $check kind out level
+      set from [expr {$kind eq "stand" ? "trial" : "pulse_start"}]
+      if {$level} {
+        set lines [list [ancor::deck::fill constraint_trial stand_high [list LANE $lane\
+          OUT [string tolower $out] FROM $from HIGH $high]]]
+      } else {
+        set lines [list [ancor::deck::fill constraint_trial stand_low [list LANE $lane\
+          OUT [string tolower $out] FROM $from VDD $vdd LOW $low]]]
+      }
+    }
+    default {
+      error "ancor: unknown check '$check'"
+    }
+  }
+  lappend lines [ancor::deck::fill constraint_trial narrow [list LANE $lane RESULTS $results]]
+  return $lines
 }
 
 # Control lines that make a vector. Every vector gets one spare value, because ngspice
@@ -542,7 +634,8 @@ proc ancor::session::compare_need {a b} {
   return [expr {$difference < 0 ? -1 : ($difference > 0 ? 1 : 0)}]
 }
 
-# Result lines of a pass: "R RUN LANE m0=VALUE m1=VALUE ..."
+# Result lines of a pass, fields by name: "R RUN LANE cell_rise=VALUE ..." of a delay
+# lane and "C RUN LANE step=S offset=T pass=P figure=F" of a trial
 proc ancor::session::parse_results {state text} {
   set parsed {}
   set line_number 0
@@ -562,11 +655,15 @@ proc ancor::session::parse_results {state text} {
     }
     set testbench [lane_testbench $state $lane]
     if {[lindex $words 0] eq "C"} {
-      # C RUN LANE STEP OFFSET PASS VALUE
-      lassign [lrange $words 3 end] step offset pass value
-      if {![dict exists $testbench trial] || [llength $words] != 7 || ![string is integer -strict $step]
-          || ![string is double -strict $offset] || ![string is double -strict $pass]
-          || ![string is double -strict $value]} {
+      set values {}
+      foreach name {step offset pass figure} field [lrange $words 3 end] {
+        if {![regexp "^$name=(.*)\$" $field -> value] || ![string is double -strict $value]} {
+          error "ancor: lane $lane: garbled result line $line_number: '$line'"
+        }
+        lappend values $value
+      }
+      lassign $values step offset pass value
+      if {![dict exists $testbench trial] || [llength $words] != 7 || ![string is integer -strict $step]} {
         error "ancor: lane $lane: garbled result line $line_number: '$line'"
       }
       dict set parsed $lane $run [list $step $offset [expr {$pass != 0}] $value]
@@ -577,9 +674,11 @@ proc ancor::session::parse_results {state text} {
     set index 0
     foreach measure $measures {
       set field [lindex $words [expr {3 + $index}]]
-      if {![regexp "^m$index=(.*)\$" $field -> value]} {
+      set name [lindex $measure 1]=
+      if {[string first $name $field] != 0} {
         error "ancor: lane $lane: garbled result line $line_number: '$line'"
       }
+      set value [string range $field [string length $name] end]
       if {$value eq ""} {
         set value missing
       } elseif {![string is double -strict $value]} {
@@ -849,18 +948,36 @@ proc ancor::session::plan_next {folder pass} {
     write_file [file join $folder pass_$next.cir] [pass_deck $state $next]
   } else {
     dict set state finished 1
-    write_file [file join $folder pass_$next.cir] "* ancor [dict get $state name] end\n.control\necho \"ancor: session done\"\n.endc\n"
+    write_file [file join $folder pass_$next.cir] [ancor::deck::fill pass end [list SESSION [dict get $state name]]]\n
   }
   save $state
 }
 
+# The circuit of a session or a standalone deck: models, lanes, cells and control
+proc ancor::session::circuit_text {title corner lanes subcircuits control} {
+  variable options
+  return [ancor::deck::fill circuit "" [list TITLE $title\
+            MODELS [join [ancor::netlist::models $corner] \n] OPTIONS $options\
+            LANES [join $lanes \n] SUBCIRCUITS [join $subcircuits \n] CONTROL $control]]\n
+}
+
 # Build a session's folder: circuit deck, state and first pass
 proc ancor::session::create {name folder corner groups {max_step ""}} {
-  variable options
-  variable bound
   file delete -force $folder
   file mkdir $folder
   set folder [file normalize $folder]
+  lassign [new_state $name $folder $corner $groups $max_step] state lanes subcircuits
+  write_file [file join $folder circuit.cir] [circuit_text "session $name" $corner $lanes\
+                                                $subcircuits "source [file join $folder pass_1.cir]"]
+  write_file [file join $folder .spiceinit] $ancor::session::spiceinit
+  write_file [file join $folder pass_1.cir] [pass_deck $state 1]
+  save $state
+  return $folder
+}
+
+# State of a new session with its first pass assigned: {state lanes subcircuits}
+proc ancor::session::new_state {name folder corner groups max_step} {
+  variable bound
   if {$max_step eq ""} {
     set max_step $ancor::session::max_step
   }
@@ -869,8 +986,7 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
   set state [dict create name $name folder $folder corner $corner thresholds $levels\
                max_step $max_step pass 1 runs 0 run_count 0 lane_runs 0 busy_lane_runs 0\
                groups {} lanes {} assigned {} finished 0 steps 0]
-  set circuit [list "* ancor session $name" {*}[ancor::netlist::models $corner]\
-                 ".options $options"]
+  set lanes {}
   set subcircuits {}
   set lane_index 1
   foreach group $groups {
@@ -899,13 +1015,10 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
     foreach testbench [dict get $group testbenches] {
       set lane [lane_name $lane_index]
       dict set state lanes $lane [list $group_id $testbench_index]
-      lappend circuit [lane_netlist $lane $group $testbench $corner [dict get $group subcircuit]]
+      lappend lanes [lane_netlist $lane $group $testbench $corner [dict get $group subcircuit]]
       incr testbench_index
       incr lane_index
     }
-  }
-  dict for {cell text} $subcircuits {
-    lappend circuit $text
   }
   dict set state idle_point {0.01 0.0005}
   foreach group $groups {
@@ -915,12 +1028,7 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
     }
   }
   assign state
-  lappend circuit .control "source [file join $folder pass_1.cir]" .endc .end
-  write_file [file join $folder circuit.cir] [join $circuit \n]\n
-  write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-  write_file [file join $folder pass_1.cir] [pass_deck $state 1]
-  save $state
-  return $folder
+  return [list $state $lanes [dict values $subcircuits]]
 }
 
 # Start a session's ngspice in the background; progress lines are printed as they come

@@ -19,8 +19,8 @@ proc session_point {name cell group_name point center} {
   set channel [open [file join $folder results_1.txt]]
   set records {}
   foreach line [split [read $channel] \n] {
-    if {[llength $line] == 7} {
-      lappend records [lrange $line 3 6]
+    if {[regexp {^C \S+ \S+ step=(\S+) offset=(\S+) pass=(\S+) figure=(\S+)$} $line -> step offset pass figure]} {
+      lappend records [list $step $offset $pass $figure]
     }
   }
   close $channel

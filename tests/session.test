@@ -18,27 +18,53 @@ proc probe_state {} {
   return $state
 }
 
-set good "R 0 l1 m0=1.1E-10 m1=2.2E-11 m2=1.2E-10 m3=2.0E-11 m4=-6.0E-15 m5=6.0E-15 m6=-3.0E-15 m7=3.0E-15"
+set good "R 0 l1 cell_rise=1.1E-10 rise_transition=2.2E-11 cell_fall=1.2E-10 fall_transition=2.0E-11 CLK.rise=-6.0E-15 CLK.fall=6.0E-15 GATE.rise=-3.0E-15 GATE.fall=3.0E-15"
 
 test results-good-line {a well-formed line is read} -body {
   dict get [ancor::session::parse_results [probe_state] $good] l1 0
 } -result {1.1E-10 2.2E-11 1.2E-10 2.0E-11 -6.0E-15 6.0E-15 -3.0E-15 3.0E-15}
 
 test results-garbled-value {a garbled value fails with the lane named} -body {
-  ancor::session::parse_results [probe_state] [string map {m2=1.2E-10 m2=1.2E-1O} $good]
+  ancor::session::parse_results [probe_state] [string map {cell_fall=1.2E-10 cell_fall=1.2E-1O} $good]
 } -returnCodes error -match glob -result {ancor: lane l1: garbled value '1.2E-1O'*}
 
 test results-garbled-line {a line cut short fails with the lane named} -body {
-  ancor::session::parse_results [probe_state] "R 0 l1 m0=1.1E-10 m1=2"
+  ancor::session::parse_results [probe_state] "R 0 l1 cell_rise=1.1E-10 rise_transition=2"
 } -returnCodes error -match glob -result {ancor: lane l1: garbled result line 1*}
 
+test results-field-order {a field out of its place fails with the lane named} -body {
+  ancor::session::parse_results [probe_state] [string map {cell_rise= cell_fall=} $good]
+} -returnCodes error -match glob -result {ancor: lane l1: garbled result line 1*}
+
+test results-trial-line {a trial line is read by its field names} -body {
+  set state [probe_state]
+  set testbenches [dict get $state groups g testbenches]
+  lset testbenches 0 [dict replace [lindex $testbenches 0] trial {before {CLK rise} {GATE rise}}]
+  dict set state groups g testbenches $testbenches
+  dict get [ancor::session::parse_results $state "C 0 l1 step=3 offset=5.5E-11 pass=1 figure=2.1E-10"] l1 0
+} -result {3 5.5E-11 1 2.1E-10}
+
+test results-trial-garbled {a trial line with a field missing or renamed fails with the lane named} -body {
+  set state [probe_state]
+  set testbenches [dict get $state groups g testbenches]
+  lset testbenches 0 [dict replace [lindex $testbenches 0] trial {before {CLK rise} {GATE rise}}]
+  dict set state groups g testbenches $testbenches
+  set outcome {}
+  foreach line {"C 0 l1 step=3 offset=5.5E-11 pass=1" "C 0 l1 step=3 offset=5.5E-11 passed=1 figure=2E-10"
+                "C 0 l1 step=3 offset= pass=1 figure=2E-10"} {
+    lappend outcome [catch {ancor::session::parse_results $state $line} message] \
+      [string match "ancor: lane l1: garbled result line 1*" $message]
+  }
+  set outcome
+} -result {1 1 1 1 1 1}
+
 test results-unknown-lane {a line of no lane fails} -body {
-  ancor::session::parse_results [probe_state] "R 0 l9 m0=1"
+  ancor::session::parse_results [probe_state] "R 0 l9 cell_rise=1"
 } -returnCodes error -match glob -result {ancor: garbled result line 1*}
 
 test results-missing-measure {a failed measurement leaves the arc out with the lane named} -body {
   set state [probe_state]
-  set parsed [ancor::session::parse_results $state [string map {m3=2.0E-11 m3=} $good]]
+  set parsed [ancor::session::parse_results $state [string map {fall_transition=2.0E-11 fall_transition=} $good]]
   dict set parsed l2 0 [dict get $parsed l1 0]
   dict set parsed l2 0 [lreplace [dict get $parsed l2 0] 3 3 2.0E-11]
   ancor::session::absorb state $parsed

@@ -48,6 +48,33 @@ test step-halved {the delays move by less than 0.5 ps when the step limit is hal
   set moves
 } -result {}
 
+# One point of the session above as a standalone deck of ancor::deck, run alone
+test deck-standalone {dfrtp_1 CLK to Q from a standalone deck equals the session's within 0.5 ps} -body {
+  set folder [file join [pwd] build test-deck-standalone]
+  file delete -force $folder
+  set group [dict get $::step_session groups sky130_fd_sc_hd__dfrtp_1/clock_to_q]
+  set key [lindex [dict keys [dict get $group merged]] 0]
+  lassign [split $key ,] slew load
+  ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 clock_to_q -slews $slew -load $load -out $folder
+  exec sh -c "cd $folder && ngspice -b deck.cir > deck.log 2>&1"
+  set channel [open [file join $folder results.txt]]
+  set text [read $channel]
+  close $channel
+  set moves {}
+  foreach quantity {cell_rise cell_fall} {
+    if {![regexp "$quantity=(\\S+)" $text -> value] || ![string is double -strict $value]} {
+      error "no $quantity from the standalone deck"
+    }
+    set session [dict get $group merged $key $quantity]
+    puts "deck: $quantity [format %.3f [expr {$value * 1e12}]] ps standalone,\
+          [format %.3f [expr {$session * 1e12}]] ps in the session at ($key)"
+    if {abs($value - $session) >= 0.5e-12} {
+      lappend moves $quantity
+    }
+  }
+  set moves
+} -result {}
+
 # Second simulation of a pin capacitance: a deck written out by hand, one dfrtp_1,
 # CLK rising in 16.7 ps with D high and Q low, as the clock_to_q lane has it
 test capacitance-second-simulation {CLK rise capacitance of the session equals a hand-written deck within 1 %} -body {

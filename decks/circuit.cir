@@ -1,0 +1,9 @@
+* ancor %TITLE%
+%MODELS%
+.options %OPTIONS%
+%LANES%
+%SUBCIRCUITS%
+.control
+%CONTROL%
+.endc
+.end
