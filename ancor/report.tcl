@@ -42,3 +42,76 @@ proc ancor::report::gates_on_pending {path} {
   }
   return $found
 }
+
+# Two Liberty files of one layout compared number by number. Lines must match once
+# their numbers are masked. Returns a dict of the largest difference of each kind,
+# {time ps capacitance fF index ns other 1} as {difference line}, and the count.
+proc ancor::report::liberty_differences {before after} {
+  set lines {}
+  foreach path [list $before $after] {
+    if {![file readable $path]} {
+      error "ancor: compare: $path is missing"
+    }
+    set channel [open $path]
+    lappend lines [split [read $channel] \n]
+    close $channel
+  }
+  lassign $lines first second
+  if {[llength $first] != [llength $second]} {
+    error "ancor: compare: $before has [llength $first] lines and $after [llength $second]"
+  }
+  set number {-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+  set largest {}
+  set count 0
+  set groups {}
+  set continued 0
+  set line_number 0
+  foreach one $first other $second {
+    incr line_number
+    if {[string match "/\**" [string trim $one]]} {
+      continue
+    }
+    regsub -all -- $number $one # mask_one
+    regsub -all -- $number $other # mask_other
+    if {$mask_one ne $mask_other} {
+      error "ancor: compare: line $line_number differs beyond its numbers: '[string trim $one]'"
+    }
+    if {[regexp {^\s*(\w+)\s*\(.*\{\s*$} $one -> group]} {
+      lappend groups $group
+    }
+    # a table's values run on over continued lines
+    if {!$continued} {
+      set kind [number_kind $groups $one]
+    }
+    set continued [regexp {\\\s*$} $one]
+    if {[regexp {^\s*\}} $one]} {
+      set groups [lrange $groups 0 end-1]
+    }
+    foreach a [regexp -all -inline -- $number $one] b [regexp -all -inline -- $number $other] {
+      set difference [expr {abs($b - $a) * [dict get {time 1000.0 capacitance 1000.0 index 1.0 other 1.0} $kind]}]
+      incr count
+      if {![dict exists $largest $kind] || $difference > [lindex [dict get $largest $kind] 0]} {
+        dict set largest $kind [list $difference $line_number]
+      }
+    }
+  }
+  if {!$count} {
+    error "ancor: compare: no number in $before"
+  }
+  return [dict create largest $largest count $count]
+}
+
+# Kind of the numbers of a line: table values of a timing group (ns), pin capacitances
+# (pF), table indexes, or anything else
+proc ancor::report::number_kind {groups line} {
+  if {[regexp {^\s*index_\d} $line]} {
+    return index
+  }
+  if {[regexp {^\s*(rise_|fall_)?capacitance\s*:} $line]} {
+    return capacitance
+  }
+  if {[lindex $groups end-1] eq "timing" && [regexp {^\s*values} $line]} {
+    return time
+  }
+  return other
+}

@@ -4,7 +4,7 @@ ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit 
 
 Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound. Setup, hold, recovery, removal and pulse-width tables come from bisection on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
 
-The design is described in the ANCOR architecture and the request in the ANCOR specification. `doc/design_review.rst` keeps the review of the plan.
+Every testbench is a SPICE deck template under `decks/`, which the session fills by name. `doc/testbenches.md` gives each cell's arcs, side states, edge order, thresholds and trial criteria, and the search constants. `doc/design_review.rst` keeps the review of the plan.
 
 ## Set-up
 
@@ -26,7 +26,15 @@ ancor::corner hot_low -process tt -vdd 1.62 -temp 125
 ancor::characterise hot_low -cells {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2} -jobs 2
 ```
 
-`help ancor::corner` and `help ancor::characterise` list the options. `-jobs N` runs up to N ngspice sessions at a time, one core each (`make` uses `JOBS=4` a corner). Results are kept under `build/cache/`, keyed by the SHA-1 of each testbench, so a second run simulates only what changed.
+`help ancor::corner`, `help ancor::characterise` and `help ancor::deck` list the options. `-jobs N` runs up to N ngspice sessions at a time, one core each (`make` uses `JOBS=4` a corner). Results are kept under `build/cache/`, keyed by the SHA-1 of each testbench, so a second run simulates only what changed.
+
+One point of any arc can be written as a standalone deck from the same templates, with the corner's models, `.temp` and simulator options, and run by hand:
+
+```
+ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 setup_rise -slews {0.5 0.5} -offset 0.09 -out pt
+```
+
+writes `pt/deck.cir` and its `.spiceinit`. `cd pt && ngspice -b deck.cir` runs the reference trial and the trial with D rising 90 ps before CLK, and appends one result line each to `pt/results.txt` (`pass=1` when Q took D in time). A delay arc takes one slew and `-load` (pF), a constraint takes one slew per axis and `-offset` (ns), and `-state` picks a side state.
 
 | command | does |
 | --- | --- |
@@ -62,11 +70,12 @@ The sign-off is the machine's `signoff` command, which the project needs and doe
 
 | path | holds |
 | --- | --- |
-| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, sessions and planner, Liberty writer, reports |
+| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, Liberty writer, reports |
+| `decks/` | the SPICE deck templates of every testbench (see `doc/testbenches.md`) |
 | `corners.tcl` | the project's corners |
 | `bin/ancor` | starts `sta` with the package loaded, or runs a script in it |
 | `tools/` | the scripts behind the make targets |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest files, `faults/` (planted-bug patches), `cases/` and `fixtures/` |
 | `liberty/hot_low/` | the committed per-cell libraries of the delivered corner |
-| `doc/` | the design review table and short reports |
+| `doc/` | the testbenches, the design review table and short reports |

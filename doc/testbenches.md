@@ -1,0 +1,89 @@
+# Testbenches
+
+Every figure that ANCOR writes comes from a testbench, and every testbench is a SPICE deck template under `decks/` that the session fills with named placeholders (`%LANE%`, `%CELL%`, `%VDD%` and so on). Tcl keeps the data (the arc catalogue in `ancor/arcs.tcl`, the grids and the brackets) and does the filling. To see or change what is simulated, read the templates and the tables below.
+
+A session holds one circuit with one lane per testbench. A lane has its own supply, its inputs held by PWL sources, one instance of the kit's subcircuit and its own load. The control block runs a loop of runs, and in each run every lane simulates one point. Phases are shared by the lanes: phase k of a run lasts as long as the longest phase k of any lane, so like edges of all lanes fall together. Each lane names the start of its phases after their edge (`l1_rise1` is the start of the phase of lane l1's first measured CLK rise), and its measures are named after their Liberty quantity (`l1_cell_rise`, `l1_fall_transition`).
+
+## Templates
+
+| template | blocks | what it holds |
+| --- | --- | --- |
+| `circuit.cir` | whole file | a session's circuit or a standalone deck: models, options, lanes, subcircuits, control |
+| `lane.cir` | `lane`, `input` | one lane's netlist: supply, held inputs, instance, load |
+| `pass.cir` | `pass`, `end`, `search`, `loop`, `trial_clock`, `phase` | a pass: run vectors, the run loop, `tran`, the planner call and the `source` of the next pass |
+| `stimulus.cir` | `delay`, `phase`, `edge`, `points`, `pin` | a delay lane's point, and the input edges of every lane |
+| `delay_measures.cir` | `delay`, `slew`, `charge`, `result`, `field` | a delay lane's `meas` lines and its result line |
+| `constraint_trial.cir` | `search`, `step`, `clock`, `before`, `after`, `pulse`, the `*_points`, `capture`, `stand_high`, `stand_low`, `narrow` | a constraint lane's search step, its trial edges, its check and its result line |
+
+A block starts at a line `*@ NAME` and runs to the next such line. A template without blocks is filled whole. Every placeholder must get a value and every value must fill a placeholder, or the filling fails with the name. Placeholders are filled by plain text substitution, so ngspice's own `$&vector`, `[index]` and `@device[param]` pass through untouched. The generated run vectors (points, phase starts and brackets, one value a run) stay in Tcl. The cache key of a table is the text of its filled templates together with the grid, the options and the bounds.
+
+Result lines are written by name: a delay lane writes `R RUN LANE cell_rise=... rise_transition=...`, and a constraint lane writes `C RUN LANE step=... offset=... pass=... figure=...`, where the figure is the measured CLK to Q (or CLK to GCLK) of a capture trial and the lowest or highest level of a standing output.
+
+## Thresholds and stimulus
+
+Delays are measured between the 50 % crossings of input and output, and slews between the 20 % and 80 % crossings divided by `slew_derate_from_library` (1.0), all read from the kit's tt 25 C header. An input edge is a straight ramp from rail to rail whose 20 to 80 % time is the table's slew, so it lasts the slew divided by 0.6. Edges that set a state have a fixed 50 ps slew. Every edge starts 0.1 ns into its phase.
+
+| phase kind | length |
+| --- | --- |
+| short | 1 ns |
+| edge | 0.1 ns + ramp + 0.5 ns |
+| settle | 0.1 ns + fixed ramp + 0.5 ns + 22 ps per fF of load |
+| long | 0.1 ns + ramp + 0.5 ns + 22 ps per fF of load |
+| none | nothing |
+| trial | from before the trial's earliest edge to 1 ns + 22 ps per fF after its latest |
+
+A run stops 0.2 ns after its last phase. The transient runs with a 1 ps print step and a 10 ps step limit, with the options `klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16`.
+
+## sky130_fd_sc_hd__dfrtp_1
+
+| arc | side states | edge order (phases) | measured |
+| --- | --- | --- | --- |
+| CLK to Q, `rising_edge` | RESET_B=1 | release (RESET_B rises), d_rise, rise1 (CLK), fall1, d_fall, rise2 | cell_rise and rise_transition at rise1, cell_fall and fall_transition at rise2, the charge of CLK and D at their edges |
+| RESET_B to Q, `clear` | CLK and D at either level | release, rise1 (CLK, fixed), fall1 if CLK=0, d_fall if D=0, reset (RESET_B falls), release2 | cell_fall and fall_transition at reset, the charge of RESET_B |
+| setup_rising on D, rise and fall | RESET_B=1 | Q set to the opposite level, then the trial: D before CLK | capture: Q takes D |
+| hold_rising on D, rise and fall | RESET_B=1 | Q set to the opposite level, D set to the level to capture, then the trial: D changes after CLK | capture: Q takes the level that D had at the edge |
+| recovery_rising on RESET_B | D=1 | RESET_B low from the start, the trial: RESET_B rises before CLK | capture: Q rises |
+| removal_rising on RESET_B | D=1 | the trial: RESET_B rises after CLK | stand: Q stays low |
+| min_pulse_width on CLK, high | D=1 (Q low before), D=0 (Q high before) | the trial: a CLK high pulse | capture: Q takes D |
+| min_pulse_width on CLK, low | D=1 and D=0, CLK high before | the trial: a CLK low pulse, then CLK rises | capture: Q takes D |
+| min_pulse_width on RESET_B, low | CLK=0 and CLK=1, Q high before | the trial: a RESET_B low pulse | capture: Q falls |
+
+## sky130_fd_sc_hd__dlclkp_2
+
+| arc | side states | edge order (phases) | measured |
+| --- | --- | --- | --- |
+| CLK to GCLK, `combinational` | GATE=1 and GATE=0 at CLK fall | gate_rise, rise1 (CLK), fall1, gate_fall (GATE=1); gate_rise, rise1, gate_fall, fall1 (GATE=0) | cell_rise and rise_transition at rise1, cell_fall and fall_transition at fall1, the charge of CLK and GATE |
+| setup_rising on GATE, rise | none | the trial: GATE rises before CLK | capture: GCLK rises |
+| setup_rising on GATE, fall | none | GATE high, the trial: GATE falls before CLK | stand: GCLK stays low |
+| hold_rising on GATE, rise | none | the trial: GATE rises after CLK | stand: GCLK stays low |
+| hold_rising on GATE, fall | none | GATE high, the trial: GATE falls after CLK | capture: GCLK rises |
+| min_pulse_width on CLK, low | GATE=1 and GATE=0, CLK high before | the trial: a CLK low pulse, then CLK rises | capture: GCLK rises (GATE=1), stand from the pulse's end: GCLK stays low (GATE=0) |
+
+The worst side state is written: the largest delay, slew and constraint of all side states at each point.
+
+## Trial and search
+
+A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
+
+The search steps of a point, in run order, are `reference`, `low_end`, `high_end`, the halvings, `low_recheck` and `high_recheck`. The ends of the first bracket must fail and pass. Each halving keeps the half whose ends still fail and pass. The last bracket's ends are run again 0.5 ps outside it and must still fail and pass. The written value is the passing end.
+
+| search constant | value |
+| --- | --- |
+| reference offset | 2 ns |
+| pushout and disturbance limits | 10 % |
+| first bracket | 50 ps each side of the nearest found point |
+| widening | four times wider, at most three times |
+| halving stops below | 0.25 ps |
+| converged bracket | narrower than 0.5 ps |
+| recheck margin | 0.5 ps outside the last bracket |
+| constraint lane load | 0.5 fF |
+
+## One point by hand
+
+`ancor::deck` writes one point of any arc as a standalone deck from the same templates, with the corner's model includes, `.temp` and the simulator options, and a `.spiceinit` beside it:
+
+```
+ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 clock_to_q -slews 0.01 -load 0.0005 -out pt
+```
+
+Run it with `cd pt && ngspice -b deck.cir`, and its result line lands in `results.txt`. A constraint needs `-offset` (ns, in the arc's own sense), and its deck runs the reference trial and then the trial at that offset. `-state` picks a side state by the name in the tables above (for example `-state "GATE=0 at CLK fall"`). A step test compares such a deck of dfrtp_1's CLK to Q with the session's value and requires 0.5 ps.
