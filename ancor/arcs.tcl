@@ -137,8 +137,9 @@ proc ancor::arcs::dlclkp_groups {cell} {
 #   stand_after OUT LEVEL: the same from the pulse's second edge on
 namespace eval ancor::arcs {
   variable trial_phase 4
-  # the steps of one point's search, in run order; halvings repeat until the rechecks
-  variable search_steps {reference low_end high_end halving low_recheck high_recheck}
+  # the trials of one point's search: a widening runs a new end, and narrowing trials
+  # repeat until the rechecks
+  variable search_steps {reference low_end high_end narrow low_recheck high_recheck}
 }
 
 proc ancor::arcs::constraint {cell name pin related output timing_type table axis_type

@@ -179,7 +179,7 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
     set jobs_of_group {}
     foreach point $points {
       set expected [expr {[ancor::grid::interpolate [dict get $table axes] [dict get $table values] $point] * 1e-9}]
-      lappend jobs_of_group [ancor::bisect::job $point $expected $ancor::bisect::half_width 0]
+      lappend jobs_of_group [list $point $expected]
     }
     dict set match bench_jobs $jobs_of_group
     lappend groups $match

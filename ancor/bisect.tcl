@@ -1,38 +1,20 @@
-# Constraint lanes: trials, bisection inside the control loop, brackets and convergence
+# Constraint search: trial outcomes, brackets, false position and convergence
 
 namespace eval ancor::bisect {
   variable reference_offset 2e-9
   variable pushout 0.10
   variable disturbance 0.10
-  variable half_width 50e-12
+  variable half_width 10e-12
   variable widen_factor 4
-  variable widenings 3
-  variable resolution 0.25e-12
+  variable widenings 4
   variable converged 0.5e-12
   variable recheck_margin 0.5e-12
+  # estimates this close count as settled, and the next trial goes this far past
+  variable settled 0.5e-12
+  variable nudge 0.2e-12
+  variable trial_limit 40
   variable load 0.5e-15
   variable bound {0.0 5e-12}
-}
-
-# Halvings that take a bracket below the resolution
-proc ancor::bisect::halvings {width} {
-  variable resolution
-  set count 0
-  while {$width >= $resolution} {
-    set width [expr {$width / 2.0}]
-    incr count
-  }
-  return $count
-}
-
-# Offsets that a run of a job can take, for the phase lengths
-proc ancor::bisect::offset_range {info} {
-  variable reference_offset
-  set step [dict get $info step]
-  if {$step <= 0} {
-    return [list $reference_offset $reference_offset]
-  }
-  return [list [dict get $info lo] [dict get $info hi]]
 }
 
 # Time that a trial needs before and after the clock edge's 50 % crossing
@@ -41,50 +23,65 @@ proc ancor::bisect::trial_extent {testbench info} {
   set settle [expr {2 * $ancor::session::settle_base + $ancor::session::settle_per_farad * [dict get $info load]}]
   set clock_half [expr {[dict get $info related] / 2.0}]
   set data_half [expr {[dict get $info constrained] / 2.0}]
-  lassign [offset_range $info] low high
+  set offset [dict get $info offset]
   set pre [expr {$edge_offset + $clock_half}]
   set post [expr {$clock_half + $settle}]
   switch -- [lindex [dict get $testbench trial] 0] {
     before {
-      set pre [expr {max($pre, $edge_offset + $high + $data_half)}]
-      set post [expr {max($post, -$low + $data_half + $settle)}]
+      set pre [expr {max($pre, $edge_offset + $offset + $data_half)}]
+      set post [expr {max($post, -$offset + $data_half + $settle)}]
     }
     after {
-      set pre [expr {max($pre, $edge_offset - $low + $data_half)}]
-      set post [expr {max($post, $high + $data_half + $settle)}]
+      set pre [expr {max($pre, $edge_offset - $offset + $data_half)}]
+      set post [expr {max($post, $offset + $data_half + $settle)}]
     }
     pulse {
-      set post [expr {max($post, $high + $clock_half + $settle)}]
+      set post [expr {max($post, $offset + $clock_half + $settle)}]
     }
   }
   return [list $pre $post]
 }
 
-# Number of a named search step in a job of the given step count
-proc ancor::bisect::step {name steps} {
-  set names $ancor::arcs::search_steps
-  switch -- $name {
-    reference - low_end - high_end - halving {
-      return [lsearch -exact $names $name]
+# Pass or fail of one trial and its continuous figure, positive on the failing side:
+# the pushout over the limit of a capture, the disturbance past the limit of a
+# standing output. A capture whose output never switches, or ends wrong, has none.
+# figure: the measured delay (1 when the measure failed) or the extreme level;
+# final: the output's level at the end of the run.
+proc ancor::bisect::outcome {check vdd reference figure final} {
+  variable pushout
+  variable disturbance
+  set high [expr {(1 - $disturbance) * $vdd}]
+  set low [expr {$disturbance * $vdd}]
+  switch -- [lindex $check 0] {
+    capture {
+      set edge [lindex $check 2]
+      set settled [expr {$edge eq "rise" ? $final > $high : $final < $low}]
+      if {$figure >= 0.5 || !$settled} {
+        return [list 0 ""]
+      }
+      if {$reference eq ""} {
+        return [list 1 ""]
+      }
+      set limit [expr {(1 + $pushout) * $reference}]
+      return [list [expr {$figure <= $limit}] [expr {$figure - $limit}]]
     }
-    low_recheck {
-      return [expr {$steps - 2}]
-    }
-    high_recheck {
-      return [expr {$steps - 1}]
+    stand - stand_after {
+      if {[lindex $check 2]} {
+        return [list [expr {$figure > $high}] [expr {$high - $figure}]]
+      }
+      return [list [expr {$figure < $low}] [expr {$figure - $low}]]
     }
   }
-  error "ancor: unknown search step '$name'"
+  error "ancor: unknown check '$check'"
 }
 
-# A job is one point's bisection: {point center half_width widenings}
-proc ancor::bisect::job {point center half_width widenings} {
-  return [list $point $center $half_width $widenings]
-}
-
-proc ancor::bisect::job_bracket {job} {
-  lassign $job point center half_width
-  return [list [expr {$center - $half_width}] [expr {$center + $half_width}]]
+# A job is one point's search in one side state
+proc ancor::bisect::job {point center} {
+  variable half_width
+  return [dict create point $point center $center stage ends\
+            low [list [expr {$center - $half_width}] {} {}]\
+            high [list [expr {$center + $half_width}] {} {}]\
+            widenings 0 estimate {} kept {} trials 0]
 }
 
 # Bracket of a pulse width stays above zero
@@ -98,45 +95,190 @@ proc ancor::bisect::clamp {type low high} {
   return [list $low $high]
 }
 
-# Outcome of one job from its result records {step offset pass figure}, in run order:
-# the reference, the two ends, the halvings, and the two ends of the last bracket again.
-# The ends are run again 0.5 ps outside the bracket, because a trial inside it can flip
-# with the few femtoseconds that the other lanes' edges move it; a cell that passes and
-# fails at random still shows. Returns {converged VALUE}, {widen REASON} or {failed REASON}.
-proc ancor::bisect::judge {job records steps type} {
-  variable converged
+# Trials that a job runs next, as {step offset} in run order
+proc ancor::bisect::next_trials {job type} {
   variable recheck_margin
-  if {[llength $records] != $steps || $steps < 5} {
-    return [list failed "[llength $records] of $steps trials reported"]
-  }
-  lassign [clamp $type {*}[job_bracket $job]] low high
-  lassign [lindex $records [step reference $steps]] step offset pass
-  if {$step != [step reference $steps] || !$pass} {
-    return [list failed "the reference trial, with the constrained edge 2 ns away, fails"]
-  }
-  lassign [lindex $records [step low_end $steps]] step offset low_pass
-  lassign [lindex $records [step high_end $steps]] step offset high_pass
-  if {$low_pass || !$high_pass} {
-    return [list widen "bracket [format %.1f [expr {$low * 1e12}]] to [format %.1f [expr {$high * 1e12}]] ps\
-                        does not fail and pass at its ends"]
-  }
-  foreach record [lrange $records [step halving $steps] end-2] {
-    lassign $record step offset pass
-    if {$pass} {
-      set high $offset
-    } else {
-      set low $offset
+  set low [lindex [dict get $job low] 0]
+  set high [lindex [dict get $job high] 0]
+  switch -- [dict get $job stage] {
+    ends {
+      lassign [clamp $type $low $high] low high
+      return [list [list low_end $low] [list high_end $high]]
+    }
+    widen_low {
+      return [list [list low_end [lindex [clamp $type $low $high] 0]]]
+    }
+    widen_high {
+      return [list [list high_end $high]]
+    }
+    widen_both {
+      lassign [clamp $type $low $high] low high
+      return [list [list low_end $low] [list high_end $high]]
+    }
+    narrow {
+      return [list [list narrow [estimate $job]]]
+    }
+    recheck {
+      return [list [list low_recheck [expr {$low - $recheck_margin}]]\
+                [list high_recheck [expr {$high + $recheck_margin}]]]
     }
   }
-  lassign [lindex $records [step low_recheck $steps]] step low_offset low_pass
-  lassign [lindex $records [step high_recheck $steps]] step high_offset high_pass
-  if {$low_pass || !$high_pass || abs($low_offset - ($low - $recheck_margin)) > 1e-15
-      || abs($high_offset - ($high + $recheck_margin)) > 1e-15} {
-    return [list failed "the ends of its last bracket, [format %.2f [expr {$low * 1e12}]] and\
-                         [format %.2f [expr {$high * 1e12}]] ps, no longer fail and pass"]
+  error "ancor: job at ([join [dict get $job point] {, }]) has no trial to run in stage [dict get $job stage]"
+}
+
+# Next offset inside the bracket: false position with the Illinois rule while both
+# ends carry a figure, halving otherwise. Plain false position never closes a bracket
+# on a convex figure, so once the estimates settle, the trial goes a little past the
+# estimate on the side that has not moved.
+proc ancor::bisect::estimate {job} {
+  variable settled
+  variable nudge
+  lassign [dict get $job low] low low_pass low_figure
+  lassign [dict get $job high] high high_pass high_figure
+  if {$low_figure ne "" && $high_figure ne "" && $low_figure > 0 && $high_figure <= 0} {
+    set offset [expr {$low + ($high - $low) * $low_figure / ($low_figure - $high_figure)}]
+  } else {
+    set offset [expr {($low + $high) / 2.0}]
   }
-  if {$high - $low >= $converged} {
-    return [list failed "bracket still [format %.2f [expr {($high - $low) * 1e12}]] ps wide"]
+  set last [dict get $job estimate]
+  if {$last ne "" && abs($offset - $last) < $settled} {
+    set offset [expr {[dict get $job kept] eq "low" ? $offset - $nudge : $offset + $nudge}]
   }
-  return [list converged $high]
+  if {$offset <= $low + 1e-15 || $offset >= $high - 1e-15} {
+    set offset [expr {($low + $high) / 2.0}]
+  }
+  return $offset
+}
+
+# Fold a job's trials of one pass into it: records {step offset pass figure}.
+# Returns the job with stage narrow, recheck, a widening, done (value) or failed (reason).
+proc ancor::bisect::advance {job type records} {
+  variable widen_factor
+  variable widenings
+  variable converged
+  variable trial_limit
+  set planned [next_trials $job $type]
+  if {[llength $records] != [llength $planned]} {
+    return [failed $job "[llength $records] of [llength $planned] trials reported"]
+  }
+  foreach record $records plan $planned {
+    if {[lindex $record 0] ni $ancor::arcs::search_steps || [lindex $record 0] ne [lindex $plan 0]} {
+      return [failed $job "trial [lindex $plan 0] reported as [lindex $record 0]"]
+    }
+  }
+  dict incr job trials [llength $records]
+  set stage [dict get $job stage]
+  switch -- $stage {
+    ends - widen_low - widen_high - widen_both {
+      foreach record $records {
+        lassign $record step offset pass figure
+        dict set job [expr {$step eq "low_end" ? "low" : "high"}] [list $offset $pass $figure]
+      }
+      set low_pass [lindex [dict get $job low] 1]
+      set high_pass [lindex [dict get $job high] 1]
+      if {!$low_pass && $high_pass} {
+        dict set job stage narrow
+        return [settle $job]
+      }
+      if {[dict get $job widenings] >= $widenings} {
+        return [failed $job "no bracket after $widenings widenings: [bracket_text $job]\
+                             does not fail and pass at its ends"]
+      }
+      dict incr job widenings
+      set low [lindex [dict get $job low] 0]
+      set high [lindex [dict get $job high] 0]
+      set width [expr {$widen_factor * ($high - $low)}]
+      if {$low_pass && $high_pass} {
+        if {$type eq "pulse" && $low <= 1e-12} {
+          return [failed $job "a pulse of 1 ps still passes"]
+        }
+        dict set job high [dict get $job low]
+        dict set job low [list [expr {$low - $width}] {} {}]
+        dict set job stage widen_low
+      } elseif {!$low_pass && !$high_pass} {
+        dict set job low [dict get $job high]
+        dict set job high [list [expr {$high + $width}] {} {}]
+        dict set job stage widen_high
+      } else {
+        set middle [expr {($low + $high) / 2.0}]
+        dict set job low [list [expr {$middle - $width / 2}] {} {}]
+        dict set job high [list [expr {$middle + $width / 2}] {} {}]
+        dict set job stage widen_both
+      }
+      return $job
+    }
+    narrow {
+      lassign [lindex $records 0] step offset pass figure
+      set side [expr {$pass ? "high" : "low"}]
+      set other [expr {$pass ? "low" : "high"}]
+      dict set job $side [list $offset $pass $figure]
+      # Illinois: an end kept twice in a row has its figure halved
+      if {[dict get $job kept] eq $other} {
+        set end [dict get $job $other]
+        if {[lindex $end 2] ne ""} {
+          lset end 2 [expr {[lindex $end 2] / 2.0}]
+          dict set job $other $end
+        }
+      }
+      dict set job kept $other
+      dict set job estimate $offset
+      if {[dict get $job trials] >= $trial_limit} {
+        return [failed $job "still [bracket_text $job] after [dict get $job trials] trials"]
+      }
+      return [settle $job]
+    }
+    recheck {
+      lassign [lindex $records 0] step low_offset low_pass
+      lassign [lindex $records 1] step high_offset high_pass
+      if {$low_pass || !$high_pass} {
+        return [failed $job "the ends of its last bracket, [bracket_text $job], no longer fail and pass"]
+      }
+      dict set job stage done
+      dict set job value [lindex [dict get $job high] 0]
+      return $job
+    }
+  }
+  error "ancor: job at ([join [dict get $job point] {, }]) cannot advance in stage $stage"
+}
+
+# A narrow enough bracket goes to its recheck. Its ends are run again 0.5 ps outside
+# it, because a trial inside it can flip with the few femtoseconds that the time steps
+# move its edges; a cell that passes and fails at random still shows.
+proc ancor::bisect::settle {job} {
+  variable converged
+  set low [lindex [dict get $job low] 0]
+  set high [lindex [dict get $job high] 0]
+  if {$high - $low < $converged} {
+    dict set job stage recheck
+  }
+  return $job
+}
+
+proc ancor::bisect::failed {job reason} {
+  dict set job stage failed
+  dict set job reason $reason
+  return $job
+}
+
+proc ancor::bisect::bracket_text {job} {
+  return "[format %.2f [expr {[lindex [dict get $job low] 0] * 1e12}]] to\
+          [format %.2f [expr {[lindex [dict get $job high] 0] * 1e12}]] ps"
+}
+
+# Trial counts of a constraint group: {searches N trials T references R worst W}, one
+# search a point and side state, the reference trials shared among them
+proc ancor::bisect::trial_counts {group} {
+  set searches 0
+  set trials 0
+  set worst 0
+  dict for {index found} [dict get $group found] {
+    dict for {key record} $found {
+      set count [lindex $record 2]
+      incr searches
+      incr trials $count
+      set worst [expr {max($worst, $count)}]
+    }
+  }
+  return [dict create searches $searches trials $trials references [dict get $group reference_trials]\
+            worst $worst]
 }

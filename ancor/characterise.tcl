@@ -224,10 +224,11 @@ proc ancor::cache_key {group corner} {
               $ancor::session::settle_base $ancor::session::settle_per_farad \
               $ancor::arcs::fixed_slew] \
     group [dict remove $group subcircuit key testbenches] \
-    bisection [list $ancor::bisect::reference_offset $ancor::bisect::pushout \
-                 $ancor::bisect::disturbance $ancor::bisect::half_width $ancor::bisect::widen_factor \
-                 $ancor::bisect::widenings $ancor::bisect::resolution $ancor::bisect::converged \
-                 $ancor::bisect::load $ancor::bisect::bound $ancor::bisect::recheck_margin] \
+    search [list $ancor::bisect::reference_offset $ancor::bisect::pushout \
+              $ancor::bisect::disturbance $ancor::bisect::half_width $ancor::bisect::widen_factor \
+              $ancor::bisect::widenings $ancor::bisect::converged $ancor::bisect::recheck_margin \
+              $ancor::bisect::settled $ancor::bisect::nudge $ancor::bisect::trial_limit \
+              $ancor::bisect::load $ancor::bisect::bound] \
     thresholds [ancor::session::thresholds]]
   # side states of a constraint table run one after another in their own trial phases
   if {[dict get $group kind] eq "constraint" && [llength [dict get $group testbenches]] > 1} {
@@ -266,7 +267,7 @@ proc ancor::group_result {group} {
   }
   if {[ancor::session::group_kind $group] ne "delay"} {
     return [dict create axes $axes values $values capacitances {} levels [dict get $plan level]\
-              runs [dict size $merged]]
+              runs [dict size $merged] trials [ancor::bisect::trial_counts $group]]
   }
   # capacitance at the slew nearest 0.1 ns and the lightest load
   set slew [lindex $axes 0 0]

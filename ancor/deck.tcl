@@ -123,8 +123,12 @@ proc ancor::deck {args} {
       error "ancor::deck: $cell $arc is a constraint and needs -offset (ns)"
     }
     set offset [deck::number -offset $keys(-offset)]
-    dict set state assigned $lane [list [ancor::bisect::job $point [expr {$offset * 1e-9}] 0 0]]
-    dict set state steps 5
+    set trials {}
+    foreach {step value} [list reference $ancor::bisect::reference_offset low_end [expr {$offset * 1e-9}]] {
+      lappend trials [dict create kind search key [ancor::grid::key {*}$point] step $step\
+                        point $point offset $value reference ""]
+    }
+    dict set state trials $lane $trials
     dict set state runs 2
   }
   set title "deck $corner_name $cell $arc, [dict get $testbench state], at ([join $point {, }])"

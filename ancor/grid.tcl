@@ -64,6 +64,16 @@ proc ancor::grid::third_points {axis} {
   return $points
 }
 
+# A value is a member of a list within a relative 1e-9
+proc ancor::grid::member {values value} {
+  foreach have $values {
+    if {abs($have - $value) <= 1e-9 * max(abs($have), 1e-15)} {
+      return 1
+    }
+  }
+  return 0
+}
+
 proc ancor::grid::sorted_union {args} {
   set all {}
   foreach list $args {

@@ -235,28 +235,12 @@ proc ancor::session::loop_text {state pass results} {
       } else {
         dict lappend columns rramp [format %.6g [ramp [dict get $info related]]]
         dict lappend columns cramp [format %.6g [ramp [dict get $info constrained]]]
-        dict lappend columns step [dict get $info step]
-        # compose reads "a -b" as a difference, so brackets are stored shifted up by 10 ns
-        dict lappend columns lo0 [format %.15g [expr {[dict get $info lo] + 1e-8}]]
-        dict lappend columns hi0 [format %.15g [expr {[dict get $info hi] + 1e-8}]]
+        # compose reads "a -b" as a difference, so offsets are stored shifted up by 10 ns
+        dict lappend columns offset [format %.15g [expr {[dict get $info offset] + 1e-8}]]
       }
     }
     dict for {name values} $columns {
       lappend vectors {*}[vector_lines ${lane}_$name $values]
-    }
-  }
-
-  # Search steps and brackets of the constraint lanes
-  set search {}
-  set steps [dict get $state steps]
-  dict for {lane record} $lanes {
-    if {[dict exists [lane_testbench $state $lane] trial]} {
-      if {![llength $search]} {
-        lappend search [ancor::deck::fill pass search [list\
-          LOW_RECHECK [ancor::bisect::step low_recheck $steps]\
-          HIGH_RECHECK [ancor::bisect::step high_recheck $steps]]]
-      }
-      lappend search [ancor::deck::fill constraint_trial search [list LANE $lane]]
     }
   }
 
@@ -269,7 +253,7 @@ proc ancor::session::loop_text {state pass results} {
   }
   set clock_lines [lmap slot [dict keys $clock_times] {ancor::deck::fill pass trial_clock [list SLOT $slot]}]
   set phase_lines [lmap index [dict keys $phases] {ancor::deck::fill pass phase [list SLOT $index]}]
-  set loop [ancor::deck::fill pass loop [list VECTORS [join $vectors \n] SEARCH [join $search \n]\
+  set loop [ancor::deck::fill pass loop [list VECTORS [join $vectors \n]\
     RUNS $runs PASS $pass MAX_STEP [format %.6g [dict get $state max_step]]\
     TRIAL_CLOCKS [join $clock_lines \n] PHASES [join $phase_lines \n]\
     STIMULI [join $stimuli \n] MEASURES [join $measures \n]]]
@@ -287,9 +271,7 @@ proc ancor::session::lane_blocks {state lane results} {
                 STATE [dict get $testbench state]]
   if {[dict exists $testbench trial]} {
     set slot [trial_slot $state $lane]
-    set lines [list [ancor::deck::fill constraint_trial step [concat $labels [list\
-      REFERENCE_OFFSET [format %.6g $ancor::bisect::reference_offset]\
-      RECHECK_MARGIN [format %.6g $ancor::bisect::recheck_margin]]]]]
+    set lines [list [ancor::deck::fill constraint_trial step $labels]]
     lappend lines {*}[phase_lines $lane $testbench $slot]
     lassign [trial_edges $lane $testbench $vdd $slot] trial_lines trial_points
     lappend lines {*}$trial_lines
@@ -430,13 +412,11 @@ proc ancor::session::measure_lines {state lane testbench results} {
   return $lines
 }
 
-# Trial check of a constraint lane, its bisection step and its result line
+# Measures of a constraint lane's trial and its result line. The trial is judged by
+# the planner (ancor::bisect::outcome).
 proc ancor::session::check_lines {state lane testbench results} {
   set vdd [dict get $state corner vdd]
   set levels [dict get $state thresholds]
-  set disturbance $ancor::bisect::disturbance
-  set high [format %.6g [expr {(1 - $disturbance) * $vdd}]]
-  set low [format %.6g [expr {$disturbance * $vdd}]]
   set check [dict get $testbench check]
   switch -- [lindex $check 0] {
     capture {
@@ -445,26 +425,20 @@ proc ancor::session::check_lines {state lane testbench results} {
         TRIGGER [string tolower $trigger] TRIGGER_EDGE $trigger_edge\
         IN_LEVEL [format %.6g [expr {[dict get $levels input] * $vdd}]]\
         OUT [string tolower $out] OUT_EDGE $edge\
-        OUT_LEVEL [format %.6g [expr {[dict get $levels output] * $vdd}]]\
-        SETTLED [expr {$edge eq "rise" ? "gt $high" : "lt $low"}]\
-        PUSHOUT [format %.6g [expr {1 + $ancor::bisect::pushout}]]]]]
+        OUT_LEVEL [format %.6g [expr {[dict get $levels output] * $vdd}]]]]]
     }
     stand - stand_after {
       lassign $check kind out level
       set from [expr {$kind eq "stand" ? "trial" : "pulse_start"}]
-      if {$level} {
-        set lines [list [ancor::deck::fill constraint_trial stand_high [list LANE $lane\
-          OUT [string tolower $out] FROM $from HIGH $high]]]
-      } else {
-        set lines [list [ancor::deck::fill constraint_trial stand_low [list LANE $lane\
-          OUT [string tolower $out] FROM $from VDD $vdd LOW $low]]]
-      }
+      set block [expr {$level ? "stand_high" : "stand_low"}]
+      set lines [list [ancor::deck::fill constraint_trial $block [list LANE $lane\
+        OUT [string tolower $out] FROM $from VDD $vdd]]]
     }
     default {
       error "ancor: unknown check '$check'"
     }
   }
-  lappend lines [ancor::deck::fill constraint_trial narrow [list LANE $lane RESULTS $results]]
+  lappend lines [ancor::deck::fill constraint_trial result [list LANE $lane RESULTS $results]]
   return $lines
 }
 
@@ -507,8 +481,8 @@ proc ancor::session::lane_point {state lane run} {
   return [si [lindex $points $run]]
 }
 
-# What a lane simulates at a run. A constraint lane works through its jobs, each in
-# the pass's count of steps: 0 the reference, 1 and 2 the bracket's ends, then halvings.
+# What a lane simulates at a run. A constraint lane runs its pass's trials in order,
+# and an idle run repeats a reference trial at the table's first point.
 proc ancor::session::lane_info {state lane run} {
   lassign [dict get $state lanes $lane] group_id
   set group [dict get $state groups $group_id]
@@ -516,23 +490,19 @@ proc ancor::session::lane_info {state lane run} {
     lassign [lane_point $state $lane $run] slew load
     return [dict create kind delay slew $slew load $load]
   }
-  set jobs [dict get $state assigned $lane]
-  set steps [dict get $state steps]
-  set index [expr {$steps > 0 ? $run / $steps : 0}]
-  set step [expr {$steps > 0 ? $run % $steps : 0}]
-  if {$index >= [llength $jobs]} {
-    set step -1
-    set job [expr {[llength $jobs] ? [lindex $jobs 0] : [dict get $group idle_job]}]
+  set trials [dict get $state trials $lane]
+  if {$run < [llength $trials]} {
+    set trial [lindex $trials $run]
+    set point [dict get $trial point]
+    set offset [dict get $trial offset]
   } else {
-    set job [lindex $jobs $index]
+    set point [lmap axis [dict get $group axes] {lindex $axis 0}]
+    set offset $ancor::bisect::reference_offset
   }
-  set point [lindex $job 0]
   set related [expr {[lindex $point 0] * 1e-9}]
   set constrained [expr {[llength $point] > 1 ? [lindex $point 1] * 1e-9 : $related}]
-  lassign [ancor::bisect::clamp [trial_type $group]\
-             {*}[ancor::bisect::job_bracket $job]] low high
-  return [dict create kind constraint step $step related $related constrained $constrained\
-            lo $low hi $high load $ancor::bisect::load]
+  return [dict create kind constraint related $related constrained $constrained\
+            offset $offset load $ancor::bisect::load]
 }
 
 # Grid points are in library units (ns, pF)
@@ -541,89 +511,170 @@ proc ancor::session::si {point} {
   return [list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
 }
 
-# Assign the next points to every lane; returns the run count (0 when all groups are finished)
+# Assign the next points and trials to every lane; returns the run count (0 when all
+# groups are finished)
 proc ancor::session::assign {stateVar} {
   upvar 1 $stateVar state
   set runs 0
-  set width 0
   dict for {group_id group} [dict get $state groups] {
+    set open [expr {[dict get $group status] eq "open"}]
+    if {[dict get $group kind] eq "constraint"} {
+      set lists [expr {$open ? [constraint_trials group] : {}}]
+      dict set state groups $group_id $group
+      dict for {lane record} [dict get $state lanes] {
+        lassign $record lane_group index
+        if {$lane_group eq $group_id} {
+          set trials [lindex $lists $index]
+          dict set state trials $lane $trials
+          set runs [expr {max($runs, [llength $trials])}]
+        }
+      }
+      continue
+    }
     set points {}
-    if {[dict get $group status] eq "open"} {
-      if {[dict get $group kind] eq "constraint"} {
-        set points [constraint_jobs group]
-        foreach job $points {
-          lassign [ancor::bisect::clamp [trial_type $group]\
-                     {*}[ancor::bisect::job_bracket $job]] low high
-          set width [expr {max($width, $high - $low)}]
+    if {$open} {
+      foreach point [ancor::grid::points_needed [dict get $group plan]] {
+        if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
+          lappend points $point
         }
-      } else {
-        foreach point [ancor::grid::points_needed [dict get $group plan]] {
-          if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
-            lappend points $point
-          }
-        }
-        set points [lsort -unique $points]
-        set points [lsort -command [list ancor::session::compare_need] $points]
+      }
+      set points [lsort -command [list ancor::session::compare_need] [lsort -unique $points]]
+    }
+    dict set state groups $group_id pending $points
+    dict for {lane record} [dict get $state lanes] {
+      if {[lindex $record 0] eq $group_id} {
+        dict set state assigned $lane $points
+        set runs [expr {max($runs, [llength $points])}]
       }
     }
-    dict set group pending $points
-    dict set state groups $group_id $group
-  }
-  # reference, two ends, the halvings, and the last bracket's two ends again
-  set steps [expr {$width > 0 ? 5 + [ancor::bisect::halvings $width] : 0}]
-  dict set state steps $steps
-  dict for {lane record} [dict get $state lanes] {
-    lassign $record group_id testbench_index
-    set group [dict get $state groups $group_id]
-    set points [dict get $group pending]
-    dict set state assigned $lane $points
-    set count [expr {[dict get $group kind] eq "constraint" ? [llength $points] * $steps : [llength $points]}]
-    set runs [expr {max($runs, $count)}]
   }
   dict set state runs $runs
   return $runs
 }
 
-# Jobs of a constraint group for the next pass: brackets to widen, then the points that
-# its grid needs, each centred on the nearest value found. The first pass of a table
-# finds its first kit point alone, so that every other point has a neighbour to start from.
-proc ancor::session::constraint_jobs {groupVar} {
+# Trials of a constraint group for the next pass, one list a side state: the searches
+# that its grid needs are started, and each search's next trials follow the reference
+# trial that it needs, when that is not known yet
+proc ancor::session::constraint_trials {groupVar} {
   upvar 1 $groupVar group
-  set jobs [dict get $group retry]
-  dict set group retry {}
-  set merged [dict get $group merged]
-  set plan [dict get $group plan]
-  if {![dict size $merged]} {
-    if {![llength $jobs] && [dict exists $group bench_jobs]} {
-      set jobs [dict get $group bench_jobs]
-    } elseif {![llength $jobs]} {
-      set first [lmap axis [dict get $plan axes] {lindex $axis 0}]
-      set jobs [list [ancor::bisect::job $first [dict get $group seed] $ancor::bisect::half_width 0]]
+  start_jobs group
+  set type [trial_type $group]
+  set lists {}
+  set index 0
+  foreach testbench [dict get $group testbenches] {
+    set trials {}
+    set planned {}
+    dict for {key job} [dict get $group jobs $index] {
+      set point [dict get $job point]
+      set reference [reference_key $group $testbench $point]
+      if {$reference ne "" && ![dict exists $group references $index $reference]
+          && $reference ni $planned} {
+        lappend trials [dict create kind reference key $key step reference point $point\
+                          offset $ancor::bisect::reference_offset reference $reference]
+        lappend planned $reference
+      }
+      foreach next [ancor::bisect::next_trials $job $type] {
+        lassign $next step offset
+        lappend trials [dict create kind search key $key step $step point $point offset $offset\
+                          reference $reference]
+      }
     }
-    return $jobs
+    lappend lists $trials
+    incr index
   }
-  set busy [lmap job $jobs {ancor::grid::key {*}[lindex $job 0]}]
-  foreach point [lsort -unique [ancor::grid::points_needed $plan]] {
-    set key [ancor::grid::key {*}$point]
-    if {[dict exists $merged $key] || $key in $busy} {
-      continue
-    }
-    lappend jobs [ancor::bisect::job $point [nearest_value $merged $point [dict get $group table]]\
-                    $ancor::bisect::half_width 0]
-  }
-  return $jobs
+  return $lists
 }
 
-proc ancor::session::nearest_value {merged point quantity} {
+# The reference of a capture trial is the same trial with the constrained edge 2 ns
+# away. Its delay moves only with the slew of the pin that triggers it, so it is run
+# once for each side state and slew of that pin: the clock for flops and clock gates,
+# D for a latch's setup. A trial that checks a standing output needs none.
+proc ancor::session::reference_key {group testbench point} {
+  set check [dict get $testbench check]
+  if {[lindex $check 0] ne "capture"} {
+    return ""
+  }
+  set trigger [lindex $check 3]
+  set axis [expr {[llength $point] > 1 && $trigger eq [dict get $group pin]
+                  && $trigger ne [dict get $group related] ? 1 : 0}]
+  return "$trigger [format %.6g [lindex $point $axis]]"
+}
+
+# Searches that the grid needs, one a point and side state, each centred on its
+# prediction. The first search of a table finds its first kit point alone.
+proc ancor::session::start_jobs {groupVar} {
+  upvar 1 $groupVar group
+  set count [llength [dict get $group testbenches]]
+  if {[dict exists $group bench_jobs]} {
+    if {![dict get $group started]} {
+      for {set index 0} {$index < $count} {incr index} {
+        foreach job [dict get $group bench_jobs] {
+          lassign $job point center
+          dict set group jobs $index [ancor::grid::key {*}$point] [ancor::bisect::job $point $center]
+        }
+      }
+      dict set group started 1
+    }
+    return
+  }
+  set plan [dict get $group plan]
+  set needed [lsort -unique [ancor::grid::points_needed $plan]]
+  for {set index 0} {$index < $count} {incr index} {
+    set found [expr {[dict exists $group raw $index] ? [dict get $group raw $index] : {}}]
+    foreach point $needed {
+      set key [ancor::grid::key {*}$point]
+      if {[dict exists $found $key] || [dict exists $group jobs $index $key]} {
+        continue
+      }
+      if {![dict size $found]} {
+        if {[dict size [dict get $group jobs $index]]} {
+          break
+        }
+        set first [lmap axis [dict get $plan axes] {lindex $axis 0}]
+        dict set group jobs $index [ancor::grid::key {*}$first]\
+          [ancor::bisect::job $first [dict get $group seed]]
+        break
+      }
+      set center [prediction $plan $found $point [dict get $group table]]
+      if {$center ne ""} {
+        dict set group jobs $index $key [ancor::bisect::job $point $center]
+      }
+    }
+  }
+}
+
+# Prediction of a point from the values found so far (key -> table -> value): a check
+# point takes the interpolation of its interval's ends once both are found and waits
+# until then; any other point takes its nearest found point.
+proc ancor::session::prediction {plan found point table} {
+  set axes [dict get $plan axes]
+  set checks [dict get $plan checks]
+  set axis 0
+  foreach coordinate $point {
+    if {[ancor::grid::member [lindex $checks $axis] $coordinate]} {
+      lassign [ancor::grid::locate [lindex $axes $axis] $coordinate] interval fraction
+      set ends {}
+      foreach end [list $interval [expr {$interval + 1}]] {
+        set end_point [lreplace $point $axis $axis [lindex $axes $axis $end]]
+        set end_key [ancor::grid::key {*}$end_point]
+        if {![dict exists $found $end_key]} {
+          return ""
+        }
+        lappend ends [dict get $found $end_key $table]
+      }
+      lassign $ends low high
+      return [expr {$low + $fraction * ($high - $low)}]
+    }
+    incr axis
+  }
   set best ""
-  dict for {key values} $merged {
-    set other [split $key ,]
+  dict for {key values} $found {
     set distance 0
-    foreach a $point b $other {
+    foreach a $point b [split $key ,] {
       set distance [expr {$distance + abs(log($a) - log($b))}]
     }
     if {$best eq "" || $distance < [lindex $best 0]} {
-      set best [list $distance [dict get $values $quantity]]
+      set best [list $distance [dict get $values $table]]
     }
   }
   return [lindex $best 1]
@@ -635,7 +686,7 @@ proc ancor::session::compare_need {a b} {
 }
 
 # Result lines of a pass, fields by name: "R RUN LANE cell_rise=VALUE ..." of a delay
-# lane and "C RUN LANE step=S offset=T pass=P figure=F" of a trial
+# lane and "C RUN LANE offset=T figure=F final=V" of a trial
 proc ancor::session::parse_results {state text} {
   set parsed {}
   set line_number 0
@@ -656,17 +707,16 @@ proc ancor::session::parse_results {state text} {
     set testbench [lane_testbench $state $lane]
     if {[lindex $words 0] eq "C"} {
       set values {}
-      foreach name {step offset pass figure} field [lrange $words 3 end] {
+      foreach name {offset figure final} field [lrange $words 3 end] {
         if {![regexp "^$name=(.*)\$" $field -> value] || ![string is double -strict $value]} {
           error "ancor: lane $lane: garbled result line $line_number: '$line'"
         }
         lappend values $value
       }
-      lassign $values step offset pass value
-      if {![dict exists $testbench trial] || [llength $words] != 7 || ![string is integer -strict $step]} {
+      if {![dict exists $testbench trial] || [llength $words] != 6} {
         error "ancor: lane $lane: garbled result line $line_number: '$line'"
       }
-      dict set parsed $lane $run [list $step $offset [expr {$pass != 0}] $value]
+      dict set parsed $lane $run $values
       continue
     }
     set measures [dict get $testbench measures]
@@ -728,28 +778,26 @@ proc ancor::session::absorb {stateVar parsed} {
   upvar 1 $stateVar state
   set busy 0
   set total 0
-  set retries {}
   dict for {lane record} [dict get $state lanes] {
     lassign $record group_id testbench_index
     set group [dict get $state groups $group_id]
-    set points [dict get $state assigned $lane]
     set kind [group_kind $group]
     incr total [dict get $state runs]
     if {$kind eq "constraint"} {
-      incr busy [expr {[llength $points] * [dict get $state steps]}]
+      incr busy [llength [dict get $state trials $lane]]
     } else {
-      incr busy [llength $points]
+      incr busy [llength [dict get $state assigned $lane]]
     }
     if {[dict get $group status] ne "open"} {
       continue
     }
     if {$kind eq "constraint"} {
-      absorb_jobs state $lane $parsed retries
+      absorb_trials state $lane $parsed
       continue
     }
     set measures [dict get [lane_testbench $state $lane] measures]
     set run 0
-    foreach point $points {
+    foreach point [dict get $state assigned $lane] {
       set key [ancor::grid::key {*}$point]
       if {![dict exists $parsed $lane $run]} {
         fail_group state $group_id "lane $lane: no result at ($key), run $run of pass [dict get $state pass]"
@@ -780,32 +828,35 @@ proc ancor::session::absorb {stateVar parsed} {
       continue
     }
     set testbench_count [llength [dict get $group testbenches]]
-    set constraint [expr {[group_kind $group] eq "constraint"}]
-    if {$constraint} {
-      dict set group retry [expr {[dict exists $retries $group_id] ? [dict get $retries $group_id] : {}}]
-      set retry_keys [lmap job [dict get $group retry] {ancor::grid::key {*}[lindex $job 0]}]
-    }
-    foreach point [dict get $group pending] {
-      if {$constraint} {
-        set point [lindex $point 0]
-      }
-      set key [ancor::grid::key {*}$point]
-      if {$constraint && $key in $retry_keys} {
+    set keys [expr {[dict exists $group raw 0] ? [dict keys [dict get $group raw 0]] : {}}]
+    foreach key $keys {
+      if {[dict exists $group merged $key]} {
         continue
       }
       set merged {}
       foreach quantity [dict keys [dict get $group raw 0 $key]] {
         set values {}
         for {set index 0} {$index < $testbench_count} {incr index} {
-          lappend values [dict get $group raw $index $key $quantity]
+          if {[dict exists $group raw $index $key $quantity]} {
+            lappend values [dict get $group raw $index $key $quantity]
+          }
         }
-        dict set merged $quantity [ancor::arcs::worst $values]
+        if {[llength $values] == $testbench_count} {
+          dict set merged $quantity [ancor::arcs::worst $values]
+        }
       }
-      dict set group merged $key $merged
+      if {[dict size $merged]} {
+        dict set group merged $key $merged
+      }
     }
-    if {$constraint} {
+    if {[group_kind $group] eq "constraint"} {
       # refine once every point of the level is found
-      set complete [expr {![llength [dict get $group retry]]}]
+      set complete 1
+      dict for {index jobs} [dict get $group jobs] {
+        if {[dict size $jobs]} {
+          set complete 0
+        }
+      }
       foreach point [ancor::grid::points_needed [dict get $group plan]] {
         if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
           set complete 0
@@ -833,49 +884,71 @@ proc ancor::session::absorb {stateVar parsed} {
   }
 }
 
-# Judge the jobs of one constraint lane; brackets to widen go to retries
-proc ancor::session::absorb_jobs {stateVar lane parsed retriesVar} {
-  upvar 1 $stateVar state $retriesVar retries
-  lassign [dict get $state lanes $lane] group_id testbench_index
+# Judge the trials of one constraint lane and advance its searches
+proc ancor::session::absorb_trials {stateVar lane parsed} {
+  upvar 1 $stateVar state
+  lassign [dict get $state lanes $lane] group_id index
   set group [dict get $state groups $group_id]
-  set steps [dict get $state steps]
+  set testbench [lane_testbench $state $lane]
+  set check [dict get $testbench check]
+  set vdd [dict get $state corner vdd]
   set type [trial_type $group]
-  set table [dict get $group table]
+  set pass [dict get $state pass]
+  set records {}
   set run 0
-  foreach job [dict get $state assigned $lane] {
-    set key [ancor::grid::key {*}[lindex $job 0]]
-    set records {}
-    for {set step 0} {$step < $steps} {incr step} {
-      if {[dict exists $parsed $lane $run]} {
-        lappend records [dict get $parsed $lane $run]
-      }
-      incr run
+  foreach trial [dict get $state trials $lane] {
+    set where "[dict get $trial step] trial at ([dict get $trial key]), run $run of pass $pass"
+    if {![dict exists $parsed $lane $run]} {
+      fail_group state $group_id "lane $lane: no record of the $where"
+      return
     }
-    lassign [ancor::bisect::judge $job $records $steps $type] outcome value
-    switch -- $outcome {
-      converged {
-        dict set state groups $group_id raw $testbench_index $key $table $value
+    lassign [dict get $parsed $lane $run] offset figure final
+    set planned [dict get $trial offset]
+    if {abs($offset - $planned) > 1e-5 * abs($planned) + 1e-16} {
+      fail_group state $group_id "lane $lane: the $where reports an offset of $offset s, not $planned s"
+      return
+    }
+    if {[dict get $trial kind] eq "reference"} {
+      lassign [ancor::bisect::outcome $check $vdd "" $figure $final] passed
+      if {!$passed} {
+        fail_group state $group_id "lane $lane: the $where, with the constrained edge 2 ns away, fails"
+        return
       }
-      widen {
-        lassign $job point center half_width widenings
-        if {$widenings >= $ancor::bisect::widenings} {
-          fail_group state $group_id "lane $lane: point ($key) did not converge: $value after\
-                                       $widenings widenings"
-          return
-        }
-        set widened [ancor::bisect::job $point $center [expr {$half_width * $ancor::bisect::widen_factor}]\
-                       [expr {$widenings + 1}]]
-        set have [expr {[dict exists $retries $group_id] ? [dict get $retries $group_id] : {}}]
-        if {[lsearch -exact -index 0 $have [lindex $job 0]] < 0} {
-          dict lappend retries $group_id $widened
-        }
+      dict set group references $index [dict get $trial reference] $figure
+      dict incr group reference_trials
+    } else {
+      dict lappend records [dict get $trial key] [list [dict get $trial step] $planned $figure $final\
+                                                     [dict get $trial reference]]
+    }
+    incr run
+  }
+  dict for {key list} $records {
+    set outcomes {}
+    foreach record $list {
+      lassign $record step offset figure final reference
+      set value [expr {$reference eq "" ? "" : [dict get $group references $index $reference]}]
+      lassign [ancor::bisect::outcome $check $vdd $value $figure $final] passed measure
+      lappend outcomes [list $step $offset $passed $measure]
+    }
+    set job [ancor::bisect::advance [dict get $group jobs $index $key] $type $outcomes]
+    switch -- [dict get $job stage] {
+      done {
+        dict set group raw $index $key [dict get $group table] [dict get $job value]
+        dict set group found $index $key [list [dict get $job value] [lindex [dict get $job low] 0]\
+                                            [dict get $job trials]]
+        dict unset group jobs $index $key
       }
       failed {
-        fail_group state $group_id "lane $lane: point ($key) did not converge: $value"
+        dict set state groups $group_id $group
+        fail_group state $group_id "lane $lane: point ($key) did not converge: [dict get $job reason]"
         return
+      }
+      default {
+        dict set group jobs $index $key $job
       }
     }
   }
+  dict set state groups $group_id $group
 }
 
 proc ancor::session::format_worst {worst} {
@@ -985,7 +1058,7 @@ proc ancor::session::new_state {name folder corner groups max_step} {
   use_thresholds $levels
   set state [dict create name $name folder $folder corner $corner thresholds $levels\
                max_step $max_step pass 1 runs 0 run_count 0 lane_runs 0 busy_lane_runs 0\
-               groups {} lanes {} assigned {} finished 0 steps 0]
+               groups {} lanes {} assigned {} trials {} finished 0]
   set lanes {}
   set subcircuits {}
   set lane_index 1
@@ -994,15 +1067,20 @@ proc ancor::session::new_state {name folder corner groups max_step} {
     dict set group status open
     dict set group merged {}
     dict set group raw {}
-    if {[dict exists $group bench_jobs]} {
-      dict set group plan [ancor::grid::point_plan [lmap job [dict get $group bench_jobs] {lindex $job 0}]]
-      dict set group retry {}
-      dict set group idle_job [lindex [dict get $group bench_jobs] 0]
-    } elseif {[group_kind $group] eq "constraint"} {
-      dict set group plan [ancor::grid::new_plan [dict get $group axes] $ancor::bisect::bound]
-      dict set group retry {}
-      set first [lmap axis [dict get $group axes] {lindex $axis 0}]
-      dict set group idle_job [ancor::bisect::job $first [dict get $group seed] $ancor::bisect::half_width 0]
+    if {[group_kind $group] eq "constraint"} {
+      if {[dict exists $group bench_jobs]} {
+        dict set group plan [ancor::grid::point_plan [lmap job [dict get $group bench_jobs] {lindex $job 0}]]
+      } else {
+        dict set group plan [ancor::grid::new_plan [dict get $group axes] $ancor::bisect::bound]
+      }
+      dict set group started 0
+      dict set group jobs [dict create]
+      dict set group references [dict create]
+      dict set group found [dict create]
+      dict set group reference_trials 0
+      for {set index 0} {$index < [llength [dict get $group testbenches]]} {incr index} {
+        dict set group jobs $index {}
+      }
     } else {
       dict set group plan [ancor::grid::new_plan [dict get $group axes] $bound]
     }

@@ -14,16 +14,8 @@ source %NEXT_PASS%
 .control
 echo "ancor: session done"
 .endc
-*@ search
-* search steps of a constraint lane
-let reference = 0
-let low_end = 1
-let high_end = 2
-let low_recheck = %LOW_RECHECK%
-let high_recheck = %HIGH_RECHECK%
 *@ loop
 %VECTORS%
-%SEARCH%
 let run = 0
 while run < %RUNS%
   let stop = tstop[run]

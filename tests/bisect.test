@@ -1,76 +1,208 @@
 package require tcltest
 namespace import -force tcltest::*
 
-# records: {step offset pass delay}
-set job [ancor::bisect::job {0.01 0.01} 100e-12 50e-12 0]
+set vdd 1.62
+set capture {capture Q rise CLK rise}
 
-test judge-converged {a bracket halved below 0.5 ps gives its passing end} -body {
-  set records [list {0 2e-9 1 2e-10} {1 50e-12 0 1} {2 150e-12 1 2e-10}]
-  set low 50e-12
-  set high 150e-12
-  set truth 101.3e-12
-  for {set step 3} {$step < 3 + [ancor::bisect::halvings 100e-12]} {incr step} {
-    set offset [expr {($low + $high) / 2}]
-    set pass [expr {$offset >= $truth}]
-    lappend records [list $step $offset $pass 2e-10]
-    if {$pass} {set high $offset} else {set low $offset}
-  }
-  lappend records [list [llength $records] [expr {$low - 0.5e-12}] 0 2e-10] \
-    [list [expr {[llength $records] + 1}] [expr {$high + 0.5e-12}] 1 2e-10]
-  lassign [ancor::bisect::judge $job $records [llength $records] before] outcome value
-  list $outcome [expr {$value >= $truth && $value - $truth < 0.5e-12}]
-} -result {converged 1}
-
-test judge-ends-widen {ends that both pass ask for a wider bracket} -body {
-  lindex [ancor::bisect::judge $job {{0 2e-9 1 0} {1 50e-12 1 0} {2 150e-12 1 0} {3 100e-12 1 0}
-                                     {4 50e-12 1 0} {5 150e-12 1 0}} 6 before] 0
-} -result widen
-
-test judge-reference-fails {a failing reference trial leaves the point undecided} -body {
-  lindex [ancor::bisect::judge $job {{0 2e-9 0 0} {1 50e-12 0 0} {2 150e-12 1 0} {3 100e-12 1 0}
-                                     {4 50e-12 0 0} {5 100e-12 1 0}} 6 before] 0
-} -result failed
-
-test judge-ends-change {last-bracket ends that no longer fail and pass leave the point undecided} -body {
-  ancor::bisect::judge $job {{0 2e-9 1 0} {1 50e-12 0 0} {2 150e-12 1 0} {3 100e-12 1 0}
-                             {4 49.5e-12 1 0} {5 100.5e-12 1 0}} 6 before
-} -result {failed {the ends of its last bracket, 50.00 and 100.00 ps, no longer fail and pass}}
-
-test judge-missing-trial {a trial with no result line fails} -body {
-  lindex [ancor::bisect::judge $job {{0 2e-9 1 0} {1 50e-12 0 0}} 3 before] 0
-} -result failed
-
-test halvings-count {nine halvings take 100 ps below 0.25 ps} -body {
-  list [ancor::bisect::halvings 100e-12] [ancor::bisect::halvings 400e-12]
-} -result {9 11}
-
-# A lane whose ends never fail and pass: widened three times, then left out
-proc ends_state {widenings} {
-  set group [dict create kind constraint table rise_constraint status open raw {} merged {} retry {} \
-               testbenches {{trial {before {CLK rise} {D rise}}}} \
-               plan [ancor::grid::new_plan {{0.01 0.5} {0.01 0.5}} {0.0 5e-12}]]
-  set job [ancor::bisect::job {0.01 0.01} 100e-12 [expr {50e-12 * 4 ** $widenings}] $widenings]
-  return [dict create groups [dict create g $group] lanes {l1 {g 0}} assigned [list l1 [list $job]] \
-            steps 6 runs 6 pass 1]
+# A job in its narrowing stage with ends {offset pass figure}
+proc narrowing {low high {kept ""} {estimate ""}} {
+  set job [ancor::bisect::job {0.5 0.5} 0]
+  dict set job stage narrow
+  dict set job low $low
+  dict set job high $high
+  dict set job kept $kept
+  dict set job estimate $estimate
+  return $job
 }
 
-test widen-first {a bracket whose ends do not fail and pass is widened four times over} -body {
-  set state [ends_state 0]
-  set retries {}
-  ancor::session::absorb_jobs state l1 {l1 {0 {0 2e-9 1 0} 1 {1 -50e-12 1 0} 2 {2 150e-12 1 0}
-                                            3 {3 50e-12 1 0} 4 {4 -50e-12 1 0} 5 {5 50e-12 1 0}}} retries
-  lassign [lindex [dict get $retries g] 0] point center half widenings
-  list [dict get $state groups g status] [format %.0f [expr {$half * 1e12}]] $widenings
-} -result {open 200 1}
+test outcome-capture {a capture passes within 10 % of its reference and carries its pushout} -body {
+  lassign [ancor::bisect::outcome $::capture $::vdd 300e-12 320e-12 1.6] pass figure
+  list $pass [format %.1f [expr {$figure * 1e12}]] \
+    [lindex [ancor::bisect::outcome $::capture $::vdd 300e-12 331e-12 1.6] 0]
+} -result {1 -10.0 0}
 
-test widen-third-left-out {after its third widening the point is left out, never given a value} -body {
-  set state [ends_state 3]
-  set retries {}
-  ancor::session::absorb_jobs state l1 {l1 {0 {0 2e-9 1 0} 1 {1 -3e-9 1 0} 2 {2 3.3e-9 1 0}
-                                            3 {3 0.1e-9 1 0} 4 {4 -3e-9 1 0} 5 {5 0.1e-9 1 0}}} retries
-  list [dict get $state groups g status] [string match "*did not converge*after 3 widenings" \
-    [dict get $state groups g reason]] [dict get $state groups g raw] [dict exists $retries g]
-} -result {failed 1 {} 0}
+test outcome-no-switch {a capture whose output never switches, or ends wrong, fails with no figure} -body {
+  list [ancor::bisect::outcome $::capture $::vdd 300e-12 1 0.0] \
+       [ancor::bisect::outcome $::capture $::vdd 300e-12 320e-12 0.9]
+} -result {{0 {}} {0 {}}}
+
+test outcome-stand {a standing output passes within 10 % of the swing, high and low} -body {
+  list [lindex [ancor::bisect::outcome {stand GCLK 1} $::vdd "" 1.5 1.6] 0] \
+       [lindex [ancor::bisect::outcome {stand GCLK 1} $::vdd "" 1.4 1.6] 0] \
+       [lindex [ancor::bisect::outcome {stand GCLK 0} $::vdd "" 0.15 0.0] 0] \
+       [lindex [ancor::bisect::outcome {stand GCLK 0} $::vdd "" 0.17 0.0] 0]
+} -result {1 0 1 0}
+
+test false-position-both-orders {false position lands between the ends, nearer the end whose figure is nearer the limit} -body {
+  set near_high [ancor::bisect::estimate [narrowing {80e-12 0 3e-12} {100e-12 1 -1e-12}]]
+  set near_low [ancor::bisect::estimate [narrowing {80e-12 0 1e-12} {100e-12 1 -3e-12}]]
+  list [format %.1f [expr {$near_high * 1e12}]] [format %.1f [expr {$near_low * 1e12}]]
+} -result {95.0 85.0}
+
+test halving-without-figure {an end without a figure falls back to halving} -body {
+  list [format %.1f [expr {[ancor::bisect::estimate [narrowing {80e-12 0 {}} {100e-12 1 -1e-12}]] * 1e12}]] \
+       [format %.1f [expr {[ancor::bisect::estimate [narrowing {80e-12 0 2e-12} {100e-12 1 {}}]] * 1e12}]]
+} -result {90.0 90.0}
+
+test settled-estimate-nudged {an estimate within 0.5 ps of the last goes 0.2 ps past it toward the end that has not moved} -body {
+  set low_kept [ancor::bisect::estimate [narrowing {80e-12 0 1e-12} {100e-12 1 -1e-12} low 90.3e-12]]
+  set high_kept [ancor::bisect::estimate [narrowing {80e-12 0 1e-12} {100e-12 1 -1e-12} high 90.3e-12]]
+  list [format %.1f [expr {$low_kept * 1e12}]] [format %.1f [expr {$high_kept * 1e12}]]
+} -result {89.8 90.2}
+
+test illinois-halving {an end kept twice in a row has its figure halved} -body {
+  set job [narrowing {80e-12 0 4e-12} {100e-12 1 -1e-12} low 95e-12]
+  set job [ancor::bisect::advance $job before [list [list narrow [ancor::bisect::estimate $job] 1 -0.5e-12]]]
+  list [dict get $job kept] [format %.1f [expr {[lindex [dict get $job low] 2] * 1e12}]]
+} -result {low 2.0}
+
+test converged-width {a last bracket just over 0.5 ps is not converged, one just under is} -body {
+  list [dict get [ancor::bisect::settle [narrowing {90e-12 0 1e-12} {90.5001e-12 1 -1e-12}]] stage] \
+       [dict get [ancor::bisect::settle [narrowing {90e-12 0 1e-12} {90.4999e-12 1 -1e-12}]] stage]
+} -result {narrow recheck}
+
+test recheck-flips {last-bracket ends that no longer fail and pass leave the point undecided} -body {
+  set job [narrowing {90e-12 0 1e-12} {90.3e-12 1 -1e-12}]
+  dict set job stage recheck
+  set job [ancor::bisect::advance $job before {{low_recheck 89.5e-12 1 -1e-12} {high_recheck 90.8e-12 1 -2e-12}}]
+  list [dict get $job stage] [dict get $job reason]
+} -result {failed {the ends of its last bracket, 90.00 to 90.30 ps, no longer fail and pass}}
+
+test garbled-step {a trial reported under another step's name fails} -body {
+  set job [ancor::bisect::advance [ancor::bisect::job {0.5 0.5} 90e-12] before {{high_end 80e-12 0 1e-12} {low_end 100e-12 1 -1e-12}}]
+  list [dict get $job stage] [dict get $job reason]
+} -result {failed {trial low_end reported as high_end}}
+
+# The planner without ngspice: every trial is answered by a figure function of the
+# offset, and the passes run until the session has nothing left to do
+proc fake_state {group} {
+  lassign [ancor::session::new_state fake [file join [pwd] build test-fake] [ancor::corner_info hot_low] \
+             [list $group] ""] state
+  return $state
+}
+
+proc run_fake {stateVar answer {limit 200}} {
+  upvar 1 $stateVar state
+  while {[dict get $state runs] > 0 && [dict get $state pass] < $limit} {
+    set parsed {}
+    dict for {lane record} [dict get $state lanes] {
+      set run 0
+      foreach trial [dict get $state trials $lane] {
+        dict set parsed $lane $run [list [dict get $trial offset] {*}[{*}$answer $trial]]
+        incr run
+      }
+    }
+    ancor::session::absorb state $parsed
+    dict incr state pass
+    ancor::session::assign state
+  }
+}
+
+proc setup_group {} {
+  foreach group [ancor::prepare_groups sky130_fd_sc_hd__dfrtp_1 [ancor::corner_info hot_low]] {
+    if {[dict get $group name] eq "setup_rise"} {
+      return $group
+    }
+  }
+}
+
+# dfrtp_1 setup at hot_low with both slews 0.5 ns: CLK to Q recorded at four offsets,
+# interpolated between them and carried on straight past the ends
+proc convex_answer {trial} {
+  if {[dict get $trial kind] eq "reference"} {
+    return {305.9e-12 1.62}
+  }
+  set offset [expr {[dict get $trial offset] * 1e12}]
+  set curve {82 391.1 86 349.6 90 336.3 100 320.1}
+  set index [expr {$offset < 86 ? 0 : ($offset < 90 ? 2 : 4)}]
+  lassign [lrange $curve $index [expr {$index + 3}]] x0 y0 x1 y1
+  set delay [expr {$y0 + ($offset - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+  return [list [expr {$delay * 1e-12}] 1.62]
+}
+
+test convex-case {the recorded convex case converges within 0.5 ps of 89.93 ps from brackets centred low and high} -body {
+  set outcome {}
+  foreach shift {-7.3 6.2} {
+    set group [setup_group]
+    dict set group bench_jobs [list [list {0.5 0.5} [expr {(89.93 + $shift) * 1e-12}]]]
+    set state [fake_state $group]
+    run_fake state convex_answer
+    set result [dict get $state groups [dict get $group id]]
+    set value [dict get $result merged 0.5,0.5 rise_constraint]
+    set counts [ancor::bisect::trial_counts $result]
+    puts "convex case from [expr {89.93 + $shift}] ps: [format %.2f [expr {$value * 1e12}]] ps in\
+          [dict get $counts trials] trials and [dict get $counts references] reference"
+    lappend outcome [expr {abs($value - 89.93e-12) < 0.5e-12}]
+  }
+  set outcome
+} -result {1 1}
+
+# A straight pushout through the limit at a given offset (ps)
+proc straight_answer {boundary trial} {
+  if {[dict get $trial kind] eq "reference"} {
+    return {300e-12 1.62}
+  }
+  set offset [expr {[dict get $trial offset] * 1e12}]
+  return [list [expr {(330 - 0.5 * ($offset - $boundary)) * 1e-12}] 1.62]
+}
+
+test widen-twice {a bracket that must move outward twice converges, with no second reference} -body {
+  set group [setup_group]
+  dict set group bench_jobs [list [list {0.5 0.5} 100e-12]]
+  set state [fake_state $group]
+  run_fake state {straight_answer 250}
+  set result [dict get $state groups [dict get $group id]]
+  list [format %.1f [expr {[dict get $result merged 0.5,0.5 rise_constraint] * 1e12}]] \
+    [dict get $result reference_trials]
+} -result {250.0 1}
+
+test widen-left-out {a bracket that still does not bracket after four steps writes nothing and names the point} -body {
+  set group [setup_group]
+  dict set group bench_jobs [list [list {0.5 0.5} 100e-12]]
+  set state [fake_state $group]
+  run_fake state {straight_answer 1e6}
+  set result [dict get $state groups [dict get $group id]]
+  list [dict get $result status] [dict exists $result merged 0.5,0.5] \
+    [string match "lane l1: point (0.5,0.5) did not converge: no bracket after 4 widenings*" \
+       [dict get $result reason]]
+} -result {failed 0 1}
+
+test references-flop {two flop points that share a CLK slew take one reference trial} -body {
+  set group [setup_group]
+  dict set group bench_jobs {{{0.5 0.01} 90e-12} {{0.5 1.5} 90e-12}}
+  set state [fake_state $group]
+  lmap trial [dict get $state trials l1] {dict get $trial step}
+} -result {reference low_end high_end low_end high_end}
+
+test references-latch {two latch setup points with D slews of 0.01 and 1.5 ns take two reference trials} -body {
+  set group [setup_group]
+  # a latch's setup on D against GATE falling, whose D to Q is measured from the D edge
+  dict set group related GATE
+  dict set group testbenches [list [dict replace [lindex [dict get $group testbenches] 0] \
+    trial {before {GATE fall} {D rise}} check {capture Q rise D rise}]]
+  dict set group bench_jobs {{{0.5 0.01} 90e-12} {{0.5 1.5} 90e-12}}
+  set state [fake_state $group]
+  lmap trial [dict get $state trials l1] {dict get $trial step}
+} -result {reference low_end high_end reference low_end high_end}
+
+test record-missing {a trial with no record fails its table with the lane named} -body {
+  set group [setup_group]
+  dict set group bench_jobs [list [list {0.5 0.5} 90e-12]]
+  set state [fake_state $group]
+  ancor::session::absorb state [dict create l1 [dict create 0 {2e-9 305e-12 1.62}]]
+  set result [dict get $state groups [dict get $group id]]
+  list [dict get $result status] [dict get $result reason]
+} -result {failed {lane l1: no record of the low_end trial at (0.5,0.5), run 1 of pass 1}}
+
+test record-offset {a trial record at another offset than planned fails with the lane named} -body {
+  set group [setup_group]
+  dict set group bench_jobs [list [list {0.5 0.5} 90e-12]]
+  set state [fake_state $group]
+  ancor::session::absorb state [dict create l1 [dict create 0 {2e-9 305e-12 1.62} 1 {81e-12 400e-12 1.62} \
+                                                  2 {100e-12 320e-12 1.62}]]
+  string match "lane l1: the low_end trial at (0.5,0.5), run 1 of pass 1 reports an offset of*" \
+    [dict get $state groups [dict get $group id] reason]
+} -result 1
 
 test negative-hold-written {a negative hold is written as negative} -body {
   set arc [dict create kind constraint pin D related CLK output Q timing_type hold_rising \

@@ -22,13 +22,15 @@ bq Q VGND v = v(VPWR) * u(v(random))
   }
   set jobs {}
   foreach point {{0.01 0.01} {0.5 0.5} {1.5 0.01} {0.01 1.5}} {
-    lappend jobs [ancor::bisect::job $point 100e-12 $ancor::bisect::half_width 0]
+    lappend jobs [list $point 100e-12]
   }
   dict set group bench_jobs $jobs
   set session [ancor::session::create random $folder $corner [list $group]]
   set state [lindex [ancor::session::run_all [list $session]] 0]
   set result [dict get $state groups [dict get $group id]]
-  list [dict get $result status] [string match "lane l1: point (*) did not converge*" [dict get $result reason]]
+  # the reference trial fails at random as often as the search does
+  list [dict get $result status] [regexp {^lane l1: (point \(\S+\) did not converge|the reference trial at \(\S+\), .* fails$)} \
+                                    [dict get $result reason]]
 } -cleanup {
   rename ancor::netlist::cell {}
   rename saved_cell ancor::netlist::cell

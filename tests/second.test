@@ -2,7 +2,8 @@ package require tcltest
 namespace import -force tcltest::*
 source [file join [file dirname [info script]] trial.tcl]
 
-# One point of one table in a session of its own; returns {value records}
+# One point of one table in a session of its own; returns {value failing passing}, the
+# offsets of the last bracket's recheck trials, which failed and passed in the session
 proc session_point {name cell group_name point center} {
   set corner [ancor::corner_info hot_low]
   foreach group [ancor::prepare_groups $cell $corner] {
@@ -10,39 +11,17 @@ proc session_point {name cell group_name point center} {
       break
     }
   }
-  dict set group bench_jobs [list [ancor::bisect::job $point $center $ancor::bisect::half_width 0]]
+  dict set group bench_jobs [list [list $point $center]]
   set folder [ancor::session::create $name [file join [pwd] build test-second $name] $corner [list $group]]
   set state [lindex [ancor::session::run_all [list $folder]] 0]
   set result [dict get $state groups [dict get $group id]]
-  set value [expr {[dict get $result status] eq "failed" ? "" :
-                   [dict get $result merged [ancor::grid::key {*}$point] [dict get $group table]]}]
-  set channel [open [file join $folder results_1.txt]]
-  set records {}
-  foreach line [split [read $channel] \n] {
-    if {[regexp {^C \S+ \S+ step=(\S+) offset=(\S+) pass=(\S+) figure=(\S+)$} $line -> step offset pass figure]} {
-      lappend records [list $step $offset $pass $figure]
-    }
+  if {[dict get $result status] eq "failed"} {
+    error "session $name: [dict get $result reason]"
   }
-  close $channel
-  return [list $value $records]
-}
-
-# The last failing and the last passing halving of a session's bisection
-proc boundary_trials {records} {
-  set failing {}
-  set passing {}
-  foreach record $records {
-    lassign $record step offset pass
-    if {$step < 3} {
-      continue
-    }
-    if {$pass} {
-      set passing $offset
-    } else {
-      set failing $offset
-    }
-  }
-  return [list $failing $passing]
+  set key [ancor::grid::key {*}$point]
+  lassign [dict get $result found 0 $key] value low
+  set margin $ancor::bisect::recheck_margin
+  return [list $value [expr {$low - $margin}] [expr {$value + $margin}]]
 }
 
 test second-simulation-setup {dfrtp_1 setup at one point: the session's bisection equals one run a trial at a time in separate decks} -body {
@@ -70,8 +49,7 @@ test second-simulation-setup {dfrtp_1 setup at one point: the session's bisectio
 } -result 1
 
 test hand-trial-flop-hold {dfrtp_1 hold: the session's two boundary trials judged off their waveforms} -body {
-  lassign [session_point hand_hold sky130_fd_sc_hd__dfrtp_1 hold_rise {0.01 0.01} 0.0] value records
-  lassign [boundary_trials $records] failing passing
+  lassign [session_point hand_hold sky130_fd_sc_hd__dfrtp_1 hold_rise {0.01 0.01} -20e-12] value failing passing
   set folder [file join [pwd] build test-second hold]
   lassign [trial::judge [trial::simulate $folder [trial::deck dfrtp_hold_rise 2e-9 10e-12 10e-12]] fall {}] ok reference
   set outcome {}
@@ -85,8 +63,7 @@ test hand-trial-flop-hold {dfrtp_1 hold: the session's two boundary trials judge
 } -result {0 1}
 
 test hand-trial-gate-setup {dlclkp_2 setup on GATE: the session's two boundary trials judged off their waveforms} -body {
-  lassign [session_point hand_gate sky130_fd_sc_hd__dlclkp_2 setup_rise {0.01 0.01} 0.1e-9] value records
-  lassign [boundary_trials $records] failing passing
+  lassign [session_point hand_gate sky130_fd_sc_hd__dlclkp_2 setup_rise {0.01 0.01} 0.1e-9] value failing passing
   set folder [file join [pwd] build test-second gate]
   lassign [trial::judge [trial::simulate $folder [trial::deck dlclkp_setup_rise 2e-9 10e-12 10e-12]] rise {}] ok reference
   set outcome {}

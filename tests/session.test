@@ -41,17 +41,17 @@ test results-trial-line {a trial line is read by its field names} -body {
   set testbenches [dict get $state groups g testbenches]
   lset testbenches 0 [dict replace [lindex $testbenches 0] trial {before {CLK rise} {GATE rise}}]
   dict set state groups g testbenches $testbenches
-  dict get [ancor::session::parse_results $state "C 0 l1 step=3 offset=5.5E-11 pass=1 figure=2.1E-10"] l1 0
-} -result {3 5.5E-11 1 2.1E-10}
+  dict get [ancor::session::parse_results $state "C 0 l1 offset=5.5E-11 figure=2.1E-10 final=1.62"] l1 0
+} -result {5.5E-11 2.1E-10 1.62}
 
-test results-trial-garbled {a trial line with a field missing or renamed fails with the lane named} -body {
+test results-trial-garbled {a trial line with a field missing, renamed or empty fails with the lane named} -body {
   set state [probe_state]
   set testbenches [dict get $state groups g testbenches]
   lset testbenches 0 [dict replace [lindex $testbenches 0] trial {before {CLK rise} {GATE rise}}]
   dict set state groups g testbenches $testbenches
   set outcome {}
-  foreach line {"C 0 l1 step=3 offset=5.5E-11 pass=1" "C 0 l1 step=3 offset=5.5E-11 passed=1 figure=2E-10"
-                "C 0 l1 step=3 offset= pass=1 figure=2E-10"} {
+  foreach line {"C 0 l1 offset=5.5E-11 figure=2E-10" "C 0 l1 offset=5.5E-11 figures=2E-10 final=1.6"
+                "C 0 l1 offset= figure=2E-10 final=1.6"} {
     lappend outcome [catch {ancor::session::parse_results $state $line} message] \
       [string match "ancor: lane l1: garbled result line 1*" $message]
   }
