@@ -219,7 +219,7 @@ proc ancor::cache_key {group corner} {
     models [ancor::netlist::model_signature $corner] \
     process [dict get $corner process] temp [dict get $corner temp] vdd [dict get $corner vdd] \
     options $ancor::session::options max_step $ancor::session::max_step \
-    bound $ancor::session::bound levels $ancor::grid::levels \
+    bound $ancor::session::bound levels [list $ancor::grid::levels $ancor::grid::single_axis_levels] \
     timing [list $ancor::session::short_phase $ancor::session::edge_offset \
               $ancor::session::settle_base $ancor::session::settle_per_farad \
               $ancor::arcs::fixed_slew] \

@@ -2,6 +2,8 @@
 
 namespace eval ancor::grid {
   variable levels 4
+  # a 1-D table costs little a level, so it may take more
+  variable single_axis_levels 8
 }
 
 proc ancor::grid::key {args} {
@@ -115,12 +117,15 @@ proc ancor::grid::product {first args} {
 # With no levels the plan simulates its index points and checks nothing (probes, tests).
 proc ancor::grid::new_plan {axes bound} {
   variable levels
+  variable single_axis_levels
   if {$levels == 0} {
     set checks [lmap axis $axes {list}]
+    set count 0
   } else {
     set checks [lmap axis $axes {third_points $axis}]
+    set count [expr {[llength $axes] == 1 ? $single_axis_levels : $levels}]
   }
-  return [dict create axes $axes checks $checks level 1 levels $levels bound $bound\
+  return [dict create axes $axes checks $checks level 1 levels $count bound $bound\
             state open worst {}]
 }
 

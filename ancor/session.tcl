@@ -987,6 +987,9 @@ proc ancor::session::load {folder} {
   set state {}
   eval $text
   use_thresholds [dict get $state thresholds]
+  # A copied session folder must write its own files, never those of the folder that
+  # it was copied from, whose path the state holds.
+  dict set state folder [file normalize $folder]
   return $state
 }
 

@@ -112,3 +112,48 @@ Building the constraints showed a case that the plan had not priced, so it is ke
      - Makes figures wrong (arcs left out for no fault of the cell)
      - The side states of a table run their trials one after another in their own phases of each run, and the last bracket's ends are run again 0.5 ps outside the bracket. A cell that passes and fails at random still fails this check.
      - ``tests/random.test`` (a stand-in flop with a random output is left out and named); ``tests/bisect.test`` (ends that no longer fail and pass).
+
+Review of the changed plan
+--------------------------
+
+After the first two steps were built, the plan changed in five places, and a fresh review of the changed parts found five faults, numbered after the project's own rows. Rows 13 and 14 came with the cheaper constraint search and are built. Rows 12, 15 and 16 come with reduction and the other four cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - Plain false position on dfrtp_1's setup at hot_low with both slews 0.5 ns. CLK to Q is 391.1, 349.6, 336.3 and 320.1 ps at offsets of 82, 86, 90 and 100 ps against a limit of 336.5 ps, a convex figure, so every estimate lands on the passing side and the failing end never moves. Six 10 ps brackets were still 1.7 to 9.8 ps wide after 22 trials.
+     - Blocks the mission (no point converges)
+     - The Illinois rule halves the figure of an end kept twice in a row, and once the estimates settle within 0.5 ps the next trial goes 0.2 ps past the estimate toward the end that has not moved. Halving is the fallback where an end has no figure. The target is 10 trials a point on average.
+     - ``tests/bisect.test`` runs the planner on this recorded curve from brackets centred 7.3 ps low and 6.2 ps high and needs 89.93 ps within 0.5 ps. The trials a point of the CI sample are in ``doc/reports/constraints.md``.
+   * - 14
+     - A reference trial per GATE slew for dlxtp_1's setup_falling. D to Q falls at hot_low in 167 ps at a D slew of 0.01 ns and in 416 ps at 1.5 ns, so a reference keyed by the GATE slew either fails every trial or passes one at 2.7 times the true delay.
+     - Blocks a required arc, or writes it wrong
+     - The reference is keyed by the side state and the slew of the pin that triggers the measured delay: the clock for flops and clock gates, D for the latch.
+     - ``tests/bisect.test``: two latch setup points with D slews of 0.01 and 1.5 ns take two reference trials, and two flop points that share a CLK slew take one.
+
+Constraint search in the planner
+--------------------------------
+
+Building the cheaper search changed where it runs, so the change is kept here with its measurement. No reviewer outside this work has looked at it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The plan runs a point's whole search inside the control loop. With widening inside the job and a trial count that differs from point to point, each run's phase lengths depend on offsets that are only known inside the loop, and the Illinois state of every job would have to be kept in ngspice vectors, where a fault shows only as a wrong table.
+     - Makes figures wrong (a search that cannot be tested)
+     - The planner runs the search between passes and hands ngspice one or two trials a point each pass, with each run's phases laid out for its own offset. The deck measures each trial's figure and final level, and the planner judges it. A planner call costs 0.44 s of wall time and 0.17 s of CPU, measured once by running the planner on a copy of a recorded dfrtp_1 pulse session, against 0.14 to 0.26 s a trial.
+     - ``tests/bisect.test`` runs the planner pass by pass with recorded and straight figures and no ngspice; the session counts and times are in ``doc/reports/constraints.md``.

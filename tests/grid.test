@@ -92,6 +92,11 @@ test refine-missing-value {a missing simulated value fails} -body {
   ancor::grid::refine $plan [dict create [ancor::grid::key 0.0] {value 1.0}] value
 } -returnCodes error -match glob -result {*no value simulated*}
 
+test levels-single-axis {a 1-D table may take eight levels, a 2-D table four} -body {
+  list [dict get [ancor::grid::new_plan {{0.01 0.5 1.5}} {0 5e-12}] levels] \
+       [dict get [ancor::grid::new_plan {{0.01 0.5 1.5} {0.01 0.5 1.5}} {0 5e-12}] levels]
+} -result {8 4}
+
 test refine-level-limit {a table that still misses at the last level is marked missed} -body {
   set ancor::grid::levels 1
   set plan [ancor::grid::new_plan {{0.0 1.0 3.0} {0.0 2.0 5.0}} {0.05 1e-3}]

@@ -103,6 +103,22 @@ test session-crash {a crashed ngspice fails every arc of its session with the la
 } -result {{} 1 0}
 
 
+test planner-copied-folder {the planner on a copy of a session folder writes the copy alone} -body {
+  set corner [ancor::corner_info hot_low]
+  set group [lindex [ancor::prepare_groups sky130_fd_sc_hd__dlclkp_2 $corner] 0]
+  set ancor::grid::levels 0
+  dict set group axes {{0.01} {0.0005}}
+  set original [ancor::session::create copy [file join [pwd] build test-copy original] $corner [list $group]]
+  set ancor::grid::levels 4
+  set copy [file join [pwd] build test-copy copy]
+  file delete -force $copy
+  file copy $original $copy
+  set before [file mtime [file join $original state.tcl]]
+  ancor::session::plan_next $copy 1
+  list [file exists [file join $copy pass_2.cir]] [file exists [file join $original pass_2.cir]] \
+    [dict get [ancor::session::load $copy] folder] [dict get [ancor::session::load $original] pass]
+} -result [list 1 0 [file join [pwd] build test-copy copy] 1]
+
 # ngspice drops a long compose line without a word: a vector of 1,200 values must still
 # read back whole
 test vector-lines-long {a long control vector reads back in ngspice, negative values too} -body {

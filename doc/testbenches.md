@@ -10,14 +10,14 @@ A session holds one circuit with one lane per testbench. A lane has its own supp
 | --- | --- | --- |
 | `circuit.cir` | whole file | a session's circuit or a standalone deck: models, options, lanes, subcircuits, control |
 | `lane.cir` | `lane`, `input` | one lane's netlist: supply, held inputs, instance, load |
-| `pass.cir` | `pass`, `end`, `search`, `loop`, `trial_clock`, `phase` | a pass: run vectors, the run loop, `tran`, the planner call and the `source` of the next pass |
+| `pass.cir` | `pass`, `end`, `loop`, `trial_clock`, `phase` | a pass: run vectors, the run loop, `tran`, the planner call and the `source` of the next pass |
 | `stimulus.cir` | `delay`, `phase`, `edge`, `points`, `pin` | a delay lane's point, and the input edges of every lane |
 | `delay_measures.cir` | `delay`, `slew`, `charge`, `result`, `field` | a delay lane's `meas` lines and its result line |
-| `constraint_trial.cir` | `search`, `step`, `clock`, `before`, `after`, `pulse`, the `*_points`, `capture`, `stand_high`, `stand_low`, `narrow` | a constraint lane's search step, its trial edges, its check and its result line |
+| `constraint_trial.cir` | `step`, `clock`, `before`, `after`, `pulse`, the `*_points`, `capture`, `stand_high`, `stand_low`, `result` | a constraint lane's offset, its trial edges, the measures that judge it and its result line |
 
 A block starts at a line `*@ NAME` and runs to the next such line. A template without blocks is filled whole. Every placeholder must get a value and every value must fill a placeholder, or the filling fails with the name. Placeholders are filled by plain text substitution, so ngspice's own `$&vector`, `[index]` and `@device[param]` pass through untouched. The generated run vectors (points, phase starts and brackets, one value a run) stay in Tcl. The cache key of a table is the text of its filled templates together with the grid, the options and the bounds.
 
-Result lines are written by name: a delay lane writes `R RUN LANE cell_rise=... rise_transition=...`, and a constraint lane writes `C RUN LANE step=... offset=... pass=... figure=...`, where the figure is the measured CLK to Q (or CLK to GCLK) of a capture trial and the lowest or highest level of a standing output.
+Result lines are written by name: a delay lane writes `R RUN LANE cell_rise=... rise_transition=...`, and a constraint lane writes `C RUN LANE offset=... figure=... final=...`, where the figure is the measured CLK to Q (or CLK to GCLK) of a capture trial and the lowest or highest level of a standing output, and final is the output's level at the end of the run.
 
 ## Thresholds and stimulus
 
@@ -63,20 +63,29 @@ The worst side state is written: the largest delay, slew and constraint of all s
 
 ## Trial and search
 
-A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
+A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
 
-The search steps of a point, in run order, are `reference`, `low_end`, `high_end`, the halvings, `low_recheck` and `high_recheck`. The ends of the first bracket must fail and pass. Each halving keeps the half whose ends still fail and pass. The last bracket's ends are run again 0.5 ps outside it and must still fail and pass. The written value is the passing end.
+The search of a point runs in the planner, one or two trials a pass, and the trials of all points of a table share each pass. A search takes these steps:
+
+1. `low_end` and `high_end`: a first bracket of 10 ps each side of the prediction. A check point is predicted by interpolating the found ends of its interval, and it waits for them. Any other point takes the nearest found point, and the first point of a table takes a fixed seed.
+2. A bracket whose ends do not fail and pass moves outward, four times wider at each step, for at most four steps. The end that was already run is kept, so a step costs one trial.
+3. `narrow`: false position on the trial's figure (the pushout over the limit, or the disturbance past it) while both ends carry one, and halving otherwise. An end that is kept twice in a row has its figure halved (the Illinois rule), and once an estimate lies within 0.5 ps of the last one, the trial goes 0.2 ps past it toward the end that has not moved.
+4. `low_recheck` and `high_recheck`: once the bracket is narrower than 0.5 ps, its ends are run again 0.5 ps outside it and must still fail and pass. The written value is the passing end.
+
+The `reference` trial is run once for each side state and slew of the pin that triggers the measured delay: the clock for flops and clock gates. A trial that checks a standing output needs no reference. A point that does not converge writes nothing, and its table is left out and listed.
 
 | search constant | value |
 | --- | --- |
 | reference offset | 2 ns |
 | pushout and disturbance limits | 10 % |
-| first bracket | 50 ps each side of the nearest found point |
-| widening | four times wider, at most three times |
-| halving stops below | 0.25 ps |
+| first bracket | 10 ps each side of the prediction |
+| widening | four times wider, at most four steps |
 | converged bracket | narrower than 0.5 ps |
+| settled estimates, and the step past them | 0.5 ps, 0.2 ps |
 | recheck margin | 0.5 ps outside the last bracket |
+| trials a point, at most | 40 |
 | constraint lane load | 0.5 fF |
+| refinement levels | 4 for a 2-D table, 8 for a 1-D table |
 
 ## One point by hand
 
@@ -86,4 +95,4 @@ The search steps of a point, in run order, are `reference`, `low_end`, `high_end
 ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 clock_to_q -slews 0.01 -load 0.0005 -out pt
 ```
 
-Run it with `cd pt && ngspice -b deck.cir`, and its result line lands in `results.txt`. A constraint needs `-offset` (ns, in the arc's own sense), and its deck runs the reference trial and then the trial at that offset. `-state` picks a side state by the name in the tables above (for example `-state "GATE=0 at CLK fall"`). A step test compares such a deck of dfrtp_1's CLK to Q with the session's value and requires 0.5 ps.
+Run it with `cd pt && ngspice -b deck.cir`, and its result line lands in `results.txt`. A constraint needs `-offset` (ns, in the arc's own sense), and its deck runs the reference trial and then the trial at that offset, whose figure is then compared with 1.1 times the reference's. `-state` picks a side state by the name in the tables above (for example `-state "GATE=0 at CLK fall"`). A step test compares such a deck of dfrtp_1's CLK to Q with the session's value and requires 0.5 ps.
