@@ -6,5 +6,3 @@ ancor::corner tt_025C_1v80 -process tt -vdd 1.80 -temp 25 -reference
 # Arcs that a check found missing a bound, left out until they pass (signoff/pending)
 ancor::leave_out tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1/pulse_clock_low \
   "the table lies 9.5 ps above the worse side state at a CLK slew of 0.034 ns, where the worse side state changes from D=0 to D=1 and the one-third check point sees 0.8 ps"
-ancor::leave_out tt_025C_1v80 sky130_fd_sc_hd__dlclkp_2/pulse_clock_low \
-  "after 6 levels its grid still misses a check point by 2.74 ps at 0.054 ns, at the knee of GATE=0"
