@@ -44,7 +44,9 @@ proc ancor::bisect::trial_extent {testbench info} {
 
 # Pass or fail of one trial and its continuous figure, positive on the failing side:
 # the pushout over the limit of a capture, the disturbance past the limit of a
-# standing output. A capture whose output never switches, or ends wrong, has none.
+# standing output. A capture whose output never switches, or ends wrong, has none,
+# and neither has a standing output that switched over and stays there, whose
+# disturbance is the whole swing wherever the trial lies.
 # figure: the measured delay (1 when the measure failed) or the extreme level;
 # final: the output's level at the end of the run.
 proc ancor::bisect::outcome {check vdd reference figure final} {
@@ -67,9 +69,11 @@ proc ancor::bisect::outcome {check vdd reference figure final} {
     }
     stand - stand_after {
       if {[lindex $check 2]} {
-        return [list [expr {$figure > $high}] [expr {$high - $figure}]]
+        set pass [expr {$figure > $high}]
+        return [list $pass [expr {$final < $low ? "" : $high - $figure}]]
       }
-      return [list [expr {$figure < $low}] [expr {$figure - $low}]]
+      set pass [expr {$figure < $low}]
+      return [list $pass [expr {$final > $high ? "" : $figure - $low}]]
     }
   }
   error "ancor: unknown check '$check'"
@@ -281,4 +285,15 @@ proc ancor::bisect::trial_counts {group} {
   }
   return [dict create searches $searches trials $trials references [dict get $group reference_trials]\
             worst $worst]
+}
+
+# This file's text, for the cache keys of constraint tables
+proc ancor::bisect::source_text {} {
+  variable source_text
+  if {![info exists source_text]} {
+    set channel [open [file join $ancor::home ancor bisect.tcl]]
+    set source_text [read $channel]
+    close $channel
+  }
+  return $source_text
 }

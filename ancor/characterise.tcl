@@ -234,6 +234,10 @@ proc ancor::cache_key {group corner} {
   if {[dict get $group kind] eq "constraint" && [llength [dict get $group testbenches]] > 1} {
     lappend text side_states serial
   }
+  # a constraint is what its search finds, so the search's code is part of its key
+  if {[dict get $group kind] eq "constraint"} {
+    lappend text search_code [ancor::bisect::source_text]
+  }
   return [sha1::sha1 -hex $text]
 }
 

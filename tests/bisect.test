@@ -33,6 +33,12 @@ test outcome-stand {a standing output passes within 10 % of the swing, high and 
        [lindex [ancor::bisect::outcome {stand GCLK 0} $::vdd "" 0.17 0.0] 0]
 } -result {1 0 1 0}
 
+test outcome-stand-switched {a standing output that switched over and stays there has no figure} -body {
+  list [ancor::bisect::outcome {stand Q 0} $::vdd "" 1.62 1.62] \
+       [lindex [ancor::bisect::outcome {stand Q 0} $::vdd "" 0.9 0.01] 1] \
+       [ancor::bisect::outcome {stand GCLK 1} $::vdd "" 0.0 0.0]
+} -result {{0 {}} 0.738 {0 {}}}
+
 test false-position-both-orders {false position lands between the ends, nearer the end whose figure is nearer the limit} -body {
   set near_high [ancor::bisect::estimate [narrowing {80e-12 0 3e-12} {100e-12 1 -1e-12}]]
   set near_low [ancor::bisect::estimate [narrowing {80e-12 0 1e-12} {100e-12 1 -3e-12}]]
