@@ -5,4 +5,4 @@ ancor::corner tt_025C_1v80 -process tt -vdd 1.80 -temp 25 -reference
 
 # Arcs that a check found missing a bound, left out until they pass (signoff/pending)
 ancor::leave_out tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1/pulse_clock_low \
-  "the table lies 9.5 ps above the worse side state at a CLK slew of 0.034 ns, where the worse side state changes from D=0 to D=1 and the one-third check point sees 0.8 ps"
+  "the table lies 9.5 ps above the cell at a CLK slew of 0.034 ns, at the knee of the D=0 side state, which the one-third check point at 0.173 ns misses by 0.8 ps"

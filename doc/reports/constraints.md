@@ -1,81 +1,78 @@
 # Constraints of dfrtp_1 and dlclkp_2
 
-Each constraint table is found by bisection on its trial inside one ngspice session of its own, and refined by passes until a one-third check point in every interval is within 2.5 ps of bilinear interpolation, for at most four levels. The first pass of a table finds its first kit point alone. Every later point starts from a bracket of 100 ps around its nearest found neighbour, which is widened four times over when its ends do not fail and pass. A point takes a reference trial, the two ends, nine halvings (more for a widened bracket) and the two ends of the last bracket run again 0.5 ps outside it.
+Each constraint table is found by a bracketing search on its trial inside one ngspice session of its own, and refined by passes until a one-third check point in every interval is within 2.5 ps of interpolation, for at most four levels (eight for a 1-D table). The search runs in the planner between passes. A point's first bracket lies 10 ps each side of its prediction (the interpolation of its interval's found ends, or the nearest found point), moves outward four times wider at a step when its ends do not fail and pass, and then narrows by false position with the Illinois rule, or by halving where an end has no figure. The last bracket, narrower than 0.5 ps, has its ends run again 0.5 ps outside it. The reference trial is run once for each side state and slew of the pin that triggers the measured delay. `doc/testbenches.md` gives the trials and the search constants.
 
-## CI sample
+## Trials a point
 
-The figures below come from `make sample` with `JOBS=4` (four sessions at a time for each corner, so eight ngspice processes on this 8-core machine), run from an empty cache. It took 21 min 44 s of wall time and 128 CPU-minutes. Every session uses its one lane in every run (lane use 100 %).
+The first version of the search centred a 100 ps bracket on the nearest found point and halved it about nine times. The counts below come from the sessions' run folders (`bin/ancor tools/sessions.tcl CORNER`). A search is one point in one side state, and its count includes its share of the reference trials. The first version is counted the same way from a `make sample` of commit db171ff on this machine, the new search from a `make sample` of commit c13adc6.
 
-| corner | session | passes | runs | CPU (s) | wall (s) |
+| corner | table | searches | first version, mean | new search, mean | new search, worst |
 | --- | --- | --- | --- | --- | --- |
-| hot_low | dfrtp_1 delay arcs | 1 | 133 | 485 | 491 |
-| hot_low | dfrtp_1 setup, D rising | 7 | 2478 | 496 | 503 |
-| hot_low | dfrtp_1 hold, D falling | 8 | 2258 | 576 | 583 |
-| hot_low | dfrtp_1 recovery | 11 | 2328 | 351 | 357 |
-| hot_low | dfrtp_1 removal | 9 | 2726 | 340 | 342 |
-| hot_low | dfrtp_1 CLK high pulse | 9 | 369 | 332 | 334 |
-| hot_low | dlclkp_2 delay arcs | 2 | 147 | 100 | 100 |
-| hot_low | dlclkp_2 setup, GATE rising | 7 | 2170 | 239 | 241 |
-| hot_low | dlclkp_2 hold, GATE falling | 8 | 2140 | 351 | 356 |
-| hot_low | dlclkp_2 CLK low pulse | 15 | 918 | 598 | 603 |
-| tt_025C_1v80 | dfrtp_1 delay arcs | 1 | 133 | 488 | 493 |
-| tt_025C_1v80 | dfrtp_1 setup, D rising | 7 | 2430 | 486 | 492 |
-| tt_025C_1v80 | dfrtp_1 hold, D falling | 8 | 2374 | 616 | 621 |
-| tt_025C_1v80 | dfrtp_1 recovery | 9 | 1802 | 289 | 294 |
-| tt_025C_1v80 | dfrtp_1 removal | 9 | 2788 | 372 | 374 |
-| tt_025C_1v80 | dfrtp_1 CLK high pulse | 9 | 364 | 348 | 351 |
-| tt_025C_1v80 | dlclkp_2 delay arcs | 4 | 175 | 122 | 123 |
-| tt_025C_1v80 | dlclkp_2 setup, GATE rising | 7 | 2202 | 272 | 276 |
-| tt_025C_1v80 | dlclkp_2 hold, GATE falling | 9 | 2570 | 438 | 443 |
-| tt_025C_1v80 | dlclkp_2 CLK low pulse | 14 | 804 | 547 | 551 |
+| hot_low | dfrtp_1 setup, D rising | 161 | 15.4 | 9.1 | 15 |
+| hot_low | dfrtp_1 hold, D falling | 125 | 18.1 | 9.0 | 15 |
+| hot_low | dfrtp_1 recovery | 131, 128 | 17.8 | 7.6 | 13 |
+| hot_low | dfrtp_1 removal | 145 | 18.8 | 11.4 | 20 |
+| hot_low | dfrtp_1 CLK high pulse | 34 | 21.7 | 10.6 | 15 |
+| hot_low | dlclkp_2 setup, GATE rising | 139 | 15.6 | 8.3 | 13 |
+| hot_low | dlclkp_2 hold, GATE falling | 125, 105 | 17.1 | 9.7 | 16 |
+| hot_low | dlclkp_2 CLK low pulse | 62 | (left out) | 10.7 | 20 |
+| tt_025C_1v80 | dfrtp_1 setup, D rising | 161 | 15.1 | 9.2 | 14 |
+| tt_025C_1v80 | dfrtp_1 hold, D falling | 125 | 19.0 | 9.1 | 15 |
+| tt_025C_1v80 | dfrtp_1 recovery | 97 | 18.6 | 7.8 | 14 |
+| tt_025C_1v80 | dfrtp_1 removal | 145 | 19.2 | 11.4 | 20 |
+| tt_025C_1v80 | dfrtp_1 CLK high pulse | 38 | 19.2 | 10.3 | 17 |
+| tt_025C_1v80 | dlclkp_2 setup, GATE rising | 139 | 15.8 | 8.2 | 16 |
+| tt_025C_1v80 | dlclkp_2 hold, GATE falling | 145 | 17.7 | 9.3 | 16 |
+| tt_025C_1v80 | dlclkp_2 CLK low pulse | 66 | (left out) | 10.1 | 19 |
 
-A trial costs 0.14 to 0.26 s, and a 2-D table needs 2,000 to 2,800 of them. The pulse-width sessions run two side states (the captured level high and low), one after the other in each run, so their trials cost about twice as much.
+Where the grids came out differently, both search counts are given. Over the whole sample the new search took 9.4 trials a point on average (16,986 trials for 1,815 searches), against 15 to 22 before, and a 2-D table took 755 to 1,659 runs against 1,802 to 2,788.
 
-The dlclkp_2 CLK low pulse table missed at both corners and was left out: after four levels a check point was still 4.43 ps (hot_low, at a CLK slew of 0.040 ns) and 4.75 ps (tt_025C_1v80, at 0.234 ns) off the interpolation, against 2.5 ps. With GATE low the latch must take the low level within the pulse, and the width curves sharply against the slew there. The table stands on `signoff/pending`.
+Three tables stay above 10. Removal and the two pulse widths have a trial that either fails outright or passes: below its boundary, Q rises to the rail on removal or does not switch at all on a short pulse. Such a failing end carries no figure, so their searches halve from 20 ps to below 0.5 ps, six trials, where false position needs three or four.
 
-After dlclkp_2's pulse table was left out in `corners.tcl` (below), CI on a clean clone of main (`HOME=$(mktemp -d) bash .ci/run`, commit 90a1940) took 19 min 17 s in all: unit tests 42 s, the sample 1,027 s, and `signoff run` 84 s, against the 60 minutes that the specification allows.
+## Constraint bench and sign-off
 
-## Levels and grids at hot_low
-
-| table | levels | grid | points found |
-| --- | --- | --- | --- |
-| dfrtp_1 setup, D rising | 4 | 8 x 8 | 161 |
-| dfrtp_1 hold, D falling | 3 | 7 x 7 | 125 |
-| dfrtp_1 recovery | 4 | 11 x 5 | 131 |
-| dfrtp_1 removal | 3 | 8 x 7 | 145 |
-| dfrtp_1 CLK high pulse | 3 | 9 | 17 |
-| dlclkp_2 setup, GATE rising | 4 | 8 x 7 | 139 |
-| dlclkp_2 hold, GATE falling | 3 | 7 x 7 | 125 |
-
-The kit's 3 by 3 grid of every table needed at least three levels, as the architecture expected.
-
-## Constraint bench
-
-`signoff run signoff/ancor.toml` on the same sample ran the bench (`tools/bench.tcl`) at both corners: four slew pairs a table, drawn with a fixed seed and clear of every index and check point, each bisected afresh. The worst error against the written table's interpolation, in ps:
+`signoff run signoff/ancor.toml` on that sample ended SIGNOFF PASS in 115 s. All 66 `arcs` items passed, and the bench's worst errors against the written tables, in ps, were:
 
 | corner | cell | setup | hold | recovery | removal | pulse | undecided |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| hot_low | dfrtp_1 | 1.56 | 1.56 | 1.17 | 1.95 | 2.73 | 0 |
-| hot_low | dlclkp_2 | 0.59 | 0.98 | | | (left out) | 0 |
-| tt_025C_1v80 | dfrtp_1 | 1.76 | 1.37 | 1.37 | 2.15 | 1.17 | 0 |
-| tt_025C_1v80 | dlclkp_2 | 0.39 | 0.98 | | | (left out) | 0 |
+| hot_low | dfrtp_1 | 1.70 | 1.49 | 1.09 | 1.82 | 3.02 | 0 |
+| hot_low | dlclkp_2 | 1.09 | 0.77 | | | 1.54 | 0 |
+| tt_025C_1v80 | dfrtp_1 | 1.87 | 1.48 | 0.69 | 2.39 | 1.31 | 0 |
+| tt_025C_1v80 | dlclkp_2 | 1.02 | 0.86 | | | 1.32 | 0 |
 
-The errors come in steps of 0.195 ps, the width of the last bracket. The sign-off run took 76 s, of which the two benches at both corners took 72 s. Its `arcs` check passed all 64 items, so every written setup, hold, recovery, removal and pulse width works at one grid point and is disturbed 30 % short of it at both corners.
+The bench is held to 5 ps by `[[spec]]` rows, dlclkp_2's pulse width among them again.
+
+## The pulse tables that were left out
+
+- dlclkp_2's CLK low pulse, both corners. The worse side state is GATE low, whose width stays flat up to about 0.05 ns of CLK slew and then rises steeply (152 ps at 0.01 ns, 164 ps at 0.054 ns, 178 ps at 0.064 ns and 224 ps at 0.101 ns at tt_025C_1v80). Four levels could not place enough points at that knee. At hot_low the table passed its check points after 6 levels and at tt_025C_1v80 after 7, with the 1-D limit raised to 8 levels, and both return to the library.
+- dfrtp_1's CLK low pulse at tt_025C_1v80 stays left out. Its worse side state is D low up to 0.17 ns of CLK slew and D high from 0.5 ns. The side state with D low is nearly flat up to 0.034 ns (128.4 ps at 0.01 ns, 129.7 ps at 0.034 ns) and then bends up (136.3 ps at 0.06 ns, 158.1 ps at 0.1 ns, 201.0 ps at 0.173 ns). The check point of the 0.01 to 0.5 ns interval (0.173 ns) lands where the chord meets the curve, 0.8 ps off, so the interval is never split, and the table lies 9.5 ps above the cell at 0.034 ns. Fresh searches of the table alone at nine slews between 0.015 and 0.13 ns found this shape. More levels cannot help, because no check point misses.
+
+## Recovery and removal against the kit
+
+At tt_025C_1v80 and the smallest slews the kit has dfrtp_1's recovery at -229 ps and its removal at 301 ps, ours are -95 ps and 171 ps. Single trials at those offsets, written with `ancor::deck` and run alone, show what the cell does there:
+
+| trial | RESET_B rises after CLK | Q |
+| --- | --- | --- |
+| kit recovery | 229 ps | never rises (4 mV at most) |
+| our recovery, rounded to 95 ps | 95 ps | rises, CLK to Q 179.4 ps against a 162.9 ps reference, 0.16 ps over the 10 % limit |
+| kit removal | 301 ps | stays low (6.4 mV) |
+| our removal, rounded to 171 ps | 171 ps | rises (50 % at 400.8 ps after CLK) |
+
+A sweep of the release in 2 ps steps found that Q stays low for every release later than 170 ps after CLK, whatever threshold or pushout limit is applied. So the kit's recovery point cannot pass on our netlist under any definition, and the difference is not one of definition. The kit carries `violation_delay_degrade_pct : 10`, the same 10 % pushout as ours. Recovery and removal here are absolute delays after the clock edge (the internal clock, then the clear of the master through the reset-gated feedback), so they move with the cell's speed, while setup and hold are differences of two paths. Our plain netlist gives CLK to Q of 162.9 ps where the kit's table has 280.7 ps. With a Magic extraction of the kit's layout (diffusion geometry and parasitic capacitance), the same trial gives recovery -200 ps and removal 278 ps, which accounts for 106 of the 130 ps. The last 23 to 29 ps are not explained by that extraction, which is not the kit's own characterisation netlist. These runs were made outside the repository, with decks from `ancor::deck`, and none of their files is committed. The plain netlists are what the specification asks of the reference corner, so this is no fault of our trial.
 
 ## Full libraries
 
-`make lib` and `make lib-reference` built every constraint table of both cells from the same cache, and `signoff run signoff/ancor-full.toml` judged them. The first full run failed in two places, which were fixed or left out before the run reported here:
-
-- signoff's `arcs` found dfrtp_1's RESET_B low pulse too short with CLK high (the table gave 132 ps at hot_low, the cell still failed at 138.6 ps). The testbench had only CLK low. CLK high is now a second side state, and the table is the worse of the two.
-- The constraint bench found dfrtp_1's CLK low pulse at tt_025C_1v80 9.4 ps above a fresh bisection at a CLK slew of 0.034 ns. `corners.tcl` leaves that table out at tt_025C_1v80, and it stands on `signoff/pending`. At hot_low the same table is within 2.7 ps.
-
-The second full run ended SIGNOFF PASS. All 75 `arcs` items passed, 25 of them on the setup, hold, recovery, removal and pulse tables of both cells at both corners (works at the table's value, disturbed 30 % short of it). The bench's worst errors, in ps:
+`make lib` and `make lib-reference` of commit c13adc6 built the tables that the sample had not cached (six at hot_low, five at tt_025C_1v80, where dfrtp_1's CLK low pulse is left out) in 700 s and 618 s of wall time, run side by side with `JOBS=4` each. Their 2-D tables took 9.7 to 11.4 trials a point and the 1-D ones 12.0 to 12.2. `signoff run signoff/ancor-full.toml` on them ended SIGNOFF PASS in 178 s. All 77 `arcs` items passed, and the bench's worst errors, in ps, were:
 
 | corner | cell | setup | hold | recovery | removal | pulse | undecided |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| hot_low | dfrtp_1 | 2.15 | 0.98 | 1.95 | 3.32 | 2.73 | 0 |
-| hot_low | dlclkp_2 | 1.76 | 0.98 | | | (left out) | 0 |
-| tt_025C_1v80 | dfrtp_1 | 1.95 | 2.73 | 1.95 | 2.15 | 1.95 | 0 |
-| tt_025C_1v80 | dlclkp_2 | 0.98 | 1.17 | | | (left out) | 0 |
+| hot_low | dfrtp_1 | 2.22 | 1.01 | 1.09 | 3.64 | 3.02 | 0 |
+| hot_low | dlclkp_2 | 1.82 | 2.02 | | | 1.54 | 0 |
+| tt_025C_1v80 | dfrtp_1 | 2.09 | 2.88 | 1.48 | 2.39 | 1.93 | 0 |
+| tt_025C_1v80 | dlclkp_2 | 1.14 | 1.25 | | | 1.32 | 0 |
 
-The first full build simulated the seven tables a corner that the sample had not cached (the failing dlclkp_2 pulse table among them) in 18 min 46 s of wall time and 109 CPU-minutes, with `JOBS=4` a corner. After the fixes, the second re-simulated the RESET_B pulse table in 6 min 36 s. The kit's tt constraint tables are 30 % from ours at the median, which signoff reports without judging it, because definitions of constraints vary.
+The hot_low files of this build are committed under `liberty/hot_low/`.
+
+## Sample time
+
+The CI sample now holds dlclkp_2's CLK low pulse at both corners as well. Its `make sample` took 1,193 s of wall time and 106 CPU-minutes on this 8-core machine, with `JOBS=4` a corner, and the two pulse tables took 13 of those CPU-minutes. The first version's sample took 1,027 to 1,103 s in CI runs on a machine of the same size and 128 CPU-minutes (the report of the first constraints). The planner is now called between passes far more often (48 to 99 passes a table against 7 to 15), and a call costs about 0.44 s of wall time.
