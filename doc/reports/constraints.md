@@ -4,7 +4,7 @@ Each constraint table is found by a bracketing search on its trial inside one ng
 
 ## Trials a point
 
-The first version of the search centred a 100 ps bracket on the nearest found point and halved it about nine times. The counts below come from the sessions' run folders (`bin/ancor tools/sessions.tcl CORNER`). A search is one point in one side state, and its count includes its share of the reference trials. The first version is counted the same way from a `make sample` of commit db171ff on this machine, the new search from a `make sample` of commit c13adc6.
+The first version of the search centred a 100 ps bracket on the nearest found point and halved it about nine times. The counts below come from the sessions' run folders (`bin/ancor tools/sessions.tcl CORNER`). A search is one point in one side state, and its count includes its share of the reference trials. The first version is counted the same way from a `make sample` of commit db171ff on this machine. The new search's counts come from a `make sample` of commit c13adc6, and the clean CI run of commit 3876e27 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone) gave the same counts, trial for trial.
 
 | corner | table | searches | first version, mean | new search, mean | new search, worst |
 | --- | --- | --- | --- | --- | --- |
@@ -31,7 +31,7 @@ Three tables stay above 10. Removal and the two pulse widths have a trial that e
 
 ## Constraint bench and sign-off
 
-`signoff run signoff/ancor.toml` on that sample ended SIGNOFF PASS in 115 s. All 66 `arcs` items passed, and the bench's worst errors against the written tables, in ps, were:
+`signoff run signoff/ancor.toml` on that sample ended SIGNOFF PASS in 115 s, and again in the CI run above. All 66 `arcs` items passed, and the bench's worst errors against the written tables, in ps, were the same in both runs:
 
 | corner | cell | setup | hold | recovery | removal | pulse | undecided |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -75,4 +75,4 @@ The hot_low files of this build are committed under `liberty/hot_low/`.
 
 ## Sample time
 
-The CI sample now holds dlclkp_2's CLK low pulse at both corners as well. Its `make sample` took 1,193 s of wall time and 106 CPU-minutes on this 8-core machine, with `JOBS=4` a corner, and the two pulse tables took 13 of those CPU-minutes. The first version's sample took 1,027 to 1,103 s in CI runs on a machine of the same size and 128 CPU-minutes (the report of the first constraints). The planner is now called between passes far more often (48 to 99 passes a table against 7 to 15), and a call costs about 0.44 s of wall time.
+The CI sample now holds dlclkp_2's CLK low pulse at both corners as well. In the clean CI run of commit 3876e27 on this 8-core machine, `make sample` took 1,123 s of wall time and 105 CPU-minutes with `JOBS=4` a corner, of which the two new pulse tables took 13 CPU-minutes. The unit tests took 103 s and `signoff run` 137 s, and the whole run ended `119 passed, 0 failed`. The first version's sample took 1,027 to 1,103 s in the CI runs of the first constraints report, on a machine of the same size, and 128 CPU-minutes. The wall time did not fall with the trials. The planner is now called between passes far more often (48 to 99 passes a table against 7 to 15), and a call costs about 0.44 s of wall time. The delay session of dfrtp_1 also took 660 s of CPU against 485 s in the first constraints report, although a 25-run delay session of dfrtp_1 run alone took 112 s with the first version's code and 113 s with this one, so that session's time depends on what runs beside it more than on the code.
