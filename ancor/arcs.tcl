@@ -14,7 +14,7 @@ namespace eval ancor::arcs {
 }
 
 proc ancor::arcs::cells {} {
-  return {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2}
+  return {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdfxtp_1}
 }
 
 # Groups of a cell. A group is one table's grid (delay groups: one arc's tables),
@@ -26,6 +26,9 @@ proc ancor::arcs::groups {cell} {
     }
     sky130_fd_sc_hd__dlclkp_2 {
       return [concat [dlclkp_groups $cell] [dlclkp_constraints $cell]]
+    }
+    sky130_fd_sc_hd__sdfxtp_1 {
+      return [sdfxtp_groups $cell]
     }
   }
   error "ancor: no arc catalogue for cell '$cell'"
@@ -123,6 +126,38 @@ proc ancor::arcs::dlclkp_groups {cell} {
   return [list [group $cell clock_to_gclk CLK GCLK combinational positive_unate\
                   {cell_rise rise_transition cell_fall fall_transition}\
                   [list $gate_high $gate_low]]]
+}
+
+# The scan flop captures D with SCE low and SCD with SCE high. Each way is taken with
+# the unselected input at either level. A first clock edge sets Q low, because the
+# flop has no reset. SCE toggles around the runs where it is high, for its capacitance.
+proc ancor::arcs::sdfxtp_groups {cell} {
+  set clock_to_q {}
+  foreach scan {0 1} {
+    set data [expr {$scan ? "SCD" : "D"}]
+    set other [expr {$scan ? "D" : "SCD"}]
+    set lower [string tolower $data]
+    foreach level {0 1} {
+      set initial [dict create CLK 0 D 0 SCD 0 SCE 0]
+      dict set initial $other $level
+      set first [expr {$scan ? {sce_rise short {{SCE 1 fixed}}} : {wait0 none {}}}]
+      set last [expr {$scan ? {sce_fall short {{SCE 0 fixed}}} : {wait8 none {}}}]
+      set phases [list $first {rise0 settle {{CLK 1 fixed}}} {fall0 short {{CLK 0 fixed}}} \
+                    [list ${lower}_rise short [list [list $data 1 fixed]]] {rise1 long {{CLK 1 var}}} \
+                    {fall1 edge {{CLK 0 var}}} [list ${lower}_fall short [list [list $data 0 fixed]]] \
+                    {rise2 long {{CLK 1 var}}} $last]
+      set measures [list {delay cell_rise CLK rise Q rise rise1} {slew rise_transition Q rise rise1} \
+                      {delay cell_fall CLK rise Q fall rise2} {slew fall_transition Q fall rise2} \
+                      {charge CLK.rise CLK rise1} {charge CLK.fall CLK fall1} \
+                      [list charge $data.rise $data ${lower}_rise] [list charge $data.fall $data ${lower}_fall]]
+      if {$scan} {
+        lappend measures {charge SCE.rise SCE sce_rise} {charge SCE.fall SCE sce_fall}
+      }
+      lappend clock_to_q [testbench "SCE=$scan $other=$level" $initial $phases $measures]
+    }
+  }
+  return [list [group $cell clock_to_q CLK Q rising_edge non_unate\
+                  {cell_rise rise_transition cell_fall fall_transition} $clock_to_q]]
 }
 
 # Constraint groups

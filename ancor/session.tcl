@@ -833,21 +833,35 @@ proc ancor::session::absorb {stateVar parsed} {
       if {[dict exists $group merged $key]} {
         continue
       }
+      # a table's quantities need every side state, a pin's charge those that move it
+      set quantities {}
+      set complete 1
+      for {set index 0} {$index < $testbench_count} {incr index} {
+        if {![dict exists $group raw $index $key]} {
+          set complete 0
+          break
+        }
+        dict for {quantity value} [dict get $group raw $index $key] {
+          dict lappend quantities $quantity $value
+        }
+      }
+      if {!$complete} {
+        continue
+      }
       set merged {}
-      foreach quantity [dict keys [dict get $group raw 0 $key]] {
-        set values {}
-        for {set index 0} {$index < $testbench_count} {incr index} {
-          if {[dict exists $group raw $index $key $quantity]} {
-            lappend values [dict get $group raw $index $key $quantity]
-          }
+      dict for {quantity values} $quantities {
+        if {![string match *.* $quantity] && [llength $values] != $testbench_count} {
+          dict set group status failed
+          dict set group reason "$quantity measured in [llength $values] of $testbench_count side states at ($key)"
+          break
         }
-        if {[llength $values] == $testbench_count} {
-          dict set merged $quantity [ancor::arcs::worst $values]
-        }
+        dict set merged $quantity [ancor::arcs::worst $values]
       }
-      if {[dict size $merged]} {
-        dict set group merged $key $merged
-      }
+      dict set group merged $key $merged
+    }
+    if {[dict get $group status] ne "open"} {
+      dict set state groups $group_id $group
+      continue
     }
     if {[group_kind $group] eq "constraint"} {
       # refine once every point of the level is found

@@ -6,7 +6,7 @@ namespace import -force tcltest::*
 proc corner_point_session {name step} {
   set corner [ancor::corner_info hot_low]
   set groups {}
-  foreach cell {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2} {
+  foreach cell [ancor::arcs::cells] {
     foreach group [ancor::prepare_groups $cell $corner] {
       if {[dict get $group kind] ne "delay"} {
         continue

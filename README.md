@@ -38,9 +38,9 @@ writes `pt/deck.cir` and its `.spiceinit`. `cd pt && ngspice -b deck.cir` runs t
 
 | command | does |
 | --- | --- |
-| `make lib` | all cells at hot_low |
+| `make lib` | all cells built so far at hot_low (dfrtp_1, dlclkp_2 and sdfxtp_1's CLK to Q) |
 | `make lib-reference` | all cells at tt_025C_1v80 |
-| `make sample` | the CI sample at both corners, side by side: every delay arc of dfrtp_1 and dlclkp_2 and one constraint table of each kind a cell |
+| `make sample` | the CI sample at both corners, side by side: every delay arc of dfrtp_1, dlclkp_2 and sdfxtp_1, and one constraint table of each kind a cell |
 | `make rewrite` | the sample's Liberty again from the cache, with no simulation |
 | `make test` | the unit tests (tcltest) |
 | `make signoff` | `signoff run signoff/ancor.toml` |

@@ -59,6 +59,14 @@ A run stops 0.2 ns after its last phase. The transient runs with a 1 ps print st
 | hold_rising on GATE, fall | none | GATE high, the trial: GATE falls after CLK | capture: GCLK rises |
 | min_pulse_width on CLK, low | GATE=1 and GATE=0, CLK high before | the trial: a CLK low pulse, then CLK rises | capture: GCLK rises (GATE=1), stand from the pulse's end: GCLK stays low (GATE=0) |
 
+## sky130_fd_sc_hd__sdfxtp_1
+
+| arc | side states | edge order (phases) | measured |
+| --- | --- | --- | --- |
+| CLK to Q, `rising_edge` | SCE=0 with SCD at either level, SCE=1 with D at either level | sce_rise (SCE=1), rise0 (CLK, fixed, sets Q low), fall0, d_rise or scd_rise, rise1 (CLK), fall1, d_fall or scd_fall, rise2, sce_fall (SCE=1) | cell_rise and rise_transition at rise1, cell_fall and fall_transition at rise2, the charge of CLK, of the selected input and of SCE |
+
+The flop has no reset, so a first clock edge with the selected input low sets Q low before the measured edges. Its constraints are not built yet.
+
 The worst side state is written: the largest delay, slew and constraint of all side states at each point.
 
 ## Trial and search
