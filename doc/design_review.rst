@@ -116,7 +116,7 @@ Building the constraints showed a case that the plan had not priced, so it is ke
 Review of the changed plan
 --------------------------
 
-After the first two steps were built, the plan changed in five places, and a fresh review of the changed parts found five faults, numbered after the project's own rows. Rows 13 and 14 came with the cheaper constraint search and are built. Rows 12, 15 and 16 come with reduction and the other four cells.
+After the first two steps were built, the plan changed in five places, and a fresh review of the changed parts found five faults, numbered after the project's own rows. Rows 13 and 14 came with the cheaper constraint search and are built. Row 16 is measured with sdfxtp_1's CLK to Q, and rows 12 and 15 come with reduction.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ After the first two steps were built, the plan changed in five places, and a fre
      - Blocks a required arc, or writes it wrong
      - The reference is keyed by the side state and the slew of the pin that triggers the measured delay: the clock for flops and clock gates, D for the latch.
      - ``tests/bisect.test``: two latch setup points with D slews of 0.01 and 1.5 ns take two reference trials, and two flop points that share a CLK slew take one.
+   * - 16
+     - sdfxtp_1's CLK to Q has four side states (SCE and the unselected input at either level). 133 runs at 0.86 s a lane run is about 7.6 min a corner against a 3 min line, and the fault's rebuild repeats it. ``make lib`` is about 7.8 CPU-hours by the table count, not 6.
+     - Budget lines wrong (CI stays under 60 min)
+     - Budgets per table and lane at the slower measured machine. sdfxtp_1's lanes are split into sessions when cores are free, and the sample shrinks, never a bound or a grid.
+     - Measured in ``doc/reports/scan-flop.md``: 133 runs in one pass, 631 and 674 CPU-s a corner (1.2 to 1.3 s a lane run), and 708 s for the fault's rebuild inside ``signoff run``. The lanes are not split yet, and CI prints each step's time.
 
 Constraint search in the planner
 --------------------------------

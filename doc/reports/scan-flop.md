@@ -4,7 +4,7 @@ sdfxtp_1 is the first of the four further cells, and so far only its CLK to Q ar
 
 ## Sessions
 
-The figures come from `make sample` of commit 38eb9e6, with every other table of the sample taken from the cache of a clean CI run, so the two corners' sdfxtp_1 sessions ran side by side and alone.
+The figures come from `make sample` of commit c72d8ce, with every other table of the sample taken from the cache of a clean CI run, so the two corners' sdfxtp_1 sessions ran side by side and alone.
 
 | corner | runs | passes | levels, grid | CPU (s) | wall (s) |
 | --- | --- | --- | --- | --- | --- |
