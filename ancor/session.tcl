@@ -1023,12 +1023,14 @@ proc ancor::session::plan_next {folder pass} {
     set text [read $channel]
     close $channel
   }
-  if {[catch {parse_results $state $text} parsed]} {
-    dict set state error $parsed
+  if {[catch {parse_results $state $text} message]} {
+    dict set state error $message
     set parsed {}
     dict for {group_id group} [dict get $state groups] {
-      fail_group state $group_id $parsed
+      fail_group state $group_id $message
     }
+  } else {
+    set parsed $message
   }
   absorb state $parsed
   set next [expr {$pass + 1}]

@@ -103,6 +103,19 @@ test session-crash {a crashed ngspice fails every arc of its session with the la
 } -result {{} 1 0}
 
 
+test planner-garbled-results {a garbled result file fails every table of the session with the line named} -body {
+  set corner [ancor::corner_info hot_low]
+  set group [lindex [ancor::prepare_groups sky130_fd_sc_hd__dlclkp_2 $corner] 0]
+  set ancor::grid::levels 0
+  dict set group axes {{0.01} {0.0005}}
+  set folder [ancor::session::create garbled [file join [pwd] build test-garbled] $corner [list $group]]
+  set ancor::grid::levels 4
+  ancor::session::write_file [file join $folder results_1.txt] "R 0 l1 cell_rise=oops\n"
+  ancor::session::plan_next $folder 1
+  set state [ancor::session::load $folder]
+  dict get $state groups [dict get $group id] reason
+} -result {ancor: lane l1: garbled value 'oops' in result line 1}
+
 test planner-copied-folder {the planner on a copy of a session folder writes the copy alone} -body {
   set corner [ancor::corner_info hot_low]
   set group [lindex [ancor::prepare_groups sky130_fd_sc_hd__dlclkp_2 $corner] 0]
