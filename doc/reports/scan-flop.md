@@ -25,7 +25,7 @@ A run of the four lanes costs 4.7 to 5.1 s, or 1.2 to 1.3 s a lane. The kit's 7 
 | delay CLK-Q rise between points, 466.5 ps and 0.9058 fF | 306.2 ps | 309.8 to 309.9 ps |
 | capacitance of CLK, D, SCD, SCE | 1.357, 1.357, 1.305, 2.325 fF | 1.356 to 1.357, 1.356, 1.184 to 1.321, 2.181 to 2.561 fF |
 
-The ngspice ranges span the side states. The median error against the kit's tables at tt_025C_1v80, with sdfxtp_1 now among the cells, was 17.0 %, against the 25 % bound for plain netlists.
+The ngspice ranges span the side states. The full libraries with sdfxtp_1 (`make lib` and `make lib-reference` of the same commit, every table from the cache) were signed off with `signoff run signoff/ancor-full.toml`, which ended SIGNOFF PASS in 17 min 10 s with all 101 `arcs` items passed and the constraint bench's figures unchanged from the full run of the constraints report. The hot_low files are committed under `liberty/hot_low/`. The median error against the kit's tables at tt_025C_1v80, with sdfxtp_1 now among the cells, was 17.0 %, against the 25 % bound for plain netlists.
 
 ## The planted fault
 
