@@ -68,11 +68,16 @@ proc ancor::characterise {args} {
   # other lanes' (a trial cost 0.23 s alone and 1.8 s among 14 lanes). At most -jobs
   # sessions run at a time.
   if {[llength $missing]} {
+    # the delay sessions first, because they are the longest and the queue ends with
+    # whatever starts last
     set shares {}
     foreach group $missing {
       if {[dict get $group kind] eq "delay"} {
         dict lappend shares "[dict get $group cell]/delay" $group
-      } else {
+      }
+    }
+    foreach group $missing {
+      if {[dict get $group kind] ne "delay"} {
         dict lappend shares [dict get $group id] $group
       }
     }
