@@ -10,7 +10,7 @@ The testbenches moved from Tcl string building into the SPICE deck templates und
 | after | commit cae4c34 (the templates and `ancor::deck`) | `make sample` in a clone, from an empty `build/` |
 | comparison | commit 1aa5bd7 | `bin/ancor tools/compare.tcl BEFORE/build/lib AFTER/build/lib 0.05` |
 
-In the before build, hot_low's dfrtp_1 CLK high pulse table was lost once: a planner run by hand on a copy of that session's folder wrote the running session's state, because the state held its folder's path. A second `make sample` in the same clone simulated that one table again and took everything else from its cache. The planner now writes the folder that it is given (`tests/session.test`, a copied session folder).
+In the before build, hot_low's dfrtp_1 CLK high pulse table was lost once: a planner started on a copy of that session's folder, to time a planner call, wrote the running session's state, because the state held its folder's path. A second `make sample` in the same clone simulated that one table again and took everything else from its cache. The planner now writes the folder that it is given (`tests/session.test`, a copied session folder).
 
 ## Result
 
