@@ -159,7 +159,6 @@ proc ancor::bisect::estimate {job} {
 proc ancor::bisect::advance {job type records} {
   variable widen_factor
   variable widenings
-  variable converged
   variable trial_limit
   set planned [next_trials $job $type]
   if {[llength $records] != [llength $planned]} {
