@@ -4,7 +4,8 @@ ANCOR    := bin/ancor
 CORNER   ?= hot_low
 JOBS     ?= 4
 SAMPLE   := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdfxtp_1
-CELLS    ?= $(SAMPLE)
+ALL      := $(SAMPLE) sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__sdlclkp_4
+CELLS    ?= $(ALL)
 # the CI sample's arcs: every delay arc, and one constraint table of each kind a cell
 # (sdfxtp_1 has its CLK to Q alone so far)
 SAMPLE_ARCS := */clock_to_* */clear */setup_rise */hold_fall */recovery */removal \

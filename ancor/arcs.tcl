@@ -14,7 +14,8 @@ namespace eval ancor::arcs {
 }
 
 proc ancor::arcs::cells {} {
-  return {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdfxtp_1}
+  return {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdfxtp_1
+          sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__sdlclkp_4}
 }
 
 # Groups of a cell. A group is one table's grid (delay groups: one arc's tables),
@@ -28,7 +29,16 @@ proc ancor::arcs::groups {cell} {
       return [concat [dlclkp_groups $cell] [dlclkp_constraints $cell]]
     }
     sky130_fd_sc_hd__sdfxtp_1 {
-      return [sdfxtp_groups $cell]
+      return [concat [sdfxtp_groups $cell] [sdfxtp_constraints $cell]]
+    }
+    sky130_fd_sc_hd__edfxtp_1 {
+      return [concat [edfxtp_groups $cell] [edfxtp_constraints $cell]]
+    }
+    sky130_fd_sc_hd__dlxtp_1 {
+      return [concat [dlxtp_groups $cell] [dlxtp_constraints $cell]]
+    }
+    sky130_fd_sc_hd__sdlclkp_4 {
+      return [concat [sdlclkp_groups $cell] [sdlclkp_constraints $cell]]
     }
   }
   error "ancor: no arc catalogue for cell '$cell'"
@@ -89,43 +99,34 @@ proc ancor::arcs::dfrtp_groups {cell} {
 }
 
 proc ancor::arcs::dlclkp_groups {cell} {
-  # GATE high or low while the latch opens again on the falling CLK edge
-  set gate_high [testbench "GATE=1 at CLK fall" {CLK 0 GATE 0} {
-    {gate_rise short {{GATE 1 fixed}}}
-    {wait1 none {}}
-    {rise1 long {{CLK 1 var}}}
-    {fall1 long {{CLK 0 var}}}
-    {gate_fall short {{GATE 0 fixed}}}
-  } {
-    {delay cell_rise CLK rise GCLK rise rise1}
-    {slew rise_transition GCLK rise rise1}
-    {delay cell_fall CLK fall GCLK fall fall1}
-    {slew fall_transition GCLK fall fall1}
-    {charge CLK.rise CLK rise1}
-    {charge CLK.fall CLK fall1}
-    {charge GATE.rise GATE gate_rise}
-    {charge GATE.fall GATE gate_fall}
-  }]
-  set gate_low [testbench "GATE=0 at CLK fall" {CLK 0 GATE 0} {
-    {gate_rise short {{GATE 1 fixed}}}
-    {wait1 none {}}
-    {rise1 long {{CLK 1 var}}}
-    {wait3 none {}}
-    {gate_fall short {{GATE 0 fixed}}}
-    {fall1 long {{CLK 0 var}}}
-  } {
-    {delay cell_rise CLK rise GCLK rise rise1}
-    {slew rise_transition GCLK rise rise1}
-    {delay cell_fall CLK fall GCLK fall fall1}
-    {slew fall_transition GCLK fall fall1}
-    {charge CLK.rise CLK rise1}
-    {charge CLK.fall CLK fall1}
-    {charge GATE.rise GATE gate_rise}
-    {charge GATE.fall GATE gate_fall}
-  }]
   return [list [group $cell clock_to_gclk CLK GCLK combinational positive_unate\
                   {cell_rise rise_transition cell_fall fall_transition}\
-                  [list $gate_high $gate_low]]]
+                  [gate_testbenches GATE {CLK 0 GATE 0}]]]
+}
+
+# The scan clock gate passes CLK with GATE or SCE high, each tried with the other low
+proc ancor::arcs::sdlclkp_groups {cell} {
+  set testbenches [concat [gate_testbenches GATE {CLK 0 GATE 0 SCE 0}]\
+                     [gate_testbenches SCE {CLK 0 GATE 0 SCE 0}]]
+  return [list [group $cell clock_to_gclk CLK GCLK combinational positive_unate\
+                  {cell_rise rise_transition cell_fall fall_transition} $testbenches]]
+}
+
+# An enable high or already low while the latch opens again on the falling CLK edge
+proc ancor::arcs::gate_testbenches {enable initial} {
+  set lower [string tolower $enable]
+  set rise [list ${lower}_rise short [list [list $enable 1 fixed]]]
+  set fall [list ${lower}_fall short [list [list $enable 0 fixed]]]
+  set measures [list {delay cell_rise CLK rise GCLK rise rise1} {slew rise_transition GCLK rise rise1}\
+                  {delay cell_fall CLK fall GCLK fall fall1} {slew fall_transition GCLK fall fall1}\
+                  {charge CLK.rise CLK rise1} {charge CLK.fall CLK fall1}\
+                  [list charge $enable.rise $enable ${lower}_rise] [list charge $enable.fall $enable ${lower}_fall]]
+  set high [testbench "$enable=1 at CLK fall" $initial\
+              [list $rise {wait1 none {}} {rise1 long {{CLK 1 var}}} {fall1 long {{CLK 0 var}}} $fall] $measures]
+  set low [testbench "$enable=0 at CLK fall" $initial\
+             [list $rise {wait1 none {}} {rise1 long {{CLK 1 var}}} {wait3 none {}} $fall {fall1 long {{CLK 0 var}}}]\
+             $measures]
+  return [list $high $low]
 }
 
 # The scan flop captures D with SCE low and SCD with SCE high. Each way is taken with
@@ -252,29 +253,282 @@ proc ancor::arcs::dfrtp_constraints {cell} {
 }
 
 proc ancor::arcs::dlclkp_constraints {cell} {
+  return [concat [gate_constraints $cell GATE {CLK 0 GATE 0} "" ""] [gate_pulse $cell {CLK 0 GATE 0}]]
+}
+
+proc ancor::arcs::sdlclkp_constraints {cell} {
+  return [concat [gate_constraints $cell GATE {CLK 0 GATE 0 SCE 0} "SCE=0" _gate]\
+            [gate_constraints $cell SCE {CLK 0 GATE 0 SCE 0} "GATE=0" _sce]\
+            [gate_pulse $cell {CLK 0 GATE 0 SCE 0}]]
+}
+
+# Setup and hold of a clock gate's enable
+proc ancor::arcs::gate_constraints {cell enable initial state suffix} {
+  set lower [string tolower $enable]
+  set enabled [list [list ${lower}_rise short [list [list $enable 1 fixed]]]]
   set groups {}
   # setup: an enable before CLK rises passes the pulse, a disable stops it
-  lappend groups [constraint $cell setup_rise GATE CLK GCLK setup_rising rise_constraint pair 0.1e-9\
-    [trial_testbench "" {CLK 0 GATE 0} {}\
-       {before {CLK rise} {GATE rise}} {capture GCLK rise CLK rise}]]
-  lappend groups [constraint $cell setup_fall GATE CLK GCLK setup_rising fall_constraint pair 0.1e-9\
-    [trial_testbench "" {CLK 0 GATE 0} {{gate_rise short {{GATE 1 fixed}}}}\
-       {before {CLK rise} {GATE fall}} {stand GCLK 0}]]
-  # hold: GATE changing after CLK rises must neither start nor cut the pulse
-  lappend groups [constraint $cell hold_rise GATE CLK GCLK hold_rising rise_constraint pair 0.0\
-    [trial_testbench "" {CLK 0 GATE 0} {}\
-       {after {CLK rise} {GATE rise}} {stand GCLK 0}]]
-  lappend groups [constraint $cell hold_fall GATE CLK GCLK hold_rising fall_constraint pair 0.0\
-    [trial_testbench "" {CLK 0 GATE 0} {{gate_rise short {{GATE 1 fixed}}}}\
-       {after {CLK rise} {GATE fall}} {capture GCLK rise CLK rise}]]
-  # pulse width: CLK low must be long enough for the latch to take GATE at either level
+  lappend groups [constraint $cell setup_rise$suffix $enable CLK GCLK setup_rising rise_constraint pair 0.1e-9\
+    [trial_testbench $state $initial {}\
+       [list before {CLK rise} [list $enable rise]] {capture GCLK rise CLK rise}]]
+  lappend groups [constraint $cell setup_fall$suffix $enable CLK GCLK setup_rising fall_constraint pair 0.1e-9\
+    [trial_testbench $state $initial $enabled\
+       [list before {CLK rise} [list $enable fall]] {stand GCLK 0}]]
+  # hold: the enable changing after CLK rises must neither start nor cut the pulse
+  lappend groups [constraint $cell hold_rise$suffix $enable CLK GCLK hold_rising rise_constraint pair 0.0\
+    [trial_testbench $state $initial {}\
+       [list after {CLK rise} [list $enable rise]] {stand GCLK 0}]]
+  lappend groups [constraint $cell hold_fall$suffix $enable CLK GCLK hold_rising fall_constraint pair 0.0\
+    [trial_testbench $state $initial $enabled\
+       [list after {CLK rise} [list $enable fall]] {capture GCLK rise CLK rise}]]
+  return $groups
+}
+
+# CLK low must be long enough for the latch to take GATE at either level
+proc ancor::arcs::gate_pulse {cell initial} {
   set low_pulse [constraint $cell pulse_clock_low CLK CLK GCLK min_pulse_width fall_constraint single 0.3e-9\
-    [trial_testbench "GATE=1" {CLK 0 GATE 0} {{rise0 settle {{CLK 1 fixed}}} {gate_rise short {{GATE 1 fixed}}}}\
+    [trial_testbench "GATE=1" $initial {{rise0 settle {{CLK 1 fixed}}} {gate_rise short {{GATE 1 fixed}}}}\
        {pulse {CLK fall}} {capture GCLK rise CLK rise}]]
+  dict set initial GATE 1
   dict lappend low_pulse testbenches \
-    [trial_testbench "GATE=0" {CLK 0 GATE 1} {{rise0 settle {{CLK 1 fixed}}} {gate_fall short {{GATE 0 fixed}}}}\
+    [trial_testbench "GATE=0" $initial {{rise0 settle {{CLK 1 fixed}}} {gate_fall short {{GATE 0 fixed}}}}\
        {pulse {CLK fall}} {stand_after GCLK 0}]
-  lappend groups $low_pulse
+  return [list $low_pulse]
+}
+
+# Flops with no reset take their old state from a first clock pulse
+namespace eval ancor::arcs {
+  variable store {{rise0 settle {{CLK 1 fixed}}} {fall0 short {{CLK 0 fixed}}}}
+}
+
+proc ancor::arcs::edge_of {level} {
+  return [expr {$level ? "rise" : "fall"}]
+}
+
+# Inputs of a flop's testbench: CLK low, PINS at LEVEL, the side inputs as given
+proc ancor::arcs::levels {pins level side} {
+  set initial [dict create CLK 0]
+  foreach pin $pins {
+    dict set initial $pin $level
+  }
+  return [dict merge $initial $side]
+}
+
+# Setup and hold of a data pin that the side inputs select. The free pins hold Q's
+# old level, so that a capture can come only through PIN.
+proc ancor::arcs::data_constraints {cell pin side free suffix} {
+  variable store
+  set lower [string tolower $pin]
+  set state [join [lmap {name level} $side {string cat $name = $level}]]
+  set groups {}
+  foreach new {1 0} {
+    set old [expr {!$new}]
+    set edge [edge_of $new]
+    set back [edge_of $old]
+    # setup: PIN moves to the new level before CLK rises, and Q must take it
+    lappend groups [constraint $cell setup_$edge$suffix $pin CLK Q setup_rising ${edge}_constraint pair 0.1e-9\
+      [trial_testbench $state [levels [concat $pin $free] $old $side] $store\
+         [list before {CLK rise} [list $pin $edge]] [list capture Q $edge CLK rise]]]
+    # hold: PIN moves to the new level after CLK rises, and Q must take the old one
+    set moved [list ${lower}_$back short [list [list $pin $old fixed]]]
+    lappend groups [constraint $cell hold_$edge$suffix $pin CLK Q hold_rising ${edge}_constraint pair 0.0\
+      [trial_testbench $state [levels [concat $pin $free] $new $side] [concat $store [list $moved]]\
+         [list after {CLK rise} [list $pin $edge]] [list capture Q $back CLK rise]]]
+  }
+  return $groups
+}
+
+# Setup and hold of a select pin, for storing 1 and 0; ONE is the input that it
+# selects when high, ZERO when low
+proc ancor::arcs::select_constraints {cell select one zero} {
+  variable store
+  set lower [string tolower $select]
+  set groups {}
+  foreach new {1 0} {
+    set edge [edge_of $new]
+    set setup [constraint $cell setup_${edge}_$lower $select CLK Q setup_rising ${edge}_constraint pair 0.1e-9 {}]
+    set hold [constraint $cell hold_${edge}_$lower $select CLK Q hold_rising ${edge}_constraint pair 0.0 {}]
+    dict set setup testbenches {}
+    dict set hold testbenches {}
+    set after [expr {$new ? $one : $zero}]
+    set before [expr {$new ? $zero : $one}]
+    foreach value {1 0} {
+      set state "stores $value"
+      set other [expr {!$value}]
+      # setup: the select moves before CLK rises, and Q must take the input it selects
+      set initial [levels $before $other [dict create $select [expr {!$new}] $after $value]]
+      dict lappend setup testbenches [trial_testbench $state $initial $store\
+        [list before {CLK rise} [list $select $edge]] [list capture Q [edge_of $value] CLK rise]]
+      # hold: the select moves after CLK rises, and Q must take the input selected before
+      set initial [levels [list $before $after] $other [dict create $select [expr {!$new}]]]
+      set moved [list [string tolower $before]_[edge_of $value] short [list [list $before $value fixed]]]
+      dict lappend hold testbenches [trial_testbench $state $initial [concat $store [list $moved]]\
+        [list after {CLK rise} [list $select $edge]] [list capture Q [edge_of $value] CLK rise]]
+    }
+    lappend groups $setup $hold
+  }
+  return $groups
+}
+
+# Pulse widths of CLK: high and low must still capture PIN at either level
+proc ancor::arcs::clock_pulses {cell pin side} {
+  variable store
+  set lower [string tolower $pin]
+  set high [constraint $cell pulse_clock_high CLK CLK Q min_pulse_width rise_constraint single 0.3e-9 {}]
+  set low [constraint $cell pulse_clock_low CLK CLK Q min_pulse_width fall_constraint single 0.3e-9 {}]
+  dict set high testbenches {}
+  dict set low testbenches {}
+  foreach new {1 0} {
+    set old [expr {!$new}]
+    set state [string trim "$pin=$new [join [lmap {name level} $side {string cat $name = $level}]]"]
+    set initial [levels $pin $old $side]
+    set moved [list ${lower}_[edge_of $new] short [list [list $pin $new fixed]]]
+    dict lappend high testbenches [trial_testbench $state $initial [concat $store [list $moved]]\
+      {pulse {CLK rise}} [list capture Q [edge_of $new] CLK rise]]
+    dict lappend low testbenches [trial_testbench $state $initial\
+      [concat $store [list {high0 settle {{CLK 1 fixed}}} $moved]]\
+      {pulse {CLK fall}} [list capture Q [edge_of $new] CLK rise]]
+  }
+  return [list $high $low]
+}
+
+proc ancor::arcs::sdfxtp_constraints {cell} {
+  return [concat [data_constraints $cell D {SCE 0} SCD _d] [data_constraints $cell SCD {SCE 1} D _scd]\
+            [select_constraints $cell SCE SCD D] [clock_pulses $cell D {SCE 0 SCD 0}]]
+}
+
+# The enable flop loads D with DE high and keeps Q with DE low
+proc ancor::arcs::edfxtp_groups {cell} {
+  set clock_to_q [testbench "DE=1" {CLK 0 D 0 DE 0} {
+    {de_rise short {{DE 1 fixed}}}
+    {rise0 settle {{CLK 1 fixed}}}
+    {fall0 short {{CLK 0 fixed}}}
+    {d_rise short {{D 1 fixed}}}
+    {rise1 long {{CLK 1 var}}}
+    {fall1 edge {{CLK 0 var}}}
+    {d_fall short {{D 0 fixed}}}
+    {rise2 long {{CLK 1 var}}}
+    {de_fall short {{DE 0 fixed}}}
+  } {
+    {delay cell_rise CLK rise Q rise rise1}
+    {slew rise_transition Q rise rise1}
+    {delay cell_fall CLK rise Q fall rise2}
+    {slew fall_transition Q fall rise2}
+    {charge CLK.rise CLK rise1}
+    {charge CLK.fall CLK fall1}
+    {charge D.rise D d_rise}
+    {charge D.fall D d_fall}
+    {charge DE.rise DE de_rise}
+    {charge DE.fall DE de_fall}
+  }]
+  return [list [group $cell clock_to_q CLK Q rising_edge non_unate\
+                  {cell_rise rise_transition cell_fall fall_transition} [list $clock_to_q]]]
+}
+
+# DE for storing 1 and 0: rising, it must load D (setup) or keep Q (hold); falling, it
+# must keep Q (setup) or load D (hold)
+proc ancor::arcs::enable_constraints {cell} {
+  variable store
+  set groups {}
+  foreach new {1 0} {
+    set edge [edge_of $new]
+    set setup [constraint $cell setup_${edge}_de DE CLK Q setup_rising ${edge}_constraint pair 0.1e-9 {}]
+    set hold [constraint $cell hold_${edge}_de DE CLK Q hold_rising ${edge}_constraint pair 0.0 {}]
+    dict set setup testbenches {}
+    dict set hold testbenches {}
+    foreach value {1 0} {
+      set other [expr {!$value}]
+      set state "stores $value"
+      set loaded [dict create CLK 0 D $other DE 1]
+      set load [list [list d_[edge_of $value] short [list [list D $value fixed]]]]
+      set kept [dict create CLK 0 D $value DE 1]
+      set keep [list [list d_[edge_of $other] short [list [list D $other fixed]]]]
+      if {$new} {
+        set load [list [list d_[edge_of $value] short [list [list D $value fixed] {DE 0 fixed}]]]
+        dict lappend setup testbenches [trial_testbench $state $loaded [concat $store $load]\
+          {before {CLK rise} {DE rise}} [list capture Q [edge_of $value] CLK rise]]
+        set keep [list [list d_[edge_of $other] short [list [list D $other fixed] {DE 0 fixed}]]]
+        dict lappend hold testbenches [trial_testbench $state $kept [concat $store $keep]\
+          {after {CLK rise} {DE rise}} [list stand Q $value]]
+      } else {
+        dict lappend setup testbenches [trial_testbench $state $kept [concat $store $keep]\
+          {before {CLK rise} {DE fall}} [list stand Q $value]]
+        dict lappend hold testbenches [trial_testbench $state $loaded [concat $store $load]\
+          {after {CLK rise} {DE fall}} [list capture Q [edge_of $value] CLK rise]]
+      }
+    }
+    lappend groups $setup $hold
+  }
+  return $groups
+}
+
+proc ancor::arcs::edfxtp_constraints {cell} {
+  return [concat [data_constraints $cell D {DE 1} {} _d] [enable_constraints $cell]\
+            [clock_pulses $cell D {DE 1}]]
+}
+
+# The latch follows D while GATE is high and keeps Q while it is low
+proc ancor::arcs::dlxtp_groups {cell} {
+  set d_to_q [testbench "GATE=1" {D 0 GATE 1} {
+    {wait0 short {}}
+    {rise1 long {{D 1 var}}}
+    {fall1 long {{D 0 var}}}
+  } {
+    {delay cell_rise D rise Q rise rise1}
+    {slew rise_transition Q rise rise1}
+    {delay cell_fall D fall Q fall fall1}
+    {slew fall_transition Q fall fall1}
+    {charge D.rise D rise1}
+    {charge D.fall D fall1}
+  }]
+  set gate_to_q [testbench "" {D 0 GATE 1} {
+    {fall0 settle {{GATE 0 fixed}}}
+    {d_rise short {{D 1 fixed}}}
+    {rise1 long {{GATE 1 var}}}
+    {fall1 edge {{GATE 0 var}}}
+    {d_fall short {{D 0 fixed}}}
+    {rise2 long {{GATE 1 var}}}
+  } {
+    {delay cell_rise GATE rise Q rise rise1}
+    {slew rise_transition Q rise rise1}
+    {delay cell_fall GATE rise Q fall rise2}
+    {slew fall_transition Q fall rise2}
+    {charge GATE.rise GATE rise1}
+    {charge GATE.fall GATE fall1}
+  }]
+  return [list \
+    [group $cell d_to_q D Q combinational positive_unate\
+       {cell_rise rise_transition cell_fall fall_transition} [list $d_to_q]] \
+    [group $cell gate_to_q GATE Q rising_edge non_unate\
+       {cell_rise rise_transition cell_fall fall_transition} [list $gate_to_q]]]
+}
+
+# The latch's checks are taken at GATE's falling edge. Setup times D to Q from the
+# D edge, hold asks that the stored value stands.
+proc ancor::arcs::dlxtp_constraints {cell} {
+  set groups {}
+  foreach new {1 0} {
+    set old [expr {!$new}]
+    set edge [edge_of $new]
+    set initial [dict create D $old GATE 1]
+    lappend groups [constraint $cell setup_$edge D GATE Q setup_falling ${edge}_constraint pair 0.1e-9\
+      [trial_testbench "" $initial {}\
+         [list before {GATE fall} [list D $edge]] [list capture Q $edge D $edge]]]
+    lappend groups [constraint $cell hold_$edge D GATE Q hold_falling ${edge}_constraint pair 0.0\
+      [trial_testbench "" $initial {}\
+         [list after {GATE fall} [list D $edge]] [list stand Q $old]]]
+  }
+
+  # GATE high must pass D at either level
+  set pulse [constraint $cell pulse_gate_high GATE GATE Q min_pulse_width rise_constraint single 0.3e-9 {}]
+  dict set pulse testbenches {}
+  foreach new {1 0} {
+    set old [expr {!$new}]
+    dict lappend pulse testbenches [trial_testbench "D=$new" [dict create D $old GATE 1]\
+      [list {fall0 settle {{GATE 0 fixed}}} [list d_[edge_of $new] short [list [list D $new fixed]]]]\
+      {pulse {GATE rise}} [list capture Q [edge_of $new] GATE rise]]
+  }
+  lappend groups $pulse
   return $groups
 }
 

@@ -6,8 +6,8 @@ namespace eval ancor::bench {
   variable bound_ps 5.0
   # a drawn point keeps this share of an interval away from index and check points
   variable clearance 0.03
-  variable kinds {setup_rising setup hold_rising hold recovery_rising recovery
-                  removal_rising removal min_pulse_width pulse}
+  variable kinds {setup_rising setup hold_rising hold setup_falling setup hold_falling hold
+                  recovery_rising recovery removal_rising removal min_pulse_width pulse}
 }
 
 # Constraint tables of one cell in a written library:

@@ -430,9 +430,12 @@ proc ancor::session::check_lines {state lane testbench results} {
     stand - stand_after {
       lassign $check kind out level
       set from [expr {$kind eq "stand" ? "trial" : "pulse_start"}]
-      set block [expr {$level ? "stand_high" : "stand_low"}]
-      set lines [list [ancor::deck::fill constraint_trial $block [list LANE $lane\
-        OUT [string tolower $out] FROM $from VDD $vdd]]]
+      set values [list LANE $lane OUT [string tolower $out] FROM $from]
+      if {$level} {
+        set lines [list [ancor::deck::fill constraint_trial stand_high $values]]
+      } else {
+        set lines [list [ancor::deck::fill constraint_trial stand_low [concat $values [list VDD $vdd]]]]
+      }
     }
     default {
       error "ancor: unknown check '$check'"
@@ -1227,7 +1230,7 @@ proc ancor::session::report {state} {
   set lane_runs [dict get $state lane_runs]
   set use [expr {$lane_runs ? 100.0 * [dict get $state busy_lane_runs] / $lane_runs : 0}]
   lassign [dict get $state cpu] user system wall
-  set cpu [expr {[string is double -strict $user] ? $user + $system : "unknown"}]
+  set cpu [expr {[string is double -strict $user] ? [format %.2f [expr {$user + $system}]] : "unknown"}]
   ancor::note "[dict get $state name]: [dict get $state run_count] runs in\
                [expr {[dict get $state pass] - 1}] passes, lane use [format %.0f $use] %,\
                CPU $cpu s, wall [expr {$wall eq {} ? {unknown} : $wall}] s"

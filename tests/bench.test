@@ -55,6 +55,11 @@ test bench-table-read {a written table is read with its axes} -body {
   list [dict get $table timing_type] [dict get $table axes] [lindex [dict get $table values] 2]
 } -result {setup_rising {{0.01 0.5 1.5} {0.01 0.5 1.5}} {0.1 0.2 0.3}}
 
+test bench-table-latch {a latch's setup_falling table is read as a setup} -body {
+  set table [lindex [ancor::bench::tables [library_file [string map {setup_rising setup_falling} $table_cell]] c] 0]
+  list [dict get $table timing_type] [dict get $ancor::bench::kinds [dict get $table timing_type]]
+} -result {setup_falling setup}
+
 test bench-table-unreadable {a table whose rows do not fit its axes fails} -body {
   ancor::bench::tables [library_file [string map {{"0.1, 0.2, 0.3", "0.1, 0.2, 0.3", "0.1, 0.2, 0.3"} {"0.1, 0.2", "0.1, 0.2, 0.3", "0.1, 0.2, 0.3"}} $table_cell]] c
 } -returnCodes error -match glob -result {*unreadable rise_constraint*}

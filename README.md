@@ -38,9 +38,9 @@ writes `pt/deck.cir` and its `.spiceinit`. `cd pt && ngspice -b deck.cir` runs t
 
 | command | does |
 | --- | --- |
-| `make lib` | all cells built so far at hot_low (dfrtp_1, dlclkp_2 and sdfxtp_1's CLK to Q) |
+| `make lib` | the six cells at hot_low: dfrtp_1, dlclkp_2, sdfxtp_1, edfxtp_1, dlxtp_1 and sdlclkp_4 |
 | `make lib-reference` | all cells at tt_025C_1v80 |
-| `make sample` | the CI sample at both corners, side by side: every delay arc of dfrtp_1, dlclkp_2 and sdfxtp_1, and one constraint table of each kind a cell |
+| `make sample` | the CI sample at both corners, side by side: every delay arc of dfrtp_1, dlclkp_2 and sdfxtp_1, and one constraint table of each kind of dfrtp_1 and dlclkp_2 |
 | `make rewrite` | the sample's Liberty again from the cache, with no simulation |
 | `make test` | the unit tests (tcltest) |
 | `make signoff` | `signoff run signoff/ancor.toml` |
@@ -58,7 +58,9 @@ It runs the unit tests, characterises the CI sample afresh at both corners, runs
 
 The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It searches every constraint table of the library afresh at four slew pairs drawn with a fixed seed, clear of every index and check point, and prints the worst error of each kind against the table's interpolation and the count of points that did not converge. `[[spec]]` rows hold the worst to 5 ps and the count to 0.
 
-The full libraries (`make lib` and `make lib-reference`) are signed off with `signoff run signoff/ancor-full.toml`, which adds nothing to the CI configuration but runs on every arc. Its report is committed under `doc/reports/`.
+The full libraries (`make lib` and `make lib-reference`) are signed off with `signoff run signoff/ancor-full.toml`, which judges all six cells and adds the constraint bench of the four cells that the sample leaves out. Both configurations take the corners and the first two cells' bench from `signoff/ancor.common.toml`. The report of the full run is committed under `doc/reports/`.
+
+The sample's cell files at hot_low are committed under `liberty/sample/hot_low/`, and the CI sign-off compares them with the ones that `make sample` has just built (a `[[rebuilt]]` entry), so a change that moves a figure of the sample shows in CI. After such a change, `make sample` and a copy of `build/lib/hot_low/sky130_*.lib` to that folder renew them.
 
 An arc whose table misses its bound, or whose search does not converge, is left out of the library. `build/lib/CORNER/left_out.txt` names it with the reason, and it stands on `signoff/pending` with its measured error until it passes.
 
@@ -77,5 +79,6 @@ The sign-off is the machine's `signoff` command, which the project needs and doe
 | `tools/` | the scripts behind the make targets |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest files, `faults/` (planted-bug patches), `cases/` and `fixtures/` |
-| `liberty/hot_low/` | the committed per-cell libraries of the delivered corner |
+| `liberty/hot_low/` | the committed per-cell libraries of the delivered corner, from `make lib` |
+| `liberty/sample/hot_low/` | the CI sample's cell files at hot_low, from `make sample` |
 | `doc/` | the testbenches, the design review table and short reports |

@@ -64,8 +64,49 @@ A run stops 0.2 ns after its last phase. The transient runs with a 1 ps print st
 | arc | side states | edge order (phases) | measured |
 | --- | --- | --- | --- |
 | CLK to Q, `rising_edge` | SCE=0 with SCD at either level, SCE=1 with D at either level | sce_rise (SCE=1), rise0 (CLK, fixed, sets Q low), fall0, d_rise or scd_rise, rise1 (CLK), fall1, d_fall or scd_fall, rise2, sce_fall (SCE=1) | cell_rise and rise_transition at rise1, cell_fall and fall_transition at rise2, the charge of CLK, of the selected input and of SCE |
+| setup_rising on D, rise and fall | SCE=0 | Q set to the old level by a clock pulse, the trial: D takes the new level before CLK | capture: Q takes it |
+| hold_rising on D, rise and fall | SCE=0 | Q set to the new level, D moved to the old one, the trial: D takes the new level after CLK | capture: Q takes the old level |
+| setup_rising and hold_rising on SCD | SCE=1 | as on D | as on D |
+| setup_rising on SCE, rise and fall | stores 1, stores 0 | Q set to the opposite level, the input that SCE selects after its edge at the level to store and the other at Q's level, the trial: SCE before CLK | capture: Q takes the stored level |
+| hold_rising on SCE, rise and fall | stores 1, stores 0 | Q set to the opposite level, the input selected before SCE's edge moved to the level to store, the trial: SCE after CLK | capture: Q takes the stored level |
+| min_pulse_width on CLK, high and low | D=1 and D=0 with SCE=0 | as on dfrtp_1, with Q set by a clock pulse | capture: Q takes D |
 
-The flop has no reset, so a first clock edge with the selected input low sets Q low before the measured edges. Its constraints are not built yet.
+The flop has no reset, so a first clock pulse (rise0 and fall0) sets Q before the measured edges and trials. In the setup and hold testbenches of D and SCD, the unselected input holds Q's old level, so that Q can take the new one only through the pin under test. SCE's tables take the larger of its two side states at each point, because storing 1 and storing 0 differ (at hot_low and slews of 0.1 ns, SCE's setup rise is 107 ps for storing 1 and 195 ps for storing 0, in the select test).
+
+## sky130_fd_sc_hd__edfxtp_1
+
+| arc | side states | edge order (phases) | measured |
+| --- | --- | --- | --- |
+| CLK to Q, `rising_edge` | DE=1 | de_rise, rise0 (CLK, fixed, sets Q low), fall0, d_rise, rise1 (CLK), fall1, d_fall, rise2, de_fall | as on sdfxtp_1, with the charge of CLK, D and DE |
+| setup_rising and hold_rising on D, rise and fall | DE=1 | as on sdfxtp_1 | as on sdfxtp_1 |
+| setup_rising on DE, rise | stores 1, stores 0 | Q set to the opposite level, D moved to the level to store with DE low, the trial: DE rises before CLK | capture: Q takes D |
+| setup_rising on DE, fall | stores 1, stores 0 | Q set to the level to keep, D moved to the other, the trial: DE falls before CLK | stand: Q keeps its level |
+| hold_rising on DE, rise | stores 1, stores 0 | Q set to the level to keep, D moved to the other with DE low, the trial: DE rises after CLK | stand: Q keeps its level |
+| hold_rising on DE, fall | stores 1, stores 0 | Q set to the opposite level, D moved to the level to store, the trial: DE falls after CLK | capture: Q takes D |
+| min_pulse_width on CLK, high and low | D=1 and D=0 with DE=1 | as on sdfxtp_1 | capture: Q takes D |
+
+With DE low the flop keeps Q, so CLK to Q is taken with DE high only.
+
+## sky130_fd_sc_hd__dlxtp_1
+
+| arc | side states | edge order (phases) | measured |
+| --- | --- | --- | --- |
+| D to Q, `combinational` | GATE=1 | wait0, rise1 (D), fall1 (D) | cell_rise and rise_transition at rise1, cell_fall and fall_transition at fall1, the charge of D |
+| GATE to Q, `rising_edge` | none | fall0 (GATE, fixed, closes the latch on Q low), d_rise, rise1 (GATE), fall1, d_fall, rise2 | cell_rise and rise_transition at rise1, cell_fall and fall_transition at rise2, the charge of GATE |
+| setup_falling on D, rise and fall | none | GATE high from the start, the trial: D takes the new level before GATE falls | capture: Q takes it, with D to Q from the D edge |
+| hold_falling on D, rise and fall | none | GATE high from the start, the trial: D takes the new level after GATE falls | stand: Q keeps the old level |
+| min_pulse_width on GATE, high | D=1 and D=0 | GATE falls on Q at the old level, D moves, the trial: a GATE high pulse | capture: Q takes D |
+
+The latch's setup is timed from the D edge, so its reference trial is run once for each D slew of the table, not each GATE slew.
+
+## sky130_fd_sc_hd__sdlclkp_4
+
+| arc | side states | edge order (phases) | measured |
+| --- | --- | --- | --- |
+| CLK to GCLK, `combinational` | GATE=1 and GATE=0 at CLK fall with SCE low, SCE=1 and SCE=0 at CLK fall with GATE low | as on dlclkp_2, with the enable that the state names | as on dlclkp_2, with the charge of CLK, GATE and SCE |
+| setup_rising and hold_rising on GATE, rise and fall | SCE=0 | as on dlclkp_2 | as on dlclkp_2 |
+| setup_rising and hold_rising on SCE, rise and fall | GATE=0 | as on dlclkp_2, with SCE as the enable | as on dlclkp_2 |
+| min_pulse_width on CLK, low | GATE=1 and GATE=0 with SCE=0 | as on dlclkp_2 | as on dlclkp_2 |
 
 The worst side state is written: the largest delay, slew and constraint of all side states at each point.
 
@@ -80,7 +121,7 @@ The search of a point runs in the planner, one or two trials a pass, and the tri
 3. `narrow`: false position on the trial's figure (the pushout over the limit, or the disturbance past it) while both ends carry one, and halving otherwise. An end that is kept twice in a row has its figure halved (the Illinois rule), and once an estimate lies within 0.5 ps of the last one, the trial goes 0.2 ps past it toward the end that has not moved.
 4. `low_recheck` and `high_recheck`: once the bracket is narrower than 0.5 ps, its ends are run again 0.5 ps outside it and must still fail and pass. The written value is the passing end.
 
-The `reference` trial is run once for each side state and slew of the pin that triggers the measured delay: the clock for flops and clock gates. A trial that checks a standing output needs no reference. A point that does not converge writes nothing, and its table is left out and listed.
+The `reference` trial is run once for each side state and slew of the pin that triggers the measured delay: the clock for flops and clock gates, D for the latch's setup. A trial that checks a standing output needs no reference. A point that does not converge writes nothing, and its table is left out and listed.
 
 | search constant | value |
 | --- | --- |
