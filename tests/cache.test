@@ -1,7 +1,7 @@
 package require tcltest
 namespace import -force tcltest::*
 
-# Cache entries made up for every arc of the two cells, and an ngspice that always
+# Cache entries made up for every arc of the cells, and an ngspice that always
 # crashes: any arc that is simulated shows up as left out.
 proc fill_cache {folder corner} {
   foreach cell [ancor::arcs::cells] {
@@ -16,7 +16,7 @@ proc fill_cache {folder corner} {
         }
       }
       set capacitances {}
-      foreach pin {CLK D RESET_B GATE SCD SCE} {
+      foreach pin {CLK D RESET_B GATE SCD SCE DE} {
         dict set capacitances $pin.rise 2e-15
         dict set capacitances $pin.fall 2e-15
       }
@@ -59,7 +59,7 @@ set cache_cleanup {
 
 test cache-hit-runs-nothing {with every arc cached no session runs} -setup $cache_setup -body {
   run_cached $folder
-} -cleanup $cache_cleanup -result {{sky130_fd_sc_hd__dfrtp_1.lib sky130_fd_sc_hd__dlclkp_2.lib sky130_fd_sc_hd__sdfxtp_1.lib} {}}
+} -cleanup $cache_cleanup -result {{sky130_fd_sc_hd__dfrtp_1.lib sky130_fd_sc_hd__dlclkp_2.lib sky130_fd_sc_hd__sdfxtp_1.lib sky130_fd_sc_hd__edfxtp_1.lib sky130_fd_sc_hd__dlxtp_1.lib sky130_fd_sc_hd__sdlclkp_4.lib} {}}
 
 test cache-writer-change {a change in the Liberty writer re-runs nothing} -setup $cache_setup -body {
   rename ancor::liberty::number saved_number
@@ -75,7 +75,7 @@ test cache-writer-change {a change in the Liberty writer re-runs nothing} -setup
   rename ancor::liberty::number {}
   rename saved_number ancor::liberty::number
   eval $cache_cleanup
-} -result {{sky130_fd_sc_hd__dfrtp_1.lib sky130_fd_sc_hd__dlclkp_2.lib sky130_fd_sc_hd__sdfxtp_1.lib} {} 1}
+} -result {{sky130_fd_sc_hd__dfrtp_1.lib sky130_fd_sc_hd__dlclkp_2.lib sky130_fd_sc_hd__sdfxtp_1.lib sky130_fd_sc_hd__edfxtp_1.lib sky130_fd_sc_hd__dlxtp_1.lib sky130_fd_sc_hd__sdlclkp_4.lib} {} 1}
 
 test cache-netlist-change {a change in one cell's netlist re-runs only that cell} -setup $cache_setup -body {
   rename ancor::netlist::cell saved_cell
@@ -93,7 +93,7 @@ test cache-netlist-change {a change in one cell's netlist re-runs only that cell
   rename ancor::netlist::cell {}
   rename saved_cell ancor::netlist::cell
   eval $cache_cleanup
-} -result {{sky130_fd_sc_hd__dlclkp_2.lib sky130_fd_sc_hd__sdfxtp_1.lib} 11 0}
+} -result {{sky130_fd_sc_hd__dlclkp_2.lib sky130_fd_sc_hd__sdfxtp_1.lib sky130_fd_sc_hd__edfxtp_1.lib sky130_fd_sc_hd__dlxtp_1.lib sky130_fd_sc_hd__sdlclkp_4.lib} 11 0}
 
 test liberty-max-capacitance {max_capacitance is the last load index of the output's tables} -setup $cache_setup -body {
   run_cached $folder
