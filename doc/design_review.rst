@@ -141,7 +141,7 @@ After the first two steps were built, the plan changed in five places, and a fre
      - sdfxtp_1's CLK to Q has four side states (SCE and the unselected input at either level). 133 runs at 0.86 s a lane run is about 7.6 min a corner against a 3 min line, and the fault's rebuild repeats it. ``make lib`` is about 7.8 CPU-hours by the table count, not 6.
      - Budget lines wrong (CI stays under 60 min)
      - Budgets per table and lane at the slower measured machine. sdfxtp_1's lanes are split into sessions when cores are free, and the sample shrinks, never a bound or a grid.
-     - Measured in ``doc/reports/scan-flop.md``: 133 runs in one pass, 631 and 674 CPU-s a corner (1.2 to 1.3 s a lane run), and 708 s for the fault's rebuild inside ``signoff run``. The lanes are not split yet, and CI prints each step's time.
+     - Measured in ``doc/reports/scan-flop.md``: 133 runs in one pass, 631 and 674 CPU-s a corner (1.2 to 1.3 s a lane run), and 708 s for the fault's rebuild inside ``signoff run``. The six-cell libraries (``doc/reports/full-library.md``) took 595 and 605 CPU-min a corner, about 10 CPU-hours each against the 7.8 estimated above for ``make lib``, because the select and enable tables of sdfxtp_1 and edfxtp_1 carry two side states and refine to four levels. The CI sample's sessions took 105 CPU-min, about 53 min on two cores, so the sample must shrink before CI runs on two cores (listed). The lanes are not split yet, and CI prints each step's time.
 
 Constraint search in the planner
 --------------------------------
