@@ -1,0 +1,203 @@
+package require tcltest
+namespace import -force tcltest::*
+
+set wires_build [file join $ancor::home build test-wires]
+file delete -force $wires_build
+file mkdir $wires_build
+set wires_cases [file join $ancor::home tests cases]
+
+proc wires_write {name text} {
+  set path [file join $::wires_build $name]
+  file mkdir [file dirname $path]
+  ancor::session::write_file $path $text
+  return $path
+}
+
+proc wires_read {path} {
+  set channel [open $path]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+proc wires_case {sink simulated predicted} {
+  return [dict create tree t sink $sink slew 1e-11 simulated $simulated predicted $predicted]
+}
+
+# Worst pick
+
+# 6 ps off 100 ps is a ratio of 1.2, and 3 ps off 10 ps is 1.5 against the 2 ps floor
+test wires-worst-first {the worst ratio is picked when it comes first} -body {
+  set worst [ancor::reduce::worst [list [wires_case U1:CLK 10e-12 7e-12] [wires_case U2:CLK 100e-12 106e-12]]]
+  list [dict get $worst sink] [format %.3f [dict get $worst ratio]]
+} -result {U1:CLK 1.500}
+
+test wires-worst-last {the worst ratio is picked when it comes last} -body {
+  set worst [ancor::reduce::worst [list [wires_case U2:CLK 100e-12 106e-12] [wires_case U1:CLK 10e-12 13e-12]]]
+  list [dict get $worst sink] [format %.3f [dict get $worst ratio]]
+} -result {U1:CLK 1.500}
+
+test wires-worst-garbled {a garbled simulated delay fails the pick} -body {
+  ancor::reduce::worst [list [wires_case U1:CLK 10e-12 7e-12] [wires_case U2:CLK nan 1e-12]]
+} -returnCodes error -result {ancor: 'nan' is not a delay}
+
+test wires-worst-none {no comparison at all fails} -body {
+  ancor::reduce::worst {}
+} -returnCodes error -result {ancor: no comparison to pick the worst from}
+
+# Allowance
+
+test wires-ratio-share {5 % of a 100 ps delay: 5.01 ps off is past 1, 4.99 ps off is under} -body {
+  list [expr {[ancor::reduce::ratio 100e-12 105.01e-12] > 1}] [expr {[ancor::reduce::ratio 100e-12 94.99e-12] > 1}] \
+    [expr {[ancor::reduce::ratio 100e-12 104.99e-12] < 1}] [expr {[ancor::reduce::ratio 100e-12 95.01e-12] < 1}]
+} -result {1 1 1 1}
+
+test wires-ratio-floor {2 ps on a 10 ps delay: 2.01 ps off is past 1, 1.99 ps off is under} -body {
+  list [expr {[ancor::reduce::ratio 10e-12 12.01e-12] > 1}] [expr {[ancor::reduce::ratio 10e-12 7.99e-12] > 1}] \
+    [expr {[ancor::reduce::ratio 10e-12 11.99e-12] < 1}] [expr {[ancor::reduce::ratio 10e-12 8.01e-12] < 1}]
+} -result {1 1 1 1}
+
+test wires-figure {a ratio just past 1 never prints as 1.000} -body {
+  list [ancor::reduce::figure 1.0002] [ancor::reduce::figure 0.9998] [ancor::reduce::figure 0.5]
+} -result {1.001 1.000 0.500}
+
+# ngspice results
+
+set wires_sinks {U1:CLK U2:CLK}
+
+proc wires_results {name text} {
+  return [wires_write $name/results.txt $text]
+}
+
+test wires-results-good {a deck's results read run by run and sink by sink} -body {
+  set path [wires_results good "R 1 U1:CLK 8.81E-12\nR 1 U2:CLK 5.4E-13\nR 2 U2:CLK 5.6E-13\nR 2 U1:CLK 9.3E-12\n"]
+  ancor::reduce::deck_results $path 2 $wires_sinks
+} -result {1 {U1:CLK 8.81e-12 U2:CLK 5.4e-13} 2 {U2:CLK 5.6e-13 U1:CLK 9.3e-12}}
+
+test wires-results-missing {a missing results file fails} -body {
+  ancor::reduce::deck_results [file join $wires_build none results.txt] 2 $wires_sinks
+} -returnCodes error -result "ancor: no results $wires_build/none/results.txt"
+
+# a failed measure leaves the value out of the line that ngspice echoes
+test wires-results-failed-measure {a sink whose measure failed fails} -body {
+  set path [wires_results failed "R 1 U1:CLK \nR 1 U2:CLK 5.4E-13\n"]
+  ancor::reduce::deck_results $path 1 $wires_sinks
+} -returnCodes error -result "ancor: $wires_build/failed/results.txt:1: unread line 'R 1 U1:CLK '"
+
+test wires-results-garbled {a garbled value fails with its line} -body {
+  set path [wires_results garbled "R 1 U1:CLK 8.8lE-12\nR 1 U2:CLK 5.4E-13\n"]
+  ancor::reduce::deck_results $path 1 $wires_sinks
+} -returnCodes error -result "ancor: $wires_build/garbled/results.txt:1: run 1, sink U1:CLK: '8.8lE-12' is no time"
+
+test wires-results-short {a run that gave no value for a sink fails} -body {
+  set path [wires_results short "R 1 U1:CLK 8.8E-12\nR 1 U2:CLK 5.4E-13\nR 2 U1:CLK 9.3E-12\n"]
+  ancor::reduce::deck_results $path 2 $wires_sinks
+} -returnCodes error -result "ancor: $wires_build/short/results.txt: run 2 gave no value for sink U2:CLK"
+
+test wires-results-negative {a delay that is not positive fails} -body {
+  set path [wires_results negative "R 1 U1:CLK -8.8E-12\nR 1 U2:CLK 5.4E-13\n"]
+  ancor::reduce::deck_results $path 1 $wires_sinks
+} -returnCodes error -result "ancor: $wires_build/negative/results.txt:1: run 1, sink U1:CLK: '-8.8E-12' is no time"
+
+test wires-ngspice-error {a deck that ngspice cannot run fails with its log} -body {
+  set folder [file join $wires_build broken]
+  wires_write broken/deck.cir "* broken deck\nxu1 a b sky130_fd_sc_hd__nocell\n.control\ntran 1p 10p\n.endc\n.end\n"
+  set outcomes [ancor::reduce::run_decks [list $folder] 1]
+  ancor::reduce::deck_delays $folder [dict get $outcomes $folder] 1 $wires_sinks
+} -returnCodes error -match glob -result "ancor: $wires_build/broken: ngspice failed (*): Error: unknown subckt: xu1 *"
+
+# Histogram
+
+# 2.5 and 1.5 fall in the 2 % and 1 % bins, -0.25 in the -1 % bin, 0 in the 0 % bin
+test wires-histogram {a histogram's counts, median and worst against a list counted by hand} -body {
+  set histogram [ancor::reduce::histogram errors {2.5 -0.25 1.5 0 1.2 2.9 -3.5 1.7}]
+  list [dict get $histogram count] [dict get $histogram median] [dict get $histogram worst] \
+    [dict get $histogram bins] [llength [dict get $histogram lines]]
+} -result {8 1.35 -3.5 {-4 1 -1 1 0 1 1 3 2 2} 8}
+
+test wires-histogram-tails {errors beyond 100 % go to the end bins} -body {
+  dict get [ancor::reduce::histogram errors {-250 -100.5 3 140}] bins
+} -result {-100 2 3 1 99 1}
+
+test wires-histogram-garbled {a garbled error fails} -body {
+  ancor::reduce::histogram errors {1.5 x2}
+} -returnCodes error -result {ancor: errors: 'x2' is not an error value}
+
+# ancor::reduce
+
+# a test input, not measured
+set wires_fixture [wires_write flops.lib {library ("fixture") {
+    time_unit : "1ns";
+    capacitive_load_unit(1.0000000000, "pf");
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        pin ("CLK") {
+            capacitance : 0.0017;
+        }
+    }
+}
+}]
+
+test wires-help {help ancor::reduce lists its options} -body {
+  set path [file join $wires_build help.txt]
+  help ancor::reduce > $path
+  string trim [wires_read $path]
+} -result {ancor::reduce file -model models -corner corner [-lib paths] [-out folder]}
+
+test wires-model-pi {the pi model is refused with its pending row} -body {
+  ancor::reduce [file join $wires_cases clk_tree_07.spef] -model {elmore pi} -corner hot_low -lib $wires_fixture
+} -returnCodes error -result {ancor::reduce: the pi model is not built yet, see spec:model:pi_ceff in signoff/pending}
+
+# clk_tree_07 has a sdfxtp_1 sink, which the fixture leaves out
+test wires-cell-missing {a sink whose cell is in no library fails with the cell} -body {
+  ancor::reduce [file join $wires_cases clk_tree_07.spef] -model elmore -corner hot_low -lib $wires_fixture \
+    -out [file join $wires_build spef]
+} -returnCodes error -result "ancor: cell sky130_fd_sc_hd__sdfxtp_1 is in no library ($wires_fixture)"
+
+# Slews
+
+set wires_driver [wires_write driver.lib {library ("fixture") {
+    time_unit : "1ns";
+    capacitive_load_unit(1.0000000000, "pf");
+    cell ("sky130_fd_sc_hd__dlclkp_2") {
+        pin ("GCLK") {
+            direction : "output";
+            timing () {
+                related_pin : "CLK";
+                timing_type : combinational;
+                cell_rise ("delay") {
+                    index_1("0.01, 0.02, 0.05, 0.12, 0.28, 1.5");
+                    index_2("0.0005, 0.3");
+                    values("0.1, 0.2", "0.1, 0.2", "0.1, 0.2", "0.1, 0.2", "0.1, 0.2", "0.1, 0.2");
+                }
+            }
+        }
+    }
+}
+}]
+
+test wires-slews {the bench slews are the first, middle and last of the driver's input slew axis} -body {
+  lmap slew [ancor::reduce::bench_slews [ancor::reduce::library_texts [list $wires_fixture $wires_driver]]] {
+    format %.3g [expr {$slew * 1e9}]
+  }
+} -result {0.01 0.05 1.5}
+
+test wires-slews-missing {a library without the driver's cell_rise fails} -body {
+  ancor::reduce::bench_slews [ancor::reduce::library_texts [list $wires_fixture]]
+} -returnCodes error -result "ancor: cell sky130_fd_sc_hd__dlclkp_2 is in no library ($wires_fixture)"
+
+# Bench on a development tree
+
+test wires-bench-development {the bench runs clk_tree_11 with its flops at all three slews} -body {
+  set libraries [glob [file join $ancor::home liberty hot_low sky130_fd_sc_hd__*.lib]]
+  set summary [ancor::reduce::wire_bench hot_low [list [file join $wires_cases clk_tree_11.spef]] $libraries \
+                 [file join $wires_build bench] 2]
+  set report [ancor::reduce::bench_report $summary]
+  set simulated [lmap comparison [dict get $summary comparisons twopole] {
+    expr {[dict get $comparison simulated] > 0 && [dict get $comparison simulated] < 50e-12}
+  }]
+  list [llength [dict get $summary comparisons elmore]] [lsort -unique $simulated] [dict get $summary invalid] \
+    [lmap line [lrange $report end-2 end] {regsub {[0-9.]+$} $line N}]
+} -result {6 1 {} {{twopole_worst_ratio = N} {elmore_worst_ratio = N} {invalid_nets = N}}}
+
+file delete -force $wires_build
+cleanupTests

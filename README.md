@@ -36,6 +36,14 @@ ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 setup_rise -slews {0.5 0.5} -offset
 
 writes `pt/deck.cir` and its `.spiceinit`. `cd pt && ngspice -b deck.cir` runs the reference trial and the trial with D rising 90 ps before CLK, and appends one result line each to `pt/results.txt`. The trial passes when its `figure` (CLK to Q) is at most 1.1 times the reference's and its `final` level is Q's new one. A delay arc takes one slew and `-load` (pF), a constraint takes one slew per axis and `-offset` (ns), and `-state` picks a side state.
 
+Clock nets are reduced with `ancor::reduce`, which reads a net's RC tree from SPEF, scales each resistor to the corner's temperature by its layer's `tc1` and `tc2`, takes each sink's pin capacitance from the corner's Liberty and gives every sink its Elmore delay and a two-pole response:
+
+```
+ancor::reduce tests/cases/clk_tree_07.spef -model {elmore twopole} -corner hot_low
+```
+
+writes `build/spef/hot_low/clk_tree_07.full.spef` (the tree at 125 C) and `build/spef/hot_low/clk_tree_07.models.txt` (per sink: Elmore delay, the two poles shared by the net, and the sink's residues). The per-layer resistance and capacitance come from the kit's nominal tech LEF, and the test trees under `tests/cases/` from `tests/cases/make_trees.tcl`. The pi model, the effective capacitance and the reduced SPEF are not built yet. `tools/wires.tcl` is the wire bench, which simulates the unseen trees with the flops' transistors at the sinks and compares each model's wire delays; it is not part of the sign-off yet.
+
 | command | does |
 | --- | --- |
 | `make lib` | the six cells at hot_low: dfrtp_1, dlclkp_2, sdfxtp_1, edfxtp_1, dlxtp_1 and sdlclkp_4 |
@@ -72,7 +80,7 @@ The sign-off is the machine's `signoff` command, which the project needs and doe
 
 | path | holds |
 | --- | --- |
-| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, Liberty writer, reports |
+| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, Liberty writer, reports, net reduction |
 | `decks/` | the SPICE deck templates of every testbench (see `doc/testbenches.md`) |
 | `corners.tcl` | the project's corners |
 | `bin/ancor` | starts `sta` with the package loaded, or runs a script in it |
