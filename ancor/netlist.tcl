@@ -54,3 +54,29 @@ proc ancor::netlist::model_signature {corner} {
   }
   return $signature
 }
+
+# A bench run by signoff takes signoff's models and netlist where it is given them
+proc ancor::netlist::use_signoff {corner_name} {
+  global env
+  if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
+    dict set ancor::corners($corner_name) header $env(SIGNOFF_HEADER)
+  }
+  if {![info exists env(SIGNOFF_NETLIST)] || $env(SIGNOFF_NETLIST) eq ""} {
+    return
+  }
+  variable signoff_path $env(SIGNOFF_NETLIST)
+  variable signoff_text
+  set channel [open $signoff_path]
+  set signoff_text [read $channel]
+  close $channel
+  proc ::ancor::netlist::cell {name kit} {
+    variable signoff_path
+    variable signoff_text
+    set start [string first ".subckt $name " $signoff_text]
+    set end [string first "\n.ends" $signoff_text $start]
+    if {$start < 0 || $end < 0} {
+      error "ancor: no subcircuit $name in $signoff_path"
+    }
+    return [string range $signoff_text $start [expr {$end + 5}]]
+  }
+}

@@ -69,4 +69,36 @@ test netlist-inverter-patch {the inverter patch, applied to a copy, moves sdfxtp
   expr {$slow > 1.05 * $plain}
 } -result 1
 
+test netlist-signoff-netlist {a bench given signoff's netlist takes its cells from it, and a cell it lacks fails} -setup {
+  rename ancor::netlist::cell saved_cell
+  proc ancor::netlist::cell {name kit} [info body saved_cell]
+  set path [file join [pwd] build test-netlist signoff.spice]
+  file mkdir [file dirname $path]
+  set channel [open $path w]
+  puts $channel "[kit_subcircuit sky130_fd_sc_hd__dfrtp_1].ends"
+  close $channel
+  set saved_env [array get ::env SIGNOFF_*]
+  set ::env(SIGNOFF_NETLIST) $path
+  set ::env(SIGNOFF_HEADER) ""
+} -body {
+  ancor::netlist::use_signoff hot_low
+  set found [string match ".subckt sky130_fd_sc_hd__dfrtp_1 *" [ancor::netlist::cell sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd]]
+  list $found [catch {ancor::netlist::cell sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd} message] $message
+} -cleanup {
+  rename ancor::netlist::cell {}
+  rename saved_cell ancor::netlist::cell
+  unset -nocomplain ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_HEADER)
+  array set ::env $saved_env
+} -match glob -result {1 1 {ancor: no subcircuit sky130_fd_sc_hd__dlclkp_2 in *signoff.spice}}
+
+test netlist-signoff-netlist-missing {a signoff netlist that is missing fails} -setup {
+  set saved_env [array get ::env SIGNOFF_*]
+  set ::env(SIGNOFF_NETLIST) [file join [pwd] build test-netlist none.spice]
+} -body {
+  ancor::netlist::use_signoff hot_low
+} -cleanup {
+  unset -nocomplain ::env(SIGNOFF_NETLIST)
+  array set ::env $saved_env
+} -returnCodes error -match glob -result {couldn't open *none.spice*}
+
 cleanupTests

@@ -8,23 +8,7 @@ set corner $env(SIGNOFF_CORNER)
 ancor::corner_info $corner
 set folder [file join $env(SIGNOFF_DIR) wires]
 
-# signoff's models and netlist where it gives them
-if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
-  dict set ancor::corners($corner) header $env(SIGNOFF_HEADER)
-}
-if {[info exists env(SIGNOFF_NETLIST)] && $env(SIGNOFF_NETLIST) ne ""} {
-  set channel [open $env(SIGNOFF_NETLIST)]
-  set netlist [read $channel]
-  close $channel
-  proc ancor::netlist::cell {name kit} {
-    set start [string first ".subckt $name " $::netlist]
-    set end [string first "\n.ends" $::netlist $start]
-    if {$start < 0 || $end < 0} {
-      error "wires: no subcircuit $name in $::env(SIGNOFF_NETLIST)"
-    }
-    return [string range $::netlist $start [expr {$end + 5}]]
-  }
-}
+ancor::netlist::use_signoff $corner
 
 set libraries [file join build lib $corner ancor_$corner.lib]
 if {[info exists env(ANCOR_LIB)] && $env(ANCOR_LIB) ne ""} {
