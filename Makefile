@@ -6,8 +6,9 @@ JOBS     ?= 4
 SAMPLE   := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdfxtp_1
 ALL      := $(SAMPLE) sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__sdlclkp_4
 CELLS    ?= $(ALL)
+# the flops at the sinks of the test trees, whose clock pins get a receiver table
+SINKS    := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1
 # the CI sample's arcs: every delay arc, and one constraint table of each kind a cell
-# (sdfxtp_1 has its CLK to Q alone so far)
 SAMPLE_ARCS := */clock_to_* */clear */setup_rise */hold_fall */recovery */removal \
                *dfrtp_1/pulse_clock_high *dlclkp_2/pulse_clock_low
 BUILD    := build
@@ -39,6 +40,7 @@ rewrite:
 corner:
 	ARCS="$(ARCS)" $(RUN) $(ANCOR) tools/characterise.tcl $(CORNER) $(JOBS) $(CELLS)
 	$(ANCOR) tools/merge.tcl $(CORNER)
+	$(RUN) $(ANCOR) tools/receivers.tcl $(CORNER) $(JOBS) $(SINKS)
 
 test:
 	$(ANCOR) tests/all.tcl

@@ -55,8 +55,11 @@ proc ancor::netlist::model_signature {corner} {
   return $signature
 }
 
-# A bench run by signoff takes signoff's models and netlist where it is given them
-proc ancor::netlist::use_signoff {corner_name} {
+# A bench run by signoff takes signoff's models and netlist where it is given them.
+# signoff hands a command bench the netlist of its one cell; cells named in OTHERS that
+# the netlist lacks come from the kit's SPICE, which signoff itself simulates for
+# Liberty models, and any other missing cell fails.
+proc ancor::netlist::use_signoff {corner_name {others {}}} {
   global env
   if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
     dict set ancor::corners($corner_name) header $env(SIGNOFF_HEADER)
@@ -66,15 +69,25 @@ proc ancor::netlist::use_signoff {corner_name} {
   }
   variable signoff_path $env(SIGNOFF_NETLIST)
   variable signoff_text
+  variable signoff_others $others
   set channel [open $signoff_path]
   set signoff_text [read $channel]
   close $channel
   proc ::ancor::netlist::cell {name kit} {
     variable signoff_path
     variable signoff_text
+    variable signoff_others
     set start [string first ".subckt $name " $signoff_text]
     set end [string first "\n.ends" $signoff_text $start]
     if {$start < 0 || $end < 0} {
+      if {$name in $signoff_others} {
+        variable signoff_noted
+        if {![info exists signoff_noted($name)]} {
+          set signoff_noted($name) 1
+          ancor::note "$name from the kit's SPICE: signoff's netlist $signoff_path has no such subcircuit"
+        }
+        return [ancor::kit::subcircuit $name $kit]
+      }
       error "ancor: no subcircuit $name in $signoff_path"
     }
     return [string range $signoff_text $start [expr {$end + 5}]]

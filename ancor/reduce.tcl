@@ -25,6 +25,7 @@ namespace eval ancor::reduce {
   variable allowance {0.05 2e-12}
   variable flop_ties {D 0 RESET_B vpwr SCE 0 SCD 0}
   variable flop_outputs {Q}
+  variable bench_edges {rise fall}
 
   # wire bench runs: ramp start (s), time step (the ramp in 200 steps, at least 1 ps),
   # and the run length past the ramp in Elmore delays of the slowest sink, plus a
@@ -759,6 +760,64 @@ proc ancor::reduce::crossing {poles residues rise {level 0.5}} {
   return [expr {0.5 * ($low + $high)}]
 }
 
+# Sink capacitances from the receiver table
+
+# Slew (s) of a sink's ramp response, by the kit's slew thresholds
+proc ancor::reduce::response_slew {poles residues ramp levels} {
+  set low [crossing $poles $residues $ramp [dict get $levels lower]]
+  set high [crossing $poles $residues $ramp [dict get $levels upper]]
+  return [expr {($high - $low) / ([dict get $levels upper] - [dict get $levels lower])\
+                  / $ancor::session::ramp_factor}]
+}
+
+# Two-pole model of a scaled tree whose driver pin moves at SLEW on EDGE. Each sink's
+# capacitance comes from the receiver table at the sink's own slew and the net's
+# slowest time constant, and the model is made again until no sink moves by more
+# than the settle share. A dict {valid reason pins elmore twopole steps}; a net that
+# does not settle in its count is invalid.
+proc ancor::reduce::receiver_model {tree receivers edge slew} {
+  set levels [ancor::session::thresholds]
+  set ramp [ancor::session::ramp $slew]
+  set curves [dict create]
+  set pins [dict create]
+  foreach sink [dict get $tree sinks] {
+    set cell [dict get $tree cells $sink]
+    set pin [lindex [split $sink :] end]
+    dict set curves $sink [list $cell $pin]
+    # first guess: the charge to the threshold at the driver's slew
+    dict set pins $sink [lindex [ancor::receiver::curve $receivers $cell $pin $edge $slew] end]
+  }
+  set result [dict create valid 0 reason "" pins $pins steps 0]
+  for {set step 1} {$step <= $ancor::receiver::iterations} {incr step} {
+    set moments [moments $tree $pins]
+    set model [twopole $tree $moments]
+    dict set result steps $step
+    dict set result pins $pins
+    dict set result twopole $model
+    dict set result elmore [elmore $tree $moments]
+    if {![dict get $model valid]} {
+      return [dict set result reason [dict get $model reason]]
+    }
+    set tau [expr {-1.0 / [lindex [dict get $model poles] 0]}]
+    set change 0.0
+    set next [dict create]
+    foreach sink [dict get $tree sinks] {
+      set own [response_slew [dict get $model poles] [dict get $model residues $sink] $ramp $levels]
+      lassign [dict get $curves $sink] cell pin
+      set curve [ancor::receiver::curve $receivers $cell $pin $edge $own]
+      set value [ancor::receiver::capacitance $curve $own $tau]
+      set change [expr {max($change, abs($value / [dict get $pins $sink] - 1.0))}]
+      dict set next $sink $value
+    }
+    if {$change <= $ancor::receiver::settle} {
+      return [dict set result valid 1]
+    }
+    set pins $next
+  }
+  return [dict set result reason "net [dict get $tree net]: the sink capacitances at $edge, [format %.4g\
+            [expr {$slew * 1e9}]] ns did not settle in $ancor::receiver::iterations steps"]
+}
+
 # Liberty of the corner
 
 proc ancor::reduce::library_texts {libraries} {
@@ -857,10 +916,14 @@ proc ancor::reduce::table_slews {texts cell pin related type table} {
 
 # ancor::reduce: one tree at one corner
 
-ancor::define_cmd_args "ancor::reduce" {file -model models -corner corner [-lib paths] [-out folder]}
+ancor::define_cmd_args "ancor::reduce" {file -model models -corner corner [-lib paths] [-out folder]\
+                                            [-slew driver_slew] [-receivers table]}
 
+# With -slew, each sink's capacitance comes from the receiver table (by default
+# receivers.txt beside the first Liberty file) for a driver pin moving at that slew,
+# one model an edge; without it, from the pin's capacitance in the Liberty.
 proc ancor::reduce {args} {
-  ancor::parse_key_args "ancor::reduce" args keys {-model -corner -lib -out} flags {}
+  ancor::parse_key_args "ancor::reduce" args keys {-model -corner -lib -out -slew -receivers} flags {}
   if {[llength $args] != 1} {
     error "ancor::reduce: one tree file is needed"
   }
@@ -874,7 +937,19 @@ proc ancor::reduce {args} {
   set name [dict get $corner name]
   set libraries [expr {[info exists keys(-lib)] ? $keys(-lib) : [file join build lib $name ancor_$name.lib]}]
   set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join build spef $name]}]
-  return [reduce::net [lindex $args 0] $models $corner $libraries $out]
+  set slew ""
+  set receivers ""
+  if {[info exists keys(-slew)]} {
+    set slew $keys(-slew)
+    if {[reduce::number $slew] eq "" || $slew <= 0} {
+      error "ancor::reduce: -slew '$slew' is not a slew in seconds"
+    }
+    set receivers [expr {[info exists keys(-receivers)] ? $keys(-receivers)
+                         : [file join [file dirname [lindex $libraries 0]] receivers.txt]}]
+  } elseif {[info exists keys(-receivers)]} {
+    error "ancor::reduce: -receivers needs -slew"
+  }
+  return [reduce::net [lindex $args 0] $models $corner $libraries $out $slew $receivers]
 }
 
 proc ancor::reduce::model_names {names} {
@@ -896,31 +971,53 @@ proc ancor::reduce::model_names {names} {
 # Scale, moments and models of the tree in PATH. The full tree at the corner is written,
 # and the model table of a valid net. Returns a dict of net file corner temperature full
 # table valid reason sinks cells pins elmore, and twopole (valid poles residues reason)
-# when asked for.
-proc ancor::reduce::net {path models corner libraries out} {
+# when asked for. With a driver SLEW, pins elmore and twopole are those of the rising
+# edge, and edges holds both: edge -> {valid reason pins elmore twopole steps}.
+proc ancor::reduce::net {path models corner libraries out {slew ""} {receivers ""}} {
   set tree [read_tree $path]
   set name [dict get $tree net]
   set corner_name [dict get $corner name]
   set temperature [dict get $corner temp]
   set coefficients [resistor_coefficients [resistor_files [dict get $corner process]]]
   set scaled [scale $tree $coefficients $temperature]
-  set pins [pin_capacitances $tree [library_texts $libraries]]
-  set moments [moments $scaled $pins]
 
   file mkdir $out
   set full [file join $out $name.full.spef]
   ancor::session::write_file $full [full_text $tree $coefficients $temperature\
                                       "Generated by ancor::reduce from $path at $corner_name ($temperature C), do not edit"]
   set result [dict create net $name file $path corner $corner_name temperature $temperature full $full\
-                table "" valid 1 reason "" sinks [dict get $tree sinks] cells [dict get $tree cells]\
-                pins $pins elmore [elmore $scaled $moments]]
-  if {"twopole" in $models} {
-    set model [twopole $scaled $moments]
-    dict set result twopole $model
-    if {![dict get $model valid]} {
+                table "" valid 1 reason "" sinks [dict get $tree sinks] cells [dict get $tree cells] slew $slew]
+  if {$slew eq ""} {
+    set pins [pin_capacitances $tree [library_texts $libraries]]
+    set moments [moments $scaled $pins]
+    set edge [dict create valid 1 reason "" pins $pins elmore [elmore $scaled $moments]]
+    if {"twopole" in $models} {
+      dict set edge twopole [twopole $scaled $moments]
+    }
+    set edges [dict create any $edge]
+  } else {
+    set table [ancor::receiver::read $receivers]
+    set edges [dict create]
+    foreach edge {rise fall} {
+      dict set edges $edge [receiver_model $scaled $table $edge $slew]
+    }
+    dict set result edges $edges
+  }
+  dict for {edge model} $edges {
+    if {[dict exists $model twopole] && ![dict get $model twopole valid]} {
+      dict set model valid 0
+      dict set model reason [dict get $model twopole reason]
+    }
+    if {![dict get $model valid] && [dict get $result valid]} {
       dict set result valid 0
       dict set result reason [dict get $model reason]
     }
+  }
+  set first [lindex [dict values $edges] 0]
+  dict set result pins [dict get $first pins]
+  dict set result elmore [dict get $first elmore]
+  if {"twopole" in $models} {
+    dict set result twopole [dict get $first twopole]
   }
 
   set table [file join $out $name.models.txt]
@@ -929,7 +1026,14 @@ proc ancor::reduce::net {path models corner libraries out} {
     ancor::note "$name at $corner_name: invalid, no models written: [dict get $result reason]"
     return $result
   }
-  set text [table_text $result]
+  set text ""
+  dict for {edge model} $edges {
+    set part [dict merge $result [dict filter $model key pins elmore twopole]]
+    if {"twopole" ni $models} {
+      dict unset part twopole
+    }
+    append text [table_text $part [expr {$edge eq "any" ? "" : $edge}]]
+  }
   ancor::session::write_file $table $text
   dict set result table $table
   puts -nonewline $text
@@ -964,8 +1068,8 @@ proc ancor::reduce::full_text {tree coefficients temperature header} {
   return [join $lines \n]\n
 }
 
-# Model table of a net: one row a sink
-proc ancor::reduce::table_text {result} {
+# Model table of a net: one row a sink; EDGE and the driver slew in its title when given
+proc ancor::reduce::table_text {result {edge ""}} {
   set heading {sink cell pin_fF elmore_ps}
   set twopole [dict exists $result twopole]
   if {$twopole} {
@@ -1004,8 +1108,11 @@ proc ancor::reduce::table_text {result} {
       incr index
     }
   }
-  set lines [list "# [dict get $result net] at [dict get $result corner] ([dict get $result temperature] C),\
-                     from [dict get $result file] by ancor::reduce"]
+  set title "# [dict get $result net] at [dict get $result corner] ([dict get $result temperature] C)"
+  if {$edge ne ""} {
+    append title [format ", %s at a %.4g ns driver slew" $edge [expr {[dict get $result slew] * 1e9}]]
+  }
+  set lines [list "$title, from [dict get $result file] by ancor::reduce"]
   foreach row $rows {
     set fields {}
     foreach field $row width $widths {
@@ -1185,8 +1292,9 @@ proc ancor::reduce::flop_line {tree sink cell subcircuit} {
   return [ancor::netlist::instance $instance $cell $subcircuit $nodes]
 }
 
-# Deck of one scaled tree with a flop at every sink, one run a slew (s)
-proc ancor::reduce::bench_text {tree corner slews} {
+# Deck of one scaled tree with a flop at every sink, one run a case {slew edge}, the
+# slew in s and the edge rise or fall
+proc ancor::reduce::bench_text {tree corner cases} {
   variable bench_start
   variable bench_step
   variable bench_ramp_steps
@@ -1234,18 +1342,20 @@ proc ancor::reduce::bench_text {tree corner slews} {
   }
   set runs {}
   set run 0
-  foreach slew $slews {
+  foreach case $cases {
+    lassign $case slew edge
     set ramp [ancor::session::ramp $slew]
     set end [expr {$bench_start + $ramp}]
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
     incr run
-    set lines [lmap values $measures {ancor::deck::fill wire_bench measure [dict replace $values RUN $run]}]
-    lappend runs [ancor::deck::fill wire_bench run [list RUN $run SLEW [format %.6g [expr {$slew * 1e9}]]\
-                    RAMP [format %.6g $ramp] START [format %.9g $bench_start] END [format %.9g $end] VDD $vdd\
+    set lines [lmap values $measures {ancor::deck::fill wire_bench measure [dict replace $values RUN $run EDGE $edge]}]
+    lappend runs [ancor::deck::fill wire_bench run [list RUN $run EDGE $edge SLEW [format %.6g [expr {$slew * 1e9}]]\
+                    RAMP [format %.6g $ramp] START [format %.9g $bench_start] END [format %.9g $end] FROM $from TO $to\
                     STEP [format %.6g [expr {max($bench_step, $ramp / $bench_ramp_steps)}]]\
                     STOP [format %.6g [expr {$end + $bench_settle * $slowest + $bench_margin}]]\
                     MEASURES [join $lines \n]]]
   }
-  set ramp [ancor::session::ramp [lindex $slews 0]]
+  set ramp [ancor::session::ramp [lindex $cases 0 0]]
   return [ancor::deck::fill wire_bench deck [list NET [dict get $tree net] CORNER [dict get $corner name]\
             MODELS [join [ancor::netlist::models $corner] \n] OPTIONS $bench_options VDD $vdd DRIVER $driver\
             START [format %.9g $bench_start] END [format %.9g [expr {$bench_start + $ramp}]]\
@@ -1376,24 +1486,37 @@ proc ancor::reduce::deck_delays {folder outcome runs sinks} {
   return [deck_results [file join $folder results.txt] $runs $sinks]
 }
 
-# Wire bench: the comparisons of every sink of every tree at every slew, against
-# ngspice on the scaled full tree with the flops' transistors at its sinks
-proc ancor::reduce::wire_bench {corner_name trees libraries folder jobs} {
+# Wire bench: the comparisons of every sink of every tree at every slew and edge,
+# against ngspice on the scaled full tree with the flops' transistors at its sinks.
+# The models take their sink capacitances from RECEIVERS at each slew.
+proc ancor::reduce::wire_bench {corner_name trees libraries receivers folder jobs} {
+  variable bench_edges
   set corner [ancor::corner_info $corner_name]
   set slews [bench_slews [library_texts $libraries]]
+  set cases {}
+  foreach slew $slews {
+    foreach edge $bench_edges {
+      lappend cases [list $slew $edge]
+    }
+  }
   file delete -force $folder
   file mkdir $folder
 
   set nets {}
   set folders {}
   foreach path $trees {
-    set result [::ancor::reduce $path -model {elmore twopole} -corner $corner_name -lib $libraries\
-                  -out [file join $folder spef]]
+    set results [dict create]
+    set index 0
+    foreach slew $slews {
+      dict set results $slew [::ancor::reduce $path -model {elmore twopole} -corner $corner_name -lib $libraries\
+                                -slew $slew -receivers $receivers -out [file join $folder spef slew[incr index]]]
+    }
+    set result [dict get $results [lindex $slews 0]]
     set deck_folder [file join $folder [dict get $result net]]
     file mkdir $deck_folder
     set full [read_tree [dict get $result full]]
-    ancor::session::write_file [file join $deck_folder deck.cir] [bench_text $full $corner $slews]
-    lappend nets $result
+    ancor::session::write_file [file join $deck_folder deck.cir] [bench_text $full $corner $cases]
+    lappend nets $results
     lappend folders $deck_folder
   }
 
@@ -1401,32 +1524,36 @@ proc ancor::reduce::wire_bench {corner_name trees libraries folder jobs} {
   set cpu 0.0
   set comparisons {elmore {} twopole {}}
   set invalid {}
-  foreach result $nets deck_folder $folders {
+  foreach results $nets deck_folder $folders {
+    set first [dict get $results [lindex $slews 0]]
+    set sinks [dict get $first sinks]
+    set net [dict get $first net]
     set outcome [dict get $outcomes $deck_folder]
-    set delays [deck_delays $deck_folder $outcome [llength $slews] [dict get $result sinks]]
+    set delays [deck_delays $deck_folder $outcome [llength $cases] $sinks]
     if {[dict get $outcome cpu] ne ""} {
       set cpu [expr {$cpu + [dict get $outcome cpu]}]
     }
-    set net [dict get $result net]
-    if {![dict get $result valid]} {
-      lappend invalid [list $net [dict get $result reason]]
-    }
     set run 0
-    foreach slew $slews {
+    foreach case $cases {
+      lassign $case slew edge
       incr run
       set ramp [ancor::session::ramp $slew]
-      foreach sink [dict get $result sinks] {
-        set case [dict create tree $net sink $sink slew $slew simulated [dict get $delays $run $sink]]
-        dict lappend comparisons elmore [dict replace $case predicted [dict get $result elmore $sink]]
-        if {[dict get $result valid]} {
-          set model [dict get $result twopole]
-          set time [crossing [dict get $model poles] [dict get $model residues $sink] $ramp]
-          dict lappend comparisons twopole [dict replace $case predicted [expr {$time - $ramp / 2.0}]]
-        }
+      set model [dict get $results $slew edges $edge]
+      if {![dict get $model valid]} {
+        lappend invalid [list $net [dict get $model reason]]
+        continue
+      }
+      set twopole [dict get $model twopole]
+      foreach sink $sinks {
+        set case [dict create tree $net sink $sink slew $slew edge $edge simulated [dict get $delays $run $sink]]
+        dict lappend comparisons elmore [dict replace $case predicted [dict get $model elmore $sink]]
+        set time [crossing [dict get $twopole poles] [dict get $twopole residues $sink] $ramp]
+        dict lappend comparisons twopole [dict replace $case predicted [expr {$time - $ramp / 2.0}]]
       }
     }
   }
-  return [dict create slews $slews comparisons $comparisons invalid $invalid cpu $cpu]
+  set nets_invalid [lsort -unique -index 0 $invalid]
+  return [dict create slews $slews comparisons $comparisons invalid $nets_invalid cpu $cpu]
 }
 
 # Lines that the bench prints: the worst of each model, the Elmore histogram, and the
@@ -1436,11 +1563,21 @@ proc ancor::reduce::bench_report {summary} {
   set figures {}
   foreach model {twopole elmore} {
     set worst [worst [dict get $summary comparisons $model]]
-    lappend lines [format "%s worst: %s %s at a %.4g ns slew, ngspice %.3f ps, model %.3f ps, ratio %.4f" \
-                     $model [dict get $worst tree] [dict get $worst sink] [expr {[dict get $worst slew] * 1e9}] \
+    lappend lines [format "%s worst: %s %s, %s at a %.4g ns slew, ngspice %.3f ps, model %.3f ps, ratio %.4f" \
+                     $model [dict get $worst tree] [dict get $worst sink] [dict get $worst edge]\
+                     [expr {[dict get $worst slew] * 1e9}] \
                      [expr {[dict get $worst simulated] * 1e12}] [expr {[dict get $worst predicted] * 1e12}] \
                      [dict get $worst ratio]]
     lappend figures "${model}_worst_ratio = [figure [dict get $worst ratio]]"
+  }
+  set trees [dict create]
+  foreach comparison [dict get $summary comparisons twopole] {
+    dict lappend trees [dict get $comparison tree] $comparison
+  }
+  dict for {tree comparisons} $trees {
+    set worst [worst $comparisons]
+    lappend lines [format "  %s: two-pole worst %.4f, %s %s at %.4g ns" $tree [dict get $worst ratio]\
+                     [dict get $worst sink] [dict get $worst edge] [expr {[dict get $worst slew] * 1e9}]]
   }
   foreach net [dict get $summary invalid] {
     lappend lines "invalid net [lindex $net 0]: [lindex $net 1]"

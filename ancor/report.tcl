@@ -1,8 +1,10 @@
 # Reports: the pending list's accuracy-gate check
 
 namespace eval ancor::report {
-  # kit median, unseen points, timed paths, and signoff's own delay and slew items
-  variable gate_patterns {reference median unseen path arcs accuracy}
+  # row keys of an accuracy gate: the kit median, unseen points, timed paths,
+  # signoff's own delay and slew items, and the spec rows of the constraint and wire
+  # benches (ending in _error, starting with wire_)
+  variable gate_patterns {reference median unseen path arcs accuracy _error wire_}
 }
 
 proc ancor::report::pending_rows {path} {

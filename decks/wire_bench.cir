@@ -23,11 +23,11 @@ r%INDEX% %FROM% %TO% %OHMS%
 *@ capacitor
 c%INDEX% %NODE% 0 %FARADS%
 *@ run
-* run %RUN%: slew %SLEW% ns, a %RAMP% s ramp
-alter @vdriver[pwl] = [ 0 0 %START% 0 %END% %VDD% ]
+* run %RUN%: %EDGE% at a slew of %SLEW% ns, a %RAMP% s ramp
+alter @vdriver[pwl] = [ 0 %FROM% %START% %FROM% %END% %TO% ]
 tran %STEP% %STOP% 0 %STEP%
 %MEASURES%
 destroy all
 *@ measure
-meas tran delay%INDEX% trig v(%DRIVER%) val=%HALF% rise=1 targ v(%NODE%) val=%HALF% rise=1
+meas tran delay%INDEX% trig v(%DRIVER%) val=%HALF% %EDGE%=1 targ v(%NODE%) val=%HALF% %EDGE%=1
 echo "R %RUN% %SINK% $&delay%INDEX%" >> results.txt

@@ -116,7 +116,7 @@ Building the constraints showed a case that the plan had not priced, so it is ke
 Review of the changed plan
 --------------------------
 
-After the first two steps were built, the plan changed in five places, and a fresh review of the changed parts found five faults, numbered after the project's own rows. Rows 13 and 14 came with the cheaper constraint search and are built. Row 16 is measured with sdfxtp_1's CLK to Q, and rows 12 and 15 come with reduction.
+After the first two steps were built, the plan changed in five places, and a fresh review of the changed parts found five faults, numbered after the project's own rows. Rows 13 and 14 came with the cheaper constraint search and are built. Row 16 is measured with sdfxtp_1's CLK to Q and again with the wire bench, row 15 came with the RC trees, and row 12 comes with the pi model and the effective capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ After the first two steps were built, the plan changed in five places, and a fre
      - Blocks a required arc, or writes it wrong
      - The reference is keyed by the side state and the slew of the pin that triggers the measured delay: the clock for flops and clock gates, D for the latch.
      - ``tests/bisect.test``: two latch setup points with D slews of 0.01 and 1.5 ns take two reference trials, and two flop points that share a CLK slew take one.
+   * - 15
+     - The planned scaling test against ngspice's own ``res_generic_m1``. The tech LEF gives 8.93 ohm for 10 um of minimum-width met1 at 30 C and the kit's model 12.39 ohm (its width bias), and ngspice 45 ignores the model's ``tref`` and scales from a ``tnom`` of 27 C, so the test could not pass, and loosening it would check nothing.
+     - The test cannot pass
+     - ANCOR's scaled value is compared with ngspice's scaling of a plain resistor of the same tech-LEF value, with the kit's ``tc1`` (0.003179) and ``tc2`` (3.094e-7) and ``tnom`` at the models' ``tref`` (30 C). The trees follow the tech LEF.
+     - ``tests/reduce.test`` (reduce-scale-ngspice): 10 um of met1 at 125 C, 8.929 ohm at 30 C times 1.3048, agrees with ngspice's operating point within 0.1 %, and the test names both facts.
    * - 16
      - sdfxtp_1's CLK to Q has four side states (SCE and the unselected input at either level). 133 runs at 0.86 s a lane run is about 7.6 min a corner against a 3 min line, and the fault's rebuild repeats it. ``make lib`` is about 7.8 CPU-hours by the table count, not 6.
      - Budget lines wrong (CI stays under 60 min)

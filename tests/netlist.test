@@ -91,6 +91,31 @@ test netlist-signoff-netlist {a bench given signoff's netlist takes its cells fr
   array set ::env $saved_env
 } -match glob -result {1 1 {ancor: no subcircuit sky130_fd_sc_hd__dlclkp_2 in *signoff.spice}}
 
+test netlist-signoff-others {a cell named among the others comes from the kit when signoff's netlist lacks it} -setup {
+  rename ancor::netlist::cell saved_cell
+  proc ancor::netlist::cell {name kit} {
+    return [ancor::kit::subcircuit $name $kit]
+  }
+  set path [file join [pwd] build test-netlist signoff.spice]
+  file mkdir [file dirname $path]
+  set channel [open $path w]
+  puts $channel "[kit_subcircuit sky130_fd_sc_hd__dfrtp_1].ends"
+  close $channel
+  set saved_env [array get ::env SIGNOFF_*]
+  set ::env(SIGNOFF_NETLIST) $path
+  set ::env(SIGNOFF_HEADER) ""
+} -body {
+  ancor::netlist::use_signoff hot_low {sky130_fd_sc_hd__sdfxtp_1}
+  set other [ancor::netlist::cell sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd]
+  list [expr {$other eq [ancor::kit::subcircuit sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd]}] \
+    [catch {ancor::netlist::cell sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd} message] $message
+} -cleanup {
+  rename ancor::netlist::cell {}
+  rename saved_cell ancor::netlist::cell
+  unset -nocomplain ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_HEADER)
+  array set ::env $saved_env
+} -match glob -result {1 1 {ancor: no subcircuit sky130_fd_sc_hd__dlclkp_2 in *signoff.spice}}
+
 test netlist-signoff-netlist-missing {a signoff netlist that is missing fails} -setup {
   set saved_env [array get ::env SIGNOFF_*]
   set ::env(SIGNOFF_NETLIST) [file join [pwd] build test-netlist none.spice]

@@ -141,7 +141,8 @@ test wires-help {help ancor::reduce lists its options} -body {
   set path [file join $wires_build help.txt]
   help ancor::reduce > $path
   string trim [wires_read $path]
-} -result {ancor::reduce file -model models -corner corner [-lib paths] [-out folder]}
+} -result {ancor::reduce file -model models -corner corner [-lib paths] [-out folder]
+   [-slew driver_slew] [-receivers table]}
 
 test wires-model-pi {the pi model is refused with its pending row} -body {
   ancor::reduce [file join $wires_cases clk_tree_07.spef] -model {elmore pi} -corner hot_low -lib $wires_fixture
@@ -152,6 +153,43 @@ test wires-cell-missing {a sink whose cell is in no library fails with the cell}
   ancor::reduce [file join $wires_cases clk_tree_07.spef] -model elmore -corner hot_low -lib $wires_fixture \
     -out [file join $wires_build spef]
 } -returnCodes error -result "ancor: cell sky130_fd_sc_hd__sdfxtp_1 is in no library ($wires_fixture)"
+
+# Sink capacitances from the receiver table
+
+set wires_receivers [file join $ancor::home liberty hot_low receivers.txt]
+
+test wires-receivers-slew {with a driver slew, the model table holds both edges, each from the receiver table} -body {
+  set out [file join $wires_build slew]
+  set result [ancor::reduce [file join $wires_cases clk_tree_11.spef] -model {elmore twopole} -corner hot_low \
+                -lib $wires_fixture -slew 0.5e-9 -receivers $wires_receivers -out $out]
+  set text [wires_read [file join $out clk_tree_11.models.txt]]
+  list [dict keys [dict get $result edges]] [regexp -all -line {^# clk_tree_11 at hot_low .*, (rise|fall) at a 0.5 ns driver slew} $text] \
+    [expr {[dict get $result edges rise pins U1:CLK] != [dict get $result edges fall pins U1:CLK]}]
+} -result {{rise fall} 2 1}
+
+test wires-receivers-alone {-receivers without -slew fails} -body {
+  ancor::reduce [file join $wires_cases clk_tree_11.spef] -model elmore -corner hot_low -lib $wires_fixture \
+    -receivers $wires_receivers
+} -returnCodes error -result {ancor::reduce: -receivers needs -slew}
+
+test wires-receivers-garbled-slew {a garbled driver slew fails} -body {
+  ancor::reduce [file join $wires_cases clk_tree_11.spef] -model elmore -corner hot_low -lib $wires_fixture \
+    -slew 0.5n
+} -returnCodes error -result {ancor::reduce: -slew '0.5n' is not a slew in seconds}
+
+test wires-receivers-missing {a missing receiver table fails} -body {
+  ancor::reduce [file join $wires_cases clk_tree_11.spef] -model elmore -corner hot_low -lib $wires_fixture \
+    -slew 0.5e-9 -receivers [file join $wires_build none.txt] -out [file join $wires_build spef]
+} -returnCodes error -result "ancor: receiver table $wires_build/none.txt is missing"
+
+test wires-deck-edges {the bench deck drives a falling run from the rail down and times it on falling edges} -body {
+  set tree [ancor::reduce::read_tree [file join $wires_cases clk_tree_11.spef]]
+  set text [ancor::reduce::bench_text $tree [ancor::corner_info hot_low] {{1e-10 rise} {1e-10 fall}}]
+  list [regexp -all {alter @vdriver\[pwl\] = \[ 0 0 [^ ]+ 0 [^ ]+ 1.62 \]} $text] \
+    [regexp -all {alter @vdriver\[pwl\] = \[ 0 1.62 [^ ]+ 1.62 [^ ]+ 0 \]} $text] \
+    [regexp -all {val=0.81 fall=1 targ v\([a-z0-9_]+\) val=0.81 fall=1} $text] \
+    [regexp -all {val=0.81 rise=1 targ v\([a-z0-9_]+\) val=0.81 rise=1} $text]
+} -result {1 1 2 2}
 
 # Slews
 
@@ -187,17 +225,18 @@ test wires-slews-missing {a library without the driver's cell_rise fails} -body 
 
 # Bench on a development tree
 
-test wires-bench-development {the bench runs clk_tree_11 with its flops at all three slews} -body {
+test wires-bench-development {the bench runs clk_tree_11 with its flops at all three slews and both edges} -body {
   set libraries [glob [file join $ancor::home liberty hot_low sky130_fd_sc_hd__*.lib]]
   set summary [ancor::reduce::wire_bench hot_low [list [file join $wires_cases clk_tree_11.spef]] $libraries \
-                 [file join $wires_build bench] 2]
+                 $wires_receivers [file join $wires_build bench] 2]
   set report [ancor::reduce::bench_report $summary]
   set simulated [lmap comparison [dict get $summary comparisons twopole] {
     expr {[dict get $comparison simulated] > 0 && [dict get $comparison simulated] < 50e-12}
   }]
-  list [llength [dict get $summary comparisons elmore]] [lsort -unique $simulated] [dict get $summary invalid] \
+  set edges [lsort -unique [lmap comparison [dict get $summary comparisons twopole] {dict get $comparison edge}]]
+  list [llength [dict get $summary comparisons elmore]] [lsort -unique $simulated] $edges [dict get $summary invalid] \
     [lmap line [lrange $report end-2 end] {regsub {[0-9.]+$} $line N}]
-} -result {6 1 {} {{twopole_worst_ratio = N} {elmore_worst_ratio = N} {invalid_nets = N}}}
+} -result {12 1 {fall rise} {} {{twopole_worst_ratio = N} {elmore_worst_ratio = N} {invalid_nets = N}}}
 
 file delete -force $wires_build
 cleanupTests

@@ -5,14 +5,20 @@ foreach name {SIGNOFF_CORNER SIGNOFF_DIR} {
   }
 }
 set corner $env(SIGNOFF_CORNER)
+set started [clock milliseconds]
 ancor::corner_info $corner
 set folder [file join $env(SIGNOFF_DIR) wires]
 
-ancor::netlist::use_signoff $corner
+# signoff hands over one flop's netlist; the trees' other flop comes from the kit's SPICE
+ancor::netlist::use_signoff $corner {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1}
 
 set libraries [file join build lib $corner ancor_$corner.lib]
 if {[info exists env(ANCOR_LIB)] && $env(ANCOR_LIB) ne ""} {
   set libraries $env(ANCOR_LIB)
+}
+set receivers [file join build lib $corner receivers.txt]
+if {[info exists env(ANCOR_RECEIVERS)] && $env(ANCOR_RECEIVERS) ne ""} {
+  set receivers $env(ANCOR_RECEIVERS)
 }
 set jobs 2
 if {[info exists env(ANCOR_JOBS)] && $env(ANCOR_JOBS) ne ""} {
@@ -32,9 +38,14 @@ for {set number 20} {$number <= 29} {incr number} {
   lappend trees $path
 }
 
-# The slews are the driver's own input slew axis: a clock gate's output sees slews of
-# the same order (its rise_transition table spans 0.02 to 1.7 ns at hot_low).
-set summary [ancor::reduce::wire_bench $corner $trees $libraries $folder $jobs]
-foreach line [ancor::reduce::bench_report $summary] {
+# slews: the first, middle and last of the clock gate's slew index
+set summary [ancor::reduce::wire_bench $corner $trees $libraries $receivers $folder $jobs]
+set lines [ancor::reduce::bench_report $summary]
+set figures [lsearch -all -inline -regexp $lines { = }]
+foreach line [lsearch -all -inline -not -regexp $lines { = }] {
+  puts $line
+}
+puts "wire bench wall [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+foreach line $figures {
   puts $line
 }

@@ -244,6 +244,9 @@ proc make_trees::main {} {
   for {set number 1} {$number <= 12} {incr number} {
     write [format clk_tree_%02d $number] $driver [random_segments [integer 2 12]]
   }
+  # resistive development lines, unlike the unseen ones in length and count
+  write clk_tree_13 $driver [line_segments li1 {150} 3]
+  write clk_tree_14 $driver [line_segments met1 {400 400 400 300} 8]
 
   # unseen trees, a seed of their own; resistive shielding shows on the first two
   seed 20231

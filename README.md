@@ -42,13 +42,17 @@ Clock nets are reduced with `ancor::reduce`, which reads a net's RC tree from SP
 ancor::reduce tests/cases/clk_tree_07.spef -model {elmore twopole} -corner hot_low
 ```
 
-writes `build/spef/hot_low/clk_tree_07.full.spef` (the tree at 125 C) and `build/spef/hot_low/clk_tree_07.models.txt` (per sink: Elmore delay, the two poles shared by the net, and the sink's residues). The per-layer resistance and capacitance come from the kit's nominal tech LEF, and the test trees under `tests/cases/` from `tests/cases/make_trees.tcl`. The pi model, the effective capacitance and the reduced SPEF are not built yet. `tools/wires.tcl` is the wire bench, which simulates the unseen trees with the flops' transistors at the sinks and compares each model's wire delays; it is not part of the sign-off yet.
+writes `build/spef/hot_low/clk_tree_07.full.spef` (the tree at 125 C) and `build/spef/hot_low/clk_tree_07.models.txt` (per sink: Elmore delay, the two poles shared by the net, and the sink's residues). The per-layer resistance and capacitance come from the kit's nominal tech LEF, and the test trees under `tests/cases/` from `tests/cases/make_trees.tcl`.
+
+A flop's clock pin is no linear capacitor: as its first inverter switches, the charge it draws near the threshold grows, the more so the slower the pin moves. With `-slew S` (the driver pin's slew in seconds) each sink's capacitance comes instead from the receiver table `receivers.txt` beside the Liberty, at the sink's own slew and the net's slowest time constant, one model for each edge. `make` writes that table for the trees' flops (`tools/receivers.tcl`: the charge an ideal ramp at the clock pin draws to each tenth of the delay threshold, at twelve slews and both edges), and `liberty/hot_low/receivers.txt` is the delivered one. The pi model, the effective capacitance and the reduced SPEF are not built yet.
+
+The wire bench (`tools/wires.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It simulates every sink of the unseen trees (`clk_tree_20` to `clk_tree_29`) with the flops' transistors at the sinks, driven by an ideal ramp at three slews on both edges, and prints the worst ratio of each model's wire-delay error to its allowance of 5 % or 2 ps, the count of nets whose model could not be made, and a histogram of the Elmore errors. `[[spec]]` rows hold the two-pole ratio to 1 and the count to 0.
 
 | command | does |
 | --- | --- |
 | `make lib` | the six cells at hot_low: dfrtp_1, dlclkp_2, sdfxtp_1, edfxtp_1, dlxtp_1 and sdlclkp_4 |
 | `make lib-reference` | all cells at tt_025C_1v80 |
-| `make sample` | the CI sample at both corners, side by side: every delay arc of dfrtp_1, dlclkp_2 and sdfxtp_1, and one constraint table of each kind of dfrtp_1 and dlclkp_2 |
+| `make sample` | the CI sample at both corners, side by side: every delay arc of dfrtp_1, dlclkp_2 and sdfxtp_1, one constraint table of each kind of dfrtp_1 and dlclkp_2, and the receiver tables of the trees' flops |
 | `make rewrite` | the sample's Liberty again from the cache, with no simulation |
 | `make test` | the unit tests (tcltest) |
 | `make signoff` | `signoff run signoff/ancor.toml` |
@@ -80,13 +84,13 @@ The sign-off is the machine's `signoff` command, which the project needs and doe
 
 | path | holds |
 | --- | --- |
-| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, Liberty writer, reports, net reduction |
+| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, Liberty writer, reports, net reduction, receiver tables |
 | `decks/` | the SPICE deck templates of every testbench (see `doc/testbenches.md`) |
 | `corners.tcl` | the project's corners |
 | `bin/ancor` | starts `sta` with the package loaded, or runs a script in it |
 | `tools/` | the scripts behind the make targets |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest files, `faults/` (planted-bug patches), `cases/` and `fixtures/` |
-| `liberty/hot_low/` | the committed per-cell libraries of the delivered corner, from `make lib` |
+| `liberty/hot_low/` | the committed per-cell libraries of the delivered corner and its receiver table, from `make lib` |
 | `liberty/sample/hot_low/` | the CI sample's cell files at hot_low, from `make sample` |
 | `doc/` | the testbenches, the design review table and short reports |
