@@ -18,7 +18,7 @@ namespace eval ancor::reduce {
   variable crossing_samples 400
   variable crossing_resolution 1e-16
 
-  variable models {elmore twopole}
+  variable models {elmore twopole pi}
 
   # wire bench: the error allowance (share of the delay, or seconds, whichever is
   # larger), flop inputs other than CLK at an idle level, and Q left open
@@ -354,7 +354,7 @@ proc ancor::reduce::read_tree {path} {
 }
 
 proc ancor::reduce::spef_unit {where words} {
-  set scales {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 OHM 1.0 KOHM 1e3}
+  set scales {FF 1e-15 PF 1e-12 NF 1e-9 UF 1e-6 OHM 1.0 KOHM 1e3 NS 1e-9 PS 1e-12}
   lassign $words keyword count unit
   set count [number $count]
   set unit [string toupper $unit]
@@ -917,13 +917,16 @@ proc ancor::reduce::table_slews {texts cell pin related type table} {
 # ancor::reduce: one tree at one corner
 
 ancor::define_cmd_args "ancor::reduce" {file -model models -corner corner [-lib paths] [-out folder]\
-                                            [-slew driver_slew] [-receivers table]}
+                                            [-slew driver_slew] [-input_slew driver_input_slew]\
+                                            [-receivers table]}
 
 # With -slew, each sink's capacitance comes from the receiver table (by default
 # receivers.txt beside the first Liberty file) for a driver pin moving at that slew,
-# one model an edge; without it, from the pin's capacitance in the Liberty.
+# one model an edge; without it, from the pin's capacitance in the Liberty. The pi
+# model takes the driver's input slew instead (by default the middle of its index),
+# and the sinks' capacitances under the driver that its tables give.
 proc ancor::reduce {args} {
-  ancor::parse_key_args "ancor::reduce" args keys {-model -corner -lib -out -slew -receivers} flags {}
+  ancor::parse_key_args "ancor::reduce" args keys {-model -corner -lib -out -slew -input_slew -receivers} flags {}
   if {[llength $args] != 1} {
     error "ancor::reduce: one tree file is needed"
   }
@@ -937,19 +940,30 @@ proc ancor::reduce {args} {
   set name [dict get $corner name]
   set libraries [expr {[info exists keys(-lib)] ? $keys(-lib) : [file join build lib $name ancor_$name.lib]}]
   set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join build spef $name]}]
-  set slew ""
-  set receivers ""
-  if {[info exists keys(-slew)]} {
-    set slew $keys(-slew)
-    if {[reduce::number $slew] eq "" || $slew <= 0} {
-      error "ancor::reduce: -slew '$slew' is not a slew in seconds"
+  set receivers [expr {[info exists keys(-receivers)] ? $keys(-receivers)
+                       : [file join [file dirname [lindex $libraries 0]] receivers.txt]}]
+  foreach key {-slew -input_slew} {
+    if {[info exists keys($key)] && ([reduce::number $keys($key)] eq "" || $keys($key) <= 0)} {
+      error "ancor::reduce: $key '$keys($key)' is not a slew in seconds"
     }
-    set receivers [expr {[info exists keys(-receivers)] ? $keys(-receivers)
-                         : [file join [file dirname [lindex $libraries 0]] receivers.txt]}]
-  } elseif {[info exists keys(-receivers)]} {
-    error "ancor::reduce: -receivers needs -slew"
   }
-  return [reduce::net [lindex $args 0] $models $corner $libraries $out $slew $receivers]
+  if {"pi" in $models} {
+    if {[info exists keys(-slew)]} {
+      error "ancor::reduce: the pi model takes the driver's input slew (-input_slew), not -slew"
+    }
+    set slew [expr {[info exists keys(-input_slew)] ? $keys(-input_slew) : ""}]
+    return [reduce::chain_net [lindex $args 0] $models $corner $libraries $out $slew $receivers]
+  }
+  if {[info exists keys(-input_slew)]} {
+    error "ancor::reduce: -input_slew is for the pi model"
+  }
+  if {[info exists keys(-slew)]} {
+    return [reduce::net [lindex $args 0] $models $corner $libraries $out $keys(-slew) $receivers]
+  }
+  if {[info exists keys(-receivers)]} {
+    error "ancor::reduce: -receivers needs -slew or the pi model"
+  }
+  return [reduce::net [lindex $args 0] $models $corner $libraries $out]
 }
 
 proc ancor::reduce::model_names {names} {
@@ -958,9 +972,6 @@ proc ancor::reduce::model_names {names} {
     error "ancor::reduce: -model names no model ([join $models {, }])"
   }
   foreach name $names {
-    if {$name eq "pi"} {
-      error "ancor::reduce: the pi model is not built yet, see spec:model:pi_ceff in signoff/pending"
-    }
     if {$name ni $models} {
       error "ancor::reduce: unknown model '$name' ([join $models {, }])"
     }
@@ -1076,6 +1087,10 @@ proc ancor::reduce::table_text {result {edge ""}} {
     set poles [dict get $result twopole poles]
     lappend heading pole1_per_ns pole2_per_ns residue1 residue2
   }
+  set timed [dict exists $result timing]
+  if {$timed} {
+    lappend heading delay_ps
+  }
   set rows [list $heading]
   foreach sink [dict get $result sinks] {
     set row [list $sink [dict get $result cells $sink] \
@@ -1091,6 +1106,9 @@ proc ancor::reduce::table_text {result {edge ""}} {
         set residue [lindex $residues $index]
         lappend row [expr {$residue eq "" ? "-" : [format %.6g $residue]}]
       }
+    }
+    if {$timed} {
+      lappend row [format %.3f [expr {[dict get $result timing sinks $sink delay] * 1e12}]]
     }
     lappend rows $row
   }
@@ -1109,10 +1127,20 @@ proc ancor::reduce::table_text {result {edge ""}} {
     }
   }
   set title "# [dict get $result net] at [dict get $result corner] ([dict get $result temperature] C)"
-  if {$edge ne ""} {
+  if {$edge ne "" && $timed} {
+    append title [format ", %s at a %.4g ns driver input slew" $edge [expr {[dict get $result slew] * 1e9}]]
+  } elseif {$edge ne ""} {
     append title [format ", %s at a %.4g ns driver slew" $edge [expr {[dict get $result slew] * 1e9}]]
   }
   set lines [list "$title, from [dict get $result file] by ancor::reduce"]
+  if {$timed} {
+    set pi [dict get $result pi]
+    set timing [dict get $result timing]
+    lappend lines [format "pi %.4f fF, %.2f ohm, %.4f fF; Ceff %.4f fF in %d steps; driver delay %.3f ps, slew %.3f ps"\
+                     [expr {[dict get $pi near] * 1e15}] [dict get $pi ohms] [expr {[dict get $pi far] * 1e15}]\
+                     [expr {[dict get $timing ceff] * 1e15}] [dict get $timing steps]\
+                     [expr {[dict get $timing delay] * 1e12}] [expr {[dict get $timing slew] * 1e12}]]
+  }
   foreach row $rows {
     set fields {}
     foreach field $row width $widths {
@@ -1292,18 +1320,8 @@ proc ancor::reduce::flop_line {tree sink cell subcircuit} {
   return [ancor::netlist::instance $instance $cell $subcircuit $nodes]
 }
 
-# Deck of one scaled tree with a flop at every sink, one run a case {slew edge}, the
-# slew in s and the edge rise or fall
-proc ancor::reduce::bench_text {tree corner cases} {
-  variable bench_start
-  variable bench_step
-  variable bench_ramp_steps
-  variable bench_settle
-  variable bench_margin
-  variable bench_options
-  set vdd [dict get $corner vdd]
-  set driver [deck_node $tree [dict get $tree driver]]
-
+# Resistors and capacitors of a scaled tree in a deck
+proc ancor::reduce::wire_lines {tree} {
   set wire {}
   set index 0
   foreach branch [dict get $tree branches] {
@@ -1318,6 +1336,22 @@ proc ancor::reduce::bench_text {tree corner cases} {
                                                               FARADS [format %.9g $farads]]]
     }
   }
+  return $wire
+}
+
+# Deck of one scaled tree with a flop at every sink, one run a case {slew edge}, the
+# slew in s and the edge rise or fall
+proc ancor::reduce::bench_text {tree corner cases} {
+  variable bench_start
+  variable bench_step
+  variable bench_ramp_steps
+  variable bench_settle
+  variable bench_margin
+  variable bench_options
+  set vdd [dict get $corner vdd]
+  set driver [deck_node $tree [dict get $tree driver]]
+
+  set wire [wire_lines $tree]
 
   set flops {}
   set subcircuits [dict create]

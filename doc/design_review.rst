@@ -146,7 +146,7 @@ After the first two steps were built, the plan changed in five places, and a fre
      - sdfxtp_1's CLK to Q has four side states (SCE and the unselected input at either level). 133 runs at 0.86 s a lane run is about 7.6 min a corner against a 3 min line, and the fault's rebuild repeats it. ``make lib`` is about 7.8 CPU-hours by the table count, not 6.
      - Budget lines wrong (CI stays under 60 min)
      - Budgets per table and lane at the slower measured machine. sdfxtp_1's lanes are split into sessions when cores are free, and the sample shrinks, never a bound or a grid.
-     - Measured in ``doc/reports/scan-flop.md``: 133 runs in one pass, 631 and 674 CPU-s a corner (1.2 to 1.3 s a lane run), and 708 s for the fault's rebuild inside ``signoff run``. The six-cell libraries (``doc/reports/full-library.md``) took 595 and 605 CPU-min a corner, about 10 CPU-hours each against the 7.8 estimated above for ``make lib``, because the select and enable tables of sdfxtp_1 and edfxtp_1 carry two side states and refine to four levels. The CI sample's sessions took 105 CPU-min, about 53 min on two cores, so the sample must shrink before CI runs on two cores (listed). The lanes are not split yet, and CI prints each step's time.
+     - Measured in ``doc/reports/scan-flop.md``: 133 runs in one pass, 631 and 674 CPU-s a corner (1.2 to 1.3 s a lane run), and 708 s for the fault's rebuild inside ``signoff run``. The six-cell libraries (``doc/reports/full-library.md``) took 595 and 605 CPU-min a corner, about 10 CPU-hours each against the 7.8 estimated above for ``make lib``, because the select and enable tables of sdfxtp_1 and edfxtp_1 carry two side states and refine to four levels. The CI sample's sessions took 105 CPU-min, about 53 min on two cores, so the sample must shrink before CI runs on two cores (listed). The lanes are not split yet, and CI prints each step's time. In CI on a clean clone of commit d249cf4, against the budget table of the architecture: sdfxtp_1's CLK to Q took 513 CPU-s and 544 s of wall time at hot_low and 527 and 563 s at tt_025C_1v80, past its 8 min line; the wire bench took 58 and 54 s a corner (75 and 65 ngspice CPU-s), inside its 3 min line; the sign-off with its three planted faults took 622 s (faults 539 s), inside its 12 min line. The unit tests took 199 s against 2 min, the sample 1,010 s against 18 min, and all of CI about 30.5 min against 47.
 
 Constraint search in the planner
 --------------------------------
@@ -167,3 +167,33 @@ Building the cheaper search changed where it runs, so the change is kept here wi
      - Makes figures wrong (a search that cannot be tested)
      - The planner runs the search between passes and hands ngspice one or two trials a point each pass, with each run's phases laid out for its own offset. The deck measures each trial's figure and final level, and the planner judges it. A planner call costs 0.44 s of wall time and 0.17 s of CPU, measured once by running the planner on a copy of a recorded dfrtp_1 pulse session, against 0.14 to 0.26 s a trial.
      - ``tests/bisect.test`` runs the planner pass by pass with recorded and straight figures and no ngspice; the session counts and times are in ``doc/reports/constraints.md``.
+
+Wire models
+-----------
+
+Building the RC trees, the two-pole model and the driver side found three more faults, numbered after the project's own rows. No reviewer outside this work has looked at them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - The sinks' pin capacitance taken from the Liberty's one ``capacitance`` (1.357 fF for dfrtp_1's CLK at hot_low, charge over the whole swing at 0.1 ns). A flop's first inverter switches while the pin moves, so the charge it draws near the threshold grows with the pin's slew: the two-pole model missed by 1.46 times its allowance on the 200 um li1 line at a 1.5 ns slew, and the development li1 line would need 1.31 fF at 0.01 ns and 1.72 fF at 1.5 ns.
+     - Blocks the mission (wire bound)
+     - A receiver table per clock pin (the charge of an ideal ramp to each tenth of the threshold, twelve slews, both edges, from ``tools/receivers.tcl``), and each sink's capacitance weighted over the approach to the threshold by the net's slowest time constant, at the sink's own slew, found again until it settles. One model an edge.
+     - ``tests/receiver.test`` (by hand, and a second simulation within 1 %); the wire bench in CI on commit d249cf4: two-pole worst 0.532 at hot_low and 0.419 at tt_025C_1v80, ``doc/reports/trees.md``.
+   * - 19
+     - The Thevenin driver's resistance as ln 2 times the slope of the delay table, as OpenSTA's DMP takes it. For dlclkp_2 at hot_low that is 1.4 to 1.5 times less than the slew table's slope implies (1,437 against 2,000 ohm falling at 110 fF), so the pi's far capacitance is too lightly shielded and the driver reads slow: 1.42 times the allowance on the development line ``clk_tree_14`` falling at a 0.01 ns CLK slew.
+     - Blocks the mission (wire bound)
+     - The resistance from the slew table's slope, with the ramp fitted to the delay and slew at Ceff. On the development trees 01, 12, 13 and 14 the driver's worst became 0.83 and the sink's 0.85 (one-off runs of the chain bench).
+     - Not met: the chain bench (``bin/ancor tools/wires.tcl chain``), run once on the unseen trees after this choice, gives a driver worst of 0.965 at hot_low and 1.052 at tt_025C_1v80 and a sink worst of 1.121 and 1.054, all set by ``clk_tree_20`` (2 mm of met1, 12 flops), where the model reads 4 to 6 % slow. The chain is no sign-off bench yet (listed).
+   * - 20
+     - A tree SPEF keeps each resistor's layer in its node names (``clk_tree_11:met2_1``) so that reduce can scale it. OpenSTA warns that such a node is not a pin or net:number (warning 1654) and drops its capacitance: ``clk_tree_11`` read 0 pF of wire in ``sta`` and 0.0057 pF with its nodes renamed ``clk_tree_11:N``.
+     - Makes figures wrong (correlate would time bare pins)
+     - The scaled full SPEF that correlate hands to OpenSTA must name its inner nodes NET:N; the trees keep their layer names for reduce.
+     - Not built (listed); found by one ``sta`` run with the hot_low cell files.

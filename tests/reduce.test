@@ -464,7 +464,7 @@ test reduce-pin-garbled {a garbled pin capacitance fails with the cell and the p
 
 test reduce-model-unknown {an unknown model fails with the known ones} -body {
   ancor::reduce [file join $reduce_cases clk_tree_07.spef] -model {elmore awe} -corner hot_low -lib $reduce_fixture
-} -returnCodes error -result {ancor::reduce: unknown model 'awe' (elmore, twopole)}
+} -returnCodes error -result {ancor::reduce: unknown model 'awe' (elmore, twopole, pi)}
 
 # Kit data
 

@@ -142,11 +142,11 @@ test wires-help {help ancor::reduce lists its options} -body {
   help ancor::reduce > $path
   string trim [wires_read $path]
 } -result {ancor::reduce file -model models -corner corner [-lib paths] [-out folder]
-   [-slew driver_slew] [-receivers table]}
+   [-slew driver_slew] [-input_slew driver_input_slew] [-receivers table]}
 
-test wires-model-pi {the pi model is refused with its pending row} -body {
-  ancor::reduce [file join $wires_cases clk_tree_07.spef] -model {elmore pi} -corner hot_low -lib $wires_fixture
-} -returnCodes error -result {ancor::reduce: the pi model is not built yet, see spec:model:pi_ceff in signoff/pending}
+test wires-model-unknown-pi {a model name next to pi that is not known fails with the known ones} -body {
+  ancor::reduce [file join $wires_cases clk_tree_07.spef] -model {pi awe} -corner hot_low -lib $wires_fixture
+} -returnCodes error -result {ancor::reduce: unknown model 'awe' (elmore, twopole, pi)}
 
 # clk_tree_07 has a sdfxtp_1 sink, which the fixture leaves out
 test wires-cell-missing {a sink whose cell is in no library fails with the cell} -body {
@@ -167,10 +167,10 @@ test wires-receivers-slew {with a driver slew, the model table holds both edges,
     [expr {[dict get $result edges rise pins U1:CLK] != [dict get $result edges fall pins U1:CLK]}]
 } -result {{rise fall} 2 1}
 
-test wires-receivers-alone {-receivers without -slew fails} -body {
+test wires-receivers-alone {-receivers without -slew or the pi model fails} -body {
   ancor::reduce [file join $wires_cases clk_tree_11.spef] -model elmore -corner hot_low -lib $wires_fixture \
     -receivers $wires_receivers
-} -returnCodes error -result {ancor::reduce: -receivers needs -slew}
+} -returnCodes error -result {ancor::reduce: -receivers needs -slew or the pi model}
 
 test wires-receivers-garbled-slew {a garbled driver slew fails} -body {
   ancor::reduce [file join $wires_cases clk_tree_11.spef] -model elmore -corner hot_low -lib $wires_fixture \
@@ -190,6 +190,26 @@ test wires-deck-edges {the bench deck drives a falling run from the rail down an
     [regexp -all {val=0.81 fall=1 targ v\([a-z0-9_]+\) val=0.81 fall=1} $text] \
     [regexp -all {val=0.81 rise=1 targ v\([a-z0-9_]+\) val=0.81 rise=1} $text]
 } -result {1 1 2 2}
+
+test wires-chain-deck {the chain deck drives the clock gate's CLK, rising, and falling after a rise} -body {
+  set tree [ancor::reduce::read_tree [file join $wires_cases clk_tree_11.spef]]
+  set text [ancor::reduce::chain_text $tree [ancor::corner_info hot_low] {{1e-10 rise} {1e-10 fall}}]
+  list [regexp -all -line {^Xu0 clk vpwr 0 0 vpwr vpwr u0_gclk sky130_fd_sc_hd__dlclkp_2$} $text] \
+    [regexp -all {alter @vclock\[pwl\] = \[ 0 0 [^ ]+ 0 [^ ]+ 1.62 \]} $text] \
+    [regexp -all {alter @vclock\[pwl\] = \[ 0 0 [^ ]+ 0 [^ ]+ 1.62 [^ ]+ 1.62 [^ ]+ 0 \]} $text] \
+    [regexp -all {trig v\(clk\) val=0.81 fall=1 targ v\(u0_gclk\) val=0.81 fall=1} $text] \
+    [regexp -all {trig v\(clk\) val=0.81 rise=1 targ v\([a-z0-9_]+\) val=0.81 rise=1} $text]
+} -result {1 1 1 1 3}
+
+test wires-chain-development {the chain bench runs clk_tree_11 from the clock gate's CLK at all three slews and both edges} -body {
+  set libraries [glob [file join $ancor::home liberty hot_low sky130_fd_sc_hd__*.lib]]
+  set summary [ancor::reduce::chain_bench hot_low [list [file join $wires_cases clk_tree_11.spef]] $libraries \
+                 $wires_receivers [file join $wires_build chain] 2]
+  set report [ancor::reduce::chain_report $summary]
+  list [llength [dict get $summary comparisons pi]] [llength [dict get $summary comparisons sink]] \
+    [dict get $summary invalid] [lmap line [lrange $report end-3 end] {regsub {[0-9.]+$} $line N}] \
+    [file exists [file join $wires_build chain spef slew1 clk_tree_11.fall.spef]]
+} -result {6 12 {} {{chain_pi_worst_ratio = N} {chain_sink_worst_ratio = N} {chain_elmore_worst_ratio = N} {chain_invalid_nets = N}} 1}
 
 # Slews
 

@@ -1,10 +1,14 @@
-# Wire bench, run by signoff at each corner: bin/ancor tools/wires.tcl
+# Wire bench, run by signoff at each corner: bin/ancor tools/wires.tcl ?ramp|chain?
 foreach name {SIGNOFF_CORNER SIGNOFF_DIR} {
   if {![info exists env($name)] || $env($name) eq ""} {
     error "wires: $name is not set"
   }
 }
 set corner $env(SIGNOFF_CORNER)
+set part [expr {[llength $argv] ? [lindex $argv 0] : "ramp"}]
+if {$part ni {ramp chain}} {
+  error "wires: '$part' is neither ramp nor chain"
+}
 set started [clock milliseconds]
 ancor::corner_info $corner
 set folder [file join $env(SIGNOFF_DIR) wires]
@@ -20,7 +24,8 @@ set receivers [file join build lib $corner receivers.txt]
 if {[info exists env(ANCOR_RECEIVERS)] && $env(ANCOR_RECEIVERS) ne ""} {
   set receivers $env(ANCOR_RECEIVERS)
 }
-set jobs 2
+# one ngspice run a core
+set jobs [exec nproc]
 if {[info exists env(ANCOR_JOBS)] && $env(ANCOR_JOBS) ne ""} {
   set jobs $env(ANCOR_JOBS)
 }
@@ -38,9 +43,16 @@ for {set number 20} {$number <= 29} {incr number} {
   lappend trees $path
 }
 
-# slews: the first, middle and last of the clock gate's slew index
-set summary [ancor::reduce::wire_bench $corner $trees $libraries $receivers $folder $jobs]
-set lines [ancor::reduce::bench_report $summary]
+# slews: the first, middle and last of the clock gate's slew index. ramp: the two-pole
+# models under an ideal ramp at the driver pin; chain: the whole chain from the clock
+# gate's CLK, timed from the reduced SPEF as written
+if {$part eq "ramp"} {
+  set lines [ancor::reduce::bench_report [ancor::reduce::wire_bench $corner $trees $libraries $receivers\
+                                            [file join $folder ramp] $jobs]]
+} else {
+  set lines [ancor::reduce::chain_report [ancor::reduce::chain_bench $corner $trees $libraries $receivers\
+                                            [file join $folder chain] $jobs]]
+}
 set figures [lsearch -all -inline -regexp $lines { = }]
 foreach line [lsearch -all -inline -not -regexp $lines { = }] {
   puts $line

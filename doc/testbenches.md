@@ -14,6 +14,10 @@ A session holds one circuit with one lane per testbench. A lane has its own supp
 | `stimulus.cir` | `delay`, `phase`, `edge`, `points`, `pin` | a delay lane's point, and the input edges of every lane |
 | `delay_measures.cir` | `delay`, `slew`, `charge`, `result`, `field` | a delay lane's `meas` lines and its result line |
 | `constraint_trial.cir` | `step`, `clock`, `before`, `after`, `pulse`, the `*_points`, `capture`, `stand_high`, `stand_low`, `result` | a constraint lane's offset, its trial edges, the measures that judge it and its result line |
+| `receiver.cir` | `deck`, `run`, `measure` | a clock pin's receiver charge: an ideal ramp up and down at each slew, and the charge to each tenth of the delay threshold |
+| `wire_bench.cir` | `deck`, `resistor`, `capacitor`, `run`, `measure` | the wire bench: a scaled full tree with a flop at each sink, an ideal ramp at the driver pin, each sink timed from the driver pin |
+| `chain_bench.cir` | `deck`, `run`, `measure` | the chain bench: the clock gate's transistors, GATE held high, drive the tree; CLK rises, or rises and falls, and the driver pin and each sink are timed from CLK |
+| `twopole.cir` | `deck`, `pole`, `term`, `measure` | the two-pole responses of a net played back with controlled sources |
 
 A block starts at a line `*@ NAME` and runs to the next such line. A template without blocks is filled whole. Every placeholder must get a value and every value must fill a placeholder, or the filling fails with the name. Placeholders are filled by plain text substitution, so ngspice's own `$&vector`, `[index]` and `@device[param]` pass through untouched. The generated run vectors (points, phase starts and brackets, one value a run) stay in Tcl. The cache key of a table is the text of its filled templates together with the grid, the options and the bounds.
 

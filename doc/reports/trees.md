@@ -1,0 +1,110 @@
+# RC trees and the wire models
+
+## The trees
+
+`tests/cases/make_trees.tcl` writes every tree, with the layer data of the kit's nominal tech LEF and resistances at the resistor models' `tref` (30 C). Each net runs from dlclkp_2's GCLK to the CLK pins of dfrtp_1 and sdfxtp_1 flops, cut into sections of at most 10 um.
+
+| trees | seed | use |
+| --- | --- | --- |
+| `clk_tree_01` to `clk_tree_12` | 8 | development: 2 to 11 sinks, 68 to 1,012 um, li1 and met1 to met4 |
+| `clk_tree_13`, `clk_tree_14` | 8 | development, resistive: 150 um of li1 with 3 flops (165 um in all), 1.5 mm of minimum-width met1 with 8 flops |
+| `clk_tree_20`, `clk_tree_21` | 20231 | unseen: 2 mm of minimum-width met1 with 12 flops, 180 um of li1 with 4 flops (200 um in all) |
+| `clk_tree_22` to `clk_tree_29` | 20231 | unseen: 2 to 10 sinks, 224 to 952 um |
+
+Only the wire bench, and the one second simulation that the pi model's test names (`clk_tree_20`), read the unseen trees.
+
+## The sinks' capacitance
+
+A flop's clock pin is no linear capacitor. Its first inverter switches while the pin moves, and the charge it draws near the delay threshold grows the slower the pin moves. An ideal ramp at dfrtp_1's CLK at hot_low, rising, draws 1.15 fF times the swing to the threshold at 0.01 ns and 1.34 fF at 1.5 ns, but just below the threshold its incremental capacitance is 1.21 fF at 0.01 ns and 1.82 fF at 1.5 ns (one-off probe decks, not committed). The Liberty's single `capacitance` (1.357 fF, charge over the whole swing at 0.1 ns) can't serve both. With it, a bench run at hot_low before this work (rising edges only) gave a two-pole worst ratio of 1.46 on `clk_tree_21` at a 1.5 ns slew, and the development line `clk_tree_13` would need 1.31 fF at a 0.01 ns slew and 1.72 fF at 1.5 ns for its rising delay to match ngspice (a probe that solved for the capacitance).
+
+So each sink takes its capacitance from a receiver table instead: `tools/receivers.tcl` drives the clock pin with an ideal ramp at twelve slews from 0.005 to 3 ns, both edges, and records the charge to each tenth of the delay threshold. For a sink that moves at slew s under a wire whose slowest time constant is tau, the capacitance is each tenth's incremental charge weighted by exp(-(t50 - t) / tau) at its middle, over the swing so weighted: a slow wire sees the charge to the threshold, a fast one the capacitance just below it. The sink's slew and the net's poles come from the model itself, so the two are found again until no sink moves by more than 0.01 %, in at most 20 steps. The weighting was chosen on `clk_tree_13` and `clk_tree_14` alone, where it lands within 0.05 fF of the needed capacitance at every slew (the same probe).
+
+A second simulation (a current-controlled source into 1 pF, `tests/receiver.test`) finds the charge of dfrtp_1's CLK to the threshold at 0.1 ns within 1 % of the table's 1.22 fF.
+
+## Wire bench, two-pole model under an ideal ramp
+
+Each unseen sink is timed from 50 % at the driver pin to 50 % at the sink, with an ideal ramp at the driver pin at 0.01, 0.1225 and 1.5 ns (the first, middle and last of dlclkp_2's CLK slew index), rising and falling: 126 sinks and runs a corner. The figures are those of the sign-off in CI on a clean clone of commit d249cf4 (`wires` bench, `build/signoff/ancor/spec/wires/CORNER/command.log`).
+
+| corner | model | worst ratio to 5 % or 2 ps | set by | invalid nets |
+| --- | --- | --- | --- | --- |
+| hot_low | two-pole | 0.532 | `clk_tree_29` U9:CLK, falling, 0.01 ns: 5.54 ps against 6.60 ps | 0 |
+| tt_025C_1v80 | two-pole | 0.419 | `clk_tree_20` U1:CLK, falling, 0.01 ns: 126.81 ps against 129.52 ps | 0 |
+| hot_low | Elmore | 6.977 | `clk_tree_21` U3:CLK, rising, 0.01 ns: 211.77 ps against 157.00 ps | |
+| tt_025C_1v80 | Elmore | 6.957 | `clk_tree_21` U3:CLK, rising, 0.01 ns: 201.26 ps against 149.32 ps | |
+
+The resistive unseen lines set 0.410 (`clk_tree_20`) and 0.236 (`clk_tree_21`) at hot_low. The Elmore delay gates nothing. Its errors against ngspice at hot_low, 378 sinks and runs, have a median of -0.03 % and a worst of +34.88 %:
+
+```
+    -3 % to   -2 %     6 ###
+    -2 % to   -1 %    24 #########
+    -1 % to    0 %   173 ############################################################
+     0 % to    1 %    31 ###########
+     1 % to    2 %     6 ###
+     2 % to    3 %    13 #####
+     3 % to    4 %     8 ###
+     4 % to    5 %     1 #
+     5 % to    6 %     4 ##
+     6 % to    7 %     8 ###
+     7 % to    8 %     1 #
+     8 % to    9 %    12 #####
+     9 % to   10 %     7 ###
+    10 % to   11 %     2 #
+    11 % to   12 %     0 
+    12 % to   13 %     0 
+    13 % to   14 %     2 #
+    14 % to   15 %     0 
+    15 % to   16 %     1 #
+    16 % to   17 %     1 #
+    17 % to   18 %     2 #
+    18 % to   19 %     2 #
+    19 % to   20 %     0 
+    20 % to   21 %     0 
+    21 % to   22 %     0 
+    22 % to   23 %     2 #
+    23 % to   24 %     2 #
+    24 % to   25 %     6 ###
+    25 % to   26 %    24 #########
+    26 % to   27 %     4 ##
+    27 % to   28 %     4 ##
+    28 % to   29 %     0 
+    29 % to   30 %     0 
+    30 % to   31 %     0 
+    31 % to   32 %     0 
+    32 % to   33 %    24 #########
+    33 % to   34 %     0 
+    34 % to   35 %     8 ###
+```
+
+At tt_025C_1v80 the median is -0.26 % and the worst +34.78 %. The Elmore delay is the delay of a slow ramp, so it reads long by up to a third where the driver's edge is fast against the wire (0.01 ns on the li1 line).
+
+The ngspice runs of the bench took 75.4 CPU-s at hot_low and 64.8 at tt_025C_1v80, 58 and 54 s of wall time.
+
+## The whole chain: pi, Ceff and the Thevenin driver (not yet gated)
+
+`bin/ancor tools/wires.tcl chain` drives dlclkp_2's transistors (GATE held high) from an ideal ramp at its CLK, at the same three slews, rising, and falling after a rise. It times the driver pin and every sink from CLK, and compares them with what the reduced SPEF gives as written and read back: the pi model and the driver's tables give Ceff and the Thevenin driver, whose pin waveform drives each sink's two poles. The figures are those of one run of this work's code at each corner, after the model was chosen on the development trees, with `ANCOR_JOBS=3`.
+
+| corner | figure | worst ratio | set by |
+| --- | --- | --- | --- |
+| hot_low | driver, pi and Ceff | 0.965 | `clk_tree_20` U0:GCLK, rising, 0.01 ns: 738.6 ps against 704.6 ps |
+| hot_low | CLK to sink | 1.121 | `clk_tree_20` U1:CLK, falling, 0.01 ns: 640.5 ps against 606.5 ps |
+| tt_025C_1v80 | driver, pi and Ceff | 1.052 | `clk_tree_20` U0:GCLK, rising, 0.01 ns: 711.0 ps against 675.5 ps |
+| tt_025C_1v80 | CLK to sink | 1.054 | `clk_tree_20` U1:CLK, rising, 0.01 ns: 908.6 ps against 863.1 ps |
+
+No net was invalid. Every tree but `clk_tree_20` holds, the next worst at 0.746 (`clk_tree_21`'s driver at tt_025C_1v80):
+
+| tree | hot_low driver | hot_low sink | tt driver | tt sink |
+| --- | --- | --- | --- | --- |
+| `clk_tree_20` | 0.965 | 1.121 | 1.052 | 1.054 |
+| `clk_tree_21` | 0.665 | 0.450 | 0.746 | 0.546 |
+| `clk_tree_22` | 0.222 | 0.222 | 0.301 | 0.301 |
+| `clk_tree_23` | 0.348 | 0.344 | 0.394 | 0.390 |
+| `clk_tree_24` | 0.233 | 0.234 | 0.216 | 0.216 |
+| `clk_tree_25` | 0.584 | 0.582 | 0.676 | 0.675 |
+| `clk_tree_26` | 0.082 | 0.082 | 0.085 | 0.085 |
+| `clk_tree_27` | 0.295 | 0.290 | 0.355 | 0.350 |
+| `clk_tree_28` | 0.598 | 0.596 | 0.648 | 0.648 |
+| `clk_tree_29` | 0.676 | 0.669 | 0.717 | 0.714 |
+
+On the 2 mm met1 line the model reads 4 to 6 % slow at the fastest CLK slew. The driver's resistance sets how strongly the pi shields its far capacitance. Taken as ln 2 times the delay table's slope, as OpenSTA's DMP takes it, it is 1.4 to 1.5 times smaller than the slew table's slope implies, and on the development line `clk_tree_14` the driver then read 1.42 times its allowance; from the slew table's slope it reads 0.83 there (design review, row 19). A Thevenin driver has one resistance for the whole edge while the gate's transistors start in saturation, so the error left is the driver model's, and the chain is no sign-off bench until it holds (`signoff/pending`, spec:model:pi_ceff). Its Elmore chain (the driver at Ceff plus the Elmore delay) has a median error of +1.69 % and a worst of +13.56 % at hot_low, and +1.56 % and +15.47 % at tt_025C_1v80.
+
+The chain's ngspice runs took 443 CPU-s at hot_low and 361 at tt_025C_1v80, 200 and 153 s of wall time on three jobs.
