@@ -103,10 +103,10 @@ proc ancor::reduce::load_slope {table slew load} {
   return [expr {([table_value $table $slew $upper] - [table_value $table $slew $lower]) / $step}]
 }
 
-# Drive resistance at LOAD, from the slope of the slew table: an RC moves between the
-# slew levels in ln((1 - lower) / (1 - upper)) RC. (ln 2 times the delay table's slope,
-# as OpenSTA's DMP takes it, is 1.4 to 1.5 times smaller for dlclkp_2 at hot_low, and
-# leaves the pin too lightly shielded: see the design review, row 19.)
+# Drive resistance at LOAD, from the slew table's slope: an RC moves between the slew
+# levels in ln((1 - lower) / (1 - upper)) RC. We don't take ln 2 times the delay
+# table's slope, as DMP does, because for dlclkp_2 that comes out 1.4 to 1.5 times
+# smaller and shields the pi's far capacitance too little.
 proc ancor::reduce::drive_resistance {tables slew load levels} {
   set span [expr {log((1.0 - [dict get $levels lower]) / (1.0 - [dict get $levels upper]))}]
   return [expr {[load_slope [dict get $tables slew] $slew $load] * [dict get $levels derate] / $span}]
@@ -305,12 +305,7 @@ proc ancor::reduce::predict {tables pi sinks slew levels} {
 # {valid reason pins elmore twopole pi timing steps}, timing as predict gives it.
 proc ancor::reduce::chain_model {tree receivers tables edge slew} {
   set levels [ancor::session::thresholds]
-  set pins [dict create]
-  foreach sink [dict get $tree sinks] {
-    set cell [dict get $tree cells $sink]
-    set pin [lindex [split $sink :] end]
-    dict set pins $sink [lindex [ancor::receiver::curve $receivers $cell $pin $edge $slew] end]
-  }
+  set pins [first_pins $tree $receivers $edge $slew]
   set result [dict create valid 0 reason "" pins $pins steps 0]
   for {set step 1} {$step <= $ancor::receiver::iterations} {incr step} {
     set moments [moments $tree $pins]
@@ -318,7 +313,7 @@ proc ancor::reduce::chain_model {tree receivers tables edge slew} {
     set pi [pi_model {*}[lrange [dict get $moments admittance] 0 2]]
     set result [dict replace $result steps $step pins $pins twopole $twopole pi $pi\
                   elmore [elmore $tree $moments]]
-    foreach {model name} [list $pi pi $twopole two-pole] {
+    foreach model [list $pi $twopole] {
       if {![dict get $model valid]} {
         return [dict set result reason "net [dict get $tree net]: [dict get $model reason]"]
       }
@@ -329,17 +324,8 @@ proc ancor::reduce::chain_model {tree receivers tables edge slew} {
     if {![dict get $timing valid]} {
       return [dict set result reason "net [dict get $tree net]: [dict get $timing reason]"]
     }
-    set tau [expr {-1.0 / [lindex [dict get $twopole poles] 0]}]
-    set change 0.0
-    set next [dict create]
-    foreach sink [dict get $tree sinks] {
-      set own [dict get $timing sinks $sink slew]
-      set curve [ancor::receiver::curve $receivers [dict get $tree cells $sink] [lindex [split $sink :] end]\
-                   $edge $own]
-      set value [ancor::receiver::capacitance $curve $own $tau]
-      set change [expr {max($change, abs($value / [dict get $pins $sink] - 1.0))}]
-      dict set next $sink $value
-    }
+    set slews [dict map {sink timed} [dict get $timing sinks] {dict get $timed slew}]
+    lassign [receiver_pins $tree $receivers $edge $slews [slowest $twopole] $pins] next change
     if {$change <= $ancor::receiver::settle} {
       return [dict set result valid 1]
     }

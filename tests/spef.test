@@ -162,5 +162,41 @@ test spef-default-slew {without an input slew the pi model takes the middle of t
   format %.4g [expr {[dict get $result slew] * 1e9}]
 } -result 0.1225
 
+# The planted faults of the reduction, each applied to a copy: clk_tree_07 reduced there
+# with the pi model at hot_low, one line of the outcome printed
+
+proc spef_planted {patch} {
+  set top $::ancor::home
+  set copy [file join $::spef_build copy-[file rootname $patch]]
+  file delete -force $copy
+  file mkdir $copy
+  foreach name {bin ancor decks corners.tcl tests liberty} {
+    file copy [file join $top $name] $copy
+  }
+  exec patch -s -d $copy -p1 -i [file join $top tests faults $patch]
+  set script [spef_write [file rootname $patch].tcl [join [list \
+    "set result \[ancor::reduce [file join $copy tests cases clk_tree_07.spef] -model pi -corner hot_low\
+       -lib \[glob [file join $copy liberty hot_low sky130_fd_sc_hd__*.lib]\] -input_slew 1e-10\
+       -out [file join $copy out]\]" \
+    "if {!\[dict get \$result valid\]} {puts \"INVALID \[dict get \$result reason\]\"; exit}" \
+    "puts \"PI \[dict get \$result edges rise pi ohms\]\"" \
+    "set channel \[open \[dict get \$result spef rise\]\]" \
+    "regexp -line {^\\*C2_R1_C1 \\S+ (\\S+)} \[read \$channel\] -> written" \
+    "puts \"WRITTEN \$written\""] \n]\n]
+  set output [exec [file join $copy bin ancor] $script 2>@1]
+  return [lsearch -all -inline -regexp [split $output \n] {^(PI|WRITTEN|INVALID) }]
+}
+
+test spef-planted-scale {the SPEF scale patch, applied to a copy, writes the pi resistance 1000 times too large} -body {
+  lassign [spef_planted spef_scale_1000.patch] model written
+  set ohms [lindex $model 1]
+  set value [lindex $written 1]
+  expr {abs($value / ($ohms * 1000) - 1) < 1e-5}
+} -result 1
+
+test spef-planted-sign {the pi sign patch, applied to a copy, leaves the net invalid and unwritten} -body {
+  spef_planted pi_second_moment_sign.patch
+} -match glob -result {{INVALID net clk_tree_07: pi resistance -* ohm is not positive}}
+
 file delete -force $spef_build
 cleanupTests
