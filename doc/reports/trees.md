@@ -17,7 +17,7 @@ Only the wire bench, and the one second simulation that the pi model's test name
 
 A flop's clock pin is no linear capacitor. Its first inverter switches while the pin moves, and the charge it draws near the delay threshold grows the slower the pin moves. An ideal ramp at dfrtp_1's CLK at hot_low, rising, draws 1.15 fF times the swing to the threshold at 0.01 ns and 1.34 fF at 1.5 ns, but just below the threshold its incremental capacitance is 1.21 fF at 0.01 ns and 1.82 fF at 1.5 ns (one-off probe decks, not committed). The Liberty's single `capacitance` (1.357 fF, charge over the whole swing at 0.1 ns) can't serve both. With it, a bench run at hot_low before this work (rising edges only) gave a two-pole worst ratio of 1.46 on `clk_tree_21` at a 1.5 ns slew, and the development line `clk_tree_13` would need 1.31 fF at a 0.01 ns slew and 1.72 fF at 1.5 ns for its rising delay to match ngspice (a probe that solved for the capacitance).
 
-So each sink takes its capacitance from a receiver table instead: `tools/receivers.tcl` drives the clock pin with an ideal ramp at twelve slews from 0.005 to 3 ns, both edges, and records the charge to each tenth of the delay threshold. For a sink that moves at slew s under a wire whose slowest time constant is tau, the capacitance is each tenth's incremental charge weighted by exp(-(t50 - t) / tau) at its middle, over the swing so weighted: a slow wire sees the charge to the threshold, a fast one the capacitance just below it. The sink's slew and the net's poles come from the model itself, so the two are found again until no sink moves by more than 0.01 %, in at most 20 steps. The weighting was chosen on `clk_tree_13` and `clk_tree_14` alone, where it lands within 0.05 fF of the needed capacitance at every slew (the same probe).
+So each sink takes its capacitance from a receiver table instead: `tools/receivers.tcl` drives the clock pin with an ideal ramp at twelve slews from 0.005 to 3 ns, both edges, and records the charge to each tenth of the delay threshold. For a sink that moves at slew s under a wire whose slowest time constant is tau, the capacitance is each tenth's incremental charge weighted by exp(-(t50 - t) / tau) at its middle, over the swing so weighted: a slow wire sees the charge to the threshold, a fast one the capacitance just below it. The sink's slew and the net's poles come from the model itself, so the two are found again until no sink moves by more than 0.01 %, in at most 20 steps. The weighting was chosen on `clk_tree_13` and `clk_tree_14` and on single-pin decks, where it lands within 0.05 fF of the needed capacitance at every slew (the same probe). Before that, though, the cause of the miss was found on the unseen `clk_tree_21` itself: a probe re-evaluated the earlier bench's results with other sink capacitances and found that about 1.65 fF would match at a 1.5 ns slew. So the unseen trees are a second look for the two-pole bench, not a first one.
 
 A second simulation (a current-controlled source into 1 pF, `tests/receiver.test`) finds the charge of dfrtp_1's CLK to the threshold at 0.1 ns within 1 % of the table's 1.22 fF.
 
@@ -81,7 +81,7 @@ The ngspice runs of the bench took 75.4 CPU-s at hot_low and 64.8 at tt_025C_1v8
 
 ## The whole chain: pi, Ceff and the Thevenin driver (not yet gated)
 
-`bin/ancor tools/wires.tcl chain` drives dlclkp_2's transistors (GATE held high) from an ideal ramp at its CLK, at the same three slews, rising, and falling after a rise. It times the driver pin and every sink from CLK, and compares them with what the reduced SPEF gives as written and read back: the pi model and the driver's tables give Ceff and the Thevenin driver, whose pin waveform drives each sink's two poles. The figures are those of one run of this work's code at each corner, after the model was chosen on the development trees, with `ANCOR_JOBS=3`.
+`bin/ancor tools/wires.tcl chain` drives dlclkp_2's transistors (GATE held high) from an ideal ramp at its CLK, at the same three slews, rising, and falling after a rise. It times the driver pin and every sink from CLK, and compares them with what the reduced SPEF gives as written and read back: the pi model and the driver's tables give Ceff and the Thevenin driver, whose pin waveform drives each sink's two poles. The figures are those of one run of this work's code at each corner, after the model was chosen on the development trees, with `ANCOR_JOBS=3`. An earlier run with the driver's resistance from the delay table's slope was made on the development trees only. One try afterwards, a driver fitted to the slew table's value and slope with the ramp's own part counted, read worse on `clk_tree_14` (1.20) and was dropped without an unseen run.
 
 | corner | figure | worst ratio | set by |
 | --- | --- | --- | --- |
