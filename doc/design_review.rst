@@ -191,7 +191,7 @@ Building the RC trees, the two-pole model and the driver side found three more f
      - The Thevenin driver's resistance as ln 2 times the slope of the delay table, as OpenSTA's DMP takes it. For dlclkp_2 at hot_low that is 1.4 to 1.5 times less than the slew table's slope implies (1,437 against 2,000 ohm falling at 110 fF), so the pi's far capacitance is too lightly shielded and the driver reads slow: 1.42 times the allowance on the development line ``clk_tree_14`` falling at a 0.01 ns CLK slew.
      - Blocks the mission (wire bound)
      - The resistance from the slew table's slope, with the ramp fitted to the delay and slew at Ceff. On the development trees 01, 12, 13 and 14 the driver's worst became 0.83 and the sink's 0.85 (one-off runs of the chain bench).
-     - Not met: the chain bench (``bin/ancor tools/wires.tcl chain``), run once on the unseen trees after this choice, gives a driver worst of 0.965 at hot_low and 1.052 at tt_025C_1v80 and a sink worst of 1.121 and 1.054, all set by ``clk_tree_20`` (2 mm of met1, 12 flops), where the model reads 4 to 6 % slow. The chain is no sign-off bench yet (listed).
+     - Not met: the chain bench (``bin/ancor tools/wires.tcl chain``), run once on the unseen trees after this choice, gives a driver worst of 0.965 at hot_low and 1.052 at tt_025C_1v80 and a sink worst of 1.121 and 1.054, all set by ``clk_tree_20`` (2 mm of met1, 12 flops), where the model reads 4 to 6 % slow. The development lines ``clk_tree_15`` (1.75 mm of met1) and ``clk_tree_16`` (250 um of li1), added afterwards, miss at hot_low too (sink 1.037, driver 1.010). The chain is no sign-off bench yet (listed).
    * - 20
      - A tree SPEF keeps each resistor's layer in its node names (``clk_tree_11:met2_1``) so that reduce can scale it. OpenSTA warns that such a node is not a pin or net:number (warning 1654) and drops its capacitance: ``clk_tree_11`` read 0 pF of wire in ``sta`` and 0.0057 pF with its nodes renamed ``clk_tree_11:N``.
      - Makes figures wrong (correlate would time bare pins)

@@ -261,11 +261,11 @@ test reduce-spef-missing {a missing tree file fails} -body {
 
 # Development trees
 
-test reduce-trees-generated {clk_tree_01 to clk_tree_14 are what make_trees.tcl writes} -body {
+test reduce-trees-generated {clk_tree_01 to clk_tree_16 are what make_trees.tcl writes} -body {
   set folder [file join $reduce_scratch trees]
   exec [file join $ancor::home bin ancor] [file join $reduce_cases make_trees.tcl] $folder 2>@1
   set differing {}
-  for {set number 1} {$number <= 14} {incr number} {
+  for {set number 1} {$number <= 16} {incr number} {
     set name [format clk_tree_%02d.spef $number]
     if {[reduce_read [file join $reduce_cases $name]] ne [reduce_read [file join $folder $name]]} {
       lappend differing $name
@@ -277,7 +277,7 @@ test reduce-trees-generated {clk_tree_01 to clk_tree_14 are what make_trees.tcl 
 test reduce-trees-development {every development tree reads and gives a valid two-pole model} -body {
   set lef [ancor::reduce::lef_layers]
   set failures {}
-  for {set number 1} {$number <= 14} {incr number} {
+  for {set number 1} {$number <= 16} {incr number} {
     set path [file join $reduce_cases [format clk_tree_%02d.spef $number]]
     set text [reduce_read $path]
     set tree [ancor::reduce::read_tree $path]

@@ -247,6 +247,8 @@ proc make_trees::main {} {
   # resistive development lines, unlike the unseen ones in length and count
   write clk_tree_13 $driver [line_segments li1 {150} 3]
   write clk_tree_14 $driver [line_segments met1 {400 400 400 300} 8]
+  write clk_tree_15 $driver [line_segments met1 {400 400 400 400 150} 10]
+  write clk_tree_16 $driver [line_segments li1 {250} 6]
 
   # unseen trees, a seed of their own; resistive shielding shows on the first two
   seed 20231

@@ -7,7 +7,7 @@
 | trees | seed | use |
 | --- | --- | --- |
 | `clk_tree_01` to `clk_tree_12` | 8 | development: 2 to 11 sinks, 68 to 1,012 um, li1 and met1 to met4 |
-| `clk_tree_13`, `clk_tree_14` | 8 | development, resistive: 150 um of li1 with 3 flops (165 um in all), 1.5 mm of minimum-width met1 with 8 flops |
+| `clk_tree_13` to `clk_tree_16` | 8 | development, resistive: li1 lines of 150 and 250 um with 3 and 6 flops, minimum-width met1 lines of 1.5 and 1.75 mm with 8 and 10 flops |
 | `clk_tree_20`, `clk_tree_21` | 20231 | unseen: 2 mm of minimum-width met1 with 12 flops, 180 um of li1 with 4 flops (200 um in all) |
 | `clk_tree_22` to `clk_tree_29` | 20231 | unseen: 2 to 10 sinks, 224 to 952 um |
 
@@ -90,7 +90,7 @@ The ngspice runs of the bench took 75.4 CPU-s at hot_low and 64.8 at tt_025C_1v8
 | tt_025C_1v80 | driver, pi and Ceff | 1.052 | `clk_tree_20` U0:GCLK, rising, 0.01 ns: 711.0 ps against 675.5 ps |
 | tt_025C_1v80 | CLK to sink | 1.054 | `clk_tree_20` U1:CLK, rising, 0.01 ns: 908.6 ps against 863.1 ps |
 
-No net was invalid. Every tree but `clk_tree_20` holds, the next worst at 0.746 (`clk_tree_21`'s driver at tt_025C_1v80):
+No net was invalid. Every unseen tree but `clk_tree_20` holds, the next worst at 0.746 (`clk_tree_21`'s driver at tt_025C_1v80):
 
 | tree | hot_low driver | hot_low sink | tt driver | tt sink |
 | --- | --- | --- | --- | --- |
@@ -104,6 +104,17 @@ No net was invalid. Every tree but `clk_tree_20` holds, the next worst at 0.746 
 | `clk_tree_27` | 0.295 | 0.290 | 0.355 | 0.350 |
 | `clk_tree_28` | 0.598 | 0.596 | 0.648 | 0.648 |
 | `clk_tree_29` | 0.676 | 0.669 | 0.717 | 0.714 |
+
+The resistive development lines show the same at hot_low (one-off runs of the chain bench, after the unseen run):
+
+| tree | driver | sink |
+| --- | --- | --- |
+| `clk_tree_13`, 150 um li1 | 0.611 | 0.334 |
+| `clk_tree_14`, 1.5 mm met1 | 0.833 | 0.855 |
+| `clk_tree_15`, 1.75 mm met1 | 0.915 | 1.037 |
+| `clk_tree_16`, 250 um li1 | 1.010 | 0.570 |
+
+`clk_tree_15` and `clk_tree_16` were added after the unseen run so that the next driver model can be worked on development lines that miss.
 
 On the 2 mm met1 line the model reads 4 to 6 % slow at the fastest CLK slew. The driver's resistance sets how strongly the pi shields its far capacitance. Taken as ln 2 times the delay table's slope, as OpenSTA's DMP takes it, it is 1.4 to 1.5 times smaller than the slew table's slope implies, and on the development line `clk_tree_14` the driver then read 1.42 times its allowance; from the slew table's slope it reads 0.83 there (design review, row 19). A Thevenin driver has one resistance for the whole edge while the gate's transistors start in saturation, so the error left is the driver model's, and the chain is no sign-off bench until it holds (`signoff/pending`, spec:model:pi_ceff). Its Elmore chain (the driver at Ceff plus the Elmore delay) has a median error of +1.69 % and a worst of +13.56 % at hot_low, and +1.56 % and +15.47 % at tt_025C_1v80.
 
