@@ -82,6 +82,9 @@ proc ancor::reduce::driver_tables {texts cell pin related edge} {
 # A table at (slew, load) by ANCOR's bilinear interpolation; outside it is an error
 proc ancor::reduce::table_value {table slew load} {
   if {[catch {ancor::grid::interpolate [dict get $table axes] [dict get $table values] [list $slew $load]} value]} {
+    if {![string match "*lies outside the table*" $value]} {
+      error $value
+    }
     lassign [dict get $table axes] slews loads
     error [format "ancor: a slew of %.4g ns and a load of %.4g fF lie outside the driver's table\
                    (%.4g to %.4g ns, %.4g to %.4g fF)" [expr {$slew * 1e9}] [expr {$load * 1e15}]\
@@ -226,7 +229,6 @@ proc ancor::reduce::effective_capacitance {tables pi slew levels} {
   }
   set low [expr {max([dict get $pi near], [lindex $loads 0])}]
   set high $total
-  set cases {}
   set steps 0
   set moved ""
   set value $high

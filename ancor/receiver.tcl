@@ -155,9 +155,8 @@ proc ancor::receiver::characterise {corner_name cells folder jobs} {
 
 # Table file
 
-proc ancor::receiver::table_text {corner_name table header} {
+proc ancor::receiver::table_text {table header} {
   variable pin
-  variable levels
   set lines [list "# $header"\
                "# cell pin edge slew_ns, then the capacitance (fF) to each tenth of the delay threshold"]
   dict for {cell edges} $table {
@@ -175,7 +174,7 @@ proc ancor::receiver::table_text {corner_name table header} {
 }
 
 # A table file: cell -> pin -> edge -> slew -> curve (F), slews in rising order
-proc ancor::receiver::read {path} {
+proc ancor::receiver::read_table {path} {
   variable levels
   if {![file readable $path]} {
     error "ancor: receiver table $path is missing"

@@ -182,19 +182,19 @@ proc ancor::reduce::reduced_load {where words sinks time} {
 # is not written. Returns the result dict of net, with edges: edge -> chain_model.
 proc ancor::reduce::chain_net {path models corner libraries out slew receivers} {
   variable driver_input
-  set tree [read_tree $path]
+  set texts [library_texts $libraries]
+  set table [ancor::receiver::read_table $receivers]
+  lassign [start_net $path $corner $out $slew] tree scaled result
   set name [dict get $tree net]
   set corner_name [dict get $corner name]
-  set texts [library_texts $libraries]
   set cell [dict get $tree driver_cell]
   set pin [lindex [split [dict get $tree driver] :] end]
   if {$slew eq ""} {
     set axis [table_slews $texts $cell $pin $driver_input combinational cell_rise]
     set slew [lindex $axis [expr {([llength $axis] - 1) / 2}]]
+    dict set result slew $slew
     ancor::note [format "%s: a driver input slew of %.4g ns, the middle of its index" $name [expr {$slew * 1e9}]]
   }
-  set table [ancor::receiver::read $receivers]
-  lassign [start_net $path $corner $out $slew] tree scaled result
   dict set result spef {}
   dict set result edges {}
   foreach edge {rise fall} {
@@ -290,11 +290,7 @@ proc ancor::reduce::chain_text {tree corner cases} {
     lappend targets $sink [deck_node $tree $sink]
   }
 
-  set slowest 0.0
-  foreach delay [dict values [elmore $tree [moments $tree {}]]] {
-    set slowest [expr {max($slowest, $delay)}]
-  }
-  set hold [expr {$chain_hold + $bench_settle * $slowest}]
+  set hold [expr {$chain_hold + $bench_settle * [slowest_elmore $tree]}]
   set runs {}
   set run 0
   foreach case $cases {
@@ -347,14 +343,10 @@ proc ancor::reduce::chain_bench {corner_name trees libraries receivers folder jo
   foreach results $nets deck_folder $folders {
     set first [dict get $results [lindex $slews 0]]
     set net [dict get $first net]
-    set tree [read_tree [dict get $first full]]
-    set driver [dict get $tree driver]
+    set driver [dict get $first driver]
     set sinks [dict get $first sinks]
-    set outcome [dict get $outcomes $deck_folder]
-    set delays [deck_delays $deck_folder $outcome [llength $cases] [concat [list $driver] $sinks]]
-    if {[dict get $outcome cpu] ne ""} {
-      set cpu [expr {$cpu + [dict get $outcome cpu]}]
-    }
+    set delays [bench_delays $deck_folder [dict get $outcomes $deck_folder] [llength $cases]\
+                  [concat [list $driver] $sinks] cpu]
     set run 0
     foreach case $cases {
       lassign $case slew edge

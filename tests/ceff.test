@@ -124,6 +124,10 @@ test ceff-table-slew-outside {a slew below the table fails} -body {
   ancor::reduce::table_value [ceff_made_delay] 0.09e-9 2e-15
 } -returnCodes error -match glob -result {ancor: a slew of 0.09 ns and a load of 2 fF lie outside the driver's table *}
 
+test ceff-table-garbled {a garbled slew fails as garbled, not as outside the table} -body {
+  ancor::reduce::table_value [ceff_made_delay] 0.2n 2e-15
+} -returnCodes error -result {ancor: '0.2n' is not a number}
+
 # Effective capacitance
 
 test ceff-pure-capacitor {the Ceff of a pure capacitor is that capacitor, and the pin moves as the table says} -body {

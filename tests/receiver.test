@@ -30,52 +30,52 @@ x CLK fall 2.5 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2
 }]
 
 test receiver-read {a table reads in farads, its slews in seconds and in rising order} -body {
-  set table [ancor::receiver::read $receiver_made]
+  set table [ancor::receiver::read_table $receiver_made]
   list [lmap slew [dict keys [dict get $table x CLK rise]] {format %.2g [expr {$slew * 1e9}]}] \
     [format %.3g [expr {[lindex [dict values [dict get $table x CLK rise]] 1 end] * 1e15}]]
 } -result {{0.1 0.5 2.5} 3.8}
 
 # 0.3 ns is halfway between 0.1 and 0.5 ns; 2.0 ns is three quarters of the last interval
 test receiver-curve-between {a curve off the grid, in the first interval, by hand} -body {
-  set curve [ancor::receiver::curve [ancor::receiver::read $receiver_made] x CLK rise 0.3e-9]
+  set curve [ancor::receiver::curve [ancor::receiver::read_table $receiver_made] x CLK rise 0.3e-9]
   list [receiver_close [lindex $curve 0] 1.5e-15] [receiver_close [lindex $curve end] 2.85e-15]
 } -result {1 1}
 
 test receiver-curve-last {a curve in the last interval, by hand} -body {
-  set curve [ancor::receiver::curve [ancor::receiver::read $receiver_made] x CLK rise 2.0e-9]
+  set curve [ancor::receiver::curve [ancor::receiver::read_table $receiver_made] x CLK rise 2.0e-9]
   list [receiver_close [lindex $curve 0] 2.75e-15] [receiver_close [lindex $curve end] 4.325e-15]
 } -result {1 1}
 
 test receiver-curve-below {a slew below the table fails} -body {
-  ancor::receiver::curve [ancor::receiver::read $receiver_made] x CLK rise 0.099e-9
+  ancor::receiver::curve [ancor::receiver::read_table $receiver_made] x CLK rise 0.099e-9
 } -returnCodes error -result {ancor: a slew of 0.099 ns at x CLK is outside the receiver table (0.1 to 2.5 ns)}
 
 test receiver-curve-above {a slew above the table fails} -body {
-  ancor::receiver::curve [ancor::receiver::read $receiver_made] x CLK fall 2.51e-9
+  ancor::receiver::curve [ancor::receiver::read_table $receiver_made] x CLK fall 2.51e-9
 } -returnCodes error -result {ancor: a slew of 2.51 ns at x CLK is outside the receiver table (0.1 to 2.5 ns)}
 
 test receiver-curve-unknown {a cell the table lacks fails} -body {
-  ancor::receiver::curve [ancor::receiver::read $receiver_made] y CLK fall 1e-9
+  ancor::receiver::curve [ancor::receiver::read_table $receiver_made] y CLK fall 1e-9
 } -returnCodes error -result {ancor: the receiver table has no y CLK fall}
 
 test receiver-read-missing {a missing table fails} -body {
-  ancor::receiver::read [file join $receiver_build none.txt]
+  ancor::receiver::read_table [file join $receiver_build none.txt]
 } -returnCodes error -result "ancor: receiver table $receiver_build/none.txt is missing"
 
 test receiver-read-garbled {a garbled capacitance fails with its file and line} -body {
-  ancor::receiver::read [receiver_write garbled.txt "x CLK rise 0.1 1 1 1 1 1 1 1 1 1.O 1\nx CLK rise 1 1 1 1 1 1 1 1 1 1 1\n"]
+  ancor::receiver::read_table [receiver_write garbled.txt "x CLK rise 0.1 1 1 1 1 1 1 1 1 1.O 1\nx CLK rise 1 1 1 1 1 1 1 1 1 1 1\n"]
 } -returnCodes error -result "ancor: $receiver_build/garbled.txt:1: '1.O' is no capacitance"
 
 test receiver-read-short {a row short of a level fails with its file and line} -body {
-  ancor::receiver::read [receiver_write short.txt "x CLK rise 0.1 1 1 1 1 1 1 1 1 1 1\nx CLK rise 1 1 1 1 1 1 1 1 1 1\n"]
+  ancor::receiver::read_table [receiver_write short.txt "x CLK rise 0.1 1 1 1 1 1 1 1 1 1 1\nx CLK rise 1 1 1 1 1 1 1 1 1 1\n"]
 } -returnCodes error -result "ancor: $receiver_build/short.txt:2: unread line 'x CLK rise 1 1 1 1 1 1 1 1 1 1'"
 
 test receiver-read-twice {a slew given twice fails with its file and line} -body {
-  ancor::receiver::read [receiver_write twice.txt "x CLK rise 0.1 1 1 1 1 1 1 1 1 1 1\nx CLK rise 0.1 2 2 2 2 2 2 2 2 2 2\n"]
+  ancor::receiver::read_table [receiver_write twice.txt "x CLK rise 0.1 1 1 1 1 1 1 1 1 1 1\nx CLK rise 0.1 2 2 2 2 2 2 2 2 2 2\n"]
 } -returnCodes error -result "ancor: $receiver_build/twice.txt:2: x CLK rise at 0.1 ns a second time"
 
 test receiver-read-one-slew {an edge with one slew alone fails} -body {
-  ancor::receiver::read [receiver_write one.txt \
+  ancor::receiver::read_table [receiver_write one.txt \
     "x CLK rise 0.1 1 1 1 1 1 1 1 1 1 1\nx CLK rise 1 1 1 1 1 1 1 1 1 1 1\nx CLK fall 0.1 1 1 1 1 1 1 1 1 1 1\n"]
 } -returnCodes error -result "ancor: $receiver_build/one.txt: x CLK has fewer than two fall slews"
 
@@ -167,7 +167,7 @@ test receiver-second-simulation {dfrtp_1's CLK charge to the threshold at 0.1 ns
   }
   lassign [ancor::reduce::file_text [file join $folder charge.txt]] word volts
   set simulated [expr {abs($volts) * 1e-12 / ($vdd / 2)}]
-  set table [lindex [ancor::receiver::curve [ancor::receiver::read $::receiver_table] sky130_fd_sc_hd__dfrtp_1\
+  set table [lindex [ancor::receiver::curve [ancor::receiver::read_table $::receiver_table] sky130_fd_sc_hd__dfrtp_1\
                        CLK rise 0.1e-9] end]
   list [expr {abs($simulated / $table - 1) < 0.01}] [format %.2f [expr {$table * 1e15}]]
 } -result {1 1.22}
@@ -185,7 +185,7 @@ proc receiver_tree {name} {
 # rising more than falling, as the first stage switches nearer the threshold
 test receiver-model-settles {the sinks of clk_tree_13 settle, their capacitance growing with the slew} -body {
   set tree [receiver_tree clk_tree_13]
-  set table [ancor::receiver::read $receiver_table]
+  set table [ancor::receiver::read_table $receiver_table]
   set values {}
   foreach edge {rise fall} {
     foreach slew {0.01e-9 1.5e-9} {
@@ -202,7 +202,7 @@ test receiver-model-settles {the sinks of clk_tree_13 settle, their capacitance 
 
 test receiver-model-count {a net that needs one step more than the count is invalid, and valid with it} -body {
   set tree [receiver_tree clk_tree_13]
-  set table [ancor::receiver::read $receiver_table]
+  set table [ancor::receiver::read_table $receiver_table]
   set steps [dict get [ancor::reduce::receiver_model $tree $table rise 1.5e-9] steps]
   set saved $ancor::receiver::iterations
   try {
