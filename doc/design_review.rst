@@ -183,12 +183,12 @@ Building the RC trees, the two-pole model and the driver side found three more f
      - Fix
      - Test or run
    * - 18
-     - The sinks' pin capacitance taken from the Liberty's one ``capacitance`` (1.357 fF for dfrtp_1's CLK at hot_low, charge over the whole swing at 0.1 ns). A flop's first inverter switches while the pin moves, so the charge it draws near the threshold grows with the pin's slew: the two-pole model missed by 1.46 times its allowance on the 200 um li1 line at a 1.5 ns slew, and the development li1 line would need 1.31 fF at 0.01 ns and 1.72 fF at 1.5 ns.
+     - The sinks' pin capacitance taken from the Liberty's one ``capacitance`` (1.357 fF for dfrtp_1's CLK at hot_low, charge over the whole swing at 0.1 ns). A flop's first inverter switches while the pin moves, so the charge it draws near the threshold grows with the pin's slew: the two-pole model missed by 1.46 times its allowance on the 200 um li1 line at a 1.5 ns slew (the bench run before this work), and the development li1 line would need 1.31 fF at 0.01 ns and 1.72 fF at 1.5 ns (a one-off probe that solved for the capacitance).
      - Blocks the mission (wire bound)
      - A receiver table per clock pin (the charge of an ideal ramp to each tenth of the threshold, twelve slews, both edges, from ``tools/receivers.tcl``), and each sink's capacitance weighted over the approach to the threshold by the net's slowest time constant, at the sink's own slew, found again until it settles. One model an edge.
      - ``tests/receiver.test`` (by hand, and a second simulation within 1 %); the wire bench in CI on commit d249cf4: two-pole worst 0.532 at hot_low and 0.419 at tt_025C_1v80, ``doc/reports/trees.md``.
    * - 19
-     - The Thevenin driver's resistance as ln 2 times the slope of the delay table, as OpenSTA's DMP takes it. For dlclkp_2 at hot_low that is 1.4 to 1.5 times less than the slew table's slope implies (1,437 against 2,000 ohm falling at 110 fF), so the pi's far capacitance is too lightly shielded and the driver reads slow: 1.42 times the allowance on the development line ``clk_tree_14`` falling at a 0.01 ns CLK slew.
+     - The Thevenin driver's resistance as ln 2 times the slope of the delay table, as OpenSTA's DMP takes it. For dlclkp_2 at hot_low that is 1.4 to 1.5 times less than the slew table's slope implies (1,437 against 2,000 ohm falling at 110 fF, a one-off reading of the hot_low tables), so the pi's far capacitance is too lightly shielded and the driver reads slow: 1.42 times the allowance on the development line ``clk_tree_14`` falling at a 0.01 ns CLK slew.
      - Blocks the mission (wire bound)
      - The resistance from the slew table's slope, with the ramp fitted to the delay and slew at Ceff. On the development trees 01, 12, 13 and 14 the driver's worst became 0.83 and the sink's 0.85 (one-off runs of the chain bench).
      - Not met: the chain bench (``bin/ancor tools/wires.tcl chain``), run once on the unseen trees after this choice, gives a driver worst of 0.965 at hot_low and 1.052 at tt_025C_1v80 and a sink worst of 1.121 and 1.054, all set by ``clk_tree_20`` (2 mm of met1, 12 flops), where the model reads 4 to 6 % slow. The development lines ``clk_tree_15`` (1.75 mm of met1) and ``clk_tree_16`` (250 um of li1), added afterwards, miss at hot_low too (sink 1.037, driver 1.010). The chain is no sign-off bench yet (listed).
