@@ -64,13 +64,15 @@ proc ancor::bench::table_of {group pin related type table} {
   return [dict create pin $pin related $related timing_type $type table $table axes $axes values $values]
 }
 
-# A value of one axis inside its range, clear of every index and one-third point
-proc ancor::bench::clear_of_grid {axis value} {
+# A value of one axis inside its range, clear of every index and check point of a
+# table of DIMENSIONS axes
+proc ancor::bench::clear_of_grid {axis value {dimensions 2}} {
   variable clearance
+  set fractions [ancor::grid::check_fractions $dimensions]
   foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
     if {$value >= $low && $value <= $high} {
       set width [expr {$high - $low}]
-      foreach mark [list $low [expr {$low + $width / 3.0}] $high] {
+      foreach mark [list $low {*}[ancor::grid::interval_checks $low $high $fractions] $high] {
         if {abs($value - $mark) < $clearance * $width} {
           return 0
         }
@@ -96,7 +98,7 @@ proc ancor::bench::draw {axes count seed} {
       set low [lindex $axis 0]
       set high [lindex $axis end]
       set value [expr {exp(log($low) + rand() * (log($high) - log($low)))}]
-      if {![clear_of_grid $axis $value]} {
+      if {![clear_of_grid $axis $value [llength $axes]]} {
         set clear 0
       }
       lappend point $value
@@ -213,4 +215,129 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
     }
   }
   return [summarise $errors]
+}
+
+# Settling probe: one point of every table searched from the operating point and again
+# after a hold of the side state
+
+# One point of a table: the middle of each axis on a log scale
+proc ancor::bench::probe_point {axes} {
+  return [lmap axis $axes {
+    format %.4g [expr {sqrt([lindex $axis 0] * [lindex $axis end])}]
+  }]
+}
+
+# Searches at one point of every constraint table that PATTERNS name (CELL or CELL/ARC,
+# with * allowed), from the operating point and again with each side state held HOLD
+# seconds after its history. The second search starts from the first one's last bracket,
+# so it finds the same value wherever the held start fails and passes as the first did.
+# Returns records {id state first second} in seconds, "undecided" where a search did not
+# converge.
+proc ancor::bench::settle_probe {corner_name patterns hold folder jobs} {
+  set corner [ancor::corner_info $corner_name]
+  set groups {}
+  set cells [lsort -unique [lmap pattern $patterns {lindex [split $pattern /] 0}]]
+  foreach cell $cells {
+    foreach group [ancor::prepare_groups $cell $corner] {
+      set named 0
+      foreach pattern $patterns {
+        if {$pattern eq $cell || [string match $pattern [dict get $group id]]} {
+          set named 1
+        }
+      }
+      if {$named && [dict get $group kind] eq "constraint"} {
+        set point [probe_point [dict get $group axes]]
+        dict set group bench_jobs [list [list $point [dict get $group seed]]]
+        lappend groups $group
+      }
+    }
+  }
+  if {![llength $groups]} {
+    error "ancor: probe: no constraint table is named by [join $patterns {, }]"
+  }
+  set first [probe_run $corner_name $corner $groups [file join $folder operating_point] $jobs]
+
+  set held_groups {}
+  foreach group $groups {
+    set id [dict get $group id]
+    lassign [lindex [dict get $group bench_jobs] 0] point
+    set centers {}
+    set brackets {}
+    foreach found [dict get $first $id] {
+      lassign $found value low
+      lappend centers [expr {$value eq "undecided" ? [dict get $group seed] : $value}]
+      lappend brackets [expr {$value eq "undecided" ? {} : [list $low $value]}]
+    }
+    dict set group bench_jobs [list [list $point $centers $brackets]]
+    dict set group testbenches [lmap testbench [dict get $group testbenches] {ancor::settle::held $testbench $hold}]
+    lappend held_groups $group
+  }
+  set second [probe_run $corner_name $corner $held_groups [file join $folder held] $jobs]
+
+  set records {}
+  foreach group $groups {
+    set id [dict get $group id]
+    foreach testbench [dict get $group testbenches] a [dict get $first $id] b [dict get $second $id] {
+      lappend records [list $id [dict get $testbench state] [lindex $a 0] [lindex $b 0]]
+    }
+  }
+  return $records
+}
+
+# Sessions of the probe: id -> {value low} of each side state's search, the passing and
+# failing ends of its last bracket
+proc ancor::bench::probe_run {corner_name corner groups folder jobs} {
+  set folders {}
+  set index 0
+  foreach group $groups {
+    set session_folder [file join $folder p$index]
+    ancor::session::create "$corner_name probe [dict get $group id]" $session_folder $corner [list $group]
+    lappend folders [file normalize $session_folder]
+    incr index
+  }
+  set found {}
+  foreach group $groups state [ancor::session::run_all $folders $jobs] {
+    set id [dict get $group id]
+    set result [dict get $state groups $id]
+    set key [ancor::grid::key {*}[lindex [dict get $group bench_jobs] 0 0]]
+    set values {}
+    for {set index 0} {$index < [llength [dict get $group testbenches]]} {incr index} {
+      if {[dict exists $result found $index $key]} {
+        lappend values [lrange [dict get $result found $index $key] 0 1]
+      } else {
+        lappend values undecided
+      }
+    }
+    dict set found $id $values
+  }
+  return $found
+}
+
+# How far the second start moved each search: {worst misses undecided}, worst as
+# {moved_ps id state}, misses the records that moved by LIMIT_PS or more
+proc ancor::bench::settle_moves {records limit_ps} {
+  set worst {}
+  set misses {}
+  set undecided 0
+  foreach record $records {
+    if {[llength $record] != 4} {
+      error "ancor: garbled probe record '$record'"
+    }
+    lassign $record id state first second
+    if {$first eq "undecided" || $second eq "undecided"} {
+      incr undecided
+      continue
+    }
+    if {![string is double -strict $first] || ![string is double -strict $second]} {
+      error "ancor: garbled probe record '$record'"
+    }
+    set moved [expr {($second - $first) * 1e12}]
+    if {$worst eq "" || abs($moved) > abs([lindex $worst 0])} {
+      set worst [list $moved $id $state]
+    }
+    if {abs($moved) >= $limit_ps} {
+      lappend misses $record
+    }
+  }
+  return [list $worst $misses $undecided]
 }

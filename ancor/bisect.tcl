@@ -39,7 +39,7 @@ proc ancor::bisect::trial_extent {testbench info} {
       set post [expr {max($post, $offset + $clock_half + $settle)}]
     }
   }
-  return [list $pre $post]
+  return [list [expr {$pre + [ancor::settle::hold_of $testbench]}] $post]
 }
 
 # Pass or fail of one trial and its continuous figure, positive on the failing side:
@@ -286,13 +286,16 @@ proc ancor::bisect::trial_counts {group} {
             worst $worst]
 }
 
-# This file's text, for the cache keys of constraint tables
+# The search and settling code, for the cache keys of constraint tables
 proc ancor::bisect::source_text {} {
   variable source_text
   if {![info exists source_text]} {
-    set channel [open [file join $ancor::home ancor bisect.tcl]]
-    set source_text [read $channel]
-    close $channel
+    set source_text {}
+    foreach part {bisect settle} {
+      set channel [open [file join $ancor::home ancor $part.tcl]]
+      append source_text [read $channel]
+      close $channel
+    }
   }
   return $source_text
 }

@@ -197,6 +197,9 @@ proc ancor::prepare_groups {cell corner} {
     dict set group axes $axes
     dict set group variables $variables
     dict set group subcircuit $subcircuit
+    dict set group testbenches [lmap testbench [dict get $group testbenches] {
+      ancor::settle::from_operating_point $testbench
+    }]
     dict set group key [ancor::cache_key $group $corner]
     lappend prepared $group
   }
@@ -217,7 +220,7 @@ proc ancor::cache_key {group corner} {
     lappend lanes $testbench
     incr index
   }
-  lappend lanes [ancor::deck::text pass] [ancor::deck::text circuit]
+  lappend lanes [ancor::deck::text pass] [ancor::deck::text circuit] [ancor::deck::text settle]
   set text [list \
     cell [dict get $group cell] arc [dict get $group name] tables [dict get $group tables] \
     axes [dict get $group axes] lanes $lanes subcircuit [dict get $group subcircuit] \
@@ -225,6 +228,7 @@ proc ancor::cache_key {group corner} {
     process [dict get $corner process] temp [dict get $corner temp] vdd [dict get $corner vdd] \
     options $ancor::session::options max_step $ancor::session::max_step \
     bound $ancor::session::bound levels [list $ancor::grid::levels $ancor::grid::single_axis_levels] \
+    checks [list [ancor::grid::check_fractions 1] [ancor::grid::check_fractions 2]] \
     timing [list $ancor::session::short_phase $ancor::session::edge_offset \
               $ancor::session::settle_base $ancor::session::settle_per_farad \
               $ancor::arcs::fixed_slew] \

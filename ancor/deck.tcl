@@ -87,10 +87,10 @@ proc ancor::deck::lines {text} {
 # ancor::deck: one point of one arc as a standalone deck
 
 ancor::define_cmd_args "ancor::deck" {corner cell arc [-slews slews] [-load load] [-state state]\
-                                        [-offset offset] [-out folder]}
+                                        [-offset offset] [-hold time] [-out folder]}
 
 proc ancor::deck {args} {
-  ancor::parse_key_args "ancor::deck" args keys {-slews -load -state -offset -out} flags {}
+  ancor::parse_key_args "ancor::deck" args keys {-slews -load -state -offset -hold -out} flags {}
   if {[llength $args] != 3} {
     error "ancor::deck: a corner, a cell and an arc are needed"
   }
@@ -107,13 +107,24 @@ proc ancor::deck {args} {
   }
   set group [lindex $groups $index]
   set testbench [deck::side_state $group [expr {[info exists keys(-state)] ? $keys(-state) : ""}]]
+  # -hold runs the edges that set the state and holds it, instead of the operating point
+  if {[info exists keys(-hold)]} {
+    if {[dict get $group kind] ne "constraint"} {
+      error "ancor::deck: $cell $arc is no constraint; -hold does not apply"
+    }
+    set testbench [ancor::settle::held $testbench [expr {[deck::number -hold $keys(-hold)] * 1e-9}]]
+  }
   dict set group testbenches [list $testbench]
   set point [deck::point $group [array get keys]]
   set folder [expr {[info exists keys(-out)] ? $keys(-out)
                     : [file join build deck $corner_name $cell $arc]}]
+  file mkdir $folder
 
   # one lane, one point: a delay run, or a reference trial and one at the offset
   lassign [ancor::session::new_state "deck" $folder $corner [list $group] ""] state lanes subcircuits
+  if {[dict get $state groups [dict get $group id] status] eq "failed"} {
+    error "ancor::deck: [dict get $state groups [dict get $group id] reason]"
+  }
   set lane [lindex [dict keys [dict get $state lanes]] 0]
   if {[dict get $group kind] eq "delay"} {
     dict set state assigned $lane [list $point]

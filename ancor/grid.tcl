@@ -1,4 +1,4 @@
-# Index grids: interpolation and refinement by one-third check points
+# Index grids: interpolation and refinement by check points
 
 namespace eval ancor::grid {
   variable levels 4
@@ -58,10 +58,21 @@ proc ancor::grid::interpolate {axes values point} {
                 + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }
 
-proc ancor::grid::third_points {axis} {
+# Where an interval is checked: a third of the way along, and in a 1-D table at a
+# quarter, a half and three quarters, because one point at a third missed the knee of
+# dfrtp_1's CLK low pulse
+proc ancor::grid::check_fractions {dimensions} {
+  return [expr {$dimensions == 1 ? {0.25 0.5 0.75} : [list [expr {1 / 3.0}]]}]
+}
+
+proc ancor::grid::interval_checks {low high fractions} {
+  return [lmap fraction $fractions {expr {$low + $fraction * ($high - $low)}}]
+}
+
+proc ancor::grid::check_points {axis fractions} {
   set points {}
   foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
-    lappend points [expr {$low + ($high - $low) / 3.0}]
+    lappend points {*}[interval_checks $low $high $fractions]
   }
   return $points
 }
@@ -122,7 +133,8 @@ proc ancor::grid::new_plan {axes bound} {
     set checks [lmap axis $axes {list}]
     set count 0
   } else {
-    set checks [lmap axis $axes {third_points $axis}]
+    set fractions [check_fractions [llength $axes]]
+    set checks [lmap axis $axes {check_points $axis $fractions}]
     set count [expr {[llength $axes] == 1 ? $single_axis_levels : $levels}]
   }
   return [dict create axes $axes checks $checks level 1 levels $count bound $bound\
@@ -236,6 +248,7 @@ proc ancor::grid::refine {plan results quantities} {
   }
   set new_axes {}
   set new_checks {}
+  set fractions [check_fractions $dimensions]
   for {set axis 0} {$axis < $dimensions} {incr axis} {
     set old [lindex $axes $axis]
     set added [lindex $promoted $axis]
@@ -244,7 +257,7 @@ proc ancor::grid::refine {plan results quantities} {
     foreach low [lrange $grid 0 end-1] high [lrange $grid 1 end] {
       foreach value $added {
         if {abs($value - $low) < 1e-15 || abs($value - $high) < 1e-15} {
-          lappend next [expr {$low + ($high - $low) / 3.0}]
+          lappend next {*}[interval_checks $low $high $fractions]
           break
         }
       }

@@ -612,8 +612,16 @@ proc ancor::session::start_jobs {groupVar} {
     if {![dict get $group started]} {
       for {set index 0} {$index < $count} {incr index} {
         foreach job [dict get $group bench_jobs] {
-          lassign $job point center
-          dict set group jobs $index [ancor::grid::key {*}$point] [ancor::bisect::job $point $center]
+          # one center for every side state or one each, and maybe a first bracket each
+          lassign $job point centers brackets
+          set center [lindex $centers [expr {[llength $centers] > 1 ? $index : 0}]]
+          set search [ancor::bisect::job $point $center]
+          set bracket [lindex $brackets $index]
+          if {[llength $bracket] == 2} {
+            dict set search low [list [lindex $bracket 0] {} {}]
+            dict set search high [list [lindex $bracket 1] {} {}]
+          }
+          dict set group jobs $index [ancor::grid::key {*}$point] $search
         }
       }
       dict set group started 1
@@ -1082,6 +1090,7 @@ proc ancor::session::new_state {name folder corner groups max_step} {
                max_step $max_step pass 1 runs 0 run_count 0 lane_runs 0 busy_lane_runs 0\
                groups {} lanes {} assigned {} trials {} finished 0]
   set lanes {}
+  set settling {}
   set subcircuits {}
   set lane_index 1
   foreach group $groups {
@@ -1116,8 +1125,22 @@ proc ancor::session::new_state {name folder corner groups max_step} {
       set lane [lane_name $lane_index]
       dict set state lanes $lane [list $group_id $testbench_index]
       lappend lanes [lane_netlist $lane $group $testbench $corner [dict get $group subcircuit]]
+      if {[dict exists $testbench history]} {
+        lappend settling [list $lane $group $testbench]
+      }
       incr testbench_index
       incr lane_index
+    }
+  }
+  # a session whose state could not be settled runs nothing and fails its tables
+  if {[llength $settling]} {
+    if {[catch {ancor::settle::nodesets $folder $corner $settling} lines]} {
+      set names [lmap item $settling {lindex $item 0}]
+      dict for {group_id group} [dict get $state groups] {
+        fail_group state $group_id "lanes [join $names {, }]: [regsub {^ancor: } $lines {}]"
+      }
+    } else {
+      lappend lanes {*}$lines
     }
   }
   dict set state idle_point {0.01 0.0005}

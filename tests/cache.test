@@ -87,7 +87,8 @@ test cache-netlist-change {a change in one cell's netlist re-runs only that cell
     return $text
   }
   lassign [run_cached $folder] written left_out
-  list $written [regexp -all -line {^sky130_fd_sc_hd__dfrtp_1/\S+: ngspice ended} $left_out] \
+  # the delay session crashes, and every constraint session already in its settling run
+  list $written [regexp -all -line {^sky130_fd_sc_hd__dfrtp_1/\S+: (ngspice ended|lanes [^:]*: the settling run)} $left_out] \
     [regexp {dlclkp_2} $left_out]
 } -cleanup {
   rename ancor::netlist::cell {}

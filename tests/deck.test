@@ -98,6 +98,6 @@ test deck-garbled-load {a load that is no number fails} -body {
 
 test deck-help {help ancor::deck lists its options} -body {
   set ::sta::cmd_args(ancor::deck)
-} -result {corner cell arc [-slews slews] [-load load] [-state state] [-offset offset] [-out folder]}
+} -result {corner cell arc [-slews slews] [-load load] [-state state] [-offset offset] [-hold time] [-out folder]}
 
 cleanupTests

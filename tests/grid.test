@@ -77,15 +77,44 @@ test refine-kink-promoted {a check point that misses becomes an index point, its
 test refine-just-past-half-bound {a miss of 0.51 of the allowance promotes, 0.49 does not} -body {
   set outcome {}
   foreach size {0.51 0.49} {
-    # f(0) = f(3) = 100 and f(1) off the line by size times the 5 % allowance of f(1)
+    # f = 100 on the index and check points but f(1.5), off the line by size times the
+    # 5 % allowance of f(1.5)
     set plan [ancor::grid::new_plan {{0.0 3.0}} {0.05 1e-3}]
     set value [expr {100.0 / (1 - $size * 0.05)}]
-    set results [dict create [ancor::grid::key 0.0] {value 100.0} [ancor::grid::key 3.0] {value 100.0} \
-                   [ancor::grid::key 1.0] [list value $value]]
+    set results [dict create [ancor::grid::key 1.5] [list value $value]]
+    foreach x {0.0 0.75 2.25 3.0} {
+      dict set results [ancor::grid::key $x] {value 100.0}
+    }
     lappend outcome [dict get [ancor::grid::refine $plan $results value] state]
   }
   set outcome
 } -result {open done}
+
+test checks-one-axis {a 1-D table is checked at a quarter, a half and three quarters of each interval} -body {
+  dict get [ancor::grid::new_plan {{0.0 1.0 3.0}} {0 5e-12}] checks
+} -result {{0.25 0.5 0.75 1.5 2.0 2.5}}
+
+test checks-two-axes {a 2-D table is checked a third of the way along each interval} -body {
+  lmap axis [dict get [ancor::grid::new_plan {{0.0 3.0} {0.0 6.0}} {0 5e-12}] checks] {
+    lmap x $axis {format %.4g $x}
+  }
+} -result {1 2}
+
+# A 1-D table flat at 100 ps with a bend of 4 ps peaking half way along its interval:
+# a check point at a third would see it flat
+proc bend {x} {
+  return [expr {100e-12 + max(0.0, 4e-12 - 40e-12 * abs($x - 1.5))}]
+}
+
+test checks-catch-bend {the half-way check catches a bend that lies clear of the third point} -body {
+  set plan [ancor::grid::new_plan {{0.0 3.0}} {0 5e-12}]
+  set results {}
+  foreach x {0.0 0.75 1.5 2.25 3.0} {
+    dict set results [ancor::grid::key $x] [list value [bend $x]]
+  }
+  set plan [ancor::grid::refine $plan $results value]
+  list [format %.3g [expr {[bend 1.0] * 1e12}]] [dict get $plan axes] [dict get $plan checks]
+} -result {100 {{0.0 1.5 3.0}} {{0.375 0.75 1.125 1.875 2.25 2.625}}}
 
 test refine-missing-value {a missing simulated value fails} -body {
   set plan [ancor::grid::new_plan {{0.0 3.0}} {0.05 1e-3}]

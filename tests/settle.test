@@ -1,0 +1,213 @@
+package require tcltest
+namespace import -force tcltest::*
+
+proc group_of {cell name} {
+  foreach group [ancor::prepare_groups $cell [ancor::corner_info hot_low]] {
+    if {[dict get $group name] eq $name} {
+      return $group
+    }
+  }
+  error "no group $name of $cell"
+}
+
+# made-up testbench: Q set high by a clock pulse, then D falls, and the trial
+proc made_testbench {} {
+  return [ancor::arcs::trial_testbench "RESET_B=1" {CLK 0 D 1 RESET_B 0}\
+            {{release short {{RESET_B 1 fixed}}} {rise0 settle {{CLK 1 fixed}}} {fall0 short {{CLK 0 fixed}}}
+             {d_fall short {{D 0 fixed}}}}\
+            {after {CLK rise} {D rise}} {capture Q fall CLK rise}]
+}
+
+# Settled testbenches
+
+test levels-after-history {the levels before the trial are those that the last edges left} -body {
+  ancor::settle::levels [made_testbench]
+} -result {CLK 0 D 0 RESET_B 1}
+
+test operating-point-form {a trial starts at its settled levels with no edge before it, its history kept} -body {
+  set settled [ancor::settle::from_operating_point [made_testbench]]
+  list [dict get $settled initial] [lmap phase [dict get $settled phases] {lindex $phase 1}]\
+    [dict get $settled history initial] [llength [dict get $settled history phases]]
+} -result {{CLK 0 D 0 RESET_B 1} {none none none none trial} {CLK 0 D 1 RESET_B 0} 4}
+
+test operating-point-delay {a delay testbench has no trial and is left as it is} -body {
+  set group [lindex [ancor::arcs::groups sky130_fd_sc_hd__dfrtp_1] 0]
+  set testbench [lindex [dict get $group testbenches] 0]
+  expr {[ancor::settle::from_operating_point $testbench] eq $testbench}
+} -result 1
+
+test held-form {the held form runs the history again and holds the state before the trial} -body {
+  set held [ancor::settle::held [ancor::settle::from_operating_point [made_testbench]] 100e-9]
+  list [dict get $held initial] [lmap phase [dict get $held phases] {lindex $phase 0}] [dict get $held hold]
+} -result {{CLK 0 D 1 RESET_B 0} {release rise0 fall0 d_fall trial} 100e-9}
+
+test held-without-history {a testbench with no history cannot be held} -body {
+  ancor::settle::held [made_testbench] 100e-9
+} -returnCodes error -result {ancor: the testbench of RESET_B=1 has no history to hold}
+
+test held-garbled {a hold that is no time fails} -body {
+  ancor::settle::held [ancor::settle::from_operating_point [made_testbench]] 100ns
+} -returnCodes error -result {ancor: hold '100ns' is not a time}
+
+test hold-delays-trial {a hold moves the trial's edges later by the hold and no more} -body {
+  set testbench [ancor::settle::from_operating_point [made_testbench]]
+  set info {related 0.1e-9 constrained 0.1e-9 offset 50e-12 load 0.5e-15}
+  lassign [ancor::bisect::trial_extent $testbench $info] pre post
+  lassign [ancor::bisect::trial_extent [ancor::settle::held $testbench 20e-9] $info] held_pre held_post
+  list [format %.4g [expr {($held_pre - $pre) * 1e9}]] [expr {$held_post == $post}]
+} -result {20 1}
+
+# Nodes of a cell
+
+test inner-nodes {inner nodes are read through continuations, comments and parameters, ports and ground left out} -body {
+  ancor::settle::inner_nodes ".subckt cell A Y VPWR VGND\n* comment x1 a\nX1 A n#1 VPWR VPWR pfet w=1\n+ l=0.15\nR1 n#1 N2 1k\nC1 N2 0 1f\nX2 VGND n2 Y VGND\n+ nfet w=1 l=0.15\n.ends"
+} -result {n#1 n2}
+
+test inner-nodes-unknown {a device that the reader does not know fails with its name} -body {
+  ancor::settle::inner_nodes ".subckt cell A Y\nZ1 A n1 Y zmodel\n.ends"
+} -returnCodes error -result {ancor: unknown device 'Z1' in the subcircuit of cell}
+
+test settling-crash {a settling run that crashes fails the session's table with its lanes named} -setup {
+  set folder [file join [pwd] build test-settle-crash]
+  file delete -force $folder
+  file mkdir $folder
+  set saved $ancor::session::ngspice
+  set stand_in [file join $folder fake-ngspice]
+  ancor::session::write_file $stand_in "#!/bin/sh\nexit 3\n"
+  file attributes $stand_in -permissions 0755
+  set ancor::session::ngspice $stand_in
+} -body {
+  set group [group_of sky130_fd_sc_hd__dfrtp_1 pulse_clock_high]
+  lassign [ancor::session::new_state crash $folder [ancor::corner_info hot_low] [list $group] ""] state
+  set result [dict get $state groups [dict get $group id]]
+  list [dict get $result status] [string match "lanes l1, l2: the settling run in * failed: *" [dict get $result reason]]\
+    [dict get $state runs]
+} -cleanup {
+  set ancor::session::ngspice $saved
+} -result {failed 1 0}
+
+test deck-hold-delay {-hold on a delay arc fails} -body {
+  ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 clock_to_q -hold 100
+} -returnCodes error -result {ancor::deck: sky130_fd_sc_hd__dfrtp_1 clock_to_q is no constraint; -hold does not apply}
+
+# Settling run's readings
+
+proc readings {text} {
+  set path [file join [pwd] build test-settle settled.txt]
+  file mkdir [file dirname $path]
+  ancor::session::write_file $path $text
+  return $path
+}
+
+test read-values {every node asked for gets its value} -body {
+  ancor::settle::read_values [readings "S l1_q 1.62\nS xl1.a_1# 0.33\n"] {l1_q xl1.a_1#}
+} -result {l1_q 1.62 xl1.a_1# 0.33}
+
+test read-missing-node {a node with no reading fails with the node named} -body {
+  ancor::settle::read_values [readings "S l1_q 1.62\n"] {l1_q xl1.a_1#}
+} -returnCodes error -match glob -result {ancor: settling run * has no voltage of node xl1.a_1#}
+
+test read-garbled {a reading that is no number fails with its line} -body {
+  ancor::settle::read_values [readings "S l1_q 1.62\nS xl1.a_1# \$&s1\n"] {l1_q xl1.a_1#}
+} -returnCodes error -match glob -result {ancor: garbled settling line 2 of *: 'S xl1.a_1# $&s1'}
+
+test read-no-file {a settling run that wrote nothing fails} -body {
+  ancor::settle::read_values [file join [pwd] build test-settle none.txt] {l1_q}
+} -returnCodes error -match glob -result {ancor: settling run wrote no *none.txt}
+
+test nodeset-lines {the readings become nodesets, with the initial solution's printout off} -body {
+  ancor::settle::nodeset_lines {l1_q xl1.a_1#} {l1_q 1.62 xl1.a_1# 0.33}
+} -result {{.options noinit} {.nodeset v(l1_q)=1.62} {.nodeset v(xl1.a_1#)=0.33}}
+
+# Probe figures
+
+test probe-point {the probe point is the middle of each axis on a log scale} -body {
+  ancor::bench::probe_point {{0.01 0.1 1} {0.04 0.16}}
+} -result {0.1 0.08}
+
+test probe-bracket-start {the probe's second search starts from the first one's last bracket, each side state its own} -body {
+  set group [group_of sky130_fd_sc_hd__sdfxtp_1 setup_rise_sce]
+  dict set group bench_jobs [list [list {0.1 0.1} {100e-12 200e-12} {{99.6e-12 100e-12} {199.7e-12 200e-12}}]]
+  lassign [ancor::session::new_state probe [file join [pwd] build test-probe-bracket]\
+             [ancor::corner_info hot_low] [list $group] ""] state
+  lmap lane {l1 l2} {
+    lmap trial [dict get $state trials $lane] {
+      expr {[dict get $trial step] eq "reference" ? [continue] : [format %.4g [expr {[dict get $trial offset] * 1e12}]]}
+    }
+  }
+} -result {{99.6 100} {199.7 200}}
+
+test compare-limit {a move of 0.49 ps passes and one of 0.51 ps does not} -body {
+  lassign [ancor::bench::settle_moves {{a s 100e-12 100.49e-12} {b s 100e-12 99.49e-12}} 0.5] worst misses
+  list [format %.2f [lindex $worst 0]] [lmap record $misses {lindex $record 0}]
+} -result {-0.51 b}
+
+test compare-both-orders {the worst move is found whichever record comes first} -body {
+  set small {a s 100e-12 100.2e-12}
+  set large {b s 100e-12 98.9e-12}
+  list [lrange [lindex [ancor::bench::settle_moves [list $small $large] 0.5] 0] 1 2]\
+    [lrange [lindex [ancor::bench::settle_moves [list $large $small] 0.5] 0] 1 2]
+} -result {{b s} {b s}}
+
+test compare-undecided {an undecided search is counted and moves nothing} -body {
+  lassign [ancor::bench::settle_moves {{a s undecided 100e-12} {b s 100e-12 100.1e-12}} 0.5] worst misses undecided
+  list [lindex $worst 1] $undecided
+} -result {b 1}
+
+test compare-garbled {a record whose value is no number fails} -body {
+  ancor::bench::settle_moves {{a s 100e-12 100ps}} 0.5
+} -returnCodes error -result {ancor: garbled probe record 'a s 100e-12 100ps'}
+
+test compare-short {a record with a field missing fails} -body {
+  ancor::bench::settle_moves {{a s 100e-12}} 0.5
+} -returnCodes error -result {ancor: garbled probe record 'a s 100e-12'}
+
+# The sign-off draw's point: dlclkp_2's GATE setup fall at hot_low, CLK 282.2 ps and
+# GATE 173.3 ps. From the operating point GCLK still pulses fully 105.7 ps ahead of CLK
+# and stays low at 108 ps.
+
+proc gate_trial {offset args} {
+  set folder [file join [pwd] build test-settle-deck $offset[join $args ""]]
+  ancor::deck hot_low sky130_fd_sc_hd__dlclkp_2 setup_fall -slews {0.2822 0.1733} -offset $offset\
+    -out $folder {*}$args
+  set here [pwd]
+  cd $folder
+  catch {exec ngspice -b deck.cir > deck.log 2>@1}
+  cd $here
+  set channel [open [file join $folder results.txt]]
+  set lines [split [string trim [read $channel]] \n]
+  close $channel
+  regexp {figure=(\S+)} [lindex $lines 1] -> figure
+  return [format %.2f $figure]
+}
+
+test sign-off-point {from the operating point the gate fails at 105.7 ps and holds at 108 ps} -body {
+  list [gate_trial 0.1057] [gate_trial 0.108]
+} -match regexp -result {^1\.62 0\.0[0-9]$}
+
+test sign-off-point-nodeset {the deck starts from the operating point guided by the settling run} -body {
+  set channel [open [file join [pwd] build test-settle-deck 0.108 deck.cir]]
+  set text [read $channel]
+  close $channel
+  list [regexp {vl1gate l1_gate 0 pwl\(0 1.62 1 1.62\)} $text] [regexp {\.nodeset v\(xl1\.a_381_369#\)=} $text]
+} -result {1 1}
+
+test sign-off-point-history {the trial 1.3 ns after GATE rises, as it was run before, passes at 100.6 ps} -body {
+  gate_trial 0.1006 -hold 0
+} -match regexp -result {^0\.0[0-9]$}
+
+# The library as delivered at the sign-off draw's point: a listed miss until
+# liberty/hot_low holds the table from settled trials
+test delivered-gate-setup {the delivered GATE setup fall at (0.2822, 0.1733) ns lies above 105.7 ps} -body {
+  set path [file join $ancor::home liberty hot_low sky130_fd_sc_hd__dlclkp_2.lib]
+  set found {}
+  foreach table [ancor::bench::tables $path sky130_fd_sc_hd__dlclkp_2] {
+    if {[dict get $table pin] eq "GATE" && [dict get $table timing_type] eq "setup_rising"
+        && [dict get $table table] eq "fall_constraint"} {
+      set found [ancor::grid::interpolate [dict get $table axes] [dict get $table values] {0.2822 0.1733}]
+    }
+  }
+  expr {$found ne "" && $found > 0.1057}
+} -result 1
+
+cleanupTests

@@ -2,7 +2,7 @@
 
 ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit does not ship, for delay-calculator work. It is a Tcl package that runs inside OpenSTA's `sta` shell. It writes testbenches from the cell netlists of the kit, runs them in ngspice 45 batch sessions that load the models once, with every sweep inside the ngspice control loop and every constraint search planned between its passes, and writes one Liberty file per cell and corner, which `make` merges into a corner library.
 
-Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound. Setup, hold, recovery, removal and pulse-width tables come from a bracketing search (false position with the Illinois rule) on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
+Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound. Setup, hold, recovery, removal and pulse-width tables come from a bracketing search (false position with the Illinois rule) on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Every trial starts from the DC operating point of its side state, because some internal nodes settle over microseconds after the edges that set the state (`doc/testbenches.md`). Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
 
 Every testbench is a SPICE deck template under `decks/`, which the session fills by name. `doc/testbenches.md` gives each cell's arcs, side states, edge order, thresholds and trial criteria, and the search constants. `doc/design_review.rst` keeps the review of the plan.
 
@@ -34,7 +34,7 @@ One point of any arc can be written as a standalone deck from the same templates
 ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 setup_rise -slews {0.5 0.5} -offset 0.09 -out pt
 ```
 
-writes `pt/deck.cir` and its `.spiceinit`. `cd pt && ngspice -b deck.cir` runs the reference trial and the trial with D rising 90 ps before CLK, and appends one result line each to `pt/results.txt`. The trial passes when its `figure` (CLK to Q) is at most 1.1 times the reference's and its `final` level is Q's new one. A delay arc takes one slew and `-load` (pF), a constraint takes one slew per axis and `-offset` (ns), and `-state` picks a side state.
+writes `pt/deck.cir` and its `.spiceinit`. `cd pt && ngspice -b deck.cir` runs the reference trial and the trial with D rising 90 ps before CLK, and appends one result line each to `pt/results.txt`. The trial passes when its `figure` (CLK to Q) is at most 1.1 times the reference's and its `final` level is Q's new one. A delay arc takes one slew and `-load` (pF), a constraint takes one slew per axis and `-offset` (ns), and `-state` picks a side state. A constraint deck starts from the operating point of its side state, which a settling run beside it (`pt/settle/`) guides with a `.nodeset` on every node of the cell. `-hold T` instead runs the edges that set the state and holds it T ns before the trial.
 
 Clock nets are reduced with `ancor::reduce`, which reads a net's RC tree from SPEF, scales each resistor to the corner's temperature by its layer's `tc1` and `tc2`, takes each sink's pin capacitance from the corner's Liberty and gives every sink its Elmore delay and a two-pole response:
 
@@ -71,6 +71,8 @@ make check
 It runs the unit tests, characterises the CI sample afresh at both corners, runs `signoff run signoff/ancor.toml` whole, checks that no accuracy gate stands on `signoff/pending`, prints that list and each step's wall time, and ends with a line `N passed, N failed`. A unit test that fails and is listed in `tests/misses` is reported as a known miss and does not fail the run.
 
 The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It searches every constraint table of the library afresh at four slew pairs drawn with a fixed seed, clear of every index and check point, and prints the worst error of each kind against the table's interpolation and the count of points that did not converge. `[[spec]]` rows hold the worst to 5 ps and the count to 0.
+
+The settling probe (`bin/ancor tools/settle.tcl CORNER HOLD_NS JOBS CELL...`) searches one point of every constraint table of the named cells twice: from the operating point, and with the side state held HOLD_NS after the edges that set it. It prints how far each side state's constraint moved and the worst move. It is run by hand and its figures are in the constraints report.
 
 The full libraries (`make lib` and `make lib-reference`) are signed off with `signoff run signoff/ancor-full.toml`, which judges all six cells and adds the constraint bench of the four cells that the sample leaves out. Both configurations take the corners and the first two cells' bench from `signoff/ancor.common.toml`. The report of the full run is committed under `doc/reports/`.
 

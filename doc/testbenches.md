@@ -14,6 +14,7 @@ A session holds one circuit with one lane per testbench. A lane has its own supp
 | `stimulus.cir` | `delay`, `phase`, `edge`, `points`, `pin` | a delay lane's point, and the input edges of every lane |
 | `delay_measures.cir` | `delay`, `slew`, `charge`, `result`, `field` | a delay lane's `meas` lines and its result line |
 | `constraint_trial.cir` | `step`, `clock`, `before`, `after`, `pulse`, the `*_points`, `capture`, `stand_high`, `stand_low`, `result` | a constraint lane's offset, its trial edges, the measures that judge it and its result line |
+| `settle.cir` | `control`, `pin`, `node` | the settling run of a constraint session: each lane's edges before its trial, then every node of its cell read at the end |
 | `receiver.cir` | `deck`, `run`, `measure` | a clock pin's receiver charge: an ideal ramp up and down at each slew, and the charge to each tenth of the delay threshold |
 | `wire_bench.cir` | `deck`, `resistor`, `capacitor`, `run`, `measure` | the wire bench: a scaled full tree with a flop at each sink, an ideal ramp at the driver pin, each sink timed from the driver pin |
 | `chain_bench.cir` | `deck`, `run`, `measure` | the chain bench: the clock gate's transistors, GATE held high, drive the tree; CLK rises, or rises and falls, and the driver pin and each sink are timed from CLK |
@@ -118,6 +119,16 @@ The worst side state is written: the largest delay, slew and constraint of all s
 
 A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
 
+### Settled start
+
+Every trial starts from the DC operating point of its side state. The edges that the tables below list before the trial set the state once, in a settling run of its own. The trial's runs then start with every input at its level before the trial and with no edge ahead of the trial's own, and ngspice finds each run's operating point with a `.nodeset` on every node of the cell at the voltage that the settling run read. A nodeset is released once it has guided the solution, so a flop's stored level comes from the history while any node that would settle only slowly takes its DC value.
+
+We start from the operating point because a held state settles far too slowly to wait for. In dlclkp_2 at hot_low, GATE rising with CLK low leaves node `a_381_369#` between the GATE pull-up (now off) and a pass device that it reaches through subthreshold current only. The node reads 0.58 V 2 ns after the edge, 0.39 V after 100 ns, 0.33 V after 3 us, and 0.33 V at the operating point (one-off transient of the settling deck). When GATE falls again the pull-up must first charge it back, so the setup of GATE falling depends on how long GATE was high. At CLK 282.2 ps and GATE 173.3 ps, the trial that started 1.3 ns after GATE rose passed at 100.6 ps, where the kit's netlist still fails from the operating point at 105.7 ps and holds at 108 ps (`tests/settle.test`). Holding the side state instead would need microseconds, and at the 10 ps step limit a hold of 100 ns already adds about 1.2 s to a run whose trial takes under 0.1 s (one-off decks of this point), where the operating point costs nothing. If the operating point came out in the wrong stored state, the output would never switch (capture) or would stand at the wrong level (stand) at every offset, so the search could not bracket and the table would be left out, never written wrong.
+
+`ancor::deck ... -hold T` runs one point the other way, with the history edges in the run and the side state held T ns before the trial, and the settling probe (`bin/ancor tools/settle.tcl CORNER HOLD JOBS CELL...`) searches one point of every constraint table both ways.
+
+### Search
+
 The search of a point runs in the planner, one or two trials a pass, and the trials of all points of a table share each pass. A search takes these steps:
 
 1. `low_end` and `high_end`: a first bracket of 10 ps each side of the prediction. A check point is predicted by interpolating the found ends of its interval, and it waits for them. Any other point takes the nearest found point, and the first point of a table takes a fixed seed.
@@ -139,6 +150,7 @@ The `reference` trial is run once for each side state and slew of the pin that t
 | trials a point, at most | 40 |
 | constraint lane load | 0.5 fF |
 | refinement levels | 4 for a 2-D table, 8 for a 1-D table |
+| check points of an interval | a third of the way along in a 2-D table; a quarter, a half and three quarters in a 1-D table |
 
 ## One point by hand
 
