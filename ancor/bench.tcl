@@ -110,6 +110,19 @@ proc ancor::bench::draw {axes count seed} {
   return $points
 }
 
+# One session a table, its points as given; returns their final states
+proc ancor::bench::sessions {corner_name corner groups label folder jobs} {
+  set folders {}
+  set index 0
+  foreach group $groups {
+    set session_folder [file join $folder s$index]
+    ancor::session::create "$corner_name $label [dict get $group id]" $session_folder $corner [list $group]
+    lappend folders [file normalize $session_folder]
+    incr index
+  }
+  return [ancor::session::run_all $folders $jobs]
+}
+
 # Worst error (ps) of each arc kind, and the count of undecided points.
 # errors: list of {kind error_ps} or {kind undecided}
 proc ancor::bench::summarise {errors} {
@@ -187,17 +200,8 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
     lappend groups $match
   }
 
-  # one session a table, the points as given
-  set folders {}
-  set index 0
-  foreach group $groups {
-    set session_folder [file join $folder b$index]
-    ancor::session::create "$corner_name bench [dict get $group id]" $session_folder $corner [list $group]
-    lappend folders [file normalize $session_folder]
-    incr index
-  }
   set errors {}
-  set states [ancor::session::run_all $folders $jobs]
+  set states [sessions $corner_name $corner $groups bench $folder $jobs]
   foreach group $groups state $states {
     set kind [dict get $kinds [dict get $group timing_type]]
     set result [dict get $state groups [dict get $group id]]
@@ -287,16 +291,8 @@ proc ancor::bench::settle_probe {corner_name patterns hold folder jobs} {
 # Sessions of the probe: id -> {value low} of each side state's search, the passing and
 # failing ends of its last bracket
 proc ancor::bench::probe_run {corner_name corner groups folder jobs} {
-  set folders {}
-  set index 0
-  foreach group $groups {
-    set session_folder [file join $folder p$index]
-    ancor::session::create "$corner_name probe [dict get $group id]" $session_folder $corner [list $group]
-    lappend folders [file normalize $session_folder]
-    incr index
-  }
   set found {}
-  foreach group $groups state [ancor::session::run_all $folders $jobs] {
+  foreach group $groups state [sessions $corner_name $corner $groups probe $folder $jobs] {
     set id [dict get $group id]
     set result [dict get $state groups $id]
     set key [ancor::grid::key {*}[lindex [dict get $group bench_jobs] 0 0]]

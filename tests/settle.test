@@ -196,6 +196,33 @@ test sign-off-point-history {the trial 1.3 ns after GATE rises, as it was run be
   gate_trial 0.1006 -hold 0
 } -match regexp -result {^0\.0[0-9]$}
 
+# dfrtp_1's D setup fall at hot_low and slews of 0.1225 ns: the settling probe found
+# 108.44 ps from the operating point and 111.98 ps with D held high 100 ns after Q was
+# set, so the flop's setup still depends on how long its state was held
+proc flop_trial {offset args} {
+  set folder [file join [pwd] build test-settle-flop $offset[join $args ""]]
+  ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 setup_fall -slews {0.1225 0.1225} -offset $offset\
+    -out $folder {*}$args
+  set here [pwd]
+  cd $folder
+  catch {exec ngspice -b deck.cir > deck.log 2>@1}
+  cd $here
+  set channel [open [file join $folder results.txt]]
+  set lines [split [string trim [read $channel]] \n]
+  close $channel
+  set values {}
+  foreach line $lines {
+    regexp {figure=(\S+) final=(\S+)} $line -> figure final
+    lappend values $figure $final
+  }
+  lassign $values reference - figure final
+  return [lindex [ancor::bisect::outcome {capture Q fall CLK rise} 1.62 $reference $figure $final] 0]
+}
+
+test flop-hold-independent {D falling 110 ps ahead of CLK is captured from the operating point and after a 100 ns hold alike} -body {
+  list [flop_trial 0.110] [flop_trial 0.110 -hold 100]
+} -result {1 1}
+
 # The library as delivered at the sign-off draw's point: a listed miss until
 # liberty/hot_low holds the table from settled trials
 test delivered-gate-setup {the delivered GATE setup fall at (0.2822, 0.1733) ns lies above 105.7 ps} -body {
