@@ -6,24 +6,32 @@ set here [file dirname [file normalize [info script]]]
 set log [file join [pwd] build tests.out]
 file mkdir [file dirname $log]
 file delete $log
+
+# The test files run at this level and may set the same names, so what the summary
+# needs is read before them and kept in a namespace of its own.
+namespace eval ::unit {
+  variable log $::log
+  variable listed {}
+  if {[file readable [file join $::here misses]]} {
+    set channel [open [file join $::here misses]]
+    foreach line [split [read $channel] \n] {
+      if {[regexp {^([^#\s]\S*)} $line -> name]} {
+        lappend listed $name
+      }
+    }
+    close $channel
+  }
+}
+
 tcltest::configure -testdir $here -singleproc 1 -verbose e -outfile $log -errfile $log
 tcltest::runAllTests
 
-set channel [open $log]
+set channel [open $::unit::log]
 set text [read $channel]
 close $channel
 puts -nonewline $text
 
-set listed {}
-if {[file readable [file join $here misses]]} {
-  set channel [open [file join $here misses]]
-  foreach line [split [read $channel] \n] {
-    if {[regexp {^([^#\s]\S*)} $line -> name]} {
-      lappend listed $name
-    }
-  }
-  close $channel
-}
+set listed $::unit::listed
 set names {}
 foreach {match name} [regexp -all -inline -line {^==== (\S+) FAILED} $text] {
   lappend names $name
