@@ -223,8 +223,7 @@ test flop-hold-independent {D falling 110 ps ahead of CLK is captured from the o
   list [flop_trial 0.110] [flop_trial 0.110 -hold 100]
 } -result {1 1}
 
-# The library as delivered at the sign-off draw's point: a listed miss until
-# liberty/hot_low holds the table from settled trials
+# The library as delivered at the sign-off draw's point
 test delivered-gate-setup {the delivered GATE setup fall at (0.2822, 0.1733) ns lies above 105.7 ps} -body {
   set path [file join $ancor::home liberty hot_low sky130_fd_sc_hd__dlclkp_2.lib]
   set found {}

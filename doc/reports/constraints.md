@@ -76,3 +76,89 @@ The hot_low files of this build are committed under `liberty/hot_low/`.
 ## Sample time
 
 The CI sample now holds dlclkp_2's CLK low pulse at both corners as well. In the clean CI run of commit 3876e27 on this 8-core machine, `make sample` took 1,123 s of wall time and 105 CPU-minutes with `JOBS=4` a corner, of which the two new pulse tables took 13 CPU-minutes. The unit tests took 103 s and `signoff run` 137 s, and the whole run ended `119 passed, 0 failed`. The first version's sample took 1,027 to 1,103 s in the CI runs of the first constraints report, on a machine of the same size, and 128 CPU-minutes. The wall time did not fall with the trials. The planner is now called between passes far more often (48 to 99 passes a table against 7 to 15), and a call costs about 0.44 s of wall time. The delay session of dfrtp_1 also took 660 s of CPU against 485 s in the first constraints report, although a 25-run delay session of dfrtp_1 run alone took 112 s with the first version's code and 113 s with this one, so that session's time depends on what runs beside it more than on the code.
+
+## Settled trials
+
+A `signoff` draw with seed 65 on the hot_low library found dlclkp_2's GATE setup fall optimistic: the table gave 100.6 ps at CLK 282.2 ps and GATE 173.3 ps, where GCLK still pulses fully at 105.7 ps. The trial had started 1.3 ns after GATE rose, before node `a_381_369#` of the gate had leaked down (`doc/testbenches.md`, Settled start). Every trial now starts from the DC operating point of its side state, guided by a settling run, and 1-D tables are checked at a quarter, a half and three quarters of each interval.
+
+### The rebuild
+
+`make lib JOBS=4` and `make lib-reference JOBS=4` of commit a27a3c8 ran side by side from an empty cache on this machine's 8 cores, with every table of the catalogue simulated again (corners.tcl left nothing out for the run). For about an hour of it the settling probe below ran beside them, so the wall times are long.
+
+| corner | sessions | runs | passes | CPU | wall | CPU of the full-library report |
+| --- | --- | --- | --- | --- | --- | --- |
+| hot_low | 58 | 69,688 | 3,848 | 407 min | 125 min | 595 min |
+| tt_025C_1v80 | 58 | 65,936 | 3,862 | 387 min | 119 min | 605 min |
+
+The change saved 188 CPU-minutes at hot_low and 218 at tt_025C_1v80, although the 1-D tables now take more points. A run no longer repeats the edges that set the state, so a trial run is shorter, and the settling run costs about 0.7 s a session. At hot_low the scan flop took 144 CPU-minutes (253 before) and the enable flop 155 (214).
+
+At the sign-off draw's point the new table gives 106.1 ps, and `tests/settle.test` shows the cell failing at 105.7 ps and holding at 108 ps from the operating point. The tables that came back, and those that are left out now, are:
+
+| table | corner | before | now |
+| --- | --- | --- | --- |
+| dfrtp_1 CLK low pulse | tt_025C_1v80 | left out, 9.5 ps at the knee | in; the constraint bench's worst pulse error at that corner is 1.14 ps |
+| sdfxtp_1 SCE hold, rise | hot_low | left out, 3.0 ps after four levels | in |
+| sdfxtp_1 SCE hold, fall | tt_025C_1v80 | left out, 3.44 ps | in |
+| sdfxtp_1 CLK high pulse | hot_low | left out by the bench, 6.19 ps | in; bench worst 0.84 ps |
+| edfxtp_1 DE setup, fall | hot_low | left out, the search did not converge | in |
+| edfxtp_1 D hold, fall | hot_low | left out by the bench, 5.62 ps | in; bench 4.94 ps at the same point |
+| sdfxtp_1 SCE setup, rise | both | left out | still left out, 2.77 and 2.8 ps after four levels |
+| sdfxtp_1 SCE setup, fall | hot_low | in | left out, 2.75 ps after four levels |
+| sdfxtp_1 SCE hold, rise | tt_025C_1v80 | left out, 3.54 ps | still left out, 2.73 ps |
+| edfxtp_1 DE setup, rise | both | left out | still left out, 3.17 and 3.35 ps |
+| edfxtp_1 DE hold, rise and fall | hot_low | in | left out, 2.52 and 2.54 ps after four levels |
+| edfxtp_1 D hold, fall | tt_025C_1v80 | left out by the bench, 5.84 ps | still left out by the bench, 5.42 ps at (0.192, 0.315) ns |
+
+The three new misses after four levels lie just past the 2.5 ps that refinement holds (0.50 to 0.55 of the allowance). Like every table left out after four levels, they carry two side states, whose creases the next piece of work refines.
+
+### Sign-off
+
+The first `signoff run signoff/ancor-full.toml` on these libraries failed on one row, edfxtp_1's hold at tt_025C_1v80 (5.42 ps, above), with seeds 0, 65, 66 and 67 alike. That table was left out in `corners.tcl`, the libraries were written again from the cache (only tt_025C_1v80's edfxtp_1 file changed), and the four seeds were run again, each in its own clone of commit 92d6fc6 with the same `build/lib`. Every run ended SIGNOFF PASS in 913 to 953 s, run four at a time:
+
+| check | items | result, each seed |
+| --- | --- | --- |
+| liberty | 44 | passed |
+| logic | 12 | passed |
+| arcs | 249 | passed; with seed 65 the draw's own item reads "the table gives 106.1 ps at slews CLK 282.2 ps, GATE 173.3 ps; the cell works at 111.4 ps and is disturbed at 74.27 ps" |
+| reference | 1 | passed: 16.1 % median error against the kit's tables at tt_025C_1v80, against 25 % |
+| spec | 26 | passed |
+
+The lock check was not applicable, because the clones stood outside the project folder. The constraint bench's worst errors over both corners, in ps, against 5:
+
+| cell | setup | hold | recovery | removal | pulse width |
+| --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | 2.17 | 1.23 | 1.09 | 3.75 | 1.14 |
+| dlclkp_2 | 1.82 | 1.47 | | | 1.75 |
+| sdfxtp_1 | 2.24 | 1.59 | | | 1.72 |
+| edfxtp_1 | 3.83 | 4.94 | | | 1.02 |
+| dlxtp_1 | 2.69 | 2.39 | | | 0.87 |
+| sdlclkp_4 | 1.89 | 3.10 | | | 1.41 |
+
+No point of the bench was left undecided. The hot_low cell files of this build are committed under `liberty/hot_low/`, and the CI sample's under `liberty/sample/hot_low/` (from `make sample` on the same cache).
+
+### The settling probe
+
+The rule is that a second start must move the found constraint by less than 0.5 ps. `bin/ancor tools/settle.tcl hot_low 100 2` with the six cells searched the middle of every constraint table (each axis's geometric middle) from the operating point, then again with the edges that set the state in the run and the state held 100 ns before the trial, that second search starting from the first one's last bracket. It took 45 CPU-minutes. The largest move of each kind, held against the operating point, in ps:
+
+| cell | setup | hold | recovery | removal | pulse width | side states moved 0.5 ps or more |
+| --- | --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | +3.53 | +0.91 | +0.15 | -0.46 | -0.78 | 3 of 12 |
+| dlclkp_2 | -1.50 | +0.68 | | | -0.48 | 2 of 6 |
+| sdfxtp_1 | +2.82 | +1.71 | | | 0.00 | 15 of 20 |
+| edfxtp_1 | +4.37 | -2.54 | | | +2.61 | 12 of 16 |
+| dlxtp_1 | -0.43 | -0.71 | | | +1.35 | 2 of 6 |
+| sdlclkp_4 | -0.73 | +1.16 | | | 0.00 | 4 of 10 |
+
+So the rule is not met: 38 of 70 side states moved by 0.5 ps or more, and `signoff/pending` lists it. A longer hold does not close the gap for the flops. With 3 us (`bin/ancor tools/settle.tcl hot_low 3000 4` on four tables, 68 CPU-minutes), dfrtp_1's D setup fall moved +3.21 ps, its D hold fall +2.59 ps, edfxtp_1's D setup fall +1.78 ps and dlxtp_1's GATE pulse +0.92 ps (D=0). The hold fall moved further from the operating point at 3 us than at 100 ns (+0.91 ps), so the held state does not approach the operating point within microseconds there, unlike dlclkp_2's leaking node, which a search with a 3 us hold (the probe's first version, centred on the first search) put 0.57 ps above the operating point.
+
+The table below compares, at the same points, the old trial (the committed library of the full-library report, interpolated), the 100 ns hold and the operating point, for the tables that moved most. For the flops the operating point gives the smallest constraint of the three starts, and for dlclkp_2's GATE setup fall the largest:
+
+| table | old trial | held 100 ns | operating point |
+| --- | --- | --- | --- |
+| dfrtp_1 D setup fall | 114.38 ps | 111.98 ps | 108.44 ps |
+| edfxtp_1 D setup fall | 192.64 ps | 189.92 ps | 185.55 ps |
+| edfxtp_1 CLK high pulse | 234.90 ps | 230.68 ps | 228.07 ps |
+| dlxtp_1 GATE high pulse | 148.12 ps | 143.64 ps | 142.29 ps |
+| dlclkp_2 GATE setup fall | 117.97 ps | 120.89 ps | 122.39 ps |
+
+A flop whose state was set a few nanoseconds before the edge therefore needs up to 7 ps more setup or pulse width than the delivered tables give. Which history a table must cover is a decision for the method, not one the probe can make, and `tests/settle.test` keeps dfrtp_1's case as a listed miss (`flop-hold-independent`). Writing the larger of the operating point and a start right after the state is set would cover both kinds seen here, at about the old trial's cost again.
