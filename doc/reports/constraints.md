@@ -136,6 +136,10 @@ The lock check was not applicable, because the clones stood outside the project 
 
 No point of the bench was left undecided. The hot_low cell files of this build are committed under `liberty/hot_low/`, and the CI sample's under `liberty/sample/hot_low/` (from `make sample` on the same cache).
 
+### CI
+
+The clean CI run of commit 95db8f4 (`.ci/run` with an empty HOME on this 8-core machine) ended SIGNOFF PASS and `295 passed, 0 failed`, with `flop-hold-independent` as the one listed miss. It took 32.6 min of wall time and 121 CPU-minutes: the unit tests 348 s, the CI sample at both corners 932 s and the sign-off with its three faults 671 s. That is still more than two cores give in 60 minutes, and `signoff/pending` keeps the row.
+
 ### The settling probe
 
 The rule is that a second start must move the found constraint by less than 0.5 ps. `bin/ancor tools/settle.tcl hot_low 100 2` with the six cells searched the middle of every constraint table (each axis's geometric middle) from the operating point, then again with the edges that set the state in the run and the state held 100 ns before the trial, that second search starting from the first one's last bracket. It took 45 CPU-minutes. The largest move of each kind, held against the operating point, in ps:
