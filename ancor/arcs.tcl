@@ -8,6 +8,8 @@
 #   delay NAME IN EDGE OUT EDGE PHASE    50 % of IN to 50 % of OUT
 #   slew NAME OUT EDGE PHASE             20 to 80 % of OUT
 #   charge NAME PIN PHASE                charge into PIN over the phase
+#   waveform NAME IN EDGE OUT EDGE PHASE current into the load at each level of OUT
+#                                        after 50 % of IN (a CCS driver table)
 
 namespace eval ancor::arcs {
   variable fixed_slew 50e-12
@@ -120,7 +122,9 @@ proc ancor::arcs::gate_testbenches {enable initial} {
   set measures [list {delay cell_rise CLK rise GCLK rise rise1} {slew rise_transition GCLK rise rise1}\
                   {delay cell_fall CLK fall GCLK fall fall1} {slew fall_transition GCLK fall fall1}\
                   {charge CLK.rise CLK rise1} {charge CLK.fall CLK fall1}\
-                  [list charge $enable.rise $enable ${lower}_rise] [list charge $enable.fall $enable ${lower}_fall]]
+                  [list charge $enable.rise $enable ${lower}_rise] [list charge $enable.fall $enable ${lower}_fall]\
+                  {waveform output_current_rise CLK rise GCLK rise rise1}\
+                  {waveform output_current_fall CLK fall GCLK fall fall1}]
   set high [testbench "$enable=1 at CLK fall" $initial\
               [list $rise {wait1 none {}} {rise1 long {{CLK 1 var}}} {fall1 long {{CLK 0 var}}} $fall] $measures]
   set low [testbench "$enable=0 at CLK fall" $initial\

@@ -243,6 +243,10 @@ proc ancor::cache_key {group corner} {
   if {[dict get $group kind] eq "constraint" && [llength [dict get $group testbenches]] > 1} {
     lappend text side_states serial
   }
+  # a table with CCS waveforms simulates its extra load column too
+  if {[llength [ancor::ccs::measures $group]]} {
+    lappend text ccs_load_factor $ancor::ccs::load_factor
+  }
   # a constraint is what its search finds, so the search's code is part of its key
   if {[dict get $group kind] eq "constraint"} {
     lappend text search_code [ancor::bisect::source_text]
@@ -296,6 +300,11 @@ proc ancor::group_result {group} {
       dict set capacitances $quantity $value
     }
   }
-  return [dict create axes $axes values $values capacitances $capacitances\
-            levels [dict get $plan level] runs [dict size $merged]]
+  set result [dict create axes $axes values $values capacitances $capacitances\
+                levels [dict get $plan level] runs [dict size $merged]]
+  set currents [ancor::ccs::tables $group]
+  if {[dict size $currents]} {
+    dict set result currents $currents
+  }
+  return $result
 }

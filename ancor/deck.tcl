@@ -195,7 +195,9 @@ proc ancor::deck::point {group options} {
   }
   if {$delay} {
     set load [expr {[dict exists $options -load] ? [dict get $options -load] : [lindex $axes 1 0]}]
-    lappend point [inside $id [lindex [dict get $group variables] 1] [number -load $load] [lindex $axes 1] pF]
+    # an arc with CCS tables reaches their extra load
+    set loads [expr {[llength [ancor::ccs::measures $group]] ? [ancor::ccs::loads $axes] : [lindex $axes 1]}]
+    lappend point [inside $id [lindex [dict get $group variables] 1] [number -load $load] $loads pF]
   } elseif {[dict exists $options -load]} {
     error "ancor::deck: $id is a constraint, whose lane carries a fixed load; -load does not apply"
   }

@@ -7,6 +7,7 @@ namespace eval ancor::liberty {
   variable own_groups {operating_conditions lu_table_template power_lut_template
                        normalized_driver_waveform wire_load wire_load_selection}
   variable dropped_attributes {default_wire_load default_wire_load_mode default_wire_load_selection}
+  variable ccs_template ancor_ccs
   variable pin_attributes {direction clock function state_function internal_node
                            related_power_pin related_ground_pin power_down_function three_state
                            clock_gate_clock_pin clock_gate_enable_pin clock_gate_out_pin
@@ -64,6 +65,7 @@ proc ancor::liberty::header_items {corner_name templates} {
 
   set items {}
   set placed 0
+  set supplies {}
   foreach item [lindex $kit_header 2] {
     lassign $item kind name value
     if {$kind eq "attribute"} {
@@ -92,8 +94,14 @@ proc ancor::liberty::header_items {corner_name templates} {
           set volts [number $vdd]
         }
         set value [list $supply $volts]
+        lappend supplies [ancor::kit::unquote $supply]
       }
       lappend items [list complex $name $value]
+      # OpenSTA's ccs_ceff looks up a supply named VDD and stops without one
+      if {$name eq "voltage_map" && ![voltage_map_follows [lindex $kit_header 2] $item]
+          && "VDD" ni $supplies} {
+        lappend items [list complex voltage_map [list "\"VDD\"" [number $vdd]]]
+      }
     } elseif {$kind eq "group"} {
       set type [lindex $name 0]
       if {$type in $own_groups} {
@@ -112,6 +120,17 @@ proc ancor::liberty::header_items {corner_name templates} {
   return $items
 }
 
+# Whether another voltage_map comes after this one in the kit header
+proc ancor::liberty::voltage_map_follows {items item} {
+  set position [lsearch -exact $items $item]
+  foreach later [lrange $items [expr {$position + 1}] end] {
+    if {[lindex $later 0] eq "complex" && [lindex $later 1] eq "voltage_map"} {
+      return 1
+    }
+  }
+  return 0
+}
+
 proc ancor::liberty::own_header_groups {corner condition kit_header templates} {
   set groups {}
   lappend groups [list group [list operating_conditions [list "\"$condition\""] [list \
@@ -120,7 +139,10 @@ proc ancor::liberty::own_header_groups {corner condition kit_header templates} {
     [list attribute temperature [number [dict get $corner temp]]] \
     [list attribute tree_type {"balanced_tree"}]]]]
   foreach template $templates {
-    lassign $template name variables sizes
+    lassign $template name variables sizes type
+    if {$type eq ""} {
+      set type lu_table_template
+    }
     set body {}
     set axis 1
     foreach variable $variables size $sizes {
@@ -136,7 +158,7 @@ proc ancor::liberty::own_header_groups {corner condition kit_header templates} {
       lappend body [list complex index_$axis [list "\"[join $placeholder {, }]\""]]
       incr axis
     }
-    lappend groups [list group [list lu_table_template [list "\"$name\""] $body]]
+    lappend groups [list group [list $type [list "\"$name\""] $body]]
   }
   set waveform [driver_waveform $kit_header]
   set waveform_template [ancor::kit::unquote [lindex $waveform 1 0]]
@@ -204,6 +226,7 @@ proc ancor::liberty::table_text {type template axes values indent} {
 proc ancor::liberty::cell_text {corner_name cell_name arcs capacitances command} {
   variable pin_attributes
   variable cell_attributes
+  variable ccs_template
   set corner [ancor::corner_info $corner_name]
   set kit_cell [ancor::kit::cell $cell_name [dict get $corner kit]]
   set kit_header [ancor::kit::header [dict get $corner kit]]
@@ -217,6 +240,10 @@ proc ancor::liberty::cell_text {corner_name cell_name arcs capacitances command}
     set name [template_name $kit_variables $sizes]
     if {[lsearch -exact -index 0 $templates $name] < 0} {
       lappend templates [list $name $kit_variables $sizes]
+    }
+    if {[dict exists $arc currents] && [lsearch -exact -index 0 $templates $ccs_template] < 0} {
+      lappend templates [list $ccs_template {input_net_transition total_output_net_capacitance time}\
+                           {} output_current_template]
     }
   }
 
@@ -337,6 +364,9 @@ proc ancor::liberty::pin_text {kit_pin arcs capacitances indent} {
         set values [lmap row [dict get $arc values $table] {lmap value $row {expr {$value * 1e9}}}]
         append text [table_text $table $template $axes $values [expr {$indent + 2}]]
       }
+      if {[dict exists $arc currents]} {
+        append text [current_text [dict get $arc currents] [expr {$indent + 2}]]
+      }
       append text "${inner}\}\n"
     }
   }
@@ -374,6 +404,28 @@ proc ancor::liberty::pin_text {kit_pin arcs capacitances indent} {
   return $text
 }
 
+# CCS driver tables of an arc: one vector a slew and load (ancor::ccs::tables)
+proc ancor::liberty::current_text {currents indent} {
+  variable ccs_template
+  set pad [string repeat "    " $indent]
+  set text ""
+  foreach name $ancor::ccs::table_names {
+    append text "$pad$name () \{\n"
+    foreach vector [dict get $currents $name] {
+      lassign $vector slew load reference times values
+      append text "$pad    vector (\"$ccs_template\") \{\n"
+      append text "$pad        reference_time : [number $reference];\n"
+      append text "$pad        index_1([quoted_list [list $slew]]);\n"
+      append text "$pad        index_2([quoted_list [list $load]]);\n"
+      append text "$pad        index_3([quoted_list $times]);\n"
+      append text "$pad        values([quoted_list $values]);\n"
+      append text "$pad    \}\n"
+    }
+    append text "$pad\}\n"
+  }
+  return $text
+}
+
 proc ancor::liberty::compare_tables {a b} {
   return [string compare [dict get $b table] [dict get $a table]]
 }
@@ -398,7 +450,7 @@ proc ancor::liberty::merge {folder corner_name} {
     }
     set end [string last "\}" $text]
     set head [string range $text 0 [expr {$start - 1}]]
-    foreach {match template} [regexp -all -inline {    lu_table_template \("([^"]+)"\) \{[^\}]*\}\n} $head] {
+    foreach {match template} [regexp -all -inline {    (?:lu_table|output_current)_template \("([^"]+)"\) \{[^\}]*\}\n} $head] {
       dict set templates $template $match
     }
     if {$header eq ""} {
@@ -407,7 +459,7 @@ proc ancor::liberty::merge {folder corner_name} {
     append cells [string range $text $start [expr {$end - 1}]]
   }
   # one header, with the templates of every cell
-  regsub -all {    lu_table_template \("[^"]+"\) \{[^\}]*\}\n} $header {} header
+  regsub -all {    (?:lu_table|output_current)_template \("[^"]+"\) \{[^\}]*\}\n} $header {} header
   set marker [string first "    normalized_driver_waveform" $header]
   set header "[string range $header 0 [expr {$marker - 1}]][join [dict values $templates] {}][string range $header $marker end]"
   regsub {^/\* Generated by ANCOR with [^*]*\*/} $header \

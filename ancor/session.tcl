@@ -76,9 +76,29 @@ proc ancor::session::lane_netlist {lane group testbench corner subcircuit} {
   set output [dict get $group output]
   dict set nodes $output [node $lane $output]
   set instance [ancor::netlist::instance $lane [dict get $group cell] $subcircuit $nodes]
+  # a lane that records its output current loads the output through a sense source
+  set load_block [expr {[llength [waveforms $testbench]] ? "sensed_load" : "load"}]
+  set load [ancor::deck::fill lane $load_block [list LANE $lane OUTPUT [string tolower $output]]]
   return [ancor::deck::fill lane lane [list LANE $lane CELL [dict get $group cell]\
             ARC [dict get $group name] STATE [dict get $testbench state] VDD $vdd\
-            INPUTS [join $inputs \n] INSTANCE $instance OUTPUT [string tolower $output]]]
+            INPUTS [join $inputs \n] INSTANCE $instance LOAD $load]]
+}
+
+# Waveform measures of a testbench
+proc ancor::session::waveforms {testbench} {
+  if {![dict exists $testbench measures]} {
+    return {}
+  }
+  return [lmap measure [dict get $testbench measures] {
+    expr {[lindex $measure 0] eq "waveform" ? $measure : [continue]}
+  }]
+}
+
+# Measures of a testbench that give one value in its result line
+proc ancor::session::scalar_measures {testbench} {
+  return [lmap measure [dict get $testbench measures] {
+    expr {[lindex $measure 0] eq "waveform" ? [continue] : $measure}
+  }]
 }
 
 # Phase lengths of a lane at one run: short phases hold fixed edges, edge phases an
@@ -402,6 +422,10 @@ proc ancor::session::measure_lines {state lane testbench results} {
         lappend lines [ancor::deck::fill delay_measures charge [list LANE $lane NAME $vector\
           PIN [string tolower $pin] PHASE $phase NEXT $next]]
       }
+      waveform {
+        lappend lines {*}[waveform_lines $lane $measure $vdd $half $results]
+        continue
+      }
       default {
         error "ancor: unknown measure '$measure'"
       }
@@ -409,6 +433,48 @@ proc ancor::session::measure_lines {state lane testbench results} {
     lappend fields [ancor::deck::fill delay_measures field [list QUANTITY $quantity LANE $lane NAME $vector]]
   }
   lappend lines [ancor::deck::fill delay_measures result [list LANE $lane FIELDS [join $fields] RESULTS $results]]
+  return $lines
+}
+
+# Output current of a waveform measure, "W RUN LANE NAME K TIME CURRENT": K 0 where the
+# input's ramp starts and the output still stands at its rail, then the lead samples
+# evenly in time up to the first level, then each level of ancor::ccs::levels after
+# the input's threshold. TIME is from that threshold, because echo prints six digits.
+# Lookups slow down with every vector in the plot (four lanes' samples under their own
+# names cost eleven times one lane's), so every sample reuses the w_ names, and they
+# are deleted after it, so that a measure that fails leaves no value of the last one.
+proc ancor::session::waveform_lines {lane measure vdd in_level results} {
+  lassign $measure kind name in in_edge out out_edge phase
+  set edge ${phase}_[string tolower $in]
+  set clear [ancor::deck::fill delay_measures waveform_clear {}]
+  set lines [list [ancor::deck::fill delay_measures waveform_reference [list LANE $lane NAME $name\
+    IN [string tolower $in] IN_LEVEL $in_level IN_EDGE $in_edge PHASE $phase]]]
+  set past [expr {($out_edge eq "rise" ? 0.8 : 0.2) * $vdd}]
+  lappend lines [ancor::deck::fill delay_measures waveform_past [list LANE $lane NAME $name\
+    OUT [string tolower $out] LEVEL [format %.6g $past] OUT_EDGE $out_edge]]
+  set lead $ancor::ccs::lead
+  set index $lead
+  foreach level $ancor::ccs::levels {
+    incr index
+    set volts [expr {($out_edge eq "rise" ? $level : 1 - $level) * $vdd}]
+    # the input's coupling can cross a low level before the output moves, so a level
+    # below half the swing is its last crossing before 80 % (at 50 % itself, ngspice
+    # found no last crossing of 48 % in one run)
+    set block [expr {$level < 0.5 ? "waveform_early" : "waveform_level"}]
+    lappend lines [ancor::deck::fill delay_measures $block [list LANE $lane NAME $name\
+      INDEX $index OUT [string tolower $out] LEVEL [format %.6g $volts] OUT_EDGE $out_edge\
+      RESULTS $results]]
+    if {$index == $lead + 1} {
+      lappend lines [ancor::deck::fill delay_measures waveform_first [list LANE $lane NAME $name]]
+    }
+    lappend lines $clear
+  }
+  # before its first level the output is pulled by the input's coupling: samples in time
+  for {set index 0} {$index <= $lead} {incr index} {
+    lappend lines [ancor::deck::fill delay_measures waveform_lead [list LANE $lane NAME $name\
+      INDEX $index FRACTION [format %.6g [expr {double($index) / ($lead + 1)}]]\
+      EDGE $edge RESULTS $results]] $clear
+  }
   return $lines
 }
 
@@ -536,7 +602,9 @@ proc ancor::session::assign {stateVar} {
     }
     set points {}
     if {$open} {
-      foreach point [ancor::grid::points_needed [dict get $group plan]] {
+      set needed [ancor::grid::points_needed [dict get $group plan]]
+      lappend needed {*}[ancor::ccs::extra_points $group]
+      foreach point $needed {
         if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
           lappend points $point
         }
@@ -697,9 +765,13 @@ proc ancor::session::compare_need {a b} {
 }
 
 # Result lines of a pass, fields by name: "R RUN LANE cell_rise=VALUE ..." of a delay
-# lane and "C RUN LANE offset=T figure=F final=V" of a trial
+# lane, "W RUN LANE NAME K TIME CURRENT" of a waveform sample (waveform_lines) and
+# "C RUN LANE offset=T figure=F final=V" of a trial. A delay lane's values follow its
+# measures; a waveform's value is its list of {time current} samples, or "missing".
 proc ancor::session::parse_results {state text} {
   set parsed {}
+  set measured {}
+  set samples {}
   set line_number 0
   foreach line [split $text \n] {
     incr line_number
@@ -708,7 +780,7 @@ proc ancor::session::parse_results {state text} {
     }
     set words [split [string trim $line]]
     set lane [lindex $words 2]
-    if {[lindex $words 0] ni {R C} || ![dict exists $state lanes $lane]} {
+    if {[lindex $words 0] ni {R C W} || ![dict exists $state lanes $lane]} {
       error "ancor: garbled result line $line_number: '$line'"
     }
     set run [lindex $words 1]
@@ -716,44 +788,103 @@ proc ancor::session::parse_results {state text} {
       error "ancor: lane $lane: garbled result line $line_number: '$line'"
     }
     set testbench [lane_testbench $state $lane]
-    if {[lindex $words 0] eq "C"} {
-      set values {}
-      foreach name {offset figure final} field [lrange $words 3 end] {
-        if {![regexp "^$name=(.*)\$" $field -> value] || ![string is double -strict $value]} {
+    switch -- [lindex $words 0] {
+      C {
+        set values {}
+        foreach name {offset figure final} field [lrange $words 3 end] {
+          if {![regexp "^$name=(.*)\$" $field -> value] || ![string is double -strict $value]} {
+            error "ancor: lane $lane: garbled result line $line_number: '$line'"
+          }
+          lappend values $value
+        }
+        if {![dict exists $testbench trial] || [llength $words] != 6} {
           error "ancor: lane $lane: garbled result line $line_number: '$line'"
         }
-        lappend values $value
+        dict set parsed $lane $run $values
       }
-      if {![dict exists $testbench trial] || [llength $words] != 6} {
-        error "ancor: lane $lane: garbled result line $line_number: '$line'"
+      W {
+        # echo leaves a missing value empty, and a trailing one is trimmed away
+        while {[llength $words] >= 5 && [llength $words] < 7} {
+          lappend words ""
+        }
+        lassign $words kind run lane name index time current
+        set names [lmap measure [waveforms $testbench] {lindex $measure 1}]
+        if {$name ni $names || ![string is integer -strict $index] || $index < 0
+            || $index > [ancor::ccs::sample_count] - 1 || [llength $words] != 7
+            || [dict exists $samples $lane $run $name $index]} {
+          error "ancor: lane $lane: garbled result line $line_number: '$line'"
+        }
+        foreach value [list $time $current] {
+          if {$value ne "" && ![string is double -strict $value]} {
+            error "ancor: lane $lane: garbled value '$value' in result line $line_number"
+          }
+        }
+        dict set samples $lane $run $name $index [list $time $current]
       }
-      dict set parsed $lane $run $values
+      R {
+        set measures [scalar_measures $testbench]
+        set values {}
+        set index 0
+        foreach measure $measures {
+          set field [lindex $words [expr {3 + $index}]]
+          set name [lindex $measure 1]=
+          if {[string first $name $field] != 0} {
+            error "ancor: lane $lane: garbled result line $line_number: '$line'"
+          }
+          set value [string range $field [string length $name] end]
+          if {$value eq ""} {
+            set value missing
+          } elseif {![string is double -strict $value]} {
+            error "ancor: lane $lane: garbled value '$value' in result line $line_number"
+          }
+          lappend values $value
+          incr index
+        }
+        if {[llength $words] != 3 + [llength $measures]} {
+          error "ancor: lane $lane: garbled result line $line_number: '$line'"
+        }
+        dict set parsed $lane $run $values
+        dict set measured $lane $run $values
+      }
+    }
+  }
+  # waveforms in their measures' places
+  dict for {lane runs} $measured {
+    set testbench [lane_testbench $state $lane]
+    if {![llength [waveforms $testbench]]} {
       continue
     }
-    set measures [dict get $testbench measures]
-    set values {}
-    set index 0
-    foreach measure $measures {
-      set field [lindex $words [expr {3 + $index}]]
-      set name [lindex $measure 1]=
-      if {[string first $name $field] != 0} {
-        error "ancor: lane $lane: garbled result line $line_number: '$line'"
+    dict for {run values} $runs {
+      set full {}
+      set index 0
+      foreach measure [dict get $testbench measures] {
+        if {[lindex $measure 0] ne "waveform"} {
+          lappend full [lindex $values $index]
+          incr index
+          continue
+        }
+        lappend full [waveform_value $samples $lane $run [lindex $measure 1]]
       }
-      set value [string range $field [string length $name] end]
-      if {$value eq ""} {
-        set value missing
-      } elseif {![string is double -strict $value]} {
-        error "ancor: lane $lane: garbled value '$value' in result line $line_number"
-      }
-      lappend values $value
-      incr index
+      dict set parsed $lane $run $full
     }
-    if {[llength $words] != 3 + [llength $measures]} {
-      error "ancor: lane $lane: garbled result line $line_number: '$line'"
-    }
-    dict set parsed $lane $run $values
   }
   return $parsed
+}
+
+# Samples of one waveform in order, or "missing" when one is not there or has no value
+proc ancor::session::waveform_value {samples lane run name} {
+  set wave {}
+  for {set index 0} {$index < [ancor::ccs::sample_count]} {incr index} {
+    if {![dict exists $samples $lane $run $name $index]} {
+      return missing
+    }
+    lassign [dict get $samples $lane $run $name $index] time current
+    if {$time eq "" || $current eq ""} {
+      return missing
+    }
+    lappend wave [list $time $current]
+  }
+  return $wave
 }
 
 proc ancor::session::trial_type {group} {
@@ -819,6 +950,10 @@ proc ancor::session::absorb {stateVar parsed} {
         if {$value eq "missing"} {
           fail_group state $group_id "lane $lane: measure [lindex $measure 1] failed at ($key)"
           break
+        }
+        if {[lindex $measure 0] eq "waveform"} {
+          dict set state groups $group_id waves $testbench_index $key [lindex $measure 1] $value
+          continue
         }
         dict set state groups $group_id raw $testbench_index $key [lindex $measure 1]\
           [scaled $state $measure $value]

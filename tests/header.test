@@ -53,7 +53,20 @@ test header-hot-low-supplies {at hot_low every supply of voltage_map is 1.62 V a
     }
   }
   set supplies
-} -result {VSS 0.0 KAPWR 1.62 LOWLVPWR 1.62 VGND 0.0 VNB 0.0 VPB 1.62 VPWR 1.62 VPWRIN 1.62}
+} -result {VSS 0.0 KAPWR 1.62 LOWLVPWR 1.62 VGND 0.0 VNB 0.0 VPB 1.62 VPWR 1.62 VPWRIN 1.62 VDD 1.62}
+
+test header-vdd-reference {the supply named VDD, which OpenSTA's ccs_ceff looks up, follows the corner} -body {
+  set supplies {}
+  foreach line [header_lines [written_header tt_025C_1v80]] {
+    if {[lindex $line 1] eq "voltage_map"} {
+      lassign [lindex $line 2] name volts
+      if {[ancor::kit::unquote $name] eq "VDD"} {
+        lappend supplies [expr {double($volts)}]
+      }
+    }
+  }
+  set supplies
+} -result 1.8
 
 test header-hot-low-conditions {nominal and operating conditions come from the corner} -body {
   set header [written_header hot_low]

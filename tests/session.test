@@ -18,11 +18,62 @@ proc probe_state {} {
   return $state
 }
 
-set good "R 0 l1 cell_rise=1.1E-10 rise_transition=2.2E-11 cell_fall=1.2E-10 fall_transition=2.0E-11 CLK.rise=-6.0E-15 CLK.fall=6.0E-15 GATE.rise=-3.0E-15 GATE.fall=3.0E-15"
+# The waveform samples of a lane at run 0: time K ps, current K uA
+proc wave_lines {lane} {
+  set lines {}
+  foreach name {output_current_rise output_current_fall} {
+    for {set k 0} {$k < [ancor::ccs::sample_count]} {incr k} {
+      lappend lines "W 0 $lane $name $k [expr {$k * 1e-12}] [expr {$k * 1e-6}]"
+    }
+  }
+  return [join $lines \n]
+}
+
+set good "R 0 l1 cell_rise=1.1E-10 rise_transition=2.2E-11 cell_fall=1.2E-10 fall_transition=2.0E-11 CLK.rise=-6.0E-15 CLK.fall=6.0E-15 GATE.rise=-3.0E-15 GATE.fall=3.0E-15\n[wave_lines l1]"
 
 test results-good-line {a well-formed line is read} -body {
-  dict get [ancor::session::parse_results [probe_state] $good] l1 0
+  lrange [dict get [ancor::session::parse_results [probe_state] $good] l1 0] 0 7
 } -result {1.1E-10 2.2E-11 1.2E-10 2.0E-11 -6.0E-15 6.0E-15 -3.0E-15 3.0E-15}
+
+test results-waveform {a waveform's samples take its measure's place, in order} -body {
+  set values [dict get [ancor::session::parse_results [probe_state] $good] l1 0]
+  set wave [lindex $values 9]
+  set last [expr {[ancor::ccs::sample_count] - 1}]
+  list [llength $values] [expr {[llength $wave] == $last + 1}] [lindex $wave 0] \
+    [expr {[lindex $wave end] eq [list [expr {$last * 1e-12}] [expr {$last * 1e-6}]]}]
+} -result {10 1 {0.0 0.0} 1}
+
+test results-waveform-missing-value {a sample with no time leaves its waveform missing, and the arc out} -body {
+  set state [probe_state]
+  set parsed [ancor::session::parse_results $state \
+                [string map {"output_current_fall 7 7e-12 " "output_current_fall 7  "} $good]]
+  dict set parsed l2 0 [dict get $parsed l1 0]
+  set missing [lindex [dict get $parsed l1 0] 9]
+  ancor::session::absorb state $parsed
+  list $missing [dict get $state groups g reason]
+} -result {missing {lane l1: measure output_current_fall failed at (0.01,0.0005)}}
+
+test results-waveform-trailing {a sample whose current is missing, the last word, leaves its waveform missing} -body {
+  set text [regsub {(W 0 l1 output_current_rise 3 \S+) \S+} $good {\1 }]
+  lindex [dict get [ancor::session::parse_results [probe_state] $text] l1 0] 8
+} -result missing
+
+test results-waveform-sample-absent {a waveform with a sample not echoed is missing} -body {
+  set text [regsub {W 0 l1 output_current_rise 40 [^\n]*\n} $good {}]
+  lindex [dict get [ancor::session::parse_results [probe_state] $text] l1 0] 8
+} -result missing
+
+test results-waveform-garbled {a garbled sample, a repeated or unknown index, or an unknown name fails with the lane named} -body {
+  set outcome {}
+  set past [ancor::ccs::sample_count]
+  foreach line [list "W 0 l1 output_current_rise 2 2e-1O 2e-6" "W 0 l1 output_current_rise 2 2e-12 2e-6"\
+                  "W 0 l1 output_current_rise $past 1e-10 1e-6" "W 0 l1 output_current_rise -1 1e-10 1e-6"\
+                  "W 0 l1 output_current_mid 2 2e-12 2e-6" "W 0 l1 output_current_rise 2 2e-12 2e-6 7"] {
+    lappend outcome [catch {ancor::session::parse_results [probe_state] "$good\n$line"} message] \
+      [string match "ancor: lane l1: garbled *" $message]
+  }
+  set outcome
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test results-garbled-value {a garbled value fails with the lane named} -body {
   ancor::session::parse_results [probe_state] [string map {cell_fall=1.2E-10 cell_fall=1.2E-1O} $good]

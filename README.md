@@ -36,6 +36,8 @@ ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 setup_rise -slews {0.5 0.5} -offset
 
 writes `pt/deck.cir` and its `.spiceinit`. `cd pt && ngspice -b deck.cir` runs the reference trial and the trial with D rising 90 ps before CLK, and appends one result line each to `pt/results.txt`. The trial passes when its `figure` (CLK to Q) is at most 1.1 times the reference's and its `final` level is Q's new one. A delay arc takes one slew and `-load` (pF), a constraint takes one slew per axis and `-offset` (ns), and `-state` picks a side state. A constraint deck starts from the operating point of its side state, which a settling run beside it (`pt/settle/`) guides with a `.nodeset` on every node of the cell. `-hold T` instead runs the edges that set the state and holds it T ns before the trial.
 
+The clock gates' CLK to GCLK arcs (dlclkp_2 and sdlclkp_4) also carry CCS driver tables, `output_current_rise` and `output_current_fall` in the arc's `timing` group: one `vector` per input slew and load with the current into the load in mA, sampled where the CLK ramp starts, at 60 even times up to 1 % of GCLK's swing, and then at each 2 % of the swing, at every level of the region-Ceff driver (1, 5, 10, 15, 20, 30 to 80 by tens, 85, 90, 95, 98, 99 and 99.5 %), at four more levels of the tail and at 99.9 %. `reference_time` is the CLK 50 % crossing. The loads are the delay grid's and one at twice `max_capacitance`. The delay session records them beside the NLDM tables, from the side state whose delay the table holds. OpenSTA uses them with `set_delay_calculator ccs_ceff`, which looks up a supply named `VDD`, so every header carries `voltage_map("VDD", ...)` beside the kit's supplies. `ccs_ceff` takes the CCS tables only for a net with parasitics; for a load with none it gives the NLDM tables' figures. `ancor::ccs::read LIB CELL PIN RELATED` reads them back, and `ancor::ccs::level_time` gives the time after the CLK threshold at which GCLK reaches a sampled level, at a slew and load inside the table (linear in load at a fixed level, then linear in slew). `doc/reports/ccs.md` has their figures.
+
 Clock nets are reduced with `ancor::reduce`, which reads a net's RC tree from SPEF, scales each resistor to the corner's temperature by its layer's `tc1` and `tc2`, takes each sink's pin capacitance from the corner's Liberty and gives every sink its Elmore delay and a two-pole response:
 
 ```

@@ -9,10 +9,10 @@ A session holds one circuit with one lane per testbench. A lane has its own supp
 | template | blocks | what it holds |
 | --- | --- | --- |
 | `circuit.cir` | whole file | a session's circuit or a standalone deck: models, options, lanes, subcircuits, control |
-| `lane.cir` | `lane`, `input` | one lane's netlist: supply, held inputs, instance, load |
+| `lane.cir` | `lane`, `input`, `load`, `sensed_load` | one lane's netlist: supply, held inputs, instance, load; a lane that records its output current loads the output behind a 0 V source |
 | `pass.cir` | `pass`, `end`, `loop`, `trial_clock`, `phase` | a pass: run vectors, the run loop, `tran`, the planner call and the `source` of the next pass |
 | `stimulus.cir` | `delay`, `phase`, `edge`, `points`, `pin` | a delay lane's point, and the input edges of every lane |
-| `delay_measures.cir` | `delay`, `slew`, `charge`, `result`, `field` | a delay lane's `meas` lines and its result line |
+| `delay_measures.cir` | `delay`, `slew`, `charge`, `result`, `field`, `waveform_reference`, `waveform_level`, `waveform_lead` | a delay lane's `meas` lines and its result line, and the samples of its output current |
 | `constraint_trial.cir` | `step`, `clock`, `before`, `after`, `pulse`, the `*_points`, `capture`, `stand_high`, `stand_low`, `result` | a constraint lane's offset, its trial edges, the measures that judge it and its result line |
 | `settle.cir` | `control`, `pin`, `node` | the settling run of a constraint session: each lane's edges before its trial, then every node of its cell read at the end |
 | `receiver.cir` | `deck`, `run`, `measure` | a clock pin's receiver charge: an ideal ramp up and down at each slew, and the charge to each tenth of the delay threshold |
@@ -22,7 +22,7 @@ A session holds one circuit with one lane per testbench. A lane has its own supp
 
 A block starts at a line `*@ NAME` and runs to the next such line. A template without blocks is filled whole. Every placeholder must get a value and every value must fill a placeholder, or the filling fails with the name. Placeholders are filled by plain text substitution, so ngspice's own `$&vector`, `[index]` and `@device[param]` pass through untouched. The generated run vectors (points, phase starts and brackets, one value a run) stay in Tcl. The cache key of a table is the text of its filled templates together with the grid, the options and the bounds.
 
-Result lines are written by name: a delay lane writes `R RUN LANE cell_rise=... rise_transition=...`, and a constraint lane writes `C RUN LANE offset=... figure=... final=...`, where the figure is the measured CLK to Q (or CLK to GCLK) of a capture trial and the lowest or highest level of a standing output, and final is the output's level at the end of the run.
+Result lines are written by name: a delay lane writes `R RUN LANE cell_rise=... rise_transition=...` and one `W RUN LANE NAME K TIME CURRENT` line a sample of its output current, and a constraint lane writes `C RUN LANE offset=... figure=... final=...`, where the figure is the measured CLK to Q (or CLK to GCLK) of a capture trial and the lowest or highest level of a standing output, and final is the output's level at the end of the run.
 
 ## Thresholds and stimulus
 
@@ -63,6 +63,10 @@ A run stops 0.2 ns after its last phase. The transient runs with a 1 ps print st
 | hold_rising on GATE, rise | none | the trial: GATE rises after CLK | stand: GCLK stays low |
 | hold_rising on GATE, fall | none | GATE high, the trial: GATE falls after CLK | capture: GCLK rises |
 | min_pulse_width on CLK, low | GATE=1 and GATE=0, CLK high before | the trial: a CLK low pulse, then CLK rises | capture: GCLK rises (GATE=1), stand from the pulse's end: GCLK stays low (GATE=0) |
+
+The CLK to GCLK lanes also record the current into the load (`output_current_rise` at rise1, `output_current_fall` at fall1), through a 0 V source in series with the load capacitor. The samples are: where the CLK ramp starts, when GCLK still stands at its rail; 60 samples evenly in time from there to GCLK's 1 % level, because before it GCLK is pulled by CLK's coupling, first away from its swing and then back; and GCLK's crossing of each 2 % of the swing, of 1, 5, 15, 85, 95, 97, 98.5, 99, 99.25, 99.5, 99.75 and 99.9 %, each found after CLK's 50 % crossing. Their times are echoed from that crossing, because echo prints six digits. The written `reference_time` is the 50 % crossing of the ramp, half its length. The grid adds one load at twice the last load of the delay grid at every slew, for the CCS tables only. At each point the vector comes from the side state whose delay the NLDM table holds.
+
+Why the vector starts where the CLK ramp starts and not at CLK's 50 % crossing: OpenSTA integrates the current from the first sample and takes that sample as 0 V, but at 0.5 fF CLK's coupling has already moved GCLK by about 1 % of the swing at that crossing (17 mV at a 10 ps slew, falling, in a one-off run of dlclkp_2 at hot_low). Why the tail levels: below 99 % the current bends sharply, and trapezoids over 96, 98 and 99 % overstated the charge by 0.8 % of the swing at 0.65 ns and 0.5 fF, falling (the same run). With both, ten one-off decks of dlclkp_2 at hot_low from 0.5 fF to the extra load carried 0.9987 to 1.0045 of the swing.
 
 ## sky130_fd_sc_hd__sdfxtp_1
 
