@@ -217,3 +217,24 @@ A ``signoff`` draw with a new seed on the committed hot_low library found the fa
      - Makes a delivered table optimistic
      - Every trial starts from the DC operating point of its side state. A settling run sets the state through the testbench's edges once, and its node voltages become a ``.nodeset`` on every node of the cell, so that ngspice's operating point keeps the stored level. 1-D tables are checked at a quarter, a half and three quarters of each interval.
      - ``tests/settle.test``: from the operating point the point fails at 105.7 ps and holds at 108 ps, the old start passes at 100.6 ps. The rebuilt hot_low table gives 106.1 ps there, and ``signoff run signoff/ancor-full.toml`` ended SIGNOFF PASS with seeds 0, 65, 66 and 67 (the constraints report, Settled trials). Not met: the settling probe (``bin/ancor tools/settle.tcl hot_low 100 2`` and the six cells) moved 38 of 70 side states by 0.5 ps or more with a 100 ns hold against the operating point, worst 4.37 ps (edfxtp_1's D setup fall), and 3 us holds moved dfrtp_1's D setup fall by 3.21 ps and its hold fall by 2.59 ps, so the flops' constraints still depend on how long the state was held (listed).
+
+The clock gates' CCS tables
+---------------------------
+
+The Design review of the ANCOR plan (review of the third change) numbers the finding below 17. It came with the CCS driver tables and is not the project's row 17 above. No reviewer has read the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - OpenSTA's ``ccs_ceff`` on CCS vectors sampled from 2 % to 99.5 % of the swing: error 1700 (no supply named VDD), then a segmentation fault in ``report_dcalc``, and once both are avoided the waveform reads 4.7 % late and 5.7 % slow on a lumped 103 fF, because OpenSTA integrates the current from the first sample, which it takes as 0 V.
+     - Blocks correlation (a crash fails CI), and the CCS model handed to users is wrong
+     - Every vector starts where the CLK ramp starts, when GCLK still stands at its rail, and every level of the driver model is one of its samples, with 60 samples in time before the first level and four more levels in the tail. Starting at CLK's 50 % crossing, as the review proposed, was not enough at 0.5 fF, where CLK's coupling has moved GCLK by about 1 % there. Every header carries ``voltage_map("VDD", V)`` beside the kit's supplies. ``ccs_ceff`` gate figures are read from the timing graph.
+     - ``tests/ccs.test``: every vector of dlclkp_2's hot_low table carries the swing within 1 % (worst +0.45 %); ``ccs_ceff`` at a grid point agrees with the NLDM table within 0.13 % in delay and slew on both edges, with the load behind 1 ohm and 1 fF at the pin, because with no parasitics ``ccs_ceff`` gives the NLDM figures and never looks for VDD; without VDD the same run stops. ``report_dcalc`` under ``ccs_ceff`` still crashes ``sta`` 3.1 (listed case ``ccs-opensta-dcalc``). The figures are in the CCS report.
+

@@ -90,13 +90,13 @@ The sign-off is the machine's `signoff` command, which the project needs and doe
 
 | path | holds |
 | --- | --- |
-| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, Liberty writer, reports, net reduction, receiver tables |
+| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, CCS tables, Liberty writer, reports, net reduction, receiver tables |
 | `decks/` | the SPICE deck templates of every testbench (see `doc/testbenches.md`) |
 | `corners.tcl` | the project's corners |
 | `bin/ancor` | starts `sta` with the package loaded, or runs a script in it |
 | `tools/` | the scripts behind the make targets |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest files, `faults/` (planted-bug patches), `cases/` and `fixtures/` |
-| `liberty/hot_low/` | the committed per-cell libraries of the delivered corner and its receiver table, from `make lib` |
+| `liberty/hot_low/` | the committed per-cell libraries of the delivered corner (with the clock gates' CCS tables) and its receiver table, from `make lib` |
 | `liberty/sample/hot_low/` | the CI sample's cell files at hot_low, from `make sample` |
 | `doc/` | the testbenches, the design review table and short reports |
