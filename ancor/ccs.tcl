@@ -6,7 +6,7 @@ namespace eval ancor::ccs {
   variable levels {}
   variable load_factor 2
   # samples evenly in time between the start of the input's ramp and the first level
-  variable lead 60
+  variable timed 60
   variable table_names {output_current_rise output_current_fall}
 }
 
@@ -21,11 +21,11 @@ proc ancor::ccs::make_levels {} {
 }
 set ancor::ccs::levels [ancor::ccs::make_levels]
 
-# Samples of a vector: the start of the input's ramp, the lead and the levels
+# Samples of a vector: the start of the input's ramp, those in time and the levels
 proc ancor::ccs::sample_count {} {
   variable levels
-  variable lead
-  return [expr {1 + $lead + [llength $levels]}]
+  variable timed
+  return [expr {1 + $timed + [llength $levels]}]
 }
 
 # Waveform measures of a group's first side state
@@ -337,7 +337,7 @@ proc ancor::ccs::table {path group} {
 # at a slew and load inside the table: linear in load at a fixed level, then in slew
 proc ancor::ccs::level_time {table slew load level} {
   variable levels
-  variable lead
+  variable timed
   set position [lsearch -real -exact $levels $level]
   if {$position < 0} {
     error "ancor: $level is no sampled level"
@@ -356,7 +356,7 @@ proc ancor::ccs::level_time {table slew load level} {
     set by_load {}
     foreach c [list [lindex $loads $load_index] [lindex $loads [expr {$load_index + 1}]]] {
       lassign [dict get $table vectors [ancor::grid::key $s $c]] reference times
-      lappend by_load [expr {[lindex $times [expr {$position + 1 + $lead}]] - $reference}]
+      lappend by_load [expr {[lindex $times [expr {$position + 1 + $timed}]] - $reference}]
     }
     lassign $by_load low high
     lappend by_slew [expr {$low + $load_fraction * ($high - $low)}]

@@ -437,9 +437,9 @@ proc ancor::session::measure_lines {state lane testbench results} {
 }
 
 # Output current of a waveform measure, "W RUN LANE NAME K TIME CURRENT": K 0 where the
-# input's ramp starts and the output still stands at its rail, then the lead samples
-# evenly in time up to the first level, then each level of ancor::ccs::levels after
-# the input's threshold. TIME is from that threshold, because echo prints six digits.
+# input's ramp starts and the output still stands at its rail, then samples evenly in
+# time up to the first level, then each level of ancor::ccs::levels. TIME is from the
+# input's threshold, because echo prints six digits.
 # Lookups slow down with every vector in the plot (four lanes' samples under their own
 # names cost eleven times one lane's), so every sample reuses the w_ names, and they
 # are deleted after it, so that a measure that fails leaves no value of the last one.
@@ -452,8 +452,8 @@ proc ancor::session::waveform_lines {lane measure vdd in_level results} {
   set past [expr {($out_edge eq "rise" ? 0.8 : 0.2) * $vdd}]
   lappend lines [ancor::deck::fill delay_measures waveform_past [list LANE $lane NAME $name\
     OUT [string tolower $out] LEVEL [format %.6g $past] OUT_EDGE $out_edge]]
-  set lead $ancor::ccs::lead
-  set index $lead
+  set timed $ancor::ccs::timed
+  set index $timed
   foreach level $ancor::ccs::levels {
     incr index
     set volts [expr {($out_edge eq "rise" ? $level : 1 - $level) * $vdd}]
@@ -464,15 +464,15 @@ proc ancor::session::waveform_lines {lane measure vdd in_level results} {
     lappend lines [ancor::deck::fill delay_measures $block [list LANE $lane NAME $name\
       INDEX $index OUT [string tolower $out] LEVEL [format %.6g $volts] OUT_EDGE $out_edge\
       RESULTS $results]]
-    if {$index == $lead + 1} {
+    if {$index == $timed + 1} {
       lappend lines [ancor::deck::fill delay_measures waveform_first [list LANE $lane NAME $name]]
     }
     lappend lines $clear
   }
   # before its first level the output is pulled by the input's coupling: samples in time
-  for {set index 0} {$index <= $lead} {incr index} {
-    lappend lines [ancor::deck::fill delay_measures waveform_lead [list LANE $lane NAME $name\
-      INDEX $index FRACTION [format %.6g [expr {double($index) / ($lead + 1)}]]\
+  for {set index 0} {$index <= $timed} {incr index} {
+    lappend lines [ancor::deck::fill delay_measures waveform_timed [list LANE $lane NAME $name\
+      INDEX $index FRACTION [format %.6g [expr {double($index) / ($timed + 1)}]]\
       EDGE $edge RESULTS $results]] $clear
   }
   return $lines

@@ -25,7 +25,7 @@
   echo "W $&run %LANE% %NAME% %INDEX% $&w_d $&w_i" >> %RESULTS%
 *@ waveform_first
   let %LANE%_%NAME%_first = w_t
-*@ waveform_lead
+*@ waveform_timed
   let w_a = %LANE%_%EDGE% + %FRACTION% * (%LANE%_%NAME%_first - %LANE%_%EDGE%)
   meas tran w_i find i(v%LANE%sense) at=$&w_a
   let w_d = w_a - %LANE%_%NAME%_ref

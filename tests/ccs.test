@@ -83,7 +83,7 @@ proc ccs_line {text pattern {nth 0}} {
 # By hand: time of the 50 % level after the reference at a corner of the made table
 proc ccs_corner {slew load} {
   set position [lsearch -real -exact $ancor::ccs::levels 0.5]
-  return [expr {0.001 * [ccs_factor $slew $load] * (1 + $ancor::ccs::lead + $position)}]
+  return [expr {0.001 * [ccs_factor $slew $load] * (1 + $ancor::ccs::timed + $position)}]
 }
 
 test ccs-read-grid {the reader finds every slew and load of the made table} -body {
@@ -256,7 +256,7 @@ proc ccs_deck_times {slew load} {
   set result {}
   foreach edge {rise fall} {
     foreach level {0.2 0.5 0.8} {
-      set index [expr {1 + $ancor::ccs::lead + [lsearch -real -exact $ancor::ccs::levels $level]}]
+      set index [expr {1 + $ancor::ccs::timed + [lsearch -real -exact $ancor::ccs::levels $level]}]
       if {![dict exists $times output_current_$edge $index]} {
         error "the deck in $folder gave no $edge time at $level"
       }

@@ -12,7 +12,7 @@ A session holds one circuit with one lane per testbench. A lane has its own supp
 | `lane.cir` | `lane`, `input`, `load`, `sensed_load` | one lane's netlist: supply, held inputs, instance, load; a lane that records its output current loads the output behind a 0 V source |
 | `pass.cir` | `pass`, `end`, `loop`, `trial_clock`, `phase` | a pass: run vectors, the run loop, `tran`, the planner call and the `source` of the next pass |
 | `stimulus.cir` | `delay`, `phase`, `edge`, `points`, `pin` | a delay lane's point, and the input edges of every lane |
-| `delay_measures.cir` | `delay`, `slew`, `charge`, `result`, `field`, `waveform_reference`, `waveform_level`, `waveform_lead` | a delay lane's `meas` lines and its result line, and the samples of its output current |
+| `delay_measures.cir` | `delay`, `slew`, `charge`, `result`, `field`, `waveform_reference`, `waveform_level`, `waveform_timed` | a delay lane's `meas` lines and its result line, and the samples of its output current |
 | `constraint_trial.cir` | `step`, `clock`, `before`, `after`, `pulse`, the `*_points`, `capture`, `stand_high`, `stand_low`, `result` | a constraint lane's offset, its trial edges, the measures that judge it and its result line |
 | `settle.cir` | `control`, `pin`, `node` | the settling run of a constraint session: each lane's edges before its trial, then every node of its cell read at the end |
 | `receiver.cir` | `deck`, `run`, `measure` | a clock pin's receiver charge: an ideal ramp up and down at each slew, and the charge to each tenth of the delay threshold |
