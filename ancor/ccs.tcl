@@ -344,10 +344,15 @@ proc ancor::ccs::level_time {table slew load level} {
   }
   set slews [dict get $table slews]
   set loads [dict get $table loads]
+  # a value a rounding off an end is at that end
   foreach {name value axis unit} [list slew $slew $slews ns load $load $loads pF] {
-    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
-      error "ancor: $name $value $unit lies outside the CCS table ([lindex $axis 0] to [lindex $axis end] $unit)"
+    set first [lindex $axis 0]
+    set last [lindex $axis end]
+    set tolerance [expr {1e-9 * $last}]
+    if {$value < $first - $tolerance || $value > $last + $tolerance} {
+      error "ancor: $name $value $unit lies outside the CCS table ($first to $last $unit)"
     }
+    set $name [expr {min(max($value, $first), $last)}]
   }
   lassign [ancor::grid::locate $slews $slew] slew_index slew_fraction
   lassign [ancor::grid::locate $loads $load] load_index load_fraction

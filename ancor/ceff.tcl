@@ -1,15 +1,19 @@
-# Driver side of a net: the pi model, the driver's tables, the Thevenin driver and the
-# effective capacitance, and the responses they give in closed form
+# Driver side of a net: the pi model, the driver's CCS waveforms and the region
+# effective capacitances, and the responses they give in closed form
 
 namespace eval ancor::reduce {
-  # the Ceff search: agreement of the table's delay and the Thevenin model's 50 % time
-  # into the pi, and its count of steps
-  variable ceff_agreement 1e-3
-  variable ceff_steps 20
-  # the Thevenin ramp search: bisection steps on its length
-  variable ramp_steps 80
-  # relative distance under which two poles of a chain count as one
-  variable pole_separation 1e-9
+  # the region driver: its early levels, the bounds of its regions, the levels above
+  # which a load past the table is extended, and the settling of its Ceffs
+  variable early_levels {0.01 0.05 0.1 0.15 0.2}
+  variable region_bounds {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9 0.95 0.98 0.99 0.995}
+  variable extend_above 0.8
+  variable ceff_damping 0.5
+  variable ceff_settled 0.05e-12
+  variable ceff_steps 100
+  # points of the tail past the last bound, each halving what is left of the swing
+  variable tail_points 6
+  variable waveform_cache
+  array set waveform_cache {}
 }
 
 # Pi model from the first three admittance moments: a dict {valid near ohms far reason},
@@ -40,171 +44,254 @@ proc ancor::reduce::pi_model {y1 y2 y3} {
   return [dict replace $model valid 1 reason ""]
 }
 
-# Driver tables
+# Region driver
 
-# Delay and slew tables of a driver's arc from RELATED to PIN on EDGE, in s and F:
-# a dict {delay {axes values} slew {axes values}}
-proc ancor::reduce::driver_tables {texts cell pin related edge} {
-  lassign [library_cell $texts $cell] path group
-  set timing [ancor::kit::timing $group $pin $related combinational]
-  set time [time_unit $path [dict get $texts $path]]
-  set farad [capacitance_unit $path [dict get $texts $path]]
-  set tables [dict create]
-  foreach {kind name} [list delay cell_$edge slew ${edge}_transition] {
-    set groups [ancor::kit::subgroups $timing $name]
-    if {![llength $groups]} {
-      error "ancor: $path: $cell has no $name from $related to $pin"
-    }
-    set group [lindex $groups 0]
-    set index_1 [ancor::kit::complex $group index_1]
-    set index_2 [ancor::kit::complex $group index_2]
-    if {[llength $index_1] != 1 || [llength $index_2] != 1} {
-      error "ancor: $path: $name of $cell from $related to $pin is no slew by load table"
-    }
-    set slews [lmap value [ancor::kit::numbers [lindex $index_1 0]] {expr {$value * $time}}]
-    set loads [lmap value [ancor::kit::numbers [lindex $index_2 0]] {expr {$value * $farad}}]
-    set values {}
-    foreach row [ancor::kit::complex $group values] {
-      set numbers [lmap value [ancor::kit::numbers $row] {expr {$value * $time}}]
-      if {[llength $numbers] != [llength $loads]} {
-        error "ancor: $path: a row of $name of $cell holds [llength $numbers] values for [llength $loads] loads"
-      }
-      lappend values $numbers
-    }
-    if {[llength $values] != [llength $slews]} {
-      error "ancor: $path: $name of $cell holds [llength $values] rows for [llength $slews] slews"
-    }
-    dict set tables $kind [dict create axes [list $slews $loads] values $values]
+# Time (s, from the input's threshold) at which the driver alone into LOAD (F) reaches
+# LEVEL. Past the table's last load, levels from 80 % up are extended linearly from
+# its two largest loads, because the gate is a resistance there.
+proc ancor::reduce::level_time {table slew load level} {
+  variable extend_above
+  set loads [dict get $table loads]
+  set last [lindex $loads end]
+  set value [expr {$load * 1e12}]
+  set slew [expr {$slew * 1e9}]
+  if {$value > $last && $level >= $extend_above - 1e-12} {
+    set before [lindex $loads end-1]
+    set near [ancor::ccs::level_time $table $slew $before $level]
+    set far [ancor::ccs::level_time $table $slew $last $level]
+    return [expr {($far + ($value - $last) * ($far - $near) / ($last - $before)) * 1e-9}]
   }
-  return $tables
+  return [expr {[ancor::ccs::level_time $table $slew $value $level] * 1e-9}]
 }
 
-# A table at (slew, load) by ANCOR's bilinear interpolation; outside it is an error
-proc ancor::reduce::table_value {table slew load} {
-  if {[catch {ancor::grid::interpolate [dict get $table axes] [dict get $table values] [list $slew $load]} value]} {
-    if {![string match "*lies outside the table*" $value]} {
-      error $value
+# Time constant of the tail: the driver's holding resistance, from the last bound's
+# duration over the table's two largest loads, into the pi's slow pole
+proc ancor::reduce::tail_constant {table slew pi} {
+  variable region_bounds
+  set loads [dict get $table loads]
+  set durations {}
+  foreach load [lrange $loads end-1 end] {
+    lappend durations [expr {[level_time $table $slew [expr {$load * 1e-12}] [lindex $region_bounds end]]
+                             - [level_time $table $slew [expr {$load * 1e-12}] [lindex $region_bounds end-1]]}]
+  }
+  set span [expr {log((1.0 - [lindex $region_bounds end-1]) / (1.0 - [lindex $region_bounds end]))}]
+  set holding [expr {([lindex $durations 1] - [lindex $durations 0])
+                     / (([lindex $loads end] - [lindex $loads end-1]) * 1e-12) / $span}]
+  if {$holding <= 0} {
+    error "ancor: the driver's tail does not slow with its load"
+  }
+  set near [dict get $pi near]
+  set far [dict get $pi far]
+  set wire [dict get $pi ohms]
+  if {$wire == 0} {
+    return [expr {$holding * $near}]
+  }
+  set model [denominator_poles [expr {$holding * ($near + $far) + $wire * $far}] [expr {$holding * $wire * $near * $far}]]
+  if {![dict get $model valid]} {
+    error "ancor: the driver's tail into the pi has [dict get $model reason]"
+  }
+  return [tcl::mathfunc::max {*}[lmap pole [dict get $model poles] {expr {-1.0 / $pole}}]]
+}
+
+# Pin waveform {{time level} ...} under the Ceffs (F): one an early level, one a
+# region. Each early level comes when a lumped load of its Ceff reaches it, each region
+# lasts what the table gives at its Ceff with the table's shape inside, and the tail
+# follows the slow pole. The waveform starts at zero on the line through the first two
+# levels.
+proc ancor::reduce::pin_waveform {table slew early regions tail} {
+  variable early_levels
+  variable region_bounds
+  variable tail_points
+  set points {}
+  foreach level $early_levels ceff $early {
+    lappend points [list [level_time $table $slew $ceff $level] $level]
+  }
+  lassign [lindex $points 0] first_time first_level
+  lassign [lindex $points 1] second_time second_level
+  set start [expr {$first_time - ($second_time - $first_time) * $first_level / ($second_level - $first_level)}]
+  set points [linsert $points 0 [list $start 0.0]]
+
+  set time [lindex $points end 0]
+  foreach low [lrange $region_bounds 0 end-1] high [lrange $region_bounds 1 end] ceff $regions {
+    set origin [level_time $table $slew $ceff $low]
+    foreach level $ancor::ccs::levels {
+      if {$level > $low + 1e-12 && $level <= $high + 1e-12} {
+        lappend points [list [expr {$time + [level_time $table $slew $ceff $level] - $origin}] $level]
+      }
     }
-    lassign [dict get $table axes] slews loads
-    error [format "ancor: a slew of %.4g ns and a load of %.4g fF lie outside the driver's table\
-                   (%.4g to %.4g ns, %.4g to %.4g fF)" [expr {$slew * 1e9}] [expr {$load * 1e15}]\
-             [expr {[lindex $slews 0] * 1e9}] [expr {[lindex $slews end] * 1e9}]\
-             [expr {[lindex $loads 0] * 1e15}] [expr {[lindex $loads end] * 1e15}]]
+    set time [lindex $points end 0]
+  }
+
+  set rest [expr {1.0 - [lindex $region_bounds end]}]
+  for {set point 1} {$point <= $tail_points} {incr point} {
+    lappend points [list [expr {$time + $point * log(2.0) * $tail}] [expr {1.0 - $rest / 2.0 ** $point}]]
+  }
+  foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
+    if {[lindex $later 0] <= [lindex $earlier 0]} {
+      error [format "ancor: the pin waveform does not rise in time at %.4g of the swing" [lindex $later 1]]
+    }
+  }
+  return $points
+}
+
+# Charge of the pi (F times the swing) at each point of a pin waveform: the near
+# capacitance at the pin, the far one behind the resistance, in closed form a segment
+proc ancor::reduce::pi_charges {points pi} {
+  set near [dict get $pi near]
+  set far [dict get $pi far]
+  set tau [expr {[dict get $pi ohms] * $far}]
+  lassign [lindex $points 0] time level
+  set remote $level
+  set charges [list [expr {$near * $level + $far * $remote}]]
+  foreach point [lrange $points 1 end] {
+    lassign $point next_time next_level
+    if {$tau == 0} {
+      set remote $next_level
+    } else {
+      set slope [expr {($next_level - $level) / ($next_time - $time)}]
+      set decay [expr {exp(-($next_time - $time) / $tau)}]
+      set remote [expr {$next_level - $slope * $tau + ($remote - $level + $slope * $tau) * $decay}]
+    }
+    lappend charges [expr {$near * $next_level + $far * $remote}]
+    set time $next_time
+    set level $next_level
+  }
+  return $charges
+}
+
+# Points of a waveform at the given levels
+proc ancor::reduce::level_points {points levels} {
+  return [lmap level $levels {
+    lsearch -exact -real -index 1 $points $level
+  }]
+}
+
+# The driver into a pi at an input SLEW: the Ceffs found again, each halfway to what
+# the pi's charge gives, until no early level or bound moves by more than the settled
+# time. A dict {valid reason steps early regions points}; a net past the driver's
+# max_capacitance fails.
+proc ancor::reduce::region_driver {table pi slew} {
+  variable early_levels
+  variable region_bounds
+  variable ceff_damping
+  variable ceff_settled
+  variable ceff_steps
+  set total [expr {[dict get $pi near] + [dict get $pi far]}]
+  set limit [expr {[lindex [dict get $table loads] end-1] * 1e-12}]
+  if {$total > $limit * (1 + 1e-9)} {
+    error [format "ancor: the net's %.4g fF lie above the driver's max_capacitance (%.4g fF)"\
+             [expr {$total * 1e15}] [expr {$limit * 1e15}]]
+  }
+  set result [dict create valid 0 reason "" steps 0]
+  if {[catch {tail_constant $table $slew $pi} tail]} {
+    return [dict set result reason [regsub {^ancor: } $tail {}]]
+  }
+  set early [lrepeat [llength $early_levels] $total]
+  set regions [lrepeat [expr {[llength $region_bounds] - 1}] $total]
+  set marks [concat $early_levels [lrange $region_bounds 1 end]]
+  set before {}
+  for {set step 1} {$step <= $ceff_steps} {incr step} {
+    if {[catch {pin_waveform $table $slew $early $regions $tail} points]} {
+      return [dict replace $result steps $step reason [regsub {^ancor: } $points {}]]
+    }
+    set times [lmap index [level_points $points $marks] {lindex $points $index 0}]
+    if {[llength $before]} {
+      set moved [tcl::mathfunc::max {*}[lmap now $times then $before {expr {abs($now - $then)}}]]
+      if {$moved <= $ceff_settled} {
+        return [dict replace $result valid 1 steps $step early $early regions $regions points $points]
+      }
+    }
+    set before $times
+    set charges [pi_charges $points $pi]
+    set early [lmap level $early_levels ceff $early index [level_points $points $early_levels] {
+      expr {$ceff + $ceff_damping * ([lindex $charges $index] / $level - $ceff)}
+    }]
+    set indices [level_points $points $region_bounds]
+    set regions [lmap low [lrange $region_bounds 0 end-1] high [lrange $region_bounds 1 end]\
+                   from [lrange $indices 0 end-1] to [lrange $indices 1 end] ceff $regions {
+      expr {$ceff + $ceff_damping * (([lindex $charges $to] - [lindex $charges $from]) / ($high - $low) - $ceff)}
+    }]
+  }
+  return [dict replace $result steps $ceff_steps reason "Ceff did not settle in $ceff_steps steps"]
+}
+
+# Time at which a piecewise-linear waveform first reaches LEVEL
+proc ancor::reduce::waveform_time {points level} {
+  foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
+    lassign $earlier t0 u0
+    lassign $later t1 u1
+    if {$u1 >= $level && $u0 < $level} {
+      return [expr {$t0 + ($level - $u0) * ($t1 - $t0) / ($u1 - $u0)}]
+    }
+  }
+  error "ancor: the pin waveform does not reach $level of the swing"
+}
+
+# Response at TIME of a sink's poles and residues to a piecewise-linear input that
+# holds its last level: a sum of ramps, one a change of slope
+proc ancor::reduce::waveform_response {poles residues points time} {
+  set value 0.0
+  set slope 0.0
+  set count [llength $points]
+  for {set index 0} {$index < $count} {incr index} {
+    lassign [lindex $points $index] start level
+    if {$start >= $time} {
+      break
+    }
+    if {$index + 1 < $count} {
+      lassign [lindex $points [expr {$index + 1}]] next_time next_level
+      set next_slope [expr {($next_level - $level) / ($next_time - $start)}]
+    } else {
+      set next_slope 0.0
+    }
+    set change [expr {$next_slope - $slope}]
+    set slope $next_slope
+    set elapsed [expr {$time - $start}]
+    foreach pole $poles residue $residues {
+      set value [expr {$value + $change * $residue * ($elapsed - (exp($pole * $elapsed) - 1.0) / $pole)}]
+    }
   }
   return $value
 }
 
-# Thevenin driver
-
-# Slope of a table over the load at LOAD, in the interval the load lies in (the last
-# one at its end)
-proc ancor::reduce::load_slope {table slew load} {
-  lassign [dict get $table axes] slews loads
-  set step [expr {1e-3 * ([lindex $loads end] - [lindex $loads 0]) / [llength $loads]}]
-  set upper [expr {min($load + $step, [lindex $loads end])}]
-  set lower [expr {$upper - $step}]
-  return [expr {([table_value $table $slew $upper] - [table_value $table $slew $lower]) / $step}]
-}
-
-# Drive resistance at LOAD, from the slew table's slope: an RC moves between the slew
-# levels in ln((1 - lower) / (1 - upper)) RC. We don't take ln 2 times the delay
-# table's slope, as DMP does, because for dlclkp_2 that comes out 1.4 to 1.5 times
-# smaller and shields the pi's far capacitance too little.
-proc ancor::reduce::drive_resistance {tables slew load levels} {
-  set span [expr {log((1.0 - [dict get $levels lower]) / (1.0 - [dict get $levels upper]))}]
-  return [expr {[load_slope [dict get $tables slew] $slew $load] * [dict get $levels derate] / $span}]
-}
-
-# Ramp of the Thevenin driver fitted at a lumped LOAD: the ramp through OHMS into LOAD
-# crosses 50 % at the table's delay and moves at the table's slew. A dict {valid start
-# ramp ohms reason}, times from the input's 50 %.
-proc ancor::reduce::thevenin {tables slew load levels} {
-  variable ramp_steps
-  set delay [table_value [dict get $tables delay] $slew $load]
-  set target [expr {[table_value [dict get $tables slew] $slew $load] * [dict get $levels derate]}]
-  set ohms [drive_resistance $tables $slew $load $levels]
-  set model [dict create valid 0 ohms $ohms delay $delay]
-  if {$ohms <= 0} {
-    return [dict set model reason "the slew table does not grow with the load at [format %.4g [expr {$load * 1e15}]] fF"]
+# First time at which a sink's response to the pin waveform reaches LEVEL
+proc ancor::reduce::waveform_crossing {poles residues points level} {
+  variable crossing_samples
+  variable crossing_resolution
+  set slowest 0.0
+  foreach pole $poles {
+    if {$pole >= 0} {
+      error "ancor: pole $pole is not negative"
+    }
+    set slowest [expr {max($slowest, -1.0 / $pole)}]
   }
-  set poles [list [expr {-1.0 / ($ohms * $load)}]]
-  set residues {1.0}
-  set low [dict get $levels lower]
-  set high [dict get $levels upper]
-  set step_slew [expr {[crossing $poles $residues 0.0 $high] - [crossing $poles $residues 0.0 $low]}]
-  if {$step_slew > $target} {
-    return [dict set model reason [format "the drive resistance alone moves the pin slower (%.4g ps) than the table (%.4g ps)"\
-                                     [expr {$step_slew * 1e12}] [expr {$target * 1e12}]]]
+  set first [lindex $points 0 0]
+  set span [expr {[lindex $points end 0] - $first + 50.0 * $slowest}]
+  set low $first
+  set high ""
+  for {set sample 1} {$sample <= $crossing_samples} {incr sample} {
+    set time [expr {$first + $span * $sample / $crossing_samples}]
+    if {[waveform_response $poles $residues $points $time] >= $level} {
+      set high $time
+      break
+    }
+    set low $time
   }
-  # the slew grows with the ramp: bisect its length
-  set short 0.0
-  set long [expr {2.0 * $target / ($high - $low) + 1e-15}]
-  for {set step 0} {$step < $ramp_steps} {incr step} {
-    set ramp [expr {0.5 * ($short + $long)}]
-    set moved [expr {[crossing $poles $residues $ramp $high] - [crossing $poles $residues $ramp $low]}]
-    if {$moved < $target} {
-      set short $ramp
+  if {$high eq ""} {
+    error "ancor: the sink does not reach $level of the swing within [format %.3g $span] s"
+  }
+  while {$high - $low > $crossing_resolution} {
+    set middle [expr {0.5 * ($low + $high)}]
+    if {$middle <= $low || $middle >= $high} {
+      break
+    }
+    if {[waveform_response $poles $residues $points $middle] >= $level} {
+      set high $middle
     } else {
-      set long $ramp
+      set low $middle
     }
   }
-  set ramp [expr {0.5 * ($short + $long)}]
-  set start [expr {$delay - [crossing $poles $residues $ramp 0.5]}]
-  return [dict replace $model valid 1 reason "" start $start ramp $ramp]
-}
-
-# Poles and residues of the pin's response to the Thevenin source through OHMS into a
-# pi: H(s) = (1 + s R Cfar) / (1 + s (Rd (Cnear + Cfar) + R Cfar) + s^2 Rd R Cnear Cfar)
-proc ancor::reduce::pin_transfer {pi ohms} {
-  set near [dict get $pi near]
-  set far [dict get $pi far]
-  set wire [dict get $pi ohms]
-  set b1 [expr {$ohms * ($near + $far) + $wire * $far}]
-  set b2 [expr {$ohms * $wire * $near * $far}]
-  set a1 [expr {$wire * $far}]
-  set model [denominator_poles $b1 $b2]
-  if {![dict get $model valid]} {
-    error "ancor: the Thevenin driver into the pi has [dict get $model reason]"
-  }
-  set poles [dict get $model poles]
-  if {[llength $poles] == 1} {
-    return [list $poles [list 1.0]]
-  }
-  lassign $poles first second
-  set residues [list [expr {(1.0 + $a1 * $first) / (1.0 - $first / $second)}]\
-                  [expr {(1.0 + $a1 * $second) / (1.0 - $second / $first)}]]
-  return [list $poles $residues]
-}
-
-# Poles and residues of the product of two such sums, each 1 / (1 - s/p) pair split
-# into partial fractions. Poles that coincide fail.
-proc ancor::reduce::chain {first second} {
-  variable pole_separation
-  lassign $first poles_a residues_a
-  lassign $second poles_b residues_b
-  set poles {}
-  set residues {}
-  foreach q $poles_a k $residues_a {
-    foreach p $poles_b r $residues_b {
-      if {abs($q - $p) <= $pole_separation * max(abs($q), abs($p))} {
-        error "ancor: the driver and the wire share a pole ([format %.6g $q] /s)"
-      }
-      lappend poles $q $p
-      lappend residues [expr {$k * $r * $p / ($p - $q)}] [expr {$k * $r * $q / ($q - $p)}]
-    }
-  }
-  return [list $poles $residues]
-}
-
-# Times (s, from the input's 50 %) at which a response to the Thevenin ramp reaches
-# the kit's lower, middle and upper levels: {lower half upper}
-proc ancor::reduce::chain_times {response driver levels} {
-  lassign $response poles residues
-  set start [dict get $driver start]
-  set ramp [dict get $driver ramp]
-  return [lmap level [list [dict get $levels lower] 0.5 [dict get $levels upper]] {
-    expr {$start + [crossing $poles $residues $ramp $level]}
-  }]
+  return [expr {0.5 * ($low + $high)}]
 }
 
 proc ancor::reduce::times_slew {times levels} {
@@ -212,97 +299,48 @@ proc ancor::reduce::times_slew {times levels} {
   return [expr {($upper - $lower) / [dict get $levels derate]}]
 }
 
-# Effective capacitance of a pi under a driver at an input SLEW: the Thevenin driver
-# fitted at Ceff, with Ceff moved by false position (the Illinois rule) until the table's
-# delay at Ceff and the model's 50 % time into the pi agree. A dict {valid ceff driver
-# steps delay slew pin reason}: the driver's {start ramp ohms}, the pin's response, its
-# 50 % time and slew.
-proc ancor::reduce::effective_capacitance {tables pi slew levels} {
-  variable ceff_agreement
-  variable ceff_steps
-  set total [expr {[dict get $pi near] + [dict get $pi far]}]
-  set loads [lindex [dict get $tables delay axes] 1]
-  set result [dict create valid 0 steps 0 reason ""]
-  if {$total > [lindex $loads end] * (1 + 1e-9)} {
-    error [format "ancor: the net's %.4g fF lie above the driver's table (to %.4g fF)"\
-             [expr {$total * 1e15}] [expr {[lindex $loads end] * 1e15}]]
-  }
-  set low [expr {max([dict get $pi near], [lindex $loads 0])}]
-  set high $total
-  set steps 0
-  set moved ""
-  set value $high
-  while {1} {
-    if {$steps >= $ceff_steps} {
-      return [dict replace $result steps $steps reason "Ceff did not settle in $ceff_steps steps"]
-    }
-    incr steps
-    set driver [thevenin $tables $slew $value $levels]
-    if {![dict get $driver valid]} {
-      return [dict replace $result steps $steps reason [dict get $driver reason]]
-    }
-    set pin [pin_transfer $pi [dict get $driver ohms]]
-    set times [chain_times $pin $driver $levels]
-    set difference [expr {[dict get $driver delay] - [lindex $times 1]}]
-    if {abs($difference) <= $ceff_agreement * [dict get $driver delay]} {
-      return [dict replace $result valid 1 steps $steps ceff $value driver $driver pin $pin\
-                delay [lindex $times 1] slew [times_slew $times $levels]]
-    }
-    # the pi shields its far capacitance: at the total the model runs early, and at the
-    # near capacitance late
-    if {$steps == 1} {
-      set high_value $high
-      set high_difference $difference
-      set value $low
-      continue
-    }
-    if {$steps == 2} {
-      set low_value $low
-      set low_difference $difference
-      if {$low_difference * $high_difference > 0} {
-        return [dict replace $result steps $steps reason [format "Ceff is not between %.4g and %.4g fF"\
-                  [expr {$low * 1e15}] [expr {$high * 1e15}]]]
-      }
-    } elseif {$difference * $high_difference > 0} {
-      set high_value $value
-      set high_difference $difference
-      if {$moved eq "high"} {
-        set low_difference [expr {$low_difference / 2.0}]
-      }
-      set moved high
-    } else {
-      set low_value $value
-      set low_difference $difference
-      if {$moved eq "low"} {
-        set high_difference [expr {$high_difference / 2.0}]
-      }
-      set moved low
-    }
-    set value [expr {$low_value - $low_difference * ($high_value - $low_value) / ($high_difference - $low_difference)}]
-  }
-}
-
 # The chain
 
 # Driver and sink delays (s, from the input's 50 %) of a net at a driver input SLEW,
-# from its pi and each sink's poles and residues (SINKS: sink -> {poles residues}).
-# A dict {valid reason ceff steps driver pin delay slew sinks}, sinks: sink -> {delay
-# slew}.
-proc ancor::reduce::predict {tables pi sinks slew levels} {
-  set result [effective_capacitance $tables $pi $slew $levels]
+# from the driver's CCS table of the edge, its pi and each sink's poles and residues
+# (SINKS: sink -> {poles residues}). A dict {valid reason steps early regions points
+# delay slew sinks}, sinks: sink -> {delay slew}.
+proc ancor::reduce::predict {table pi sinks slew levels} {
+  set result [region_driver $table $pi $slew]
   if {![dict get $result valid]} {
     return $result
   }
+  set points [dict get $result points]
+  set marks [list [dict get $levels lower] 0.5 [dict get $levels upper]]
+  set times [lmap level $marks {waveform_time $points $level}]
+  set result [dict replace $result delay [lindex $times 1] slew [times_slew $times $levels]]
   set timed [dict create]
   dict for {sink model} $sinks {
-    set times [chain_times [chain [dict get $result pin] $model] [dict get $result driver] $levels]
+    lassign $model poles residues
+    set times [lmap level $marks {waveform_crossing $poles $residues $points $level}]
     dict set timed $sink [dict create delay [lindex $times 1] slew [times_slew $times $levels]]
   }
   return [dict set result sinks $timed]
 }
 
+# CCS table of a driver's arc from RELATED to PIN on EDGE, from the library that holds
+# CELL, read once a file and arc. ANCOR's own Liberty keeps them in ns and pF.
+proc ancor::reduce::driver_waveforms {texts cell pin related edge} {
+  variable waveform_cache
+  lassign [library_cell $texts $cell] path
+  set text [dict get $texts $path]
+  if {[time_unit $path $text] != 1e-9 || [capacitance_unit $path $text] != 1e-12} {
+    error "ancor: $path keeps its CCS tables in other units than ns and pF"
+  }
+  set key [list $path [file mtime $path] $cell $pin $related]
+  if {![info exists waveform_cache($key)]} {
+    set waveform_cache($key) [ancor::ccs::read $path $cell $pin $related]
+  }
+  return [dict get $waveform_cache($key) $edge]
+}
+
 # The whole chain of a scaled tree whose driver sees an input SLEW on EDGE: each sink's
-# capacitance from the receiver table at its own slew under the Thevenin driver, and
+# capacitance from the receiver table at its own slew under the region driver, and
 # the models made again until no sink moves by more than the settle share. A dict
 # {valid reason pins elmore twopole pi timing steps}, timing as predict gives it.
 proc ancor::reduce::chain_model {tree receivers tables edge slew} {

@@ -36,6 +36,8 @@ namespace eval ancor::reduce {
   variable bench_settle 5
   variable bench_margin 0.1e-9
   variable bench_options "klu method=gear reltol=1e-4 chgtol=1e-16"
+  # finished bench decks by the SHA-1 of their text, with what they wrote
+  variable deck_cache [file join build cache decks]
 
   # two-pole playback: time step (s) and run length in slowest time constants
   variable playback_step 0.05e-12
@@ -1160,9 +1162,12 @@ proc ancor::reduce::table_text {result {edge ""}} {
   if {$timed} {
     set pi [dict get $result pi]
     set timing [dict get $result timing]
-    lappend lines [format "pi %.4f fF, %.2f ohm, %.4f fF; Ceff %.4f fF in %d steps; driver delay %.3f ps, slew %.3f ps"\
+    set regions [dict get $timing regions]
+    lappend lines [format "pi %.4f fF, %.2f ohm, %.4f fF; Ceff %.4f fF at 1 %%, %.4f fF from 40 to 50 %%,\
+                           %.4f fF from 99 to 99.5 %%, in %d steps; driver delay %.3f ps, slew %.3f ps"\
                      [expr {[dict get $pi near] * 1e15}] [dict get $pi ohms] [expr {[dict get $pi far] * 1e15}]\
-                     [expr {[dict get $timing ceff] * 1e15}] [dict get $timing steps]\
+                     [expr {[lindex [dict get $timing early] 0] * 1e15}] [expr {[lindex $regions 2] * 1e15}]\
+                     [expr {[lindex $regions end] * 1e15}] [dict get $timing steps]\
                      [expr {[dict get $timing delay] * 1e12}] [expr {[dict get $timing slew] * 1e12}]]
   }
   foreach row $rows {
@@ -1438,9 +1443,16 @@ proc ancor::reduce::run_decks {folders jobs} {
   }
   set ::env(OMP_NUM_THREADS) 1
   set here [pwd]
-  set waiting $folders
-  set active 0
   set outcomes [dict create]
+  set waiting {}
+  foreach folder $folders {
+    if {[cached_deck $folder]} {
+      dict set outcomes $folder [dict create status ok cpu "" cached 1]
+    } else {
+      lappend waiting $folder
+    }
+  }
+  set active 0
   array unset running
   while {[llength $waiting] || $active} {
     while {[llength $waiting] && $active < $jobs} {
@@ -1468,9 +1480,41 @@ proc ancor::reduce::run_decks {folders jobs} {
         set cpu [expr {$user + $system}]
       }
     }
-    dict set outcomes $folder [dict create status $status cpu $cpu]
+    dict set outcomes $folder [dict create status $status cpu $cpu cached 0]
+    if {$status eq "ok"} {
+      cache_deck $folder
+    }
   }
   return $outcomes
+}
+
+# Key of a deck: its text and the ngspice settings it runs under. The decks inline their
+# subcircuits and include the kit's models by their fixed paths, so the key does not
+# move with the project's folder.
+proc ancor::reduce::deck_key {folder} {
+  return [sha1::sha1 -hex [list [file_text [file join $folder deck.cir]] $ancor::session::spiceinit]]
+}
+
+# A deck run before: its results copied in, nothing run
+proc ancor::reduce::cached_deck {folder} {
+  variable deck_cache
+  set stored [file join $deck_cache [deck_key $folder]]
+  if {![file readable [file join $stored results.txt]]} {
+    return 0
+  }
+  file copy -force [file join $stored results.txt] $folder
+  ancor::session::write_file [file join $folder deck.log] "results from $stored\n"
+  return 1
+}
+
+proc ancor::reduce::cache_deck {folder} {
+  variable deck_cache
+  if {![file readable [file join $folder results.txt]]} {
+    return
+  }
+  set stored [file join $deck_cache [deck_key $folder]]
+  file mkdir $stored
+  file copy -force [file join $folder results.txt] $stored
 }
 
 proc ancor::reduce::deck_output {channel} {

@@ -198,7 +198,7 @@ proc ancor::reduce::chain_net {path models corner libraries out slew receivers} 
   dict set result spef {}
   dict set result edges {}
   foreach edge {rise fall} {
-    set model [chain_model $scaled $table [driver_tables $texts $cell $pin $driver_input $edge] $edge $slew]
+    set model [chain_model $scaled $table [driver_waveforms $texts $cell $pin $driver_input $edge] $edge $slew]
     dict set result edges $edge $model
     if {![dict get $model valid] && [dict get $result valid]} {
       dict set result valid 0
@@ -359,7 +359,7 @@ proc ancor::reduce::chain_bench {corner_name trees libraries receivers folder jo
       set reduced [read_reduced [dict get $result spef $edge] $sinks]
       set cell [dict get $reduced cell]
       if {![dict exists $tables $cell $edge]} {
-        dict set tables $cell $edge [driver_tables $texts $cell [lindex [split $driver :] end] $driver_input $edge]
+        dict set tables $cell $edge [driver_waveforms $texts $cell [lindex [split $driver :] end] $driver_input $edge]
       }
       set loads [dict map {sink load} [dict get $reduced loads] {lrange $load 1 2}]
       set timing [predict [dict get $tables $cell $edge] [dict get $reduced pi] $loads $slew $levels]

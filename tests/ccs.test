@@ -458,3 +458,9 @@ test ccs-opensta-needs-vdd {without the VDD supply ccs_ceff stops, so the test a
   set ccs_library $saved
   regexp {VDD not defined} $output
 } -result 1
+
+test ccs-rounding-at-end {a slew a rounding past the table's end reads as the end, one just past it fails} -body {
+  set table [dict get [ancor::ccs::read $ccs_made made_cell GCLK CLK] rise]
+  list [expr {abs([ancor::ccs::level_time $table 1.0000000001 0.2 0.5] - [ccs_corner 1.0 0.2]) < 2e-7}] \
+    [catch {ancor::ccs::level_time $table 1.000001 0.2 0.5}]
+} -result {1 1}

@@ -21,7 +21,7 @@ proc ceff_close {value expected {relative 1e-9}} {
 }
 
 proc ceff_tables {edge} {
-  return [ancor::reduce::driver_tables [ancor::reduce::library_texts $::ceff_libraries] \
+  return [ancor::reduce::driver_waveforms [ancor::reduce::library_texts $::ceff_libraries] \
             sky130_fd_sc_hd__dlclkp_2 GCLK CLK $edge]
 }
 
@@ -71,74 +71,20 @@ test ceff-pi-near-negative {a near capacitance below zero is invalid} -body {
   list [dict get $pi valid] [string match "pi near capacitance * is negative" [dict get $pi reason]]
 } -result {0 1}
 
-# Driver tables
+# Region driver
 
-# a test input, not measured: every corner of every cell differs
-set ceff_made [ceff_write made.lib {library ("fixture") {
-    time_unit : "1ns";
-    capacitive_load_unit(1.0000000000, "pf");
-    cell ("drv") {
-        pin ("Y") {
-            direction : "output";
-            timing () {
-                related_pin : "CLK";
-                timing_type : combinational;
-                cell_rise ("t") {
-                    index_1("0.1, 0.2, 0.4");
-                    index_2("0.001, 0.003, 0.009");
-                    values("0.10, 0.13, 0.22", "0.12, 0.16, 0.27", "0.15, 0.21, 0.36");
-                }
-                rise_transition ("t") {
-                    index_1("0.1, 0.2, 0.4");
-                    index_2("0.001, 0.003, 0.009");
-                    values("0.05, 0.09, 0.21", "0.06, 0.10, 0.23", "0.08, 0.13, 0.27");
-                }
-            }
-        }
-    }
-}
-}]
-
-proc ceff_made_delay {} {
-  return [dict get [ancor::reduce::driver_tables [ancor::reduce::library_texts [list $::ceff_made]] drv Y CLK rise] delay]
-}
-
-# (0.15 ns, 2 fF): halfway on both axes of the first cell: (0.10 + 0.13 + 0.12 + 0.16) / 4
-test ceff-table-first {the delay table off the grid on both axes, by hand} -body {
-  ceff_close [ancor::reduce::table_value [ceff_made_delay] 0.15e-9 2e-15] 0.1275e-9 1e-9
-} -result 1
-
-# (0.35 ns, 7.5 fF): three quarters along the last slew interval and the last load one:
-# rows 0.12 0.16 0.27 and 0.15 0.21 0.36, u 0.75, v 0.75
-test ceff-table-last {the delay table in the last interval of both axes, by hand} -body {
-  set low [expr {0.25 * 0.16 + 0.75 * 0.27}]
-  set high [expr {0.25 * 0.21 + 0.75 * 0.36}]
-  ceff_close [ancor::reduce::table_value [ceff_made_delay] 0.35e-9 7.5e-15] [expr {(0.25 * $low + 0.75 * $high) * 1e-9}] 1e-9
-} -result 1
-
-test ceff-table-outside {a load past the table fails} -body {
-  ancor::reduce::table_value [ceff_made_delay] 0.2e-9 9.1e-15
-} -returnCodes error -result {ancor: a slew of 0.2 ns and a load of 9.1 fF lie outside the driver's table (0.1 to 0.4 ns, 1 to 9 fF)}
-
-test ceff-table-slew-outside {a slew below the table fails} -body {
-  ancor::reduce::table_value [ceff_made_delay] 0.09e-9 2e-15
-} -returnCodes error -match glob -result {ancor: a slew of 0.09 ns and a load of 2 fF lie outside the driver's table *}
-
-test ceff-table-garbled {a garbled slew fails as garbled, not as outside the table} -body {
-  ancor::reduce::table_value [ceff_made_delay] 0.2n 2e-15
-} -returnCodes error -result {ancor: '0.2n' is not a number}
-
-# Effective capacitance
-
-test ceff-pure-capacitor {the Ceff of a pure capacitor is that capacitor, and the pin moves as the table says} -body {
-  set tables [ceff_tables rise]
-  set pi [ancor::reduce::pi_model 20e-15 0.0 0.0]
-  set result [ancor::reduce::effective_capacitance $tables $pi 0.1e-9 $ceff_levels]
-  set delay [ancor::reduce::table_value [dict get $tables delay] 0.1e-9 20e-15]
-  set slew [ancor::reduce::table_value [dict get $tables slew] 0.1e-9 20e-15]
-  list [dict get $result valid] [dict get $result steps] [ceff_close [dict get $result ceff] 20e-15 1e-12] \
-    [ceff_close [dict get $result delay] $delay 1e-4] [ceff_close [dict get $result slew] $slew 1e-4]
-} -result {1 1 1 1 1}
+test ceff-pure-capacitor {under a pure capacitor every Ceff is that capacitor and the pin moves as the table says} -body {
+  set table [ceff_tables rise]
+  set result [ancor::reduce::region_driver $table [ancor::reduce::pi_model 20e-15 0.0 0.0] 0.1e-9]
+  set ceffs [concat [dict get $result early] [dict get $result regions]]
+  set off 0.0
+  foreach point [lrange [dict get $result points] 1 end-$ancor::reduce::tail_points] {
+    lassign $point time level
+    set off [expr {max($off, abs($time - [ancor::reduce::level_time $table 0.1e-9 20e-15 $level]))}]
+  }
+  list [dict get $result valid] [dict get $result steps] [lsort -unique [lmap ceff $ceffs {ceff_close $ceff 20e-15 1e-12}]]\
+    [expr {$off < 0.1e-12}]
+} -result {1 2 1 1}
 
 proc ceff_tree_pi {name} {
   set corner [ancor::corner_info hot_low]
@@ -152,86 +98,141 @@ proc ceff_tree_pi {name} {
   return [ancor::reduce::pi_model {*}[lrange [dict get $moments admittance] 0 2]]
 }
 
-# the 1.5 mm met1 line of clk_tree_14: Ceff lies between the near and the total capacitance
-test ceff-shielded {the Ceff of a resistive line lies between its near and its total capacitance} -body {
+# the 1.5 mm met1 line of clk_tree_14: the resistance shields the far capacitance while
+# the pin starts, and the tail sees more than the whole net
+test ceff-shielded {on a resistive line the first level's Ceff lies between the near and the total capacitance} -body {
   set pi [ceff_tree_pi clk_tree_14]
-  set result [ancor::reduce::effective_capacitance [ceff_tables fall] $pi 0.01e-9 $ceff_levels]
-  set ceff [dict get $result ceff]
-  list [dict get $result valid] [expr {$ceff > [dict get $pi near] && $ceff < [dict get $pi near] + [dict get $pi far]}]
-} -result {1 1}
+  set result [ancor::reduce::region_driver [ceff_tables fall] $pi 0.01e-9]
+  set first [lindex [dict get $result early] 0]
+  set total [expr {[dict get $pi near] + [dict get $pi far]}]
+  list [dict get $result valid] [expr {$first > [dict get $pi near] && $first < $total}]\
+    [expr {[lindex [dict get $result regions] end] > $total}]
+} -result {1 1 1}
 
-test ceff-steps {a Ceff search that needs one step more than its count is invalid, and valid with it} -body {
+test ceff-steps {a net that needs one step more than the count is invalid, and kept at the count} -body {
   set pi [ceff_tree_pi clk_tree_14]
-  set tables [ceff_tables fall]
-  set steps [dict get [ancor::reduce::effective_capacitance $tables $pi 0.01e-9 $ceff_levels] steps]
+  set table [ceff_tables fall]
+  set steps [dict get [ancor::reduce::region_driver $table $pi 0.01e-9] steps]
   set saved $ancor::reduce::ceff_steps
   try {
     set ancor::reduce::ceff_steps [expr {$steps - 1}]
-    set short [ancor::reduce::effective_capacitance $tables $pi 0.01e-9 $ceff_levels]
+    set short [ancor::reduce::region_driver $table $pi 0.01e-9]
     set ancor::reduce::ceff_steps $steps
-    set enough [ancor::reduce::effective_capacitance $tables $pi 0.01e-9 $ceff_levels]
+    set enough [ancor::reduce::region_driver $table $pi 0.01e-9]
   } finally {
     set ancor::reduce::ceff_steps $saved
   }
   list $ancor::reduce::ceff_steps [expr {$steps > 2}] [dict get $short valid] [dict get $short reason] [dict get $enough valid]
-} -match glob -result {20 1 0 {Ceff did not settle in * steps} 1}
+} -match glob -result {100 1 0 {Ceff did not settle in * steps} 1}
 
-test ceff-above-table {a net heavier than the driver's table fails} -body {
-  ancor::reduce::effective_capacitance [ceff_tables rise] [ancor::reduce::pi_model 400e-15 0.0 0.0] 0.1e-9 $ceff_levels
-} -returnCodes error -result {ancor: the net's 400 fF lie above the driver's table (to 295.7 fF)}
+test ceff-max-capacitance {a net just under the driver's max_capacitance is kept, one just over it fails} -body {
+  set table [ceff_tables rise]
+  set limit [expr {[lindex [dict get $table loads] end-1] * 1e-12}]
+  set under [ancor::reduce::region_driver $table [ancor::reduce::pi_model [expr {$limit * (1 - 1e-6)}] 0.0 0.0] 0.1e-9]
+  list [dict get $under valid] \
+    [catch {ancor::reduce::region_driver $table [ancor::reduce::pi_model [expr {$limit * 1.001}] 0.0 0.0] 0.1e-9} message] $message
+} -result {1 1 {ancor: the net's 296 fF lie above the driver's max_capacitance (295.7 fF)}}
 
-# Chain
+test ceff-below-extension {a Ceff past the table's last load below 80 % of the swing fails} -body {
+  ancor::reduce::level_time [ceff_tables rise] 0.1e-9 700e-15 0.7
+} -returnCodes error -match glob -result {ancor: load 0.7* pF lies outside the CCS table (0.0005 to 0.59145 pF)}
 
-# one pole at the pin (q) and one at the sink (p): the step response is
-# 1 - (p e^(q t) - q e^(p t)) / (p - q)
-test ceff-chain-hand {two first-order sections in a row, against their step response by hand} -body {
-  set q -2e9
-  set p -5e9
-  lassign [ancor::reduce::chain [list [list $q] {1.0}] [list [list $p] {1.0}]] poles residues
-  set time 0.4e-9
-  set expected [expr {1 - ($p * exp($q * $time) - $q * exp($p * $time)) / ($p - $q)}]
-  ceff_close [ancor::reduce::ramp_response $poles $residues 0.0 $time] $expected 1e-9
+test ceff-extension-by-hand {past the last load a level from 80 % up goes on linearly from the two largest loads} -body {
+  set table [ceff_tables rise]
+  lassign [lrange [dict get $table loads] end-1 end] before last
+  set near [ancor::reduce::level_time $table 0.1e-9 [expr {$before * 1e-12}] 0.9]
+  set far [ancor::reduce::level_time $table 0.1e-9 [expr {$last * 1e-12}] 0.9]
+  set beyond [expr {$last + 0.5 * ($last - $before)}]
+  ceff_close [ancor::reduce::level_time $table 0.1e-9 [expr {$beyond * 1e-12}] 0.9] [expr {$far + 0.5 * ($far - $near)}] 1e-9
 } -result 1
 
-test ceff-chain-shared-pole {a driver and a wire that share a pole fail} -body {
-  ancor::reduce::chain [list {-2e9} {1.0}] [list {-2e9} {1.0}]
-} -returnCodes error -result {ancor: the driver and the wire share a pole (-2e+09 /s)}
+# The gate is a resistance in its tail: each region from 80 % up, at the table's last
+# load, is what the two loads before it give linearly, within 1 %
+test ceff-linear-tail {above 80 % the table's durations are linear in load over its largest loads, within 1 %} -body {
+  set misses {}
+  foreach edge {rise fall} {
+    set table [ceff_tables $edge]
+    lassign [lrange [dict get $table loads] end-2 end] first second third
+    foreach slew {0.01e-9 0.1224740e-9 1.5e-9} {
+      foreach low {0.8 0.85 0.9 0.95 0.98 0.99} high {0.85 0.9 0.95 0.98 0.99 0.995} {
+        set durations {}
+        foreach load [list $first $second $third] {
+          lappend durations [expr {[ancor::reduce::level_time $table $slew [expr {$load * 1e-12}] $high]
+                                   - [ancor::reduce::level_time $table $slew [expr {$load * 1e-12}] $low]}]
+        }
+        lassign $durations d1 d2 d3
+        set line [expr {$d2 + ($third - $second) * ($d2 - $d1) / ($second - $first)}]
+        if {abs($line - $d3) > 0.01 * $d3} {
+          lappend misses [format "%s %.4g ns %s to %s: %.2f against %.2f ps" $edge [expr {$slew * 1e9}] $low $high\
+                            [expr {$line * 1e12}] [expr {$d3 * 1e12}]]
+        }
+      }
+    }
+  }
+  set misses
+} -result {}
 
-# Second simulation: the Thevenin driver into the pi of an unseen tree, played back in
-# ngspice as a ramp source behind a resistor, against the closed form
+test ceff-lumped-settles {a net with no resistance keeps every Ceff at its total} -body {
+  set result [ancor::reduce::region_driver [ceff_tables fall] [ancor::reduce::pi_model 100e-15 0.0 0.0] 1.5e-9]
+  list [dict get $result valid] [lsort -unique [lmap ceff [concat [dict get $result early] [dict get $result regions]] {
+    ceff_close $ceff 100e-15 1e-12
+  }]]
+} -result {1 1}
 
-test ceff-second-simulation {the Thevenin pin waveform into clk_tree_20's pi, ngspice against the closed form within 0.5 ps} -body {
-  set pi [ceff_tree_pi clk_tree_20]
-  set result [ancor::reduce::effective_capacitance [ceff_tables rise] $pi 0.1e-9 $ceff_levels]
-  set driver [dict get $result driver]
-  set start [dict get $driver start]
-  set offset [expr {1e-9 - $start}]
-  set ramp [dict get $driver ramp]
-  set lower [dict get $ceff_levels lower]
-  set upper [dict get $ceff_levels upper]
-  set lines [list "* Thevenin driver into a pi" \
-               "vsource s 0 pwl(0 0 1n 0 [expr {1e-9 + $ramp}] 1)" \
-               "rdrive s pin [dict get $driver ohms]" \
-               "cnear pin 0 [dict get $pi near]" \
-               "rpi pin far [dict get $pi ohms]" \
-               "cfar far 0 [dict get $pi far]" \
-               ".control" "tran 0.05p [expr {1e-9 + $ramp + 20e-9}]" \
-               "meas tran half when v(pin)=0.5 rise=1" \
-               "meas tran low when v(pin)=$lower rise=1" \
-               "meas tran high when v(pin)=$upper rise=1" \
-               "echo \"T \$&half \$&low \$&high\" > times.txt" ".endc" ".end"]
+# Sink responses
+
+test ceff-response-ramp {a one-pole sink's response to a single ramp is the ramp response, by hand} -body {
+  set pole -4e9
+  set points {{0.0 0.0} {2e-10 1.0}}
+  set outcome {}
+  foreach time {1e-10 2e-10 6e-10} {
+    set tau [expr {-1.0 / $pole}]
+    set expected [expr {$time <= 2e-10 ? ($time - $tau * (1 - exp(-$time / $tau))) / 2e-10
+                        : 1 - $tau / 2e-10 * exp(-($time - 2e-10) / $tau) * (1 - exp(-2e-10 / $tau))}]
+    lappend outcome [ceff_close [ancor::reduce::waveform_response [list $pole] {1.0} $points $time] $expected 1e-9]
+  }
+  set outcome
+} -result {1 1 1}
+
+test ceff-response-never {a sink that never reaches the level fails} -body {
+  ancor::reduce::waveform_crossing {-4e9} {1.0} {{0.0 0.0} {2e-10 0.4}} 0.5
+} -returnCodes error -match glob -result {ancor: the sink does not reach 0.5 of the swing within *}
+
+# Second simulation: the pin waveform into clk_tree_14's pi, played back in ngspice as
+# a PWL source behind the pi's resistance, against the closed form of the far node
+
+test ceff-second-simulation {the far node of clk_tree_14's pi under its pin waveform, ngspice against the closed form within 0.5 %} -body {
+  set pi [ceff_tree_pi clk_tree_14]
+  set result [ancor::reduce::region_driver [ceff_tables rise] $pi 0.1e-9]
+  set points [dict get $result points]
+  set offset [expr {1e-9 - [lindex $points 0 0]}]
+  set pwl [join [lmap point $points {format "%.9g %.6g" [expr {[lindex $point 0] + $offset}] [lindex $point 1]}]]
+  set charges [ancor::reduce::pi_charges $points $pi]
+  set marks [ancor::reduce::level_points $points {0.2 0.5 0.8}]
+  set measures {}
+  set expected {}
+  foreach index $marks name {v20 v50 v80} {
+    lappend measures "meas tran $name find v(far) at=[format %.9g [expr {[lindex $points $index 0] + $offset}]]"
+    lappend expected [expr {([lindex $charges $index] - [dict get $pi near] * [lindex $points $index 1]) / [dict get $pi far]}]
+  }
+  set lines [list "* pin waveform into a pi" "vpin pin 0 pwl(0 0 $pwl)" "rpi pin far [dict get $pi ohms]"\
+               "cfar far 0 [dict get $pi far]" ".control" "tran 0.05p [expr {[lindex $points end 0] + $offset + 1e-9}]"\
+               {*}$measures "echo \"V \$&v20 \$&v50 \$&v80\" > values.txt" ".endc" ".end"]
   set folder [file join $::ceff_build second]
   ceff_write second/deck.cir [join $lines \n]\n
   set outcomes [ancor::reduce::run_decks [list $folder] 1]
   if {[dict get $outcomes $folder status] ne "ok"} {
     error "second simulation failed: [dict get $outcomes $folder status]"
   }
-  lassign [ancor::reduce::file_text [file join $folder times.txt]] word half low high
-  set simulated_delay [expr {$half - $offset}]
-  set simulated_slew [expr {($high - $low) / [dict get $ceff_levels derate]}]
-  list [expr {abs($simulated_delay - [dict get $result delay]) < 0.5e-12}] \
-    [expr {abs($simulated_slew - [dict get $result slew]) < 0.5e-12}] [expr {[dict get $pi ohms] > 500}]
-} -result {1 1 1}
+  set simulated [lrange [ancor::reduce::file_text [file join $folder values.txt]] 1 end]
+  set misses {}
+  foreach value $simulated closed $expected level {20 50 80} {
+    if {abs($value - $closed) > 0.005} {
+      lappend misses "$level %: ngspice $value, closed form $closed"
+    }
+  }
+  list [expr {[dict get $pi ohms] > 500}] $misses
+} -result {1 {}}
 
 # Worst net and sink
 

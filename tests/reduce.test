@@ -261,11 +261,11 @@ test reduce-spef-missing {a missing tree file fails} -body {
 
 # Development trees
 
-test reduce-trees-generated {clk_tree_01 to clk_tree_16 are what make_trees.tcl writes} -body {
+test reduce-trees-generated {every tree is what make_trees.tcl writes} -body {
   set folder [file join $reduce_scratch trees]
   exec [file join $ancor::home bin ancor] [file join $reduce_cases make_trees.tcl] $folder 2>@1
   set differing {}
-  for {set number 1} {$number <= 16} {incr number} {
+  foreach number {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 20 21 22 23 24 25 26 27 28 29 30 31 32} {
     set name [format clk_tree_%02d.spef $number]
     if {[reduce_read [file join $reduce_cases $name]] ne [reduce_read [file join $folder $name]]} {
       lappend differing $name
@@ -277,7 +277,7 @@ test reduce-trees-generated {clk_tree_01 to clk_tree_16 are what make_trees.tcl 
 test reduce-trees-development {every development tree reads and gives a valid two-pole model} -body {
   set lef [ancor::reduce::lef_layers]
   set failures {}
-  for {set number 1} {$number <= 16} {incr number} {
+  for {set number 1} {$number <= 18} {incr number} {
     set path [file join $reduce_cases [format clk_tree_%02d.spef $number]]
     set text [reduce_read $path]
     set tree [ancor::reduce::read_tree $path]
@@ -615,3 +615,48 @@ test reduce-scale-unknown-layer {scaling a layer with no coefficients fails} -bo
 
 file delete -force $reduce_scratch $reduce_build
 cleanupTests
+
+# Bench decks cached by their text
+
+proc reduce_deck {name text} {
+  set folder [file join $::reduce_scratch decks $name]
+  file delete -force $folder
+  file mkdir $folder
+  ancor::session::write_file [file join $folder deck.cir] $text
+  return $folder
+}
+
+test reduce-deck-cache {a deck run before gives its results again and runs no ngspice, a changed one runs} -body {
+  set saved $ancor::reduce::deck_cache
+  set ancor::reduce::deck_cache [file join $reduce_scratch deck_cache]
+  file delete -force $ancor::reduce::deck_cache
+  try {
+    set deck "* cache test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"R 1 U1:CLK 1.5e-10\" >> results.txt\n.endc\n.end\n"
+    set first [reduce_deck first $deck]
+    set second [reduce_deck second $deck]
+    set third [reduce_deck third [string map {1.5e-10 2.5e-10} $deck]]
+    set outcomes [ancor::reduce::run_decks [list $first] 1]
+    dict for {folder outcome} [ancor::reduce::run_decks [list $second $third] 1] {
+      dict set outcomes $folder $outcome
+    }
+    list [dict get $outcomes $first cached] [dict get $outcomes $second cached] [dict get $outcomes $third cached]\
+      [string trim [ancor::reduce::file_text [file join $second results.txt]]]\
+      [string trim [ancor::reduce::file_text [file join $third results.txt]]]
+  } finally {
+    set ancor::reduce::deck_cache $saved
+  }
+} -result {0 1 0 {R 1 U1:CLK 1.5e-10} {R 1 U1:CLK 2.5e-10}}
+
+test reduce-deck-cache-failed {a deck whose ngspice fails is not cached} -body {
+  set saved $ancor::reduce::deck_cache
+  set ancor::reduce::deck_cache [file join $reduce_scratch deck_cache]
+  try {
+    # no circuit: ngspice writes the line and ends with an error
+    set deck "* failing\n.control\necho \"R 1 U1:CLK 1e-10\" >> results.txt\n.endc\n.end\n"
+    set outcome [dict get [ancor::reduce::run_decks [list [reduce_deck failing $deck]] 1] [file join $reduce_scratch decks failing]]
+    set again [dict get [ancor::reduce::run_decks [list [reduce_deck failing $deck]] 1] [file join $reduce_scratch decks failing]]
+    list [expr {[dict get $outcome status] ne "ok"}] [dict get $again cached]
+  } finally {
+    set ancor::reduce::deck_cache $saved
+  }
+} -result {1 0}

@@ -47,9 +47,9 @@ test spef-read-back {the written file reads back to the model that wrote it} -bo
     [dict get $reduced driver] [dict get $reduced cell]
 } -result {1 1 1 1 1 1 U0:GCLK sky130_fd_sc_hd__dlclkp_2}
 
-test spef-model-table {the model table gives the pi, Ceff and the driver's delay and slew of each edge} -body {
+test spef-model-table {the model table gives the pi, the Ceffs and the driver's delay and slew of each edge} -body {
   set text [spef_read [file join $spef_out clk_tree_07.models.txt]]
-  list [regexp -all -line {^pi [0-9.]+ fF, [0-9.]+ ohm, [0-9.]+ fF; Ceff [0-9.]+ fF in [0-9]+ steps; driver delay [0-9.]+ ps, slew [0-9.]+ ps$} $text] \
+  list [regexp -all -line {^pi [0-9.]+ fF, [0-9.]+ ohm, [0-9.]+ fF; Ceff [0-9.]+ fF at 1 %, [0-9.]+ fF from 40 to 50 %, [0-9.]+ fF from 99 to 99.5 %, in [0-9]+ steps; driver delay [0-9.]+ ps, slew [0-9.]+ ps$} $text] \
     [regexp -all -line {^sink +cell +pin_fF +elmore_ps .* delay_ps$} $text]
 } -result {2 2}
 

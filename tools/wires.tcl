@@ -33,9 +33,10 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
   error "wires: ANCOR_JOBS '$jobs' is not a positive count"
 }
 
-# unseen trees only
+# unseen trees only: the ramp bench's 20 to 29, the chain's 20 to 32
+set last [expr {$part eq "chain" ? 32 : 29}]
 set trees {}
-for {set number 20} {$number <= 29} {incr number} {
+for {set number 20} {$number <= $last} {incr number} {
   set path [file join $ancor::home tests cases clk_tree_$number.spef]
   if {![file readable $path]} {
     error "wires: tree $path is missing"

@@ -115,6 +115,52 @@ proc make_trees::line_segments {layer lengths sinks} {
   return $segments
 }
 
+# A line of LENGTHS with TAPPED leaves of 5 um at the junction after the first FIRST
+# lengths and the other SINKS - TAPPED at its far end
+proc make_trees::tapped_segments {layer lengths first tapped sinks} {
+  variable lef
+  set width [dict get $lef $layer width]
+  set segments {}
+  set from driver
+  set tap ""
+  foreach length $lengths {
+    lappend segments [list $from $layer $width $length ""]
+    set from junction[llength $segments]
+    if {[llength $segments] == $first} {
+      set tap $from
+    }
+  }
+  for {set sink 1} {$sink <= $sinks} {incr sink} {
+    lappend segments [list [expr {$sink <= $tapped ? $tap : $from}] $layer $width 5.0 U$sink]
+  }
+  return $segments
+}
+
+# An H-tree: a trunk, then four levels of branches in pairs, alternating met3 and met2,
+# each level's length drawn in its range, and a 5 um met2 leaf into each CLK pin
+proc make_trees::h_segments {trunk ranges} {
+  variable lef
+  set segments [list [list driver met3 [dict get $lef met3 width] $trunk ""]]
+  set ends [list junction1]
+  set layers {met2 met3 met2 met3}
+  foreach range $ranges layer $layers {
+    set length [length {*}$range]
+    set next {}
+    foreach end $ends {
+      foreach side {0 1} {
+        lappend segments [list $end $layer [dict get $lef $layer width] $length ""]
+        lappend next junction[llength $segments]
+      }
+    }
+    set ends $next
+  }
+  set sink 0
+  foreach end $ends {
+    lappend segments [list $end met2 [dict get $lef met2 width] 5.0 U[incr sink]]
+  }
+  return $segments
+}
+
 # SPEF
 
 proc make_trees::value {number} {
@@ -249,6 +295,9 @@ proc make_trees::main {} {
   write clk_tree_14 $driver [line_segments met1 {400 400 400 300} 8]
   write clk_tree_15 $driver [line_segments met1 {400 400 400 400 150} 10]
   write clk_tree_16 $driver [line_segments li1 {250} 6]
+  # where the tail's Ceff passes the driver's last load
+  write clk_tree_17 $driver [line_segments li1 {400} 6]
+  write clk_tree_18 $driver [line_segments met1 {400 400 400 400 400 400 400 200} 12]
 
   # unseen trees, a seed of their own; resistive shielding shows on the first two
   seed 20231
@@ -257,6 +306,12 @@ proc make_trees::main {} {
   for {set number 22} {$number <= 29} {incr number} {
     write clk_tree_$number $driver [random_segments [integer 2 12]]
   }
+
+  # unseen trees of the region driver, a seed no run had used before they were drawn
+  seed 770311
+  write clk_tree_30 $driver [tapped_segments met1 {400 400 100 400 400 100} 3 5 10]
+  write clk_tree_31 $driver [line_segments li1 {300} 5]
+  write clk_tree_32 $driver [h_segments [length 50 150] {{150 300} {80 200} {40 120} {20 60}}]
 }
 
 make_trees::main
