@@ -238,3 +238,33 @@ The Design review of the ANCOR plan (review of the third change) numbers the fin
      - Every vector starts where the CLK ramp starts, when GCLK still stands at its rail, and every level of the driver model is one of its samples, with 60 samples in time before the first level and four more levels in the tail. Starting at CLK's 50 % crossing, as the review proposed, was not enough at 0.5 fF, where CLK's coupling has moved GCLK by about 1 % there. Every header carries ``voltage_map("VDD", V)`` beside the kit's supplies. ``ccs_ceff`` gate figures are read from the timing graph.
      - ``tests/ccs.test``: every vector of dlclkp_2's hot_low table carries the swing within 1 % (worst +0.45 %); ``ccs_ceff`` at a grid point agrees with the NLDM table within 0.13 % in delay and slew on both edges, with the load behind 1 ohm and 1 fF at the pin, because with no parasitics ``ccs_ceff`` gives the NLDM figures and never looks for VDD; without VDD the same run stops. ``report_dcalc`` under ``ccs_ceff`` still crashes ``sta`` 3.1 (listed case ``ccs-opensta-dcalc``). The figures are in the CCS report.
 
+The region driver
+-----------------
+
+Row 12 of the review of the changed plan came with the pi model and is closed by the region driver, which also answers rows 18 and 19 of the review of the third change (not the project's rows 18 and 19 above). No reviewer has read the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - dlclkp_2 at hot_low drives 2 mm of minimum-width met1 with 12 flops at its end. A single ramp at the charge-matched Ceff of 96.3 fF gives a driver delay 10.5 % short of the real tree's, and a Thevenin driver fitted at Ceff read the driver pin 4.8 % slow rising and the far sinks 5.6 % slow falling on ``clk_tree_20``, because one resistance cannot give both the shielding and the gate's fast tail.
+     - Blocks the mission (wire bound)
+     - The driver modelled on its own CCS waveforms with one Ceff an early level and one a region, found again with a damping of one half, and the pin's piecewise-linear waveform through each sink's two poles in closed form.
+     - Not met: one run of the chain bench on the unseen trees 20 to 32 gives at hot_low a driver worst of 1.003 (the H-tree ``clk_tree_32``) and a sink worst of 0.959, and at tt_025C_1v80 0.954 and 0.640 with ``clk_tree_31`` (300 um of li1) invalid after 100 steps. ``clk_tree_20`` reads 0.366 and 0.255 at hot_low (the trees report). The chain is no sign-off bench yet (listed).
+   * - 18
+     - The tail regions' Ceff settles near the net's slow time constant over the driver's holding resistance, beyond the table's last load on a 400 um li1 line and on 3 mm of met1, so nets well inside ``max_capacitance`` would be refused.
+     - Blocks a user
+     - Above 80 % of the swing a duration past the last load is extended linearly from the two largest loads; the regions end at 99.5 % and the tail follows the slow pole of the driver's holding resistance into the pi; only nets past ``max_capacitance`` are refused. The development trees gain ``clk_tree_17`` (400 um of li1, 6 flops) and ``clk_tree_18`` (3 mm of met1, 12 flops).
+     - ``tests/ceff.test``: the tail's durations are linear over the table's three largest loads within 1 % at three slews and both edges; the extension by hand; a net just under and just over ``max_capacitance``. The chain bench on ``clk_tree_18``: 0.579 and 0.229; on ``clk_tree_17``: a sink worst of 0.234 and a driver worst of 1.618 (the trees report).
+   * - 19
+     - A net with capacitance and no resistance is counted invalid, so the simplest net cannot pass through ``reduce``.
+     - Blocks a user
+     - A net with no resistance lumped: every Ceff its total (the region driver keeps it so), each sink the pin's waveform.
+     - Partly: ``tests/ceff.test`` holds every Ceff of a lumped pi at its total. ``ancor::reduce`` does not read a ``*CAP``-only net yet (listed).
+

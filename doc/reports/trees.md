@@ -10,8 +10,10 @@
 | `clk_tree_13` to `clk_tree_16` | 8 | development, resistive: li1 lines of 150 and 250 um with 3 and 6 flops, minimum-width met1 lines of 1.5 and 1.75 mm with 8 and 10 flops |
 | `clk_tree_20`, `clk_tree_21` | 20231 | unseen: 2 mm of minimum-width met1 with 12 flops, 180 um of li1 with 4 flops (200 um in all) |
 | `clk_tree_22` to `clk_tree_29` | 20231 | unseen: 2 to 10 sinks, 224 to 952 um |
+| `clk_tree_17`, `clk_tree_18` | 8 | development, where the tail's Ceff passes the driver's last load: 400 um of li1 with 6 flops, 3 mm of minimum-width met1 with 12 flops |
+| `clk_tree_30` to `clk_tree_32` | 770311 | unseen for the region driver: 1.8 mm of minimum-width met1 with 10 flops, 5 of them on a tap halfway along; 300 um of li1 with 5 flops; an H-tree on met3 and met2 with 16 flops (2.6 mm) |
 
-Only the wire bench, and the one second simulation that the pi model's test names (`clk_tree_20`), read the unseen trees.
+Only the wire bench, the chain bench runs named below, and the one second simulation that the pi model's test names (`clk_tree_20`), read the unseen trees. Trees 30 to 32 were drawn before any run read them, and only the chain bench run of the region driver below has.
 
 ## The sinks' capacitance
 
@@ -79,7 +81,7 @@ At tt_025C_1v80 the median is -0.26 % and the worst +34.78 %. The Elmore delay i
 
 The ngspice runs of the bench took 75.4 CPU-s at hot_low and 64.8 at tt_025C_1v80, 58 and 54 s of wall time.
 
-## The whole chain: pi, Ceff and the Thevenin driver (not yet gated)
+## The whole chain: pi, Ceff and the Thevenin driver (replaced)
 
 `bin/ancor tools/wires.tcl chain` drives dlclkp_2's transistors (GATE held high) from an ideal ramp at its CLK, at the same three slews, rising, and falling after a rise. It times the driver pin and every sink from CLK, and compares them with what the reduced SPEF gives as written and read back: the pi model and the driver's tables give Ceff and the Thevenin driver, whose pin waveform drives each sink's two poles. The figures are those of one run of this work's code at each corner, after the model was chosen on the development trees, with `ANCOR_JOBS=3`. An earlier run with the driver's resistance from the delay table's slope was made on the development trees only. One try afterwards, a driver fitted to the slew table's value and slope with the ramp's own part counted, read worse on `clk_tree_14` (1.20) and was dropped without an unseen run.
 
@@ -119,3 +121,48 @@ The resistive development lines show the same at hot_low (one-off runs of the ch
 On the 2 mm met1 line the model reads 4 to 6 % slow at the fastest CLK slew. The driver's resistance sets how strongly the pi shields its far capacitance. Taken as ln 2 times the delay table's slope, as OpenSTA's DMP takes it, it is 1.4 to 1.5 times smaller than the slew table's slope implies, and on the development line `clk_tree_14` the driver then read 1.42 times its allowance; from the slew table's slope it reads 0.83 there (design review, row 19). A Thevenin driver has one resistance for the whole edge while the gate's transistors start in saturation, so the error left is the driver model's, and the chain is no sign-off bench until it holds (`signoff/pending`, spec:model:pi_ceff). Its Elmore chain (the driver at Ceff plus the Elmore delay) has a median error of +1.69 % and a worst of +13.56 % at hot_low, and +1.56 % and +15.47 % at tt_025C_1v80.
 
 The chain's ngspice runs took 443 CPU-s at hot_low and 361 at tt_025C_1v80, 200 and 153 s of wall time on three jobs.
+
+## The whole chain: pi and the region driver (not yet gated)
+
+The Thevenin driver is replaced by the region driver on dlclkp_2's CCS tables (the README, `-model pi`). Its figures below come from one run of `ancor::reduce::chain_bench` at each corner with the model code of commit 64c93ea (the deck cache of that commit came after the run and changes no figure), on the CI sample's libraries of commit 3e7a18a and their receiver tables, two ngspice jobs at a time on a shared machine. The model was fixed on the development trees before this run, and no change was made after it.
+
+| corner | figure | worst ratio | set by |
+| --- | --- | --- | --- |
+| hot_low | driver, pi and region Ceff | 1.003 | `clk_tree_32` U0:GCLK, falling, 0.01 ns: 598.7 ps against 570.1 ps |
+| hot_low | CLK to sink | 0.959 | `clk_tree_32` U1:CLK, falling, 0.01 ns: 624.6 ps against 596.0 ps |
+| tt_025C_1v80 | driver, pi and region Ceff | 0.954 | `clk_tree_31` U0:GCLK, rising, 0.01 ns: 113.6 ps against 108.4 ps |
+| tt_025C_1v80 | CLK to sink | 0.640 | `clk_tree_32` U7:CLK, falling, 0.01 ns: 495.2 ps against 479.9 ps |
+
+At hot_low no net was invalid. At tt_025C_1v80 `clk_tree_31` (300 um of li1) was invalid, because its Ceffs did not settle in 100 steps. The development li1 lines take 54 to 93 steps at hot_low, so a longer li1 line at a colder corner runs past the count. The H-tree `clk_tree_32` misses at hot_low by 0.3 % of its allowance, reading the driver pin 5.0 % slow on a fast falling edge. So the chain is still no `[[bench]]` of the sign-off (`signoff/pending`).
+
+| tree | hot_low driver | hot_low sink | tt driver | tt sink |
+| --- | --- | --- | --- | --- |
+| `clk_tree_20` | 0.366 | 0.255 | 0.341 | 0.255 |
+| `clk_tree_21` | 0.615 | 0.546 | 0.679 | 0.563 |
+| `clk_tree_22` | 0.198 | 0.197 | 0.280 | 0.280 |
+| `clk_tree_23` | 0.287 | 0.282 | 0.340 | 0.337 |
+| `clk_tree_24` | 0.167 | 0.166 | 0.175 | 0.176 |
+| `clk_tree_25` | 0.537 | 0.535 | 0.636 | 0.635 |
+| `clk_tree_26` | 0.105 | 0.105 | 0.095 | 0.095 |
+| `clk_tree_27` | 0.198 | 0.193 | 0.271 | 0.266 |
+| `clk_tree_28` | 0.556 | 0.555 | 0.613 | 0.613 |
+| `clk_tree_29` | 0.565 | 0.559 | 0.624 | 0.621 |
+| `clk_tree_30` | 0.317 | 0.251 | 0.329 | 0.282 |
+| `clk_tree_31` | 0.769 | 0.350 | 0.954 | 0.198 |
+| `clk_tree_32` | 1.003 | 0.959 | 0.667 | 0.640 |
+
+On the met1 line that the Thevenin driver missed, `clk_tree_20`, the region driver gives 0.366 and 0.255 at hot_low, against 0.965 and 1.121. The tt_025C_1v80 figures of `clk_tree_31` are those of the slews and edges that settled. The Elmore chain has a median error of +1.12 % and a worst of +20.30 % at hot_low, and +1.02 % and +22.11 % at tt_025C_1v80. The chain's ngspice runs took 1,047 CPU-s at hot_low and 847 at tt_025C_1v80, 904 and 793 s of wall time.
+
+The development lines at hot_low (runs of the same code before the unseen run):
+
+| tree | driver | sink | Ceff steps |
+| --- | --- | --- | --- |
+| `clk_tree_13`, 150 um li1 | 0.781 | 0.611 | 54 to 69 |
+| `clk_tree_14`, 1.5 mm met1 | 0.321 | 0.260 | 17 to 22 |
+| `clk_tree_15`, 1.75 mm met1 | 0.340 | 0.257 | 21 to 29 |
+| `clk_tree_16`, 250 um li1 | 0.491 | 0.362 | 66 to 93 |
+| `clk_tree_17`, 400 um li1 | 1.618 | 0.234 | 83 to 90 |
+| `clk_tree_18`, 3 mm met1 | 0.579 | 0.229 | 39 to 54 |
+
+`clk_tree_17` reads its driver pin 8 % slow at a 0.01 ns rising CLK (146.9 against 135.9 ps) while its sinks hold. Its pi has 19.5 kohm between 7.5 and 38.6 fF, so the three moments of a long li1 line leave little of its distributed start at the pin. The tail regions of `clk_tree_17` and `clk_tree_18` reach 600 to 680 fF, past dlclkp_2's 591 fF extra load, where the durations are extended linearly; `tests/ceff.test` holds that extension to the table within 1 % over its largest loads.
+
