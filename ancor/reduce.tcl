@@ -269,9 +269,10 @@ proc ancor::reduce::resistor_coefficients {{files ""}} {
 # node but the driver, parents first. A resistor takes the layer of its node farther
 # from the driver, or of its nearer node where the far one is a pin.
 
-proc ancor::reduce::read_tree {path} {
+proc ancor::reduce::read_tree {path {layer ""} {reference ""} {scaled 0}} {
   set text [file_text $path]
-  set tree [dict create file $path net "" driver "" driver_cell "" sinks {} cells {} capacitance {}]
+  set tree [dict create file $path net "" driver "" driver_cell "" sinks {} cells {} capacitance {}\
+              layer $layer reference $reference scaled $scaled]
   set units {}
   set section header
   set number 0
@@ -422,10 +423,10 @@ proc ancor::reduce::spef_connection {treeVar where words} {
   if {[string first : $pin] < 1} {
     error "ancor: $where: '$pin' is no instance pin"
   }
-  set cell ""
   set index [lsearch -exact $words *D]
-  if {$index > 0} {
-    set cell [lindex $words $index+1]
+  set cell [expr {$index > 0 ? [lindex $words $index+1] : ""}]
+  if {$cell eq ""} {
+    error "ancor: $where: pin $pin has no *D cell"
   }
   dict set tree cells $pin $cell
   switch -- $direction {
@@ -445,7 +446,7 @@ proc ancor::reduce::spef_connection {treeVar where words} {
   }
 }
 
-# A node is a pin of *CONN or NET:LAYER_INDEX
+# A node is a pin of *CONN, NET:LAYER_INDEX or NET:INDEX
 proc ancor::reduce::tree_node {tree where node} {
   if {[dict exists $tree cells $node]} {
     return
@@ -454,13 +455,26 @@ proc ancor::reduce::tree_node {tree where node} {
   if {![string match $net:* $node]} {
     error "ancor: $where: node $node is neither a pin of *CONN nor a node of $net"
   }
-  node_layer $where $node
+  node_layer $tree $where $node
 }
 
-proc ancor::reduce::node_layer {where node} {
+# Layer of an inner node: named in it, or -layer for NET:INDEX nodes. A written full
+# SPEF is scaled already and needs none.
+proc ancor::reduce::node_layer {tree where node} {
   variable layers
-  if {![regexp {:([A-Za-z0-9]+)_[0-9]+$} $node -> layer]} {
-    error "ancor: $where: node $node names no layer"
+  set net [dict get $tree net]
+  set rest [string range $node [string length $net:] end]
+  if {[string is digit -strict $rest]} {
+    if {[dict get $tree layer] ne ""} {
+      return [dict get $tree layer]
+    }
+    if {[dict get $tree scaled]} {
+      return ""
+    }
+    error "ancor: $where: node $node names no layer, and a node NET:INDEX needs -layer"
+  }
+  if {![regexp {^([A-Za-z0-9]+)_[0-9]+$} $rest -> layer]} {
+    error "ancor: $where: node $node is neither $net:LAYER_INDEX nor $net:INDEX"
   }
   if {$layer ni $layers} {
     error "ancor: $where: unknown layer '$layer' in node $node"
@@ -539,7 +553,7 @@ proc ancor::reduce::tree_branches {tree resistors pin_lines} {
 proc ancor::reduce::branch_layer {tree where near far} {
   foreach node [list $far $near] {
     if {![dict exists $tree cells $node]} {
-      return [node_layer $where $node]
+      return [node_layer $tree $where $node]
     }
   }
   error "ancor: $where: resistor between pins $near and $far names no layer"
@@ -556,12 +570,22 @@ proc ancor::reduce::temperature_factor {coefficients layer temperature} {
   return [expr {1.0 + [dict get $data tc1] * $delta + [dict get $data tc2] * $delta * $delta}]
 }
 
-# The tree with every resistor scaled from tref to TEMPERATURE (C)
+# Factor of a resistor from the temperature at which the tree's file holds it (its
+# -temperature, or the layer's tref) to TEMPERATURE (C)
+proc ancor::reduce::resistor_factor {tree coefficients layer temperature} {
+  set factor [temperature_factor $coefficients $layer $temperature]
+  if {[dict exists $tree reference] && [dict get $tree reference] ne ""} {
+    set factor [expr {$factor / [temperature_factor $coefficients $layer [dict get $tree reference]]}]
+  }
+  return $factor
+}
+
+# The tree with every resistor scaled to TEMPERATURE (C)
 proc ancor::reduce::scale {tree coefficients temperature} {
   set branches {}
   foreach branch [dict get $tree branches] {
     lassign $branch node parent ohms layer
-    lset branch 2 [expr {$ohms * [temperature_factor $coefficients $layer $temperature]}]
+    lset branch 2 [expr {$ohms * [resistor_factor $tree $coefficients $layer $temperature]}]
     lappend branches $branch
   }
   dict set tree branches $branches
@@ -935,7 +959,7 @@ proc ancor::reduce::table_slews {texts cell pin related type table} {
 
 ancor::define_cmd_args "ancor::reduce" {file -model models -corner corner [-lib paths] [-out folder]\
                                             [-slew driver_slew] [-input_slew driver_input_slew]\
-                                            [-receivers table]}
+                                            [-receivers table] [-layer layer] [-temperature celsius]}
 
 # With -slew, each sink's capacitance comes from the receiver table (by default
 # receivers.txt beside the first Liberty file) for a driver pin moving at that slew,
@@ -943,7 +967,8 @@ ancor::define_cmd_args "ancor::reduce" {file -model models -corner corner [-lib 
 # model takes the driver's input slew instead (by default the middle of its index),
 # and the sinks' capacitances under the driver that its tables give.
 proc ancor::reduce {args} {
-  ancor::parse_key_args "ancor::reduce" args keys {-model -corner -lib -out -slew -input_slew -receivers} flags {}
+  ancor::parse_key_args "ancor::reduce" args keys {-model -corner -lib -out -slew -input_slew -receivers\
+                                                    -layer -temperature} flags {}
   if {[llength $args] != 1} {
     error "ancor::reduce: one tree file is needed"
   }
@@ -964,23 +989,33 @@ proc ancor::reduce {args} {
       error "ancor::reduce: $key '$keys($key)' is not a slew in seconds"
     }
   }
+  # a user's SPEF: the layer of its NET:INDEX nodes, the temperature of its resistances
+  set layer [expr {[info exists keys(-layer)] ? $keys(-layer) : ""}]
+  if {$layer ne "" && $layer ni $reduce::layers} {
+    error "ancor::reduce: unknown layer '$layer' ([join $reduce::layers {, }])"
+  }
+  set reference [expr {[info exists keys(-temperature)] ? $keys(-temperature) : ""}]
+  if {$reference ne "" && [reduce::number $reference] eq ""} {
+    error "ancor::reduce: -temperature '$reference' is not a temperature in C"
+  }
+  set source [list $layer $reference]
   if {"pi" in $models} {
     if {[info exists keys(-slew)]} {
       error "ancor::reduce: the pi model takes the driver's input slew (-input_slew), not -slew"
     }
     set slew [expr {[info exists keys(-input_slew)] ? $keys(-input_slew) : ""}]
-    return [reduce::chain_net [lindex $args 0] $models $corner $libraries $out $slew $receivers]
+    return [reduce::chain_net [lindex $args 0] $models $corner $libraries $out $slew $receivers $source]
   }
   if {[info exists keys(-input_slew)]} {
     error "ancor::reduce: -input_slew is for the pi model"
   }
   if {[info exists keys(-slew)]} {
-    return [reduce::net [lindex $args 0] $models $corner $libraries $out $keys(-slew) $receivers]
+    return [reduce::net [lindex $args 0] $models $corner $libraries $out $keys(-slew) $receivers $source]
   }
   if {[info exists keys(-receivers)]} {
     error "ancor::reduce: -receivers needs -slew or the pi model"
   }
-  return [reduce::net [lindex $args 0] $models $corner $libraries $out]
+  return [reduce::net [lindex $args 0] $models $corner $libraries $out "" "" $source]
 }
 
 proc ancor::reduce::model_names {names} {
@@ -998,8 +1033,8 @@ proc ancor::reduce::model_names {names} {
 
 # The tree in PATH scaled to the corner, with its full SPEF written under OUT:
 # {tree scaled result}, result the first keys of what ancor::reduce returns
-proc ancor::reduce::start_net {path corner out slew} {
-  set tree [read_tree $path]
+proc ancor::reduce::start_net {path corner out slew {layer ""} {reference ""}} {
+  set tree [read_tree $path $layer $reference]
   set name [dict get $tree net]
   set corner_name [dict get $corner name]
   set temperature [dict get $corner temp]
@@ -1020,8 +1055,8 @@ proc ancor::reduce::start_net {path corner out slew} {
 # table valid reason sinks cells pins elmore, and twopole (valid poles residues reason)
 # when asked for. With a driver SLEW, pins elmore and twopole are those of the rising
 # edge, and edges holds both: edge -> {valid reason pins elmore twopole steps}.
-proc ancor::reduce::net {path models corner libraries out {slew ""} {receivers ""}} {
-  lassign [start_net $path $corner $out $slew] tree scaled result
+proc ancor::reduce::net {path models corner libraries out {slew ""} {receivers ""} {source {}}} {
+  lassign [start_net $path $corner $out $slew {*}$source] tree scaled result
   set name [dict get $tree net]
   set corner_name [dict get $corner name]
   if {$slew eq ""} {
@@ -1077,28 +1112,45 @@ proc ancor::reduce::net {path models corner libraries out {slew ""} {receivers "
   return $result
 }
 
-# The tree's own SPEF text with every resistor scaled, under a header line of ours
+# The tree's own SPEF text with every resistor scaled, under a header line of ours,
+# and its inner nodes named NET:INDEX in the order they come, as OpenSTA takes them
+# (it drops the capacitance of a node named otherwise, warning 1654)
 proc ancor::reduce::full_text {tree coefficients temperature header} {
   set factors [dict create]
   foreach branch [dict get $tree branches] {
     lassign $branch node parent ohms layer line
-    dict set factors $line [temperature_factor $coefficients $layer $temperature]
+    dict set factors $line [resistor_factor $tree $coefficients $layer $temperature]
   }
+  set net [dict get $tree net]
   set path [dict get $tree file]
   set lines [list "// $header"]
+  set names [dict create]
   set number 0
   set heading 1
+  set section ""
   foreach line [split [string trimright [file_text $path] \n] \n] {
     incr number
     if {$heading && [string match //* $line]} {
       continue
     }
     set heading 0
-    if {[dict exists $factors $number]} {
-      if {![regexp {^(\s*\S+\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head value tail]} {
-        error "ancor: $path:$number: no resistance to scale"
+    set words [regexp -all -inline {\S+} $line]
+    if {[string match {\**} [lindex $words 0]]} {
+      set section [lindex $words 0]
+    } elseif {$section in {*CAP *RES} && [llength $words]} {
+      if {[dict exists $factors $number]} {
+        lset words 3 [format %.9g [expr {[lindex $words 3] * [dict get $factors $number]}]]
       }
-      set line "$head[format %.9g [expr {$value * [dict get $factors $number]}]]$tail"
+      set line [join [lmap word $words {
+        if {[string match $net:* $word] && ![dict exists [dict get $tree cells] $word]} {
+          if {![dict exists $names $word]} {
+            dict set names $word $net:[expr {[dict size $names] + 1}]
+          }
+          dict get $names $word
+        } else {
+          set word
+        }
+      }]]
     }
     lappend lines $line
   }
@@ -1640,7 +1692,7 @@ proc ancor::reduce::run_bench {deck models key trees slews corner_name libraries
     set first [dict get $results [lindex $slews 0]]
     set deck_folder [file join $folder [dict get $first net]]
     file mkdir $deck_folder
-    ancor::session::write_file [file join $deck_folder deck.cir] [$deck [read_tree [dict get $first full]] $corner $cases]
+    ancor::session::write_file [file join $deck_folder deck.cir] [$deck [read_tree [dict get $first full] "" "" 1] $corner $cases]
     lappend nets $results
     lappend folders $deck_folder
   }

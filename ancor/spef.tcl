@@ -180,11 +180,11 @@ proc ancor::reduce::reduced_load {where words sinks time} {
 # at the corner, the model table, and a reduced SPEF an edge, NAME.spef for the rising
 # and NAME.fall.spef for the falling one. A net whose model is invalid for either edge
 # is not written. Returns the result dict of net, with edges: edge -> chain_model.
-proc ancor::reduce::chain_net {path models corner libraries out slew receivers} {
+proc ancor::reduce::chain_net {path models corner libraries out slew receivers {source {}}} {
   variable driver_input
   set texts [library_texts $libraries]
   set table [ancor::receiver::read_table $receivers]
-  lassign [start_net $path $corner $out $slew] tree scaled result
+  lassign [start_net $path $corner $out $slew {*}$source] tree scaled result
   set name [dict get $tree net]
   set corner_name [dict get $corner name]
   set cell [dict get $tree driver_cell]

@@ -196,7 +196,7 @@ Building the RC trees, the two-pole model and the driver side found three more f
      - A tree SPEF keeps each resistor's layer in its node names (``clk_tree_11:met2_1``) so that reduce can scale it. OpenSTA warns that such a node is not a pin or net:number (warning 1654) and drops its capacitance: ``clk_tree_11`` read 0 pF of wire in ``sta`` and 0.0057 pF with its nodes renamed ``clk_tree_11:N``.
      - Makes figures wrong (correlate would time bare pins)
      - The scaled full SPEF that correlate hands to OpenSTA must name its inner nodes NET:N; the trees keep their layer names for reduce.
-     - Not built (listed); found by one ``sta`` run with the hot_low cell files.
+     - ``ancor::reduce`` writes the full tree with its inner nodes renamed ``NET:N``; ``tests/reduce.test`` reads the written ``clk_tree_11`` in a fresh ``sta`` with no warning and 0.0057 pF of wire. Correlate itself is not built (listed).
 
 The trial's history
 -------------------

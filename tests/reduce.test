@@ -194,9 +194,9 @@ set reduce_spef [join {
   {*R_UNIT 1 OHM}
   {*D_NET t 3}
   {*CONN}
-  {*I U0:GCLK O}
-  {*I U1:CLK I}
-  {*I U2:CLK I}
+  {*I U0:GCLK O *D sky130_fd_sc_hd__dlclkp_2}
+  {*I U1:CLK I *D sky130_fd_sc_hd__dfrtp_1}
+  {*I U2:CLK I *D sky130_fd_sc_hd__dfrtp_1}
   {*CAP}
   {1 t:met1_1 1}
   {2 U1:CLK 1}
@@ -384,18 +384,22 @@ test reduce-full-scaled {the written full tree reads back with every resistor at
   set coefficients [ancor::reduce::resistor_coefficients]
   set tree [ancor::reduce::read_tree [file join $reduce_cases clk_tree_07.spef]]
   set expected [ancor::reduce::scale $tree $coefficients 125]
-  set full [ancor::reduce::read_tree [dict get $result full]]
+  set full [ancor::reduce::read_tree [dict get $result full] "" "" 1]
   set differing {}
-  foreach branch [dict get $full branches] reference [dict get $expected branches] {
-    if {[lrange $branch 0 1] ne [lrange $reference 0 1] || ![reduce_close [lindex $branch 2] [lindex $reference 2] 1e-8]} {
-      lappend differing $branch
+  foreach ohms [lsort -real [lmap branch [dict get $full branches] {lindex $branch 2}]]\
+          reference [lsort -real [lmap branch [dict get $expected branches] {lindex $branch 2}]] {
+    if {![reduce_close $ohms $reference 1e-8]} {
+      lappend differing "$ohms against $reference ohm"
     }
   }
-  if {[dict get $full capacitance] ne [dict get $tree capacitance]} {
+  if {[lsort -real [dict values [dict get $full capacitance]]] ne [lsort -real [dict values [dict get $tree capacitance]]]} {
     lappend differing capacitance
   }
-  list [llength [dict get $full branches]] [expr {[llength [dict get $full branches]] > 40}] $differing
-} -match glob -result {* 1 {}}
+  set named [lsort -unique [lmap node [dict keys [dict get $full capacitance]] {
+    expr {[dict exists [dict get $full cells] $node] ? [continue] : [regexp {^clk_tree_07:[0-9]+$} $node]}
+  }]]
+  list [expr {[llength [dict get $full branches]] > 40}] $named $differing
+} -result {1 1 {}}
 
 # The playback runs in ngspice and its 50 % times come back through the bench's reader
 test reduce-playback {ngspice plays back the two-pole responses of clk_tree_07 within 0.1 ps of their closed form} -body {
@@ -613,7 +617,6 @@ test reduce-scale-unknown-layer {scaling a layer with no coefficients fails} -bo
   ancor::reduce::temperature_factor {met1 {tc1 0 tc2 0 tref 30}} li1 125
 } -returnCodes error -result {ancor: no temperature coefficients for layer li1}
 
-file delete -force $reduce_scratch $reduce_build
 cleanupTests
 
 # Bench decks cached by their text
@@ -660,3 +663,82 @@ test reduce-deck-cache-failed {a deck whose ngspice fails is not cached} -body {
     set ancor::reduce::deck_cache $saved
   }
 } -result {1 0}
+
+# SPEF from users: inner nodes NET:INDEX with -layer, resistances at -temperature
+
+set reduce_user [string map {t:met1_1 t:1} $reduce_spef]
+
+test reduce-user-layer {NET:INDEX nodes take the layer that -layer names} -body {
+  set tree [ancor::reduce::read_tree [reduce_write user.spef $reduce_user] met2]
+  lsort -unique [lmap branch [dict get $tree branches] {lindex $branch 3}]
+} -result met2
+
+test reduce-user-no-layer {NET:INDEX nodes with no -layer fail with the line named} -body {
+  set path [reduce_write user.spef $reduce_user]
+  list [catch {ancor::reduce::read_tree $path} message] $message
+} -result [list 1 "ancor: $reduce_scratch/user.spef:10: node t:1 names no layer, and a node NET:INDEX needs -layer"]
+
+test reduce-user-neither-form {a node of neither form fails with the forms named} -body {
+  set path [reduce_broken neither 10 "1 t:a_b_c 1"]
+  list [catch {ancor::reduce::read_tree $path} message] $message
+} -result [list 1 "ancor: $reduce_scratch/neither.spef:10: node t:a_b_c is neither t:LAYER_INDEX nor t:INDEX"]
+
+test reduce-user-no-cell {a *CONN pin with no *D cell fails with the pin and line named} -body {
+  set path [reduce_broken nocell 7 "*I U1:CLK I"]
+  list [catch {ancor::reduce::read_tree $path} message] $message
+} -result [list 1 "ancor: $reduce_scratch/nocell.spef:7: pin U1:CLK has no *D cell"]
+
+test reduce-user-missing-load {a load that *CONN does not have fails with the line named} -body {
+  set path [reduce_broken missing_load 17 "3 t:met1_1 U9:CLK 10"]
+  list [catch {ancor::reduce::read_tree $path} message] $message
+} -result [list 1 "ancor: $reduce_scratch/missing_load.spef:17: node U9:CLK is neither a pin of *CONN nor a node of t"]
+
+# met2 at 125 C from a file that holds its resistances at 25 C, by the layer's own
+# coefficients: R(125) = R(25) f(125) / f(25), f(T) = 1 + tc1 (T - tref) + tc2 (T - tref)^2
+test reduce-user-temperature {-temperature scales from the file's temperature, and without it from tref} -body {
+  set coefficients [ancor::reduce::resistor_coefficients]
+  set data [dict get $coefficients met2]
+  set f125 [expr {1 + [dict get $data tc1] * (125 - [dict get $data tref]) + [dict get $data tc2] * (125 - [dict get $data tref]) ** 2}]
+  set f25 [expr {1 + [dict get $data tc1] * (25 - [dict get $data tref]) + [dict get $data tc2] * (25 - [dict get $data tref]) ** 2}]
+  set path [reduce_write user.spef $reduce_user]
+  set at25 [lindex [dict get [ancor::reduce::scale [ancor::reduce::read_tree $path met2 25] $coefficients 125] branches] 0 2]
+  set atref [lindex [dict get [ancor::reduce::scale [ancor::reduce::read_tree $path met2] $coefficients 125] branches] 0 2]
+  list [reduce_close $at25 [expr {10 * $f125 / $f25}] 1e-12] [reduce_close $atref [expr {10 * $f125}] 1e-12] \
+    [expr {abs($f25 - 1) > 1e-3}]
+} -result {1 1 1}
+
+test reduce-user-command {ancor::reduce takes -layer and -temperature and refuses an unknown layer} -body {
+  set path [reduce_write user.spef $reduce_user]
+  set result [ancor::reduce $path -model elmore -corner hot_low -layer met2 -temperature 25 -lib $reduce_fixture\
+                -out [file join $reduce_build user]]
+  list [dict get $result valid] [catch {ancor::reduce $path -model elmore -corner hot_low -layer met9} message] $message
+} -result {1 1 {ancor::reduce: unknown layer 'met9' (li1, met1, met2, met3, met4, met5)}}
+
+# OpenSTA reads the written full tree, whose inner nodes are NET:INDEX, with no warning
+test reduce-full-opensta {OpenSTA reads the written full SPEF of clk_tree_11 with no warning, wire capacitance kept} -body {
+  set result [ancor::reduce [file join $reduce_cases clk_tree_11.spef] -model elmore -corner hot_low -lib $reduce_fixture\
+                -out [file join $reduce_build sta]]
+  set tree [ancor::reduce::read_tree [file join $reduce_cases clk_tree_11.spef]]
+  set lines [list "module clk_tree_11 (clk);" "  input clk;" "  wire clk_tree_11;"]
+  lappend lines "  [dict get $tree driver_cell] U0 (.CLK(clk), .GATE(1'b1), .GCLK(clk_tree_11));"
+  foreach sink [dict get $tree sinks] {
+    lassign [split $sink :] instance pin
+    lappend lines "  [dict get $tree cells $sink] $instance (.${pin}(clk_tree_11));"
+  }
+  lappend lines endmodule
+  set verilog [reduce_write full.v [join $lines \n]\n]
+  # the cell files merged into one library, as make merges them
+  set folder [file join $reduce_scratch merged]
+  file mkdir $folder
+  foreach cell {dlclkp_2 dfrtp_1 sdfxtp_1} {
+    file copy -force [file join $ancor::home liberty hot_low sky130_fd_sc_hd__$cell.lib] $folder
+  }
+  set library [ancor::liberty::merge $folder hot_low]
+  set script [reduce_write full.tcl [join [list "read_liberty $library"\
+    "read_verilog $verilog" "link_design clk_tree_11" "read_spef [dict get $result full]"\
+    "report_net -digits 4 clk_tree_11" exit] \n]\n]
+  set output [exec sta -no_init -no_splash -exit $script 2>@1]
+  list [regexp -nocase {warning|error} $output] [expr {[regexp {Wire capacitance: [0-9.]+-([0-9.]+)} $output -> wire] && $wire > 0.003}]
+} -result {0 1}
+
+file delete -force $reduce_scratch $reduce_build

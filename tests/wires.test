@@ -142,7 +142,8 @@ test wires-help {help ancor::reduce lists its options} -body {
   help ancor::reduce > $path
   string trim [wires_read $path]
 } -result {ancor::reduce file -model models -corner corner [-lib paths] [-out folder]
-   [-slew driver_slew] [-input_slew driver_input_slew] [-receivers table]}
+   [-slew driver_slew] [-input_slew driver_input_slew] [-receivers table]
+   [-layer layer] [-temperature celsius]}
 
 test wires-model-unknown-pi {a model name next to pi that is not known fails with the known ones} -body {
   ancor::reduce [file join $wires_cases clk_tree_07.spef] -model {pi awe} -corner hot_low -lib $wires_fixture

@@ -44,7 +44,7 @@ Clock nets are reduced with `ancor::reduce`, which reads a net's RC tree from SP
 ancor::reduce tests/cases/clk_tree_07.spef -model {elmore twopole} -corner hot_low
 ```
 
-writes `build/spef/hot_low/clk_tree_07.full.spef` (the tree at 125 C) and `build/spef/hot_low/clk_tree_07.models.txt` (per sink: Elmore delay, the two poles shared by the net, and the sink's residues). The per-layer resistance and capacitance come from the kit's nominal tech LEF, and the test trees under `tests/cases/` from `tests/cases/make_trees.tcl`.
+writes `build/spef/hot_low/clk_tree_07.full.spef` (the tree at 125 C, its inner nodes renamed `NET:N` so that OpenSTA keeps their capacitance) and `build/spef/hot_low/clk_tree_07.models.txt` (per sink: Elmore delay, the two poles shared by the net, and the sink's residues). The per-layer resistance and capacitance come from the kit's nominal tech LEF, and the test trees under `tests/cases/` from `tests/cases/make_trees.tcl`. The trees name each inner node after its layer (`clk_tree_07:met2_3`), which gives each resistor its temperature coefficients. A SPEF from elsewhere may name them `NET:N` instead; then `-layer L` gives their layer, and `-temperature T` the temperature at which the file's resistances hold (by default the layer's `tref`). Every `*CONN` pin needs its `*D` cell.
 
 A flop's clock pin is no linear capacitor: as its first inverter switches, the charge it draws near the threshold grows, the more so the slower the pin moves. With `-slew S` (the driver pin's slew in seconds) each sink's capacitance comes instead from the receiver table `receivers.txt` beside the Liberty, at the sink's own slew and the net's slowest time constant, one model for each edge. `make` writes that table for the trees' flops (`tools/receivers.tcl`: the charge an ideal ramp at the clock pin draws to each tenth of the delay threshold, at twelve slews and both edges), and `liberty/hot_low/receivers.txt` is the delivered one.
 
