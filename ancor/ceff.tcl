@@ -256,42 +256,9 @@ proc ancor::reduce::waveform_response {poles residues points time} {
 
 # First time at which a sink's response to the pin waveform reaches LEVEL
 proc ancor::reduce::waveform_crossing {poles residues points level} {
-  variable crossing_samples
-  variable crossing_resolution
-  set slowest 0.0
-  foreach pole $poles {
-    if {$pole >= 0} {
-      error "ancor: pole $pole is not negative"
-    }
-    set slowest [expr {max($slowest, -1.0 / $pole)}]
-  }
   set first [lindex $points 0 0]
-  set span [expr {[lindex $points end 0] - $first + 50.0 * $slowest}]
-  set low $first
-  set high ""
-  for {set sample 1} {$sample <= $crossing_samples} {incr sample} {
-    set time [expr {$first + $span * $sample / $crossing_samples}]
-    if {[waveform_response $poles $residues $points $time] >= $level} {
-      set high $time
-      break
-    }
-    set low $time
-  }
-  if {$high eq ""} {
-    error "ancor: the sink does not reach $level of the swing within [format %.3g $span] s"
-  }
-  while {$high - $low > $crossing_resolution} {
-    set middle [expr {0.5 * ($low + $high)}]
-    if {$middle <= $low || $middle >= $high} {
-      break
-    }
-    if {[waveform_response $poles $residues $points $middle] >= $level} {
-      set high $middle
-    } else {
-      set low $middle
-    }
-  }
-  return [expr {0.5 * ($low + $high)}]
+  set span [expr {[lindex $points end 0] - $first + 50.0 * [slowest_pole $poles]}]
+  return [first_crossing [list waveform_response $poles $residues $points] $first $span $level]
 }
 
 proc ancor::reduce::times_slew {times levels} {

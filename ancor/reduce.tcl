@@ -748,8 +748,12 @@ proc ancor::reduce::ramp_response {poles residues rise time} {
 
 # First time (s) at which the ramp response reaches LEVEL
 proc ancor::reduce::crossing {poles residues rise {level 0.5}} {
-  variable crossing_samples
-  variable crossing_resolution
+  set span [expr {max($rise, 0.0) + 50.0 * [slowest_pole $poles]}]
+  return [first_crossing [list ramp_response $poles $residues $rise] 0.0 $span $level]
+}
+
+# Slowest time constant (s) of poles that must all be negative
+proc ancor::reduce::slowest_pole {poles} {
   set slowest 0.0
   foreach pole $poles {
     if {$pole >= 0} {
@@ -757,13 +761,19 @@ proc ancor::reduce::crossing {poles residues rise {level 0.5}} {
     }
     set slowest [expr {max($slowest, -1.0 / $pole)}]
   }
-  set span [expr {max($rise, 0.0) + 50.0 * $slowest}]
+  return $slowest
+}
 
-  set low 0.0
+# First time from FIRST within SPAN at which RESPONSE (a command taking the time)
+# reaches LEVEL: samples, then halving
+proc ancor::reduce::first_crossing {response first span level} {
+  variable crossing_samples
+  variable crossing_resolution
+  set low $first
   set high ""
   for {set sample 1} {$sample <= $crossing_samples} {incr sample} {
-    set time [expr {$span * $sample / $crossing_samples}]
-    if {[ramp_response $poles $residues $rise $time] >= $level} {
+    set time [expr {$first + $span * $sample / $crossing_samples}]
+    if {[{*}$response $time] >= $level} {
       set high $time
       break
     }
@@ -777,7 +787,7 @@ proc ancor::reduce::crossing {poles residues rise {level 0.5}} {
     if {$middle <= $low || $middle >= $high} {
       break
     }
-    if {[ramp_response $poles $residues $rise $middle] >= $level} {
+    if {[{*}$response $middle] >= $level} {
       set high $middle
     } else {
       set low $middle

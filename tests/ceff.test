@@ -196,7 +196,7 @@ test ceff-response-ramp {a one-pole sink's response to a single ramp is the ramp
 
 test ceff-response-never {a sink that never reaches the level fails} -body {
   ancor::reduce::waveform_crossing {-4e9} {1.0} {{0.0 0.0} {2e-10 0.4}} 0.5
-} -returnCodes error -match glob -result {ancor: the sink does not reach 0.5 of the swing within *}
+} -returnCodes error -match glob -result {ancor: the response does not reach 0.5 within *}
 
 # Second simulation: the pin waveform into clk_tree_14's pi, played back in ngspice as
 # a PWL source behind the pi's resistance, against the closed form of the far node
