@@ -77,3 +77,6 @@ All sinks of a tree hang at the far end of the line and agree within 0.001 ps in
 ## Sign-off
 
 `signoff run signoff/ancor.toml` on the CI sample written from the result cache (`make rewrite` of commit 0c989d3, both corners) ended SIGNOFF PASS, and its liberty check read the CCS tables with no warning. Its arcs check notes `output_current` as an entry type that it does not simulate, so the checks above are ANCOR's own. `signoff run signoff/ancor-full.toml` with seed 0, on the six cells of both corners written from the same cache, ended SIGNOFF PASS with liberty 44, logic 12, arcs 249, reference 1 and spec 26 items.
+
+A clean run of `.ci/run` on commit 3e7a18a, with an empty HOME on this 8-core machine while other work ran beside it, ended `328 passed, 0 failed` and SIGNOFF PASS. It took 47.8 min of wall time and 160 CPU-min (the unit tests 572 s, the CI sample 1,506 s, the sign-off 783 s); the `[[rebuilt]]` check found the sample's CCS tables as committed.
+
