@@ -97,10 +97,8 @@ proc ancor::liberty::header_items {corner_name templates} {
         lappend supplies [ancor::kit::unquote $supply]
       }
       lappend items [list complex $name $value]
-      # OpenSTA's ccs_ceff looks up a supply named VDD and stops without one
-      if {$name eq "voltage_map" && ![voltage_map_follows [lindex $kit_header 2] $item]
-          && "VDD" ni $supplies} {
-        lappend items [list complex voltage_map [list "\"VDD\"" [number $vdd]]]
+      if {$name eq "voltage_map"} {
+        set last_supply [expr {[llength $items] - 1}]
       }
     } elseif {$kind eq "group"} {
       set type [lindex $name 0]
@@ -117,18 +115,11 @@ proc ancor::liberty::header_items {corner_name templates} {
   if {!$placed} {
     lappend items {*}[own_header_groups $corner $condition $kit_header $templates]
   }
-  return $items
-}
-
-# Whether another voltage_map comes after this one in the kit header
-proc ancor::liberty::voltage_map_follows {items item} {
-  set position [lsearch -exact $items $item]
-  foreach later [lrange $items [expr {$position + 1}] end] {
-    if {[lindex $later 0] eq "complex" && [lindex $later 1] eq "voltage_map"} {
-      return 1
-    }
+  # OpenSTA's ccs_ceff looks up a supply named VDD and stops without one
+  if {[info exists last_supply] && "VDD" ni $supplies} {
+    set items [linsert $items [expr {$last_supply + 1}] [list complex voltage_map [list "\"VDD\"" [number $vdd]]]]
   }
-  return 0
+  return $items
 }
 
 proc ancor::liberty::own_header_groups {corner condition kit_header templates} {
