@@ -201,24 +201,67 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
   }
 
   set errors {}
-  set states [sessions $corner_name $corner $groups bench $folder $jobs]
+  set states [sessions $corner_name $corner $groups bench [file join $folder operating_point] $jobs]
+  set second [after_history $corner_name $corner $groups $states [file join $folder history] $jobs]
   foreach group $groups state $states {
     set kind [dict get $kinds [dict get $group timing_type]]
-    set result [dict get $state groups [dict get $group id]]
+    set id [dict get $group id]
+    set table [dict get $group table]
+    set result [dict get $state groups $id]
     foreach job [dict get $group bench_jobs] {
       set key [ancor::grid::key {*}[lindex $job 0]]
-      if {[dict get $result status] eq "failed" || ![dict exists $result merged $key]} {
+      if {[dict get $result status] eq "failed" || ![dict exists $result merged $key]
+          || ![dict exists $second $id $key]} {
         lappend errors [list $kind undecided]
         continue
       }
-      set found [dict get $result merged $key [dict get $group table]]
+      set first [dict get $result merged $key $table]
+      set later [dict get $second $id $key]
+      set found [expr {max($first, $later)}]
       set expected [lindex $job 1]
       lappend errors [list $kind [expr {($found - $expected) * 1e12}]]
-      ancor::note "bench: [dict get $group id] at ([join [lmap v [lindex $job 0] {format %.4g $v}] {, }]) ns:\
-                   bisection [format %.2f [expr {$found * 1e12}]] ps, table [format %.2f [expr {$expected * 1e12}]] ps"
+      ancor::note "bench: $id at ([join [lmap v [lindex $job 0] {format %.4g $v}] {, }]) ns:\
+                   bisection [format %.2f [expr {$first * 1e12}]] ps from the operating point and\
+                   [format %.2f [expr {$later * 1e12}]] ps after the history,\
+                   table [format %.2f [expr {$expected * 1e12}]] ps"
     }
   }
   return [summarise $errors]
+}
+
+# Fresh searches again right after their history, each side state from its first
+# search's last bracket: id -> key -> the larger side state's value. A table whose
+# first searches failed runs no second one.
+proc ancor::bench::after_history {corner_name corner groups states folder jobs} {
+  set held {}
+  foreach group $groups state $states {
+    set result [dict get $state groups [dict get $group id]]
+    if {[dict get $result status] eq "failed"} {
+      continue
+    }
+    set points [lmap job [dict get $group bench_jobs] {
+      set key [ancor::grid::key {*}[lindex $job 0]]
+      expr {[dict exists $result merged $key] ? [lindex $job 0] : [continue]}
+    }]
+    set count [llength [dict get $group testbenches]]
+    set jobs_of_group [ancor::history::jobs $points $count [dict get $result found] {}]
+    lappend held [ancor::history::held_group $group $ancor::history::hold $jobs_of_group]
+  }
+  set second {}
+  if {![llength $held]} {
+    return $second
+  }
+  foreach group $held state [sessions $corner_name $corner $held "bench after the history" $folder $jobs] {
+    set id [dict get $group id]
+    set result [dict get $state groups $id]
+    if {[dict get $result status] eq "failed"} {
+      continue
+    }
+    dict for {key merged} [dict get $result merged] {
+      dict set second $id $key [dict get $merged [dict get $group table]]
+    }
+  }
+  return $second
 }
 
 # Settling probe: one point of every table searched from the operating point and again
@@ -265,16 +308,21 @@ proc ancor::bench::settle_probe {corner_name patterns hold folder jobs} {
   foreach group $groups {
     set id [dict get $group id]
     lassign [lindex [dict get $group bench_jobs] 0] point
-    set centers {}
-    set brackets {}
-    foreach found [dict get $first $id] {
-      lassign $found value low
-      lappend centers [expr {$value eq "undecided" ? [dict get $group seed] : $value}]
-      lappend brackets [expr {$value eq "undecided" ? {} : [list $low $value]}]
+    set key [ancor::grid::key {*}$point]
+    set found {}
+    set fallback {}
+    set index 0
+    foreach search [dict get $first $id] {
+      lassign $search value low
+      if {$value eq "undecided"} {
+        dict set fallback $key [dict get $group seed]
+      } else {
+        dict set found $index $key [list $value $low]
+      }
+      incr index
     }
-    dict set group bench_jobs [list [list $point $centers $brackets]]
-    dict set group testbenches [lmap testbench [dict get $group testbenches] {ancor::settle::held $testbench $hold}]
-    lappend held_groups $group
+    set jobs_of_group [ancor::history::jobs [list $point] $index $found $fallback]
+    lappend held_groups [ancor::history::held_group $group $hold $jobs_of_group]
   }
   set second [probe_run $corner_name $corner $held_groups [file join $folder held] $jobs]
 

@@ -101,6 +101,8 @@ proc ancor::characterise {args} {
       }
     }
   }
+  after_history $corner_name $corner $groups results failures $cache $runs $jobs\
+    [info exists flags(-cache_only)]
 
   # Cell files
   file mkdir $out
@@ -164,6 +166,53 @@ proc ancor::characterise {args} {
     ancor::warn "left out at $corner_name: $line"
   }
   return $written
+}
+
+# Constraint tables searched again right after their history, one session a table;
+# each point becomes the larger of the two starts, and a table whose second search
+# fails is left out
+proc ancor::after_history {corner_name corner groups resultsVar failuresVar cache runs jobs cache_only} {
+  upvar 1 $resultsVar results $failuresVar failures
+  set pending {}
+  foreach group $groups {
+    set id [dict get $group id]
+    if {[dict get $group kind] ne "constraint" || ![dict exists $results $id]} {
+      continue
+    }
+    set entry [ancor::cache_read $cache [ancor::history::key $group]]
+    if {$entry ne ""} {
+      dict set results $id [ancor::history::written [dict get $group table] [dict get $results $id] $entry]
+    } elseif {$cache_only} {
+      dict set failures $id "its search after the history is not in the result cache, so left out"
+      dict unset results $id
+    } else {
+      lappend pending [ancor::history::group $group [dict get $results $id]]
+    }
+  }
+  if {![llength $pending]} {
+    return
+  }
+  ancor::note "$corner_name: [llength $pending] constraint tables to search after their history"
+  set folders {}
+  set index 0
+  foreach group $pending {
+    set folder [file join $runs h$index]
+    ancor::session::create "$corner_name [dict get $group id] after its history" $folder $corner [list $group]
+    lappend folders [file normalize $folder]
+    incr index
+  }
+  foreach state [ancor::session::run_all $folders $jobs] group $pending {
+    set id [dict get $group id]
+    set done [dict get $state groups $id]
+    if {[dict get $done status] ne "done"} {
+      dict set failures $id "after its history: [dict get $done reason]"
+      dict unset results $id
+      continue
+    }
+    set entry [ancor::history::result $done]
+    ancor::cache_write $cache [ancor::history::key $group] $entry
+    dict set results $id [ancor::history::written [dict get $group table] [dict get $results $id] $entry]
+  }
 }
 
 # Groups of a cell with kit axes, netlist and cache key
@@ -283,8 +332,10 @@ proc ancor::group_result {group} {
     dict set values $table [ancor::grid::table_values $axes $merged $table]
   }
   if {[ancor::session::group_kind $group] ne "delay"} {
+    # each side state's searches, index -> key -> {value low trials}
+    set found [expr {[dict exists $group found] ? [dict get $group found] : {}}]
     return [dict create axes $axes values $values capacitances {} levels [dict get $plan level]\
-              runs [dict size $merged] trials [ancor::bisect::trial_counts $group]]
+              runs [dict size $merged] trials [ancor::bisect::trial_counts $group] found $found]
   }
   # capacitance at the slew nearest 0.1 ns and the lightest load
   set slew [lindex $axes 0 0]

@@ -223,6 +223,25 @@ test flop-hold-independent {D falling 110 ps ahead of CLK is captured from the o
   list [flop_trial 0.110] [flop_trial 0.110 -hold 100]
 } -result {1 1}
 
+# Right after the history the flop needs more: D falling 111.5 ps ahead of CLK is
+# captured from the operating point but not with D's fall right after Q was set
+# (one-off decks: right after the history it fails at 111.5 ps and holds at 112 ps)
+test flop-history-start {D falling 111.5 ps ahead of CLK is captured from the operating point, not right after the history} -body {
+  list [flop_trial 0.1115] [flop_trial 0.1115 -hold 0]
+} -result {1 0}
+
+test delivered-flop-setup {the delivered D setup fall at (0.1225, 0.1225) ns lies above 111.5 ps} -body {
+  set path [file join $ancor::home liberty hot_low sky130_fd_sc_hd__dfrtp_1.lib]
+  set found {}
+  foreach table [ancor::bench::tables $path sky130_fd_sc_hd__dfrtp_1] {
+    if {[dict get $table pin] eq "D" && [dict get $table timing_type] eq "setup_rising"
+        && [dict get $table table] eq "fall_constraint"} {
+      set found [ancor::grid::interpolate [dict get $table axes] [dict get $table values] {0.1225 0.1225}]
+    }
+  }
+  expr {$found ne "" && $found > 0.1115}
+} -result 1
+
 # The library as delivered at the sign-off draw's point
 test delivered-gate-setup {the delivered GATE setup fall at (0.2822, 0.1733) ns lies above 105.7 ps} -body {
   set path [file join $ancor::home liberty hot_low sky130_fd_sc_hd__dlclkp_2.lib]

@@ -2,7 +2,7 @@
 
 ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit does not ship, for delay-calculator work. It is a Tcl package that runs inside OpenSTA's `sta` shell. It writes testbenches from the cell netlists of the kit, runs them in ngspice 45 batch sessions that load the models once, with every sweep inside the ngspice control loop and every constraint search planned between its passes, and writes one Liberty file per cell and corner, which `make` merges into a corner library.
 
-Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound. Setup, hold, recovery, removal and pulse-width tables come from a bracketing search (false position with the Illinois rule) on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Every trial starts from the DC operating point of its side state, because some internal nodes settle over microseconds after the edges that set the state (`doc/testbenches.md`). Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
+Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound. Setup, hold, recovery, removal and pulse-width tables come from a bracketing search (false position with the Illinois rule) on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Every point is searched from the DC operating point of its side state and again right after the edges that set that state, and the larger constraint is written, because some internal nodes settle over microseconds after those edges and neither start is the worse one for every cell (`doc/testbenches.md`). Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
 
 Every testbench is a SPICE deck template under `decks/`, which the session fills by name. `doc/testbenches.md` gives each cell's arcs, side states, edge order, thresholds and trial criteria, and the search constants. `doc/design_review.rst` keeps the review of the plan.
 
@@ -72,7 +72,7 @@ make check
 
 It runs the unit tests, characterises the CI sample afresh at both corners, runs `signoff run signoff/ancor.toml` whole, checks that no accuracy gate stands on `signoff/pending`, prints that list and each step's wall time, and ends with a line `N passed, N failed`. A unit test that fails and is listed in `tests/misses` is reported as a known miss and does not fail the run.
 
-The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It searches every constraint table of the library afresh at four slew pairs drawn with a fixed seed, clear of every index and check point, and prints the worst error of each kind against the table's interpolation and the count of points that did not converge. `[[spec]]` rows hold the worst to 5 ps and the count to 0.
+The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It searches every constraint table of the library afresh at four slew pairs drawn with a fixed seed, clear of every index and check point, each from both starts, and prints the worst error of each kind between the larger constraint and the table's interpolation and the count of points that did not converge. `[[spec]]` rows hold the worst to 5 ps and the count to 0.
 
 The settling probe (`bin/ancor tools/settle.tcl CORNER HOLD_NS JOBS CELL...`) searches one point of every constraint table of the named cells twice: from the operating point, and with the side state held HOLD_NS after the edges that set it. It prints how far each side state's constraint moved and the worst move. It is run by hand and its figures are in the constraints report.
 

@@ -123,13 +123,21 @@ The worst side state is written: the largest delay, slew and constraint of all s
 
 A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
 
-### Settled start
+### Two starts
 
-Every trial starts from the DC operating point of its side state. The edges that the tables below list before the trial set the state once, in a settling run of its own. The trial's runs then start with every input at its level before the trial and with no edge ahead of the trial's own, and ngspice finds each run's operating point with a `.nodeset` on every node of the cell at the voltage that the settling run read. A nodeset is released once it has guided the solution, so a flop's stored level comes from the history while any node that would settle only slowly takes its DC value.
+Every point of a constraint table is searched from two starts, and the larger constraint is written: from the DC operating point of its side state, and right after the edges that set that state. No single start is the worse one. dlclkp_2's GATE setup needs more from the operating point, because a node of the gate leaks for microseconds after GATE rises (below), and the flops need more right after their state was set: the settling probe at hot_low found dfrtp_1's D setup fall at 108.44 ps from the operating point, 111.98 ps after a 100 ns hold and 114.38 ps with the old trial a few nanoseconds after the history (the constraints report). A library must hold for a state set a cycle ago as well as for one held for a long time, so it takes the larger.
+
+#### From the operating point
+
+The trial starts from the DC operating point of its side state. The edges that the tables below list before the trial set the state once, in a settling run of its own. The trial's runs then start with every input at its level before the trial and with no edge ahead of the trial's own, and ngspice finds each run's operating point with a `.nodeset` on every node of the cell at the voltage that the settling run read. A nodeset is released once it has guided the solution, so a flop's stored level comes from the history while any node that would settle only slowly takes its DC value.
 
 We start from the operating point because a held state settles far too slowly to wait for. In dlclkp_2 at hot_low, GATE rising with CLK low leaves node `a_381_369#` between the GATE pull-up (now off) and a pass device that it reaches through subthreshold current only. The node reads 0.58 V 2 ns after the edge, 0.39 V after 100 ns, 0.33 V after 3 us, and 0.33 V at the operating point (one-off transient of the settling deck). When GATE falls again the pull-up must first charge it back, so the setup of GATE falling depends on how long GATE was high. At CLK 282.2 ps and GATE 173.3 ps, the trial that started 1.3 ns after GATE rose passed at 100.6 ps, where the kit's netlist still fails from the operating point at 105.7 ps and holds at 108 ps (`tests/settle.test`). Holding the side state instead would need microseconds, and at the 10 ps step limit a hold of 100 ns already adds about 1.2 s to a run whose trial takes under 0.1 s (one-off decks of this point), where the operating point costs nothing. If the operating point came out in the wrong stored state, the output would never switch (capture) or would stand at the wrong level (stand) at every offset, so the search could not bracket and the table would be left out, never written wrong.
 
-`ancor::deck ... -hold T` runs one point the other way, with the history edges in the run and the side state held T ns before the trial, and the settling probe (`bin/ancor tools/settle.tcl CORNER HOLD JOBS CELL...`) searches one point of every constraint table both ways.
+#### Right after the history
+
+Once a table's grid is found from the operating point, every index point is searched again with the history edges in the run and the trial in its usual place after them (a hold of 0), each side state starting from the last bracket of its first search, so that a point where the two starts agree costs four trials: the bracket's ends and the recheck 0.5 ps outside them. Each point of the written table is the larger of the two. The table's check points are not searched again, so between index points the written table is held by the constraint bench, whose fresh searches take the same two starts. A table whose second search does not converge at some point is left out, like one whose first search does not. The second searches are cached under a key of their own, made from the first ones' key and the hold.
+
+`ancor::deck ... -hold T` runs one point with the history, the side state held T ns before the trial, and the settling probe (`bin/ancor tools/settle.tcl CORNER HOLD JOBS CELL...`) searches one point of every constraint table from the operating point and after a hold of the state.
 
 ### Search
 
