@@ -55,7 +55,7 @@ proc ancor::note {message} {
   flush stdout
 }
 
-foreach part {kit corner netlist grid arcs bisect deck session settle history ccs liberty characterise report bench reduce ceff spef receiver} {
+foreach part {kit corner netlist grid arcs bisect deck session settle history ccs liberty characterise report bench rctree moments reduce ceff spef wirebench receiver} {
   source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -1,7 +1,7 @@
 # Clock-net RC trees for reduce. Run: bin/ancor tests/cases/make_trees.tcl ?FOLDER?
 
 if {![llength [info commands ancor::reduce::read_tree]]} {
-  source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] ancor reduce.tcl]
+  source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] ancor rctree.tcl]
 }
 
 namespace eval make_trees {

@@ -90,7 +90,7 @@ The sign-off is the machine's `signoff` command, which the project needs and doe
 
 | path | holds |
 | --- | --- |
-| `ancor/` | the Tcl package: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, CCS tables, Liberty writer, reports, net reduction, receiver tables |
+| `ancor/` | the Tcl package, one file a part: kit reader, corner, netlist step, grid refinement, arc catalogue, deck filling, sessions and planner, settled and history starts, CCS tables, Liberty writer, reports, RC trees, moments, Ceff and the driver, reduced SPEF, wire bench, receiver tables |
 | `decks/` | the SPICE deck templates of every testbench (see `doc/testbenches.md`) |
 | `corners.tcl` | the project's corners |
 | `bin/ancor` | starts `sta` with the package loaded, or runs a script in it |
