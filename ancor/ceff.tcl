@@ -230,6 +230,9 @@ proc ancor::reduce::waveform_time {points level} {
 # Response at TIME of a sink's poles and residues to a piecewise-linear input that
 # holds its last level: a sum of ramps, one a change of slope
 proc ancor::reduce::waveform_response {poles residues points time} {
+  if {![llength $poles]} {
+    return [waveform_level $points $time]
+  }
   set value 0.0
   set slope 0.0
   set count [llength $points]
@@ -252,6 +255,21 @@ proc ancor::reduce::waveform_response {poles residues points time} {
     }
   }
   return $value
+}
+
+# Level of a piecewise-linear waveform at TIME, held past its last point
+proc ancor::reduce::waveform_level {points time} {
+  if {$time <= [lindex $points 0 0]} {
+    return [lindex $points 0 1]
+  }
+  foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
+    lassign $earlier t0 u0
+    lassign $later t1 u1
+    if {$time <= $t1} {
+      return [expr {$u0 + ($time - $t0) * ($u1 - $u0) / ($t1 - $t0)}]
+    }
+  }
+  return [lindex $points end 1]
 }
 
 # First time at which a sink's response to the pin waveform reaches LEVEL

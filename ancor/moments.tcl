@@ -54,7 +54,7 @@ proc ancor::reduce::elmore {tree moments} {
   set m1 [lindex [dict get $moments moments] 1]
   set delays {}
   foreach sink [dict get $tree sinks] {
-    dict set delays $sink [expr {-[dict get $m1 $sink]}]
+    dict set delays $sink [expr {0.0 - [dict get $m1 $sink]}]
   }
   return $delays
 }
@@ -123,6 +123,11 @@ proc ancor::reduce::residues {poles m0 m1} {
 
 # Shared poles, residues per sink
 proc ancor::reduce::twopole {tree moments} {
+  # no resistance: no poles, every sink on the driver pin
+  if {[dict exists $tree lumped] && [dict get $tree lumped]} {
+    return [dict create valid 1 reason "" poles {} b1 0.0 b2 0.0\
+              residues [dict map {sink delay} [elmore $tree $moments] {list}]]
+  }
   set model [poles {*}[dict get $moments admittance]]
   if {![dict get $model valid]} {
     dict set model reason "net [dict get $tree net]: [dict get $model reason]"
@@ -141,6 +146,9 @@ proc ancor::reduce::twopole {tree moments} {
 proc ancor::reduce::ramp_response {poles residues rise time} {
   if {$time <= 0} {
     return 0.0
+  }
+  if {![llength $poles]} {
+    return [expr {$rise <= 0 ? 1.0 : min(1.0, $time / $rise)}]
   }
   set value 0.0
   foreach pole $poles residue $residues {
@@ -232,7 +240,8 @@ proc ancor::reduce::receiver_pins {tree receivers edge slews tau pins} {
   foreach sink [dict get $tree sinks] {
     set own [dict get $slews $sink]
     set curve [ancor::receiver::curve $receivers [dict get $tree cells $sink] [lindex [split $sink :] end] $edge $own]
-    set value [ancor::receiver::capacitance $curve $own $tau]
+    # no wire: the charge to the threshold at the pin's own slew
+    set value [expr {$tau == 0 ? [lindex $curve end] : [ancor::receiver::capacitance $curve $own $tau]}]
     set change [expr {max($change, abs($value / [dict get $pins $sink] - 1.0))}]
     dict set next $sink $value
   }
@@ -241,7 +250,7 @@ proc ancor::reduce::receiver_pins {tree receivers edge slews tau pins} {
 
 # Slow time constant of a model
 proc ancor::reduce::slowest {model} {
-  return [expr {-1.0 / [lindex [dict get $model poles] 0]}]
+  return [slowest_pole [dict get $model poles]]
 }
 
 # Pins iterated until they settle

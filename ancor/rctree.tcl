@@ -232,7 +232,7 @@ proc ancor::reduce::resistor_coefficients {{files ""}} {
 proc ancor::reduce::read_tree {path {layer ""} {reference ""} {scaled 0}} {
   set text [file_text $path]
   set tree [dict create file $path net "" driver "" driver_cell "" sinks {} cells {} capacitance {}\
-              layer $layer reference $reference scaled $scaled]
+              layer $layer reference $reference scaled $scaled lumped 0]
   set units {}
   set section header
   set number 0
@@ -460,6 +460,20 @@ proc ancor::reduce::tree_root {rootVar node} {
 proc ancor::reduce::tree_branches {tree resistors pin_lines} {
   set path [dict get $tree file]
   set driver [dict get $tree driver]
+
+  # no resistance: every pin and node at the driver through no ohms
+  if {![llength $resistors]} {
+    set nodes [lsort -unique [concat [dict get $tree sinks] [dict keys [dict get $tree capacitance]]]]
+    set branches {}
+    set capacitance [dict create $driver [node_value [dict get $tree capacitance] $driver]]
+    foreach node $nodes {
+      if {$node ne $driver} {
+        lappend branches [list $node $driver 0.0 "" ""]
+        dict set capacitance $node [node_value [dict get $tree capacitance] $node]
+      }
+    }
+    return [dict replace $tree capacitance $capacitance branches $branches lumped 1]
+  }
   set neighbours [dict create $driver {}]
   foreach resistor $resistors {
     lassign $resistor from to ohms line
@@ -544,7 +558,9 @@ proc ancor::reduce::scale {tree coefficients temperature} {
   set branches {}
   foreach branch [dict get $tree branches] {
     lassign $branch node parent ohms layer
-    lset branch 2 [expr {$ohms * [resistor_factor $tree $coefficients $layer $temperature]}]
+    if {$ohms != 0} {
+      lset branch 2 [expr {$ohms * [resistor_factor $tree $coefficients $layer $temperature]}]
+    }
     lappend branches $branch
   }
   dict set tree branches $branches
@@ -560,7 +576,9 @@ proc ancor::reduce::full_text {tree coefficients temperature header} {
   set factors [dict create]
   foreach branch [dict get $tree branches] {
     lassign $branch node parent ohms layer line
-    dict set factors $line [resistor_factor $tree $coefficients $layer $temperature]
+    if {$ohms != 0} {
+      dict set factors $line [resistor_factor $tree $coefficients $layer $temperature]
+    }
   }
   set net [dict get $tree net]
   set path [dict get $tree file]

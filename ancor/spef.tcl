@@ -34,6 +34,10 @@ proc ancor::reduce::reduced_text {net driver cell pi loads comments} {
   lappend lines "*LOADS"
   dict for {sink load} $loads {
     lassign $load elmore poles residues
+    if {![llength $poles]} {
+      lappend lines [format "*RC %s %.6g" $sink [expr {$elmore * 1e9}]]
+      continue
+    }
     set line [format "*RC %s %.6g *Q %d" $sink [expr {$elmore * 1e9}] [llength $poles]]
     foreach pole $poles {
       append line [format " %.9g" [expr {$pole * 1e-9}]]
@@ -149,6 +153,10 @@ proc ancor::reduce::reduced_load {where words sinks time} {
     error "ancor: $where: load $sink is not in the design"
   }
   set elmore [lindex $words 2]
+  # a lumped load: its Elmore delay alone
+  if {[llength $words] == 3 && [number $elmore] ne ""} {
+    return [list $sink [list [expr {$elmore * $time}] {} {}]]
+  }
   if {[number $elmore] eq "" || [lindex $words 3] ne "*Q"} {
     error "ancor: $where: unread *RC line '[join $words]'"
   }

@@ -266,5 +266,5 @@ Row 12 of the review of the changed plan came with the pi model and is closed by
      - A net with capacitance and no resistance is counted invalid, so the simplest net cannot pass through ``reduce``.
      - Blocks a user
      - A net with no resistance lumped: every Ceff its total (the region driver keeps it so), each sink the pin's waveform.
-     - Partly: ``tests/ceff.test`` holds every Ceff of a lumped pi at its total. ``ancor::reduce`` does not read a ``*CAP``-only net yet (listed).
+     - ``tests/ceff.test`` holds every Ceff of a lumped pi at its total. ``tests/spef.test`` takes a ``*CAP``-only net of three pins through ``ancor::reduce``: valid, every Ceff within 1e-9 of the total at both edges, each sink's delay the driver pin's, the pin's 50 % time within 0.1 ps of the table's at the total load, the reduced SPEF written with ``*C2_R1_C1 C 0 0`` and bare ``*RC`` lines that read back and that a fresh ``sta`` reads with no warning.
 

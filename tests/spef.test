@@ -162,6 +162,76 @@ test spef-default-slew {without an input slew the pi model takes the middle of t
   format %.4g [expr {[dict get $result slew] * 1e9}]
 } -result 0.1225
 
+# A net with no resistance: capacitance on its pins and the net, no *RES
+
+set spef_lumped [spef_write lumped/clk_lumped.spef [join {
+  {*SPEF "IEEE 1481-1998"} {*DESIGN "clk_lumped"} {*DATE ""} {*VENDOR ""} {*PROGRAM "spef.test"}
+  {*VERSION "1"} {*DESIGN_FLOW "PIN_CAP NONE"} {*DIVIDER /} {*DELIMITER :} {*BUS_DELIMITER [ ]}
+  {*T_UNIT 1 NS} {*C_UNIT 1 FF} {*R_UNIT 1 OHM} {*L_UNIT 1 HENRY} {}
+  {*D_NET clk_lumped 6.5} {} {*CONN} {*I U0:GCLK O *D sky130_fd_sc_hd__dlclkp_2}
+  {*I U1:CLK I *D sky130_fd_sc_hd__dfrtp_1} {*I U2:CLK I *D sky130_fd_sc_hd__sdfxtp_1} {}
+  {*CAP} {1 U0:GCLK 2.5} {2 U1:CLK 1.5} {3 U2:CLK 2.5} {*END}
+} \n]\n]
+set spef_lumped_result [ancor::reduce $spef_lumped -model {elmore twopole pi} -corner hot_low \
+                          -lib $spef_libraries -receivers $spef_receivers -input_slew 0.1224740e-9 \
+                          -out [file join $spef_build lumped out]]
+
+test spef-lumped-valid {a net with no resistance is valid, its pi all near capacitance} -body {
+  set model [dict get $spef_lumped_result edges rise]
+  set pi [dict get $model pi]
+  set total [expr {6.5e-15 + [tcl::mathfunc::double [dict get $model pins U1:CLK]] + [dict get $model pins U2:CLK]}]
+  list [dict get $spef_lumped_result valid] [dict get $pi ohms] [dict get $pi far]\
+    [expr {abs([dict get $pi near] / $total - 1) < 1e-9}] [dict get $model twopole poles]
+} -result {1 0.0 0.0 1 {}}
+
+test spef-lumped-ceff {every Ceff is the total, and each sink is the driver pin's own waveform} -body {
+  set outcome {}
+  foreach edge {rise fall} {
+    set model [dict get $spef_lumped_result edges $edge]
+    set total [dict get $model pi near]
+    set timing [dict get $model timing]
+    set ceffs [concat [dict get $timing early] [dict get $timing regions]]
+    lappend outcome [expr {[tcl::mathfunc::max {*}[lmap ceff $ceffs {expr {abs($ceff / $total - 1)}}]] < 1e-9}]
+    foreach sink {U1:CLK U2:CLK} {
+      lappend outcome [expr {abs([dict get $timing sinks $sink delay] - [dict get $timing delay]) < 1e-15}]
+    }
+  }
+  set outcome
+} -result {1 1 1 1 1 1}
+
+test spef-lumped-table {the lumped driver's 50 % time is the table's at the total load within 0.1 ps} -body {
+  set model [dict get $spef_lumped_result edges rise]
+  set table [ancor::reduce::driver_waveforms [ancor::reduce::library_texts $spef_libraries]\
+               sky130_fd_sc_hd__dlclkp_2 GCLK CLK rise]
+  set expected [ancor::reduce::level_time $table 0.1224740e-9 [dict get $model pi near] 0.5]
+  expr {abs([dict get $model timing delay] - $expected) < 0.1e-12}
+} -result 1
+
+test spef-lumped-written {the reduced SPEF has no resistance, no far capacitance and no poles, and reads back} -body {
+  set text [spef_read [dict get $spef_lumped_result spef rise]]
+  set reduced [ancor::reduce::read_reduced [dict get $spef_lumped_result spef rise] {U1:CLK U2:CLK}]
+  list [regexp -line {^\*C2_R1_C1 [0-9.]+ 0 0$} $text] [regexp -all -line {^\*RC U[12]:CLK 0$} $text]\
+    [dict get $reduced loads U1:CLK]
+} -result {1 2 {0.0 {} {}}}
+
+test spef-lumped-opensta {OpenSTA reads the lumped net's reduced SPEF with no error or warning} -body {
+  set folder [file join $spef_build sta]
+  set library [file join $folder ancor_hot_low.lib]
+  set tree [ancor::reduce::read_tree $spef_lumped]
+  set verilog [spef_write sta/lumped.v [spef_verilog $tree]]
+  set script [spef_write sta/lumped.tcl [join [list "read_liberty $library" "read_verilog $verilog"\
+                "link_design clk_lumped" "read_spef [dict get $spef_lumped_result spef rise]"\
+                "report_net -digits 4 clk_lumped" exit] \n]\n]
+  set output [exec sta -no_init -no_splash -exit $script 2>@1]
+  regexp -nocase {warning|error} $output
+} -result 0
+
+test spef-lumped-twopole {without the pi model the lumped net gives zero Elmore delays and no poles} -body {
+  set result [ancor::reduce $spef_lumped -model {elmore twopole} -corner hot_low -lib $spef_libraries\
+                -out [file join $spef_build lumped plain]]
+  list [dict get $result valid] [dict get $result elmore] [dict get $result twopole poles]
+} -result {1 {U1:CLK 0.0 U2:CLK 0.0} {}}
+
 # The planted faults of the reduction, each applied to a copy: clk_tree_07 reduced there
 # with the pi model at hot_low, one line of the outcome printed
 
