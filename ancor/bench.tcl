@@ -275,11 +275,11 @@ proc ancor::bench::probe_point {axes} {
 }
 
 # Searches at one point of every constraint table that PATTERNS name (CELL or CELL/ARC,
-# with * allowed), from the operating point and again with each side state held HOLD
-# seconds after its history. The second search starts from the first one's last bracket,
-# so it finds the same value wherever the held start fails and passes as the first did.
-# Returns records {id state first second} in seconds, "undecided" where a search did not
-# converge.
+# with * allowed): from the operating point, right after the history, and with each
+# side state held HOLD seconds after its history. The later searches start from the
+# first one's last bracket, so they find the same value wherever their start fails and
+# passes as the first did. Returns records {id state operating history held} in
+# seconds, "undecided" where a search did not converge.
 proc ancor::bench::settle_probe {corner_name patterns hold folder jobs} {
   set corner [ancor::corner_info $corner_name]
   set groups {}
@@ -303,37 +303,59 @@ proc ancor::bench::settle_probe {corner_name patterns hold folder jobs} {
     error "ancor: probe: no constraint table is named by [join $patterns {, }]"
   }
   set first [probe_run $corner_name $corner $groups [file join $folder operating_point] $jobs]
-
-  set held_groups {}
-  foreach group $groups {
-    set id [dict get $group id]
-    lassign [lindex [dict get $group bench_jobs] 0] point
-    set key [ancor::grid::key {*}$point]
-    set found {}
-    set fallback {}
-    set index 0
-    foreach search [dict get $first $id] {
-      lassign $search value low
-      if {$value eq "undecided"} {
-        dict set fallback $key [dict get $group seed]
-      } else {
-        dict set found $index $key [list $value $low]
-      }
-      incr index
-    }
-    set jobs_of_group [ancor::history::jobs [list $point] $index $found $fallback]
-    lappend held_groups [ancor::history::held_group $group $hold $jobs_of_group]
+  set later {}
+  foreach {name wait} [list history $ancor::history::hold held $hold] {
+    set held_groups [lmap group $groups {probe_held $group [dict get $first [dict get $group id]] $wait}]
+    lappend later [probe_run $corner_name $corner $held_groups [file join $folder $name] $jobs]
   }
-  set second [probe_run $corner_name $corner $held_groups [file join $folder held] $jobs]
+  lassign $later history held
 
   set records {}
   foreach group $groups {
     set id [dict get $group id]
-    foreach testbench [dict get $group testbenches] a [dict get $first $id] b [dict get $second $id] {
-      lappend records [list $id [dict get $testbench state] [lindex $a 0] [lindex $b 0]]
+    foreach testbench [dict get $group testbenches] a [dict get $first $id] b [dict get $history $id]\
+      c [dict get $held $id] {
+      lappend records [list $id [dict get $testbench state] [lindex $a 0] [lindex $b 0] [lindex $c 0]]
     }
   }
   return $records
+}
+
+# The probe's group held HOLD seconds after its history, from the first searches' FOUND
+proc ancor::bench::probe_held {group found hold} {
+  lassign [lindex [dict get $group bench_jobs] 0] point
+  set key [ancor::grid::key {*}$point]
+  set records {}
+  set fallback {}
+  set index 0
+  foreach search $found {
+    lassign $search value low
+    if {$value eq "undecided"} {
+      dict set fallback $key [dict get $group seed]
+    } else {
+      dict set records $index $key [list $value $low]
+    }
+    incr index
+  }
+  set jobs [ancor::history::jobs [list $point] $index $records $fallback]
+  return [ancor::history::held_group $group $hold $jobs]
+}
+
+# The larger of the first two starts against the held one: {id state larger held}
+proc ancor::bench::probe_larger {record} {
+  if {[llength $record] != 5} {
+    error "ancor: garbled probe record '$record'"
+  }
+  lassign $record id state operating history held
+  foreach value [list $operating $history] {
+    if {$value ne "undecided" && ![string is double -strict $value]} {
+      error "ancor: garbled probe record '$record'"
+    }
+  }
+  if {$operating eq "undecided" || $history eq "undecided"} {
+    return [list $id $state undecided $held]
+  }
+  return [list $id $state [expr {max($operating, $history)}] $held]
 }
 
 # Sessions of the probe: id -> {value low} of each side state's search, the passing and

@@ -137,6 +137,19 @@ test probe-bracket-start {the probe's second search starts from the first one's 
   }
 } -result {{99.6 100} {199.7 200}}
 
+test probe-larger {the held start is compared with the larger of the first two, whichever it is} -body {
+  list [ancor::bench::probe_larger {a s 100e-12 103e-12 101e-12}] [ancor::bench::probe_larger {a s 103e-12 100e-12 101e-12}]
+} -result {{a s 1.03e-10 101e-12} {a s 1.03e-10 101e-12}}
+
+test probe-larger-undecided {a first start that did not converge leaves the larger undecided} -body {
+  ancor::bench::probe_larger {a s undecided 103e-12 101e-12}
+} -result {a s undecided 101e-12}
+
+test probe-larger-garbled {a record short of a start, or with a start that is no number, fails} -body {
+  list [catch {ancor::bench::probe_larger {a s 100e-12 101e-12}} one] $one\
+    [catch {ancor::bench::probe_larger {a s 100ps 103e-12 101e-12}} two] $two
+} -result {1 {ancor: garbled probe record 'a s 100e-12 101e-12'} 1 {ancor: garbled probe record 'a s 100ps 103e-12 101e-12'}}
+
 test compare-limit {a move of 0.49 ps passes and one of 0.51 ps does not} -body {
   lassign [ancor::bench::settle_moves {{a s 100e-12 100.49e-12} {b s 100e-12 99.49e-12}} 0.5] worst misses
   list [format %.2f [lindex $worst 0]] [lmap record $misses {lindex $record 0}]
