@@ -50,6 +50,8 @@ A flop's clock pin is no linear capacitor: as its first inverter switches, the c
 
 `-model pi` adds the driver side. It takes the driver's CLK slew (`-input_slew`, by default the middle of its index) and makes the net's pi model from its first three admittance moments. The driver is modelled on its own CCS tables, read back from the corner's Liberty, with one effective capacitance for each part of the swing: the levels 1, 5, 10, 15 and 20 % each come when a lumped load of its Ceff (the charge the pi has taken so far over the level) reaches them, twelve regions from 20 to 99.5 % each last what the table gives between their levels at the region's own Ceff (the charge the pi takes over the region over its step) with the table's shape inside, and the tail follows the slow pole of the driver's holding resistance into the pi. The Ceffs are found again, each halfway to what the charges give, until no level moves by more than 0.05 ps, in at most 100 steps. Above 80 % a Ceff past the table's last load is extended linearly from its two largest loads; below 80 % it is an error, and a net above the driver's `max_capacitance` is refused. The driver pin's piecewise-linear waveform then drives each sink's two-pole response in closed form. Each edge gets its own sink capacitances and its own reduced SPEF: `build/spef/hot_low/clk_tree_07.spef` for the rising edge and `clk_tree_07.fall.spef` for the falling one, each a `*R_NET` with `*DRIVER`, `*CELL`, `*C2_R1_C1` and per load an `*RC` line with its Elmore delay, poles and residues. OpenSTA reads them with no warning; ANCOR reads them back with `ancor::reduce::read_reduced`. A net with no resistance (a `*D_NET` with `*CAP` and no `*RES`) is lumped: every Ceff is its total, each sink sees the driver pin's waveform with no wire delay, and its reduced SPEF has no resistance, no far capacitance and an `*RC` line of a zero Elmore delay with no poles.
 
+OpenSTA 3.1 reads the reduced SPEF with no warning but keeps only the pi and each load's Elmore delay, and only for rising edges at the max analysis point. It drops the poles and residues. Falling arcs and the min analysis point time as if the net had no wire, and `read_spef -min` keeps nothing. The falling file's pi also goes to the rising edge, so reading that file does not time a falling edge. So the files prove readable, and timing with ANCOR's models goes through `sta::set_pi_model` and `sta::set_elmore` in the library's units (pF, kohm, ns). These take no edge and set both edges at both points unless `-min` or `-max` is given; only the internal `sta::set_pi_model_cmd` and `sta::set_elmore_cmd` take an edge. With the default delay calculator the wire delay to a sink comes out just under its Elmore delay, and with `dmp_ceff_two_pole` it is zero. `tests/opensta_spef.test` pins each of these facts on `clk_tree_07` at hot_low.
+
 The wire bench (`tools/wires.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It simulates every sink of the unseen trees (`clk_tree_20` to `clk_tree_29`) with the flops' transistors at the sinks, driven by an ideal ramp at three slews on both edges, and prints the worst ratio of each model's wire-delay error to its allowance of 5 % or 2 ps, the count of nets whose model could not be made, and a histogram of the Elmore errors. `[[spec]]` rows hold the two-pole ratio to 1 and the count to 0. `bin/ancor tools/wires.tcl chain`, with the same variables set, times the whole chain instead: the clock gate's transistors from its CLK, against the driver and sink delays that the reduced SPEF gives as written. It is not part of the sign-off yet, because it misses on one unseen tree (see `signoff/pending`).
 
 | command | does |
