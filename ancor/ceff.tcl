@@ -327,16 +327,20 @@ proc ancor::reduce::driver_waveforms {texts cell pin related edge} {
 # The whole chain of a scaled tree whose driver sees an input SLEW on EDGE: each sink's
 # capacitance from the receiver table at its own slew under the region driver, and
 # the models made again until no sink moves by more than the settle share. A dict
-# {valid reason pins elmore twopole pi timing steps}, timing as predict gives it.
+# {valid reason pins charges elmore twopole pi timing steps}, timing as predict gives
+# it. The driver's Ceffs follow the charge drawn level by level, so its pi takes each
+# sink's charge to the threshold (charges); the two-pole and Elmore delays take the
+# capacitance the wire sees at the threshold (pins).
 proc ancor::reduce::chain_model {tree receivers tables edge slew} {
   set levels [ancor::session::thresholds]
   set pins [first_pins $tree $receivers $edge $slew]
-  set result [dict create valid 0 reason "" pins $pins steps 0]
+  set charges $pins
+  set result [dict create valid 0 reason "" pins $pins charges $charges steps 0]
   for {set step 1} {$step <= $ancor::receiver::iterations} {incr step} {
     set moments [moments $tree $pins]
     set twopole [twopole $tree $moments]
-    set pi [pi_model {*}[lrange [dict get $moments admittance] 0 2]]
-    set result [dict replace $result steps $step pins $pins twopole $twopole pi $pi\
+    set pi [pi_model {*}[lrange [dict get [moments $tree $charges] admittance] 0 2]]
+    set result [dict replace $result steps $step pins $pins charges $charges twopole $twopole pi $pi\
                   elmore [elmore $tree $moments]]
     foreach model [list $pi $twopole] {
       if {![dict get $model valid]} {
@@ -351,10 +355,15 @@ proc ancor::reduce::chain_model {tree receivers tables edge slew} {
     }
     set slews [dict map {sink timed} [dict get $timing sinks] {dict get $timed slew}]
     lassign [receiver_pins $tree $receivers $edge $slews [slowest $twopole] $pins] next change
+    set following [charge_pins $tree $receivers $edge $slews]
+    dict for {sink value} $following {
+      set change [expr {max($change, abs($value / [dict get $charges $sink] - 1.0))}]
+    }
     if {$change <= $ancor::receiver::settle} {
       return [dict set result valid 1]
     }
     set pins $next
+    set charges $following
   }
   return [dict set result reason "net [dict get $tree net]: the sink capacitances at $edge, [format %.4g\
             [expr {$slew * 1e9}]] ns input slew did not settle in $ancor::receiver::iterations steps"]

@@ -223,14 +223,24 @@ proc ancor::reduce::response_slew {poles residues ramp levels} {
   return [times_slew [list $low "" $high] $levels]
 }
 
-# First guess, the charge at SLEW
-proc ancor::reduce::first_pins {tree receivers edge slew} {
+# Charge to the threshold, each sink at its own slew (SLEWS: sink -> s)
+proc ancor::reduce::charge_pins {tree receivers edge slews} {
   set pins [dict create]
   foreach sink [dict get $tree sinks] {
-    set curve [ancor::receiver::curve $receivers [dict get $tree cells $sink] [lindex [split $sink :] end] $edge $slew]
+    set curve [ancor::receiver::curve $receivers [dict get $tree cells $sink] [lindex [split $sink :] end] $edge\
+                 [dict get $slews $sink]]
     dict set pins $sink [lindex $curve end]
   }
   return $pins
+}
+
+# First guess, the charge at SLEW
+proc ancor::reduce::first_pins {tree receivers edge slew} {
+  set slews [dict create]
+  foreach sink [dict get $tree sinks] {
+    dict set slews $sink $slew
+  }
+  return [charge_pins $tree $receivers $edge $slews]
 }
 
 # Next pins and largest change

@@ -25,8 +25,12 @@ namespace eval ancor::reduce {
 
   # clock gate held enabled
   variable driver_ties {GATE vpwr SCE 0}
-  # CLK hold and run tail (s)
-  variable chain_hold 3e-9
+  # CLK held high until the pin is within this share of VDD
+  variable chain_settled 0.999
+  # the pin's level when CLK falls, into results.txt
+  variable start_measure {* the pin settled before CLK falls
+meas tran start%RUN% find v(%NODE%) at=%FALL%
+echo "S %RUN% %NAME% $&start%RUN%" >> results.txt}
 }
 
 # Two-pole playback
@@ -374,12 +378,14 @@ proc ancor::reduce::deck_output {channel} {
   }
 }
 
-# Lines R RUN SINK SECONDS
-proc ancor::reduce::deck_results {path runs sinks} {
+# Lines R RUN SINK SECONDS, and S RUN PIN VOLTS once for each run of STARTS (run ->
+# pin): a list {delays levels}, delays run -> sink -> s and levels run -> V
+proc ancor::reduce::run_results {path runs sinks starts} {
   if {![file readable $path]} {
     error "ancor: no results $path"
   }
   set values [dict create]
+  set levels [dict create]
   set number 0
   foreach line [split [file_text $path] \n] {
     incr number
@@ -388,9 +394,20 @@ proc ancor::reduce::deck_results {path runs sinks} {
       continue
     }
     lassign $words kind run sink value
-    if {[llength $words] != 4 || $kind ne "R" || ![string is integer -strict $run] || $run < 1 || $run > $runs
-        || $sink ni $sinks} {
+    if {[llength $words] != 4 || $kind ni {R S} || ![string is integer -strict $run] || $run < 1 || $run > $runs
+        || ($kind eq "R" && $sink ni $sinks)
+        || ($kind eq "S" && !([dict exists $starts $run] && [dict get $starts $run] eq $sink))} {
       error "ancor: $path:$number: unread line '$line'"
+    }
+    if {$kind eq "S"} {
+      if {[number $value] eq ""} {
+        error "ancor: $path:$number: run $run, pin $sink: '$value' is no voltage"
+      }
+      if {[dict exists $levels $run]} {
+        error "ancor: $path:$number: run $run, pin $sink a second time"
+      }
+      dict set levels $run [expr {double($value)}]
+      continue
     }
     if {[number $value] eq "" || $value <= 0} {
       error "ancor: $path:$number: run $run, sink $sink: '$value' is no time"
@@ -407,11 +424,21 @@ proc ancor::reduce::deck_results {path runs sinks} {
       }
     }
   }
-  return $values
+  dict for {run pin} $starts {
+    if {![dict exists $levels $run]} {
+      error "ancor: $path: run $run gave no level of pin $pin when CLK falls"
+    }
+  }
+  return [list $values $levels]
 }
 
-# Delays of a deck that ran
-proc ancor::reduce::deck_delays {folder outcome runs sinks} {
+# Lines R RUN SINK SECONDS
+proc ancor::reduce::deck_results {path runs sinks} {
+  return [lindex [run_results $path $runs $sinks {}] 0]
+}
+
+# A deck that ngspice failed fails with its log
+proc ancor::reduce::deck_status {folder outcome} {
   set status [dict get $outcome status]
   if {$status ne "ok"} {
     set lines {}
@@ -425,6 +452,11 @@ proc ancor::reduce::deck_delays {folder outcome runs sinks} {
     }
     error "ancor: $folder: ngspice failed ($status)[expr {[llength $lines] ? ": [join $lines {; }]" : ""}]"
   }
+}
+
+# Delays of a deck that ran
+proc ancor::reduce::deck_delays {folder outcome runs sinks} {
+  deck_status $folder $outcome
   return [deck_results [file join $folder results.txt] $runs $sinks]
 }
 
@@ -462,7 +494,7 @@ proc ancor::reduce::bench_delays {folder outcome runs names cpuVar} {
 }
 
 # Reduce, write and run every tree
-proc ancor::reduce::run_bench {deck models key trees slews corner_name libraries receivers folder jobs} {
+proc ancor::reduce::run_bench {deck models key trees slews corner_name libraries receivers folder jobs {deck_args {}}} {
   set corner [ancor::corner_info $corner_name]
   set cases [bench_cases $slews]
   file delete -force $folder
@@ -474,7 +506,8 @@ proc ancor::reduce::run_bench {deck models key trees slews corner_name libraries
     set first [dict get $results [lindex $slews 0]]
     set deck_folder [file join $folder [dict get $first net]]
     file mkdir $deck_folder
-    ancor::session::write_file [file join $deck_folder deck.cir] [$deck [read_tree [dict get $first full] "" "" 1] $corner $cases]
+    set tree [read_tree [dict get $first full] "" "" 1]
+    ancor::session::write_file [file join $deck_folder deck.cir] [$deck $tree $corner $cases {*}$deck_args]
     lappend nets $results
     lappend folders $deck_folder
   }
@@ -554,15 +587,48 @@ proc ancor::reduce::bench_report {summary} {
 
 # Whole chain
 
-# Clock gate, wire and flops
-proc ancor::reduce::chain_text {tree corner cases} {
+# Wire and pins (F), each pin its largest rising charge to the threshold in the
+# receiver table, so that the hold covers every slew
+proc ancor::reduce::net_total {tree receivers} {
+  set total 0.0
+  foreach farads [dict values [dict get $tree capacitance]] {
+    set total [expr {$total + $farads}]
+  }
+  foreach sink [dict get $tree sinks] {
+    set cell [dict get $tree cells $sink]
+    set pin [lindex [split $sink :] end]
+    if {![dict exists $receivers $cell $pin rise]} {
+      error "ancor: the receiver table has no $cell $pin rise"
+    }
+    set charges [lmap curve [dict values [dict get $receivers $cell $pin rise]] {lindex $curve end}]
+    set total [expr {$total + [tcl::mathfunc::max {*}$charges]}]
+  }
+  return $total
+}
+
+# CLK held high after its rising ramp, at a SLEW: the driver's time to the settled
+# level of the rising TABLE at the net's total, a decade further down its tail so
+# that the check at that level has room, then the wire's settle
+proc ancor::reduce::fall_hold {tree table receivers slew} {
+  variable bench_settle
+  variable bench_margin
+  variable chain_settled
+  set total [net_total $tree $receivers]
+  set tail [tail_constant $table $slew [dict create near $total ohms 0.0 far 0.0]]
+  set driver [expr {[level_time $table $slew $total $chain_settled] + log(10.0) * $tail}]
+  return [expr {$driver + $bench_settle * [slowest_elmore $tree] + $bench_margin}]
+}
+
+# Clock gate, wire and flops. TEXTS are the libraries' texts, RECEIVERS the receiver
+# table.
+proc ancor::reduce::chain_text {tree corner cases texts receivers} {
   variable bench_start
   variable bench_step
   variable bench_ramp_steps
-  variable bench_settle
   variable bench_options
-  variable chain_hold
   variable driver_ties
+  variable driver_input
+  variable start_measure
   set vdd [dict get $corner vdd]
   set kit [dict get $corner kit]
   set driver_pin [dict get $tree driver]
@@ -594,22 +660,25 @@ proc ancor::reduce::chain_text {tree corner cases} {
     lappend targets $sink [deck_node $tree $sink]
   }
 
-  set hold [expr {$chain_hold + $bench_settle * [slowest_elmore $tree]}]
+  set table [driver_waveforms $texts $driver_cell [lindex [split $driver_pin :] end] $driver_input rise]
   set runs {}
   set run 0
   foreach case $cases {
     lassign $case slew edge
+    set hold [fall_hold $tree $table $receivers $slew]
     set ramp [ancor::session::ramp $slew]
     set end [expr {$bench_start + $ramp}]
     set pwl [list 0 0 $bench_start 0 $end $vdd]
     set last $end
+    incr run
+    set measures {}
     if {$edge eq "fall"} {
       set fall [expr {$end + $hold}]
       set last [expr {$fall + $ramp}]
       lappend pwl $fall $vdd $last 0
+      lappend measures [ancor::deck::fill_text "the chain bench's start measure" $start_measure\
+                          [list RUN $run NODE [deck_node $tree $driver_pin] FALL [format %.9g $fall] NAME $driver_pin]]
     }
-    incr run
-    set measures {}
     set index 0
     foreach {name node} $targets {
       lappend measures [ancor::deck::fill chain_bench measure [list INDEX [incr index] HALF [format %.6g [expr {$vdd / 2.0}]]\
@@ -628,6 +697,40 @@ proc ancor::reduce::chain_text {tree corner cases} {
             SUBCIRCUITS [join [dict values $subcircuits] \n] SAVED [join $saved] RUNS [join $runs \n]]]\n
 }
 
+# Delays of a chain deck, CPU seconds added up. A falling run whose pin had not
+# settled when CLK fell times the edge from a wrong level, so it fails the bench.
+proc ancor::reduce::chain_delays {folder outcome net driver sinks cases vdd cpuVar} {
+  variable chain_settled
+  upvar 1 $cpuVar cpu
+  deck_status $folder $outcome
+  set starts [dict create]
+  set run 0
+  foreach case $cases {
+    incr run
+    if {[lindex $case 1] eq "fall"} {
+      dict set starts $run $driver
+    }
+  }
+  lassign [run_results [file join $folder results.txt] [llength $cases] [concat [list $driver] $sinks] $starts]\
+    delays levels
+  set unsettled {}
+  dict for {run volts} $levels {
+    if {abs($vdd - $volts) > (1.0 - $chain_settled) * $vdd} {
+      lassign [lindex $cases $run-1] slew edge
+      lappend unsettled [format "run %d, %s at a %.4g ns CLK slew, %s at %.4f V" $run $edge [expr {$slew * 1e9}]\
+                           $driver $volts]
+    }
+  }
+  if {[llength $unsettled]} {
+    error [format "ancor: %s: CLK falls before the pin is within %.3g %% of %.4g V: %s" $net\
+             [expr {(1.0 - $chain_settled) * 100.0}] $vdd [join $unsettled {; }]]
+  }
+  if {[dict get $outcome cpu] ne ""} {
+    set cpu [expr {$cpu + [dict get $outcome cpu]}]
+  }
+  return $delays
+}
+
 # We time from the reduced SPEF as written and read back, so the writer is under
 # test too.
 proc ancor::reduce::chain_bench {corner_name trees libraries receivers folder jobs} {
@@ -636,8 +739,9 @@ proc ancor::reduce::chain_bench {corner_name trees libraries receivers folder jo
   set slews [bench_slews $texts]
   set levels [ancor::session::thresholds]
   set cases [bench_cases $slews]
+  set vdd [dict get [ancor::corner_info $corner_name] vdd]
   lassign [run_bench chain_text {elmore twopole pi} -input_slew $trees $slews $corner_name $libraries $receivers\
-             $folder $jobs] nets folders outcomes
+             $folder $jobs [list $texts [ancor::receiver::read_table $receivers]]] nets folders outcomes
   set cpu 0.0
   set comparisons {pi {} sink {} elmore {}}
   set invalid {}
@@ -647,8 +751,7 @@ proc ancor::reduce::chain_bench {corner_name trees libraries receivers folder jo
     set net [dict get $first net]
     set driver [dict get $first driver]
     set sinks [dict get $first sinks]
-    set delays [bench_delays $deck_folder [dict get $outcomes $deck_folder] [llength $cases]\
-                  [concat [list $driver] $sinks] cpu]
+    set delays [chain_delays $deck_folder [dict get $outcomes $deck_folder] $net $driver $sinks $cases $vdd cpu]
     set run 0
     foreach case $cases {
       lassign $case slew edge

@@ -234,6 +234,39 @@ test ceff-second-simulation {the far node of clk_tree_14's pi under its pin wave
   list [expr {[dict get $pi ohms] > 500}] $misses
 } -result {1 {}}
 
+# The chain's two pin sets
+
+# clk_tree_32 falling at 0.01 ns: the flops' charge to the threshold lies under the
+# capacitance just below it, which the wire's delay sees
+test ceff-chain-pins {the driver's pi takes each sink's charge to the threshold, the two-pole the weighted pins} -body {
+  set result [ancor::reduce [file join $ceff_cases clk_tree_32.spef] -model {elmore twopole pi} -corner hot_low \
+                -lib $ceff_libraries -input_slew 0.01e-9 -receivers $ceff_receivers -out [file join $ceff_build pins]]
+  set model [dict get $result edges fall]
+  set tree [ancor::reduce::read_tree [dict get $result full] "" "" 1]
+  set pins [dict get $model pins]
+  set charges [dict get $model charges]
+  set wire 0.0
+  foreach farads [dict values [dict get $tree capacitance]] {
+    set wire [expr {$wire + $farads}]
+  }
+  set loads $wire
+  foreach value [dict values $charges] {
+    set loads [expr {$loads + $value}]
+  }
+  set pi [dict get $model pi]
+  set slews [dict map {sink timed} [dict get $model timing sinks] {dict get $timed slew}]
+  set own [ancor::reduce::charge_pins $tree [ancor::receiver::read_table $ceff_receivers] fall $slews]
+  # the full tree read back keeps its values to about 1e-9
+  set weighted [ancor::reduce::elmore $tree [ancor::reduce::moments $tree $pins]]
+  set charged [ancor::reduce::elmore $tree [ancor::reduce::moments $tree $charges]]
+  list [dict get $model valid] [lsort -unique [lmap {sink value} $charges {expr {$value < [dict get $pins $sink]}}]] \
+    [ceff_close [expr {[dict get $pi near] + [dict get $pi far]}] $loads 1e-9] \
+    [lsort -unique [lmap {sink value} $own {ceff_close $value [dict get $charges $sink] $ancor::receiver::settle}]] \
+    [lsort -unique [lmap {sink delay} [dict get $model elmore] {
+      expr {[ceff_close $delay [dict get $weighted $sink] 1e-6] && ![ceff_close $delay [dict get $charged $sink] 1e-6]}
+    }]]
+} -result {1 1 1 1 1}
+
 # Worst net and sink
 
 proc ceff_case {tree sink simulated predicted} {

@@ -192,15 +192,71 @@ test wires-deck-edges {the bench deck drives a falling run from the rail down an
     [regexp -all {val=0.81 rise=1 targ v\([a-z0-9_]+\) val=0.81 rise=1} $text]
 } -result {1 1 2 2}
 
+set wires_texts [ancor::reduce::library_texts [glob [file join $ancor::home liberty hot_low sky130_fd_sc_hd__*.lib]]]
+set wires_table [ancor::receiver::read_table $wires_receivers]
+
 test wires-chain-deck {the chain deck drives the clock gate's CLK, rising, and falling after a rise} -body {
   set tree [ancor::reduce::read_tree [file join $wires_cases clk_tree_11.spef]]
-  set text [ancor::reduce::chain_text $tree [ancor::corner_info hot_low] {{1e-10 rise} {1e-10 fall}}]
+  set text [ancor::reduce::chain_text $tree [ancor::corner_info hot_low] {{1e-10 rise} {1e-10 fall}} $wires_texts $wires_table]
   list [regexp -all -line {^Xu0 clk vpwr 0 0 vpwr vpwr u0_gclk sky130_fd_sc_hd__dlclkp_2$} $text] \
     [regexp -all {alter @vclock\[pwl\] = \[ 0 0 [^ ]+ 0 [^ ]+ 1.62 \]} $text] \
     [regexp -all {alter @vclock\[pwl\] = \[ 0 0 [^ ]+ 0 [^ ]+ 1.62 [^ ]+ 1.62 [^ ]+ 0 \]} $text] \
     [regexp -all {trig v\(clk\) val=0.81 fall=1 targ v\(u0_gclk\) val=0.81 fall=1} $text] \
     [regexp -all {trig v\(clk\) val=0.81 rise=1 targ v\([a-z0-9_]+\) val=0.81 rise=1} $text]
 } -result {1 1 1 1 3}
+
+# CLK falls once the driver alone would have brought the net's total within 0.1 % of
+# VDD, and the wire settled behind it; the 99.9 % time counts from CLK's 50 %
+test wires-chain-hold {the falling run holds CLK high past the rising table's 99.9 % time at the net's total} -body {
+  set tree [ancor::reduce::read_tree [file join $wires_cases clk_tree_11.spef]]
+  set table [ancor::reduce::driver_waveforms $wires_texts sky130_fd_sc_hd__dlclkp_2 GCLK CLK rise]
+  set total 0.0
+  foreach farads [dict values [dict get $tree capacitance]] {
+    set total [expr {$total + $farads}]
+  }
+  foreach sink [dict get $tree sinks] {
+    set curves [dict get $wires_table [dict get $tree cells $sink] CLK rise]
+    set total [expr {$total + [tcl::mathfunc::max {*}[lmap curve [dict values $curves] {lindex $curve end}]]}]
+  }
+  set wire [expr {5 * [ancor::reduce::slowest_elmore $tree]}]
+  set outcome {}
+  foreach slew {1e-11 1.5e-9} {
+    set text [ancor::reduce::chain_text $tree [ancor::corner_info hot_low] [list [list $slew fall]] $wires_texts $wires_table]
+    regexp {alter @vclock\[pwl\] = \[ 0 0 ([^ ]+) 0 ([^ ]+) 1.62 ([^ ]+) 1.62 [^ ]+ 0 \]} $text -> start end fall
+    set half [expr {($start + $end) / 2.0}]
+    set settled [ancor::reduce::level_time $table $slew $total 0.999]
+    lappend outcome [expr {$fall - $half >= $settled + $wire}] \
+      [regexp -all -line "^meas tran start1 find v\\(u0_gclk\\) at=$fall\$" $text] \
+      [regexp -all -line {^echo "S 1 U0:GCLK \$&start1" >> results.txt$} $text]
+  }
+  set outcome
+} -result {1 1 1 1 1 1}
+
+proc wires_chain_results {name text} {
+  set path [wires_results $name $text]
+  set cpu 0.0
+  return [ancor::reduce::chain_delays [file dirname $path] {status ok cpu ""} clk_tree_32 U0:GCLK {U1:CLK} \
+            {{1e-11 rise} {1e-11 fall}} 1.62 cpu]
+}
+
+set wires_chain_delays "R 1 U0:GCLK 6.1E-11\nR 1 U1:CLK 6.4E-11\nR 2 U0:GCLK 5.9E-11\nR 2 U1:CLK 6.2E-11\n"
+
+# 1.62 V less 0.1 % is 1.61838 V
+test wires-chain-settled {a falling run whose pin is within 0.1 % of VDD when CLK falls gives its delays} -body {
+  dict get [wires_chain_results settled "${wires_chain_delays}S 2 U0:GCLK 1.6185\n"] 2
+} -result {U0:GCLK 5.9e-11 U1:CLK 6.2e-11}
+
+test wires-chain-unsettled {a falling run whose pin is short of VDD when CLK falls fails with the tree, edge and level} -body {
+  wires_chain_results unsettled "${wires_chain_delays}S 2 U0:GCLK 1.5816\n"
+} -returnCodes error -result {ancor: clk_tree_32: CLK falls before the pin is within 0.1 % of 1.62 V: run 2, fall at a 0.01 ns CLK slew, U0:GCLK at 1.5816 V}
+
+test wires-chain-start-missing {a falling run that gave no pin level fails} -body {
+  wires_chain_results missing $wires_chain_delays
+} -returnCodes error -result "ancor: $wires_build/missing/results.txt: run 2 gave no level of pin U0:GCLK when CLK falls"
+
+test wires-chain-start-rise {a pin level on a rising run is an unread line} -body {
+  wires_chain_results rising "${wires_chain_delays}S 1 U0:GCLK 1.62\nS 2 U0:GCLK 1.62\n"
+} -returnCodes error -result "ancor: $wires_build/rising/results.txt:5: unread line 'S 1 U0:GCLK 1.62'"
 
 test wires-chain-development {the chain bench runs clk_tree_11 from the clock gate's CLK at all three slews and both edges} -body {
   set libraries [glob [file join $ancor::home liberty hot_low sky130_fd_sc_hd__*.lib]]
