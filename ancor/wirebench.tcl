@@ -27,10 +27,6 @@ namespace eval ancor::reduce {
   variable driver_ties {GATE vpwr SCE 0}
   # CLK held high until the pin is within this share of VDD
   variable chain_settled 0.999
-  # the pin's level when CLK falls, into results.txt
-  variable start_measure {* the pin settled before CLK falls
-meas tran start%RUN% find v(%NODE%) at=%FALL%
-echo "S %RUN% %NAME% $&start%RUN%" >> results.txt}
 }
 
 # Two-pole playback
@@ -628,7 +624,6 @@ proc ancor::reduce::chain_text {tree corner cases texts receivers} {
   variable bench_options
   variable driver_ties
   variable driver_input
-  variable start_measure
   set vdd [dict get $corner vdd]
   set kit [dict get $corner kit]
   set driver_pin [dict get $tree driver]
@@ -676,7 +671,7 @@ proc ancor::reduce::chain_text {tree corner cases texts receivers} {
       set fall [expr {$end + $hold}]
       set last [expr {$fall + $ramp}]
       lappend pwl $fall $vdd $last 0
-      lappend measures [ancor::deck::fill_text "the chain bench's start measure" $start_measure\
+      lappend measures [ancor::deck::fill chain_bench start\
                           [list RUN $run NODE [deck_node $tree $driver_pin] FALL [format %.9g $fall] NAME $driver_pin]]
     }
     set index 0

@@ -31,3 +31,7 @@ destroy all
 *@ measure
 meas tran delay%INDEX% trig v(clk) val=%HALF% %EDGE%=1 targ v(%NODE%) val=%HALF% %EDGE%=1
 echo "R %RUN% %NAME% $&delay%INDEX%" >> results.txt
+*@ start
+* the pin settled before CLK falls
+meas tran start%RUN% find v(%NODE%) at=%FALL%
+echo "S %RUN% %NAME% $&start%RUN%" >> results.txt

@@ -17,7 +17,7 @@ A session holds one circuit with one lane per testbench. A lane has its own supp
 | `settle.cir` | `control`, `pin`, `node` | the settling run of a constraint session: each lane's edges before its trial, then every node of its cell read at the end |
 | `receiver.cir` | `deck`, `run`, `measure` | a clock pin's receiver charge: an ideal ramp up and down at each slew, and the charge to each tenth of the delay threshold |
 | `wire_bench.cir` | `deck`, `resistor`, `capacitor`, `run`, `measure` | the wire bench: a scaled full tree with a flop at each sink, an ideal ramp at the driver pin, each sink timed from the driver pin |
-| `chain_bench.cir` | `deck`, `run`, `measure` | the chain bench: the clock gate's transistors, GATE held high, drive the tree; CLK rises, or rises and falls, and the driver pin and each sink are timed from CLK |
+| `chain_bench.cir` | `deck`, `run`, `measure`, `start` | the chain bench: the clock gate's transistors, GATE held high, drive the tree; CLK rises, or rises and falls, and the driver pin and each sink are timed from CLK. Before a fall CLK is held high for the rising CCS table's 99.9 % time at the net's total capacitance (wire and each flop's largest charge to the threshold), a decade further down the driver's tail, and the wire's settle; `start` reads the pin when CLK falls, and a run whose pin is not within 0.1 % of VDD then fails the bench |
 | `twopole.cir` | `deck`, `pole`, `term`, `measure` | the two-pole responses of a net played back with controlled sources |
 
 A block starts at a line `*@ NAME` and runs to the next such line. A template without blocks is filled whole. Every placeholder must get a value and every value must fill a placeholder, or the filling fails with the name. Placeholders are filled by plain text substitution, so ngspice's own `$&vector`, `[index]` and `@device[param]` pass through untouched. The generated run vectors (points, phase starts and brackets, one value a run) stay in Tcl. The cache key of a table is the text of its filled templates together with the grid, the options and the bounds.
