@@ -166,3 +166,64 @@ The table below compares, at the same points, the old trial (the committed libra
 | dlclkp_2 GATE setup fall | 117.97 ps | 120.89 ps | 122.39 ps |
 
 A flop whose state was set a few nanoseconds before the edge therefore needs up to 7 ps more setup or pulse width than the delivered tables give. Which history a table must cover is a decision for the method, not one the probe can make, and `tests/settle.test` keeps dfrtp_1's case as a listed miss (`flop-hold-independent`). Writing the larger of the operating point and a start right after the state is set would cover both kinds seen here, at about the old trial's cost again.
+
+## Two starts
+
+The probe above shows that no single start is the worse one: dlclkp_2's GATE setup needs most from the operating point, and the flops need most right after their state was set. Since commit 5fe81f7 every index point of a constraint table is searched a second time once the table's grid is found, with the edges that set the side state in the run and the trial right after them, each side state starting from the last bracket of its first search. The written table takes the larger of the two at each point (`doc/testbenches.md`, Two starts). The constraint bench searches its drawn points from both starts too and compares the larger.
+
+### The rebuild
+
+Both corners were built again from an empty cache with the code of commit 445b51d plus the cache entry's side-state records of 5fe81f7 (`make lib JOBS=4` and `make lib-reference JOBS=4` side by side in a clone), and the second searches ran with the code of 5fe81f7 from that cache. The two ran overlapped on the 8 cores with other work beside them, so only CPU is given (user and system time of the ngspice sessions, from their `cpu.txt`):
+
+| corner | first searches and delay sessions | second searches | second over first |
+| --- | --- | --- | --- |
+| hot_low | 308 CPU-min, 53 sessions | 120 CPU-min, 47 tables | +39 % |
+| tt_025C_1v80 | 360 CPU-min, 54 sessions | 133 CPU-min, 48 tables | +37 % |
+
+A second search took 4.0 to 4.2 trials a point on average in tables where the two starts agree, and 5 to 12 in the others (`bin/ancor tools/history.tcl CORNER CELL...`, which reads both searches from the cache). No second search failed, and no table left out before came back or went out.
+
+### What the second start raised
+
+Index points raised by the start after the history, and the largest raise, per cell and kind at hot_low (`bin/ancor tools/history.tcl hot_low` and the six cells; tt_025C_1v80 in brackets):
+
+| cell | setup | hold | recovery | removal | pulse width |
+| --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | 65 of 128, +5.63 ps (+4.46) | 97 of 97, +10.70 ps (+10.28) | 5 of 55, +1.73 ps (+1.99) | 0 of 56 | 3 of 36, +0.26 ps (+0.44) |
+| dlclkp_2 | 0 of 112 | 49 of 105, +5.92 ps (+5.85) | | | 9 of 22, +1.50 ps (+1.49) |
+| sdfxtp_1 | 208 of 210, +3.19 ps (+2.65) | 308 of 308, +12.50 ps (+12.18) | | | 3 of 24, +0.45 ps (+0.45) |
+| edfxtp_1 | 89 of 185, +7.29 ps (+6.48) | 77 of 77, +13.27 ps (+6.15) | | | 13 of 21, +5.15 ps (+5.11) |
+| dlxtp_1 | 0 of 105 | 0 of 91 | | | 11 of 11, +4.48 ps (+4.34) |
+| sdlclkp_4 | 0 of 232 | 96 of 200, +6.25 ps (+6.15) | | | 4 of 24, +0.46 ps (+0.44) |
+
+The flops' hold of D falling needs most: 10 to 13 ps more at the largest slews when D rose a few nanoseconds earlier. The clock gates' and the latch's setups are set by the operating point everywhere, as dlclkp_2's leaking node predicts.
+
+At the point of `tests/settle.test` (dfrtp_1's D setup fall, CLK and D at 0.1225 ns) one-off decks fail right after the history at 111.5 ps and hold at 112 ps, where the operating point holds at 110 ps. The library of the first rebuild gave 110.76 ps there, and the renewed one gives more than 111.5 ps (`delivered-flop-setup`).
+
+### The settling probe against the larger start
+
+`bin/ancor tools/settle.tcl hot_low 100 2` with the six cells, the probe of commit baf6554, searched the middle of every table from the operating point, right after the history and after a 100 ns hold, the later two from the first one's bracket. Against the operating point it found the same moves as above (38 of 70 side states by 0.5 ps or more, worst +4.37 ps). Against the larger of the first two starts, which the tables now take, the 100 ns hold moved 36 of 70 side states by 0.5 ps or more. 28 of them lie below the larger start, down to -6.89 ps (sdfxtp_1's SCD hold fall with SCE high), and 8 lie above it by 0.54 to 1.01 ps, so a state held about 100 ns can still need up to 1 ps more than the written table at those points. The largest move of each kind, in ps, the 100 ns hold against the operating point and then the least and greatest against the larger start:
+
+| cell and kind | against the operating point | against the larger, least | against the larger, greatest | side states above the larger by 0.5 ps or more |
+| --- | --- | --- | --- | --- |
+| dfrtp_1 setup | +3.54 | -0.33 | 0.00 | 0 of 2 |
+| dfrtp_1 hold | +0.91 | -2.79 | -0.63 | 0 of 2 |
+| dfrtp_1 recovery | +0.15 | +0.15 | +0.15 | 0 of 1 |
+| dfrtp_1 removal | -0.46 | -0.46 | -0.46 | 0 of 1 |
+| dfrtp_1 pulse width | -0.78 | -0.78 | 0.00 | 0 of 6 |
+| dlclkp_2 setup | -1.50 | -1.50 | -0.32 | 0 of 2 |
+| dlclkp_2 hold | +0.68 | -3.97 | +0.23 | 0 of 2 |
+| dlclkp_2 pulse width | -0.49 | -0.85 | -0.48 | 0 of 2 |
+| sdfxtp_1 setup | +2.82 | -0.34 | +0.81 | 4 of 8 |
+| sdfxtp_1 hold | +1.71 | -6.89 | -0.61 | 0 of 8 |
+| sdfxtp_1 pulse width | 0.00 | 0.00 | 0.00 | 0 of 4 |
+| edfxtp_1 setup | +4.37 | -0.78 | +1.01 | 3 of 6 |
+| edfxtp_1 hold | -2.54 | -6.03 | -0.46 | 0 of 6 |
+| edfxtp_1 pulse width | +2.61 | -2.55 | +0.46 | 0 of 4 |
+| dlxtp_1 setup | -0.42 | -0.43 | +0.24 | 0 of 2 |
+| dlxtp_1 hold | -0.71 | -0.71 | -0.32 | 0 of 2 |
+| dlxtp_1 pulse width | +1.35 | -2.21 | +0.22 | 0 of 2 |
+| sdlclkp_4 setup | -0.74 | -0.73 | 0.00 | 0 of 4 |
+| sdlclkp_4 hold | +1.16 | -3.38 | +0.78 | 1 of 4 |
+| sdlclkp_4 pulse width | 0.00 | 0.00 | 0.00 | 0 of 2 |
+
+So the rule that a second start moves the constraint by less than 0.5 ps is still not met, and `signoff/pending` keeps its row with these figures. The constraint does not depend on the hold monotonically everywhere, so two starts bound it from below at most points but not at all of them.
