@@ -256,7 +256,7 @@ Row 12 of the review of the changed plan came with the pi model and is closed by
      - dlclkp_2 at hot_low drives 2 mm of minimum-width met1 with 12 flops at its end. A single ramp at the charge-matched Ceff of 96.3 fF gives a driver delay 10.5 % short of the real tree's, and a Thevenin driver fitted at Ceff read the driver pin 4.8 % slow rising and the far sinks 5.6 % slow falling on ``clk_tree_20``, because one resistance cannot give both the shielding and the gate's fast tail.
      - Blocks the mission (wire bound)
      - The driver modelled on its own CCS waveforms with one Ceff an early level and one a region, found again with a damping of one half, and the pin's piecewise-linear waveform through each sink's two poles in closed form.
-     - Not met: one run of the chain bench on the unseen trees 20 to 32 gives at hot_low a driver worst of 1.003 (the H-tree ``clk_tree_32``) and a sink worst of 0.959, and at tt_025C_1v80 0.954 and 0.640 with ``clk_tree_31`` (300 um of li1) invalid after 100 steps. ``clk_tree_20`` reads 0.366 and 0.255 at hot_low (the trees report). The chain is no sign-off bench yet (listed).
+     - Not met: one run of the chain bench on the unseen trees 20 to 32 gives at hot_low a driver worst of 1.003 (the H-tree ``clk_tree_32``) and a sink worst of 0.959, and at tt_025C_1v80 0.954 and 0.640 with ``clk_tree_31`` (300 um of li1) invalid after 100 steps. ``clk_tree_20`` reads 0.366 and 0.255 at hot_low (the trees report). Most of the H-tree's miss was the bench's: CLK fell 3.1 ns after it rose, while the pin was still 2.4 % short of the rail, so ngspice's falling reference was 21 ps early (591.0 ps from a settled pin, one-off decks). The bench now holds CLK high until the rising table's 99.9 % time at the net's total and checks the pin in the deck, and the driver's pi takes each sink's charge to the threshold. One run at hot_low of commit decbbd1 (hold to the 99.9 % time) gives on trees 20 to 32 a driver worst of 0.781 (``clk_tree_31``), a sink worst of 0.550 and no invalid net; the development li1 line ``clk_tree_17`` reads 1.597. A model-only check at tt_025C_1v80 settles ``clk_tree_31`` in 89 to 100 steps. The chain is no sign-off bench yet, because tt_025C_1v80 has not been run through ngspice with these changes (listed).
    * - 18
      - The tail regions' Ceff settles near the net's slow time constant over the driver's holding resistance, beyond the table's last load on a 400 um li1 line and on 3 mm of met1, so nets well inside ``max_capacitance`` would be refused.
      - Blocks a user
