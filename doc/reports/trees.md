@@ -166,3 +166,18 @@ The development lines at hot_low (runs of the same code before the unseen run):
 
 `clk_tree_17` reads its driver pin 8 % slow at a 0.01 ns rising CLK (146.9 against 135.9 ps) while its sinks hold. Its pi has 19.5 kohm between 7.5 and 38.6 fF, so the three moments of a long li1 line leave little of its distributed start at the pin. The tail regions of `clk_tree_17` and `clk_tree_18` reach 600 to 680 fF, past dlclkp_2's 591 fF extra load, where the durations are extended linearly; `tests/ceff.test` holds that extension to the table within 1 % over its largest loads.
 
+
+### A settled falling start and the sinks' charge
+
+The H-tree's miss above was mostly the bench's own. CLK fell 3 ns plus five slowest Elmore delays after it rose, 3.1 ns on `clk_tree_32`, while the pin still rose into 235 fF: it stood at 1.5816 V of 1.62 V when CLK fell, so ngspice's falling run began 2.4 % down and reached 50 % 21 ps early (570.1 ps, against 591.0 ps with a 7 or 10 ns hold, one-off decks). The CCS tables start from a settled rail. The rest, 7.7 ps, came from the pi: it took each flop's capacitance just below the threshold (1.31 fF falling), while the driver's Ceffs follow the charge drawn level by level, and a flop's clock pin draws less early in the edge (1.12 fF to the threshold). With each flop replaced by a linear 1.31 fF capacitor ngspice gives 597.4 ps, where the model gives 598.7 ps.
+
+So the bench now holds CLK high until the rising table's 99.9 % time at the net's total capacitance (wire plus each flop's largest charge to the threshold), a decade further down the driver's tail and the wire's settle, and each falling run reads the pin when CLK falls and fails the bench unless it is within 0.1 % of the rail. The driver's pi takes each sink's charge to the threshold at its own slew, and the two-pole and Elmore delays keep the capacitance at the threshold.
+
+One run of the chain bench at hot_low with the code of commit decbbd1, whose hold still ended at the 99.9 % time, on the committed hot_low libraries (the trees that this section names were all read by the runs above before it):
+
+| trees | driver worst | sink worst | invalid | set by |
+| --- | --- | --- | --- | --- |
+| 20 to 32 | 0.781 | 0.550 | 0 | driver `clk_tree_31` falling at 0.01 ns, 127.0 against 122.3 ps; sink `clk_tree_21` U3:CLK rising at 1.5 ns, 555.8 against 540.5 ps |
+| 14 to 18 | 1.597 | 0.366 | 0 | driver `clk_tree_17` falling at 0.01 ns, 132.0 against 122.3 ps |
+
+`clk_tree_32` reads 0.077 falling and 0.020 rising. The lowest pin level when CLK fell was 1.6185 V (`clk_tree_16`), inside the check's 1.61838 V, and the decade of tail added since then gives the check more room. The run took 901 CPU-s of ngspice for trees 20 to 32 and 658 CPU-s for 14 to 18. tt_025C_1v80 has not been run through ngspice with these changes; a model-only check with the rebuilt tt_025C_1v80 library settles `clk_tree_31` in 89 to 100 steps at every slew and edge, where the run of 64c93ea did not settle it. The li1 line `clk_tree_17` is still read slow at both edges, so the chain is not yet a `[[bench]]` of the sign-off.
