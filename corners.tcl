@@ -14,6 +14,8 @@ ancor::leave_out hot_low sky130_fd_sc_hd__edfxtp_1/hold_rise_de \
   "the grid still misses after four levels, by 2.52 ps at (1.302, 0.064) ns"
 ancor::leave_out hot_low sky130_fd_sc_hd__edfxtp_1/hold_fall_de \
   "the grid still misses after four levels, by 2.54 ps at (0.5, 0.403) ns"
+ancor::leave_out hot_low sky130_fd_sc_hd__edfxtp_1/hold_fall_d \
+  "the constraint bench found the table 5.67 ps above a fresh search of both starts at (0.1923, 0.3151) ns"
 ancor::leave_out tt_025C_1v80 sky130_fd_sc_hd__sdfxtp_1/setup_rise_sce \
   "the grid still misses after four levels, by 2.8 ps at (0.01, 0.735) ns"
 ancor::leave_out tt_025C_1v80 sky130_fd_sc_hd__sdfxtp_1/hold_rise_sce \

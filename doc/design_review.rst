@@ -216,7 +216,7 @@ A ``signoff`` draw with a new seed on the committed hot_low library found the fa
      - dlclkp_2's GATE setup fall at hot_low, CLK 282.2 ps and GATE 173.3 ps: the table gave 100.6 ps, and ``signoff`` (seed 65) saw GCLK pulse fully at 105.7 ps. The trial's CLK edge came 1.3 ns after GATE rose. Node ``a_381_369#`` sits between the GATE pull-up, then off, and a pass device, and decays through subthreshold current only: 0.58 V 2 ns after the edge, 0.39 V after 100 ns, 0.33 V after 3 us and at the operating point. When GATE falls the pull-up must charge it back, so the setup grows with the time GATE was high.
      - Makes a delivered table optimistic
      - Every trial starts from the DC operating point of its side state. A settling run sets the state through the testbench's edges once, and its node voltages become a ``.nodeset`` on every node of the cell, so that ngspice's operating point keeps the stored level. Every index point is searched again right after the history, from the first search's bracket, and the larger constraint is written. 1-D tables are checked at a quarter, a half and three quarters of each interval.
-     - ``tests/settle.test``: from the operating point the point fails at 105.7 ps and holds at 108 ps, the old start passes at 100.6 ps. The rebuilt hot_low table gives 106.1 ps there, and ``signoff run signoff/ancor-full.toml`` ended SIGNOFF PASS with seeds 0, 65, 66 and 67 (the constraints report, Settled trials). Not met: the settling probe (``bin/ancor tools/settle.tcl hot_low 100 2`` and the six cells) moved 38 of 70 side states by 0.5 ps or more with a 100 ns hold against the operating point, worst 4.37 ps (edfxtp_1's D setup fall), and 3 us holds moved dfrtp_1's D setup fall by 3.21 ps and its hold fall by 2.59 ps, so the flops' constraints still depend on how long the state was held. The flops need more right after their state was set than from the operating point, so every index point is now searched from both starts and the larger is written (the constraints report, Two starts): the second start raised the flops' D hold fall by up to 13.27 ps at hot_low. Against that larger start the 100 ns hold still moves 36 of 70 side states by 0.5 ps or more, 8 of them upward by at most 1.01 ps (listed).
+     - ``tests/settle.test``: from the operating point the point fails at 105.7 ps and holds at 108 ps, the old start passes at 100.6 ps. The rebuilt hot_low table gives 106.1 ps there, and ``signoff run signoff/ancor-full.toml`` ended SIGNOFF PASS with seeds 0, 65, 66 and 67 (the constraints report, Settled trials). Not met: the settling probe (``bin/ancor tools/settle.tcl hot_low 100 2`` and the six cells) moved 38 of 70 side states by 0.5 ps or more with a 100 ns hold against the operating point, worst 4.37 ps (edfxtp_1's D setup fall), and 3 us holds moved dfrtp_1's D setup fall by 3.21 ps and its hold fall by 2.59 ps, so the flops' constraints still depend on how long the state was held. The flops need more right after their state was set than from the operating point, so every index point is now searched from both starts and the larger is written (the constraints report, Two starts): the second start raised the flops' D hold fall by up to 13.27 ps at hot_low. Against that larger start the 100 ns hold still moves 36 of 70 side states by 0.5 ps or more, 8 of them upward by at most 1.01 ps (listed). The full sign-off of the two-start libraries with seeds 65 and 75 passed liberty, logic, arcs (249 of 249) and reference, and failed one bench row, edfxtp_1's hold at hot_low (5.67 ps, pessimistic), whose table is now left out; it has not been run again since (listed).
 
 The clock gates' CCS tables
 ---------------------------

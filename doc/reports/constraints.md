@@ -199,6 +199,31 @@ The flops' hold of D falling needs most: 10 to 13 ps more at the largest slews w
 
 At the point of `tests/settle.test` (dfrtp_1's D setup fall, CLK and D at 0.1225 ns) one-off decks fail right after the history at 111.5 ps and hold at 112 ps, where the operating point holds at 110 ps. The library of the first rebuild gave 110.76 ps there, and the renewed one gives more than 111.5 ps (`delivered-flop-setup`).
 
+### Sign-off
+
+`signoff run signoff/ancor-full.toml` ran on these libraries (commit 39b9030, `build/lib` of both corners) with seeds 65, 75, 76 and 77, each in its own clone. The first four runs went side by side with 50 ngspice processes on the 8 cores, and most constraint benches ran past their minutes, so `patience = 3` went into the configuration and the runs started again. Seeds 76 and 77 were stopped in the second round to give the cores to CI. Seeds 65 and 75 ended SIGNOFF FAIL on one item:
+
+| check | items | seeds 65 and 75 |
+| --- | --- | --- |
+| liberty | 44 | passed |
+| logic | 12 | passed |
+| arcs | 249 | passed |
+| reference | 1 | passed |
+| spec | 26 | 25 passed; edfxtp_1's hold error 5.67 ps at hot_low, against 5 |
+
+The arcs check passed 249 of 249 in all four first-round runs as well. The constraint bench draws its points with its own fixed seed, so both runs searched the same points. Its worst errors, in ps, over both corners:
+
+| cell | setup | hold | recovery | removal | pulse width |
+| --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | 2.33 | 1.07 | 1.09 | 3.75 | 1.14 |
+| dlclkp_2 | 1.82 | 1.46 | | | 1.64 |
+| sdfxtp_1 | 2.11 | 1.99 | | | 1.72 |
+| edfxtp_1 | 3.94 | 5.67 | | | 1.02 |
+| dlxtp_1 | 2.69 | 2.39 | | | 0.80 |
+| sdlclkp_4 | 1.89 | 3.19 | | | 1.41 |
+
+The miss is edfxtp_1's D hold fall at (0.1923, 0.3151) ns, the point where the same table missed at tt_025C_1v80 before: the table gives -187.03 ps, and the bench's searches found -200.40 ps from the operating point and -192.70 ps after the history. So the table is 5.67 ps pessimistic there, its index points having been raised more than its interior. The table is left out at hot_low in `corners.tcl` and stands on `signoff/pending`, and `liberty/hot_low/` is written again without it. The full sign-off has not been run again with it left out, so this report shows no SIGNOFF PASS of the full libraries for the two starts.
+
 ### The settling probe against the larger start
 
 `bin/ancor tools/settle.tcl hot_low 100 2` with the six cells, the probe of commit baf6554, searched the middle of every table from the operating point, right after the history and after a 100 ns hold, the later two from the first one's bracket. Against the operating point it found the same moves as above (38 of 70 side states by 0.5 ps or more, worst +4.37 ps). Against the larger of the first two starts, which the tables now take, the 100 ns hold moved 36 of 70 side states by 0.5 ps or more. 28 of them lie below the larger start, down to -6.89 ps (sdfxtp_1's SCD hold fall with SCE high), and 8 lie above it by 0.54 to 1.01 ps, so a state held about 100 ns can still need up to 1 ps more than the written table at those points. The largest move of each kind, in ps, the 100 ns hold against the operating point and then the least and greatest against the larger start:
