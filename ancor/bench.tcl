@@ -201,8 +201,7 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
   }
 
   set errors {}
-  set states [sessions $corner_name $corner $groups bench [file join $folder operating_point] $jobs]
-  set second [after_history $corner_name $corner $groups $states [file join $folder history] $jobs]
+  set states [sessions $corner_name $corner $groups bench $folder $jobs]
   foreach group $groups state $states {
     set kind [dict get $kinds [dict get $group timing_type]]
     set id [dict get $group id]
@@ -210,79 +209,114 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
     set result [dict get $state groups $id]
     foreach job [dict get $group bench_jobs] {
       set key [ancor::grid::key {*}[lindex $job 0]]
-      if {[dict get $result status] eq "failed" || ![dict exists $result merged $key]
-          || ![dict exists $second $id $key]} {
+      if {[dict get $result status] eq "failed" || ![dict exists $result merged $key]} {
         lappend errors [list $kind undecided]
         continue
       }
-      set first [dict get $result merged $key $table]
-      set later [dict get $second $id $key]
-      set found [expr {max($first, $later)}]
+      set found [dict get $result merged $key $table]
       set expected [lindex $job 1]
       lappend errors [list $kind [expr {($found - $expected) * 1e12}]]
+      set starts [lmap {name value} [start_values $group $result $key] {
+        format "%.2f ps %s" [expr {$value * 1e12}] $name
+      }]
       ancor::note "bench: $id at ([join [lmap v [lindex $job 0] {format %.4g $v}] {, }]) ns:\
-                   bisection [format %.2f [expr {$first * 1e12}]] ps from the operating point and\
-                   [format %.2f [expr {$later * 1e12}]] ps after the history,\
-                   table [format %.2f [expr {$expected * 1e12}]] ps"
+                   bisection [join $starts {, }], table [format %.2f [expr {$expected * 1e12}]] ps"
     }
   }
   return [summarise $errors]
 }
 
-# Fresh searches again right after their history, each side state from its first
-# search's last bracket: id -> key -> the larger side state's value. A table whose
-# first searches failed runs no second one.
-proc ancor::bench::after_history {corner_name corner groups states folder jobs} {
-  set held {}
-  foreach group $groups state $states {
-    set result [dict get $state groups [dict get $group id]]
-    if {[dict get $result status] eq "failed"} {
-      continue
+# The larger side state of each start at one point of a finished group:
+# {operating V history-0 V ...}, a start that did not search the point left out
+proc ancor::bench::start_values {group result key} {
+  set values {}
+  set index 0
+  foreach testbench [dict get $group testbenches] {
+    set hold [ancor::history::hold $testbench]
+    set name [expr {$hold eq "" ? "from the operating point" : "held [format %.4g [expr {$hold * 1e9}]] ns"}]
+    if {[dict exists $result found $index $key]} {
+      set value [lindex [dict get $result found $index $key] 0]
+      if {![dict exists $values $name] || $value > [dict get $values $name]} {
+        dict set values $name $value
+      }
     }
-    set points [lmap job [dict get $group bench_jobs] {
-      set key [ancor::grid::key {*}[lindex $job 0]]
-      expr {[dict exists $result merged $key] ? [lindex $job 0] : [continue]}
-    }]
-    set count [llength [dict get $group testbenches]]
-    set jobs_of_group [ancor::history::jobs $points $count [dict get $result found] {}]
-    lappend held [ancor::history::held_group $group $ancor::history::hold $jobs_of_group]
+    incr index
   }
-  set second {}
-  if {![llength $held]} {
-    return $second
-  }
-  foreach group $held state [sessions $corner_name $corner $held "bench after the history" $folder $jobs] {
-    set id [dict get $group id]
-    set result [dict get $state groups $id]
-    if {[dict get $result status] eq "failed"} {
-      continue
-    }
-    dict for {key merged} [dict get $result merged] {
-      dict set second $id $key [dict get $merged [dict get $group table]]
-    }
-  }
-  return $second
+  return $values
 }
 
-# Settling probe: one point of every table searched from the operating point and again
-# after a hold of the side state
+# Settling probe: two index points of every table searched from every start and after
+# holds of the side state, each search narrowed to a last bracket of 0.1 ps
 
-# One point of a table: the middle of each axis on a log scale
+# The index point nearest the middle of each axis on a log scale
 proc ancor::bench::probe_point {axes} {
   return [lmap axis $axes {
-    format %.4g [expr {sqrt([lindex $axis 0] * [lindex $axis end])}]
+    set middle [expr {log([lindex $axis 0] * [lindex $axis end]) / 2}]
+    set best [lindex $axis 0]
+    foreach value $axis {
+      if {abs(log($value) - $middle) < abs(log($best) - $middle)} {
+        set best $value
+      }
+    }
+    set best
   }]
 }
 
-# Searches at one point of every constraint table that PATTERNS name (CELL or CELL/ARC,
-# with * allowed): from the operating point, right after the history, and with each
-# side state held HOLD seconds after its history. The later searches start from the
-# first one's last bracket, so they find the same value wherever their start fails and
-# passes as the first did. Returns records {id state operating history held} in
-# seconds, "undecided" where a search did not converge.
-proc ancor::bench::settle_probe {corner_name patterns hold folder jobs} {
+# The index point that a side state's held start raised most over its operating point,
+# from a table's cache entry: key of the point, or "" when no point was searched from both
+proc ancor::bench::most_raised {group entry side} {
+  set found [dict get $entry found]
+  set axes [dict get $entry axes]
+  set held ""
+  set operating ""
+  set index 0
+  foreach testbench [dict get $group testbenches] {
+    if {[dict get $testbench side] == $side} {
+      if {[ancor::history::hold $testbench] eq ""} {
+        set operating $index
+      } elseif {[ancor::history::hold $testbench] == 0} {
+        set held $index
+      }
+    }
+    incr index
+  }
+  if {$held eq "" || $operating eq ""} {
+    error "ancor: probe: [dict get $group id] has no two starts of side state $side"
+  }
+  set best {}
+  foreach point [ancor::grid::product {*}$axes] {
+    set key [ancor::grid::key {*}$point]
+    if {![dict exists $found $held $key] || ![dict exists $found $operating $key]} {
+      continue
+    }
+    set raise [expr {[lindex [dict get $found $held $key] 0] - [lindex [dict get $found $operating $key] 0]}]
+    if {![llength $best] || $raise > [lindex $best 0]} {
+      set best [list $raise $point]
+    }
+  }
+  return [lindex $best 1]
+}
+
+# The probe's group of one side state at one point: the two starts, and each hold
+proc ancor::bench::probe_group {group side point holds} {
+  set sides [lmap testbench [dict get $group testbenches] {
+    expr {[ancor::history::hold $testbench] eq "" && [dict get $testbench side] == $side
+          ? [dict remove $testbench start side] : [continue]}
+  }]
+  dict set group testbenches $sides
+  set probe [ancor::history::with_starts $group [concat 0.0 $holds]]
+  dict set probe bench_jobs [list [list $point [dict get $group seed]]]
+  dict set probe id "[dict get $group id] [dict get [lindex $sides 0] state] at ([join $point {, }])"
+  return $probe
+}
+
+# Searches of the probe at two index points of every side state of every table that
+# PATTERNS name (CELL or CELL/ARC, with * allowed), the table's cache entry in CACHE
+# giving the point that the held start raised most. Returns records
+# {id state point {start value ...}}, value "undecided" where a search did not converge.
+proc ancor::bench::settle_probe {corner_name patterns holds cache folder jobs} {
   set corner [ancor::corner_info $corner_name]
-  set groups {}
+  set probes {}
   set cells [lsort -unique [lmap pattern $patterns {lindex [split $pattern /] 0}]]
   foreach cell $cells {
     foreach group [ancor::prepare_groups $cell $corner] {
@@ -292,118 +326,125 @@ proc ancor::bench::settle_probe {corner_name patterns hold folder jobs} {
           set named 1
         }
       }
-      if {$named && [dict get $group kind] eq "constraint"} {
-        set point [probe_point [dict get $group axes]]
-        dict set group bench_jobs [list [list $point [dict get $group seed]]]
-        lappend groups $group
+      if {!$named || [dict get $group kind] ne "constraint"
+          || [ancor::left_out_reason $corner_name [dict get $group id]] ne ""} {
+        continue
+      }
+      set entry [ancor::cache_read $cache [dict get $group key]]
+      if {$entry eq ""} {
+        error "ancor: probe: [dict get $group id] is not in the result cache $cache"
+      }
+      for {set side 0} {$side < [dict get $group sides]} {incr side} {
+        set points [list [probe_point [dict get $entry axes]]]
+        set raised [most_raised $group $entry $side]
+        if {$raised ne "" && [ancor::grid::key {*}$raised] ne [ancor::grid::key {*}[lindex $points 0]]} {
+          lappend points $raised
+        }
+        foreach point $points {
+          lappend probes [probe_group $group $side $point $holds]
+        }
       }
     }
   }
-  if {![llength $groups]} {
+  if {![llength $probes]} {
     error "ancor: probe: no constraint table is named by [join $patterns {, }]"
   }
-  set first [probe_run $corner_name $corner $groups [file join $folder operating_point] $jobs]
-  set later {}
-  foreach {name wait} [list history $ancor::history::hold held $hold] {
-    set held_groups [lmap group $groups {probe_held $group [dict get $first [dict get $group id]] $wait}]
-    lappend later [probe_run $corner_name $corner $held_groups [file join $folder $name] $jobs]
-  }
-  lassign $later history held
-
   set records {}
-  foreach group $groups {
-    set id [dict get $group id]
-    foreach testbench [dict get $group testbenches] a [dict get $first $id] b [dict get $history $id]\
-      c [dict get $held $id] {
-      lappend records [list $id [dict get $testbench state] [lindex $a 0] [lindex $b 0] [lindex $c 0]]
-    }
+  foreach probe $probes state [sessions $corner_name $corner $probes probe $folder $jobs] {
+    lappend records [probe_record $probe [dict get $state groups [dict get $probe id]]]
   }
   return $records
 }
 
-# The probe's group held HOLD seconds after its history, from the first searches' FOUND
-proc ancor::bench::probe_held {group found hold} {
-  lassign [lindex [dict get $group bench_jobs] 0] point
+# A probe group's record from its session's RESULT: {id state point {start value ...}},
+# a start whose search did not converge "undecided"
+proc ancor::bench::probe_record {probe result} {
+  set point [lindex [dict get $probe bench_jobs] 0 0]
   set key [ancor::grid::key {*}$point]
-  set records {}
-  set fallback {}
+  set values {}
   set index 0
-  foreach search $found {
-    lassign $search value low
-    if {$value eq "undecided"} {
-      dict set fallback $key [dict get $group seed]
+  foreach testbench [dict get $probe testbenches] {
+    set hold [ancor::history::hold $testbench]
+    set name [expr {$hold eq "" ? "operating" : $hold}]
+    if {[dict get $result status] ne "failed" && [dict exists $result found $index $key]} {
+      dict set values $name [lindex [dict get $result found $index $key] 0]
     } else {
-      dict set records $index $key [list $value $low]
+      dict set values $name undecided
     }
     incr index
   }
-  set jobs [ancor::history::jobs [list $point] $index $records $fallback]
-  return [ancor::history::held_group $group $hold $jobs]
+  return [list [dict get $probe cell]/[dict get $probe name]\
+            [dict get [lindex [dict get $probe testbenches] 0] state] $point $values]
 }
 
-# The larger of the first two starts against the held one: {id state larger held}
-proc ancor::bench::probe_larger {record} {
-  if {[llength $record] != 5} {
+# What a probe record needs above the larger of its two starts: {need_ps hold}, the
+# largest over its holds and the hold that sets it, or {undecided START} when a search
+# did not converge. A record names its starts operating, 0 and each hold in seconds.
+proc ancor::bench::probe_need {record} {
+  if {[llength $record] != 4 || [catch {dict size [lindex $record 3]}]} {
     error "ancor: garbled probe record '$record'"
   }
-  lassign $record id state operating history held
-  foreach value [list $operating $history] {
-    if {$value ne "undecided" && ![string is double -strict $value]} {
-      error "ancor: garbled probe record '$record'"
+  lassign $record id state point values
+  foreach start {operating 0.0} {
+    if {![dict exists $values $start]} {
+      error "ancor: probe: $id \[$state\] has no search from start $start"
     }
   }
-  if {$operating eq "undecided" || $history eq "undecided"} {
-    return [list $id $state undecided $held]
-  }
-  return [list $id $state [expr {max($operating, $history)}] $held]
-}
-
-# Sessions of the probe: id -> {value low} of each side state's search, the passing and
-# failing ends of its last bracket
-proc ancor::bench::probe_run {corner_name corner groups folder jobs} {
-  set found {}
-  foreach group $groups state [sessions $corner_name $corner $groups probe $folder $jobs] {
-    set id [dict get $group id]
-    set result [dict get $state groups $id]
-    set key [ancor::grid::key {*}[lindex [dict get $group bench_jobs] 0 0]]
-    set values {}
-    for {set index 0} {$index < [llength [dict get $group testbenches]]} {incr index} {
-      if {[dict exists $result found $index $key]} {
-        lappend values [lrange [dict get $result found $index $key] 0 1]
-      } else {
-        lappend values undecided
-      }
+  dict for {start value} $values {
+    if {$value eq "undecided"} {
+      return [list undecided $start]
     }
-    dict set found $id $values
-  }
-  return $found
-}
-
-# How far the second start moved each search: {worst misses undecided}, worst as
-# {moved_ps id state}, misses the records that moved by LIMIT_PS or more
-proc ancor::bench::settle_moves {records limit_ps} {
-  set worst {}
-  set misses {}
-  set undecided 0
-  foreach record $records {
-    if {[llength $record] != 4} {
-      error "ancor: garbled probe record '$record'"
+    if {![string is double -strict $value]} {
+      error "ancor: probe: $id \[$state\] has a garbled value '$value' from start $start"
     }
-    lassign $record id state first second
-    if {$first eq "undecided" || $second eq "undecided"} {
-      incr undecided
+  }
+  set larger [expr {max([dict get $values operating], [dict get $values 0.0])}]
+  set need {}
+  dict for {start value} $values {
+    if {$start in {operating 0.0}} {
       continue
     }
-    if {![string is double -strict $first] || ![string is double -strict $second]} {
-      error "ancor: garbled probe record '$record'"
-    }
-    set moved [expr {($second - $first) * 1e12}]
-    if {$worst eq "" || abs($moved) > abs([lindex $worst 0])} {
-      set worst [list $moved $id $state]
-    }
-    if {abs($moved) >= $limit_ps} {
-      lappend misses $record
+    set above [expr {($value - $larger) * 1e12}]
+    if {![llength $need] || $above > [lindex $need 0]} {
+      set need [list $above $start]
     }
   }
-  return [list $worst $misses $undecided]
+  if {![llength $need]} {
+    error "ancor: probe: $id \[$state\] has no held start to judge"
+  }
+  return $need
+}
+
+# The largest need of each cell and kind over probe records:
+# cell/kind -> {need_ps hold id state point}, and the undecided records
+proc ancor::bench::probe_summary {records} {
+  variable kinds
+  set largest {}
+  set undecided {}
+  foreach record $records {
+    lassign $record id state point
+    lassign [split $id /] cell arc
+    set need [probe_need $record]
+    if {[lindex $need 0] eq "undecided"} {
+      lappend undecided $record
+      continue
+    }
+    set kind [lindex [split $arc _] 0]
+    set name $cell/$kind
+    if {![dict exists $largest $name] || [lindex $need 0] > [lindex [dict get $largest $name] 0]} {
+      dict set largest $name [list {*}$need $id $state $point]
+    }
+  }
+  return [list $largest $undecided]
+}
+
+# Cells and kinds whose largest need lies above LIMIT_PS
+proc ancor::bench::probe_over {largest limit_ps} {
+  set over {}
+  dict for {name record} $largest {
+    if {[lindex $record 0] > $limit_ps} {
+      lappend over $name
+    }
+  }
+  return $over
 }

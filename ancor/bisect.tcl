@@ -17,6 +17,24 @@ namespace eval ancor::bisect {
   variable bound {0.0 5e-12}
 }
 
+# The search's resolution, kept in a session's state for its planner
+proc ancor::bisect::resolution {} {
+  variable converged
+  variable recheck_margin
+  variable settled
+  variable nudge
+  return [dict create converged $converged recheck_margin $recheck_margin settled $settled nudge $nudge]
+}
+
+proc ancor::bisect::use_resolution {settings} {
+  dict for {name value} $settings {
+    if {$name ni {converged recheck_margin settled nudge} || ![string is double -strict $value] || $value <= 0} {
+      error "ancor: garbled search resolution '$name $value'"
+    }
+    variable $name $value
+  }
+}
+
 # Time that a trial needs before and after the clock edge's 50 % crossing
 proc ancor::bisect::trial_extent {testbench info} {
   set edge_offset $ancor::session::edge_offset
@@ -286,12 +304,12 @@ proc ancor::bisect::trial_counts {group} {
             worst $worst]
 }
 
-# The search and settling code, for the cache keys of constraint tables
+# The search, settling, start, session and grid code, for the cache keys of constraint tables
 proc ancor::bisect::source_text {} {
   variable source_text
   if {![info exists source_text]} {
     set source_text {}
-    foreach part {bisect settle} {
+    foreach part {bisect settle history session grid} {
       set channel [open [file join $ancor::home ancor $part.tcl]]
       append source_text [read $channel]
       close $channel

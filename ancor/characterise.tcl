@@ -101,8 +101,6 @@ proc ancor::characterise {args} {
       }
     }
   }
-  after_history $corner_name $corner $groups results failures $cache $runs $jobs\
-    [info exists flags(-cache_only)]
 
   # Cell files
   file mkdir $out
@@ -168,53 +166,6 @@ proc ancor::characterise {args} {
   return $written
 }
 
-# Constraint tables searched again right after their history, one session a table;
-# each point becomes the larger of the two starts, and a table whose second search
-# fails is left out
-proc ancor::after_history {corner_name corner groups resultsVar failuresVar cache runs jobs cache_only} {
-  upvar 1 $resultsVar results $failuresVar failures
-  set pending {}
-  foreach group $groups {
-    set id [dict get $group id]
-    if {[dict get $group kind] ne "constraint" || ![dict exists $results $id]} {
-      continue
-    }
-    set entry [ancor::cache_read $cache [ancor::history::key $group]]
-    if {$entry ne ""} {
-      dict set results $id [ancor::history::written [dict get $group table] [dict get $results $id] $entry]
-    } elseif {$cache_only} {
-      dict set failures $id "its search after the history is not in the result cache, so left out"
-      dict unset results $id
-    } else {
-      lappend pending [ancor::history::group $group [dict get $results $id]]
-    }
-  }
-  if {![llength $pending]} {
-    return
-  }
-  ancor::note "$corner_name: [llength $pending] constraint tables to search after their history"
-  set folders {}
-  set index 0
-  foreach group $pending {
-    set folder [file join $runs h$index]
-    ancor::session::create "$corner_name [dict get $group id] after its history" $folder $corner [list $group]
-    lappend folders [file normalize $folder]
-    incr index
-  }
-  foreach state [ancor::session::run_all $folders $jobs] group $pending {
-    set id [dict get $group id]
-    set done [dict get $state groups $id]
-    if {[dict get $done status] ne "done"} {
-      dict set failures $id "after its history: [dict get $done reason]"
-      dict unset results $id
-      continue
-    }
-    set entry [ancor::history::result $done]
-    ancor::cache_write $cache [ancor::history::key $group] $entry
-    dict set results $id [ancor::history::written [dict get $group table] [dict get $results $id] $entry]
-  }
-}
-
 # Groups of a cell with kit axes, netlist and cache key
 proc ancor::prepare_groups {cell corner} {
   set kit [dict get $corner kit]
@@ -249,6 +200,7 @@ proc ancor::prepare_groups {cell corner} {
     dict set group testbenches [lmap testbench [dict get $group testbenches] {
       ancor::settle::from_operating_point $testbench
     }]
+    set group [ancor::history::with_starts $group]
     dict set group key [ancor::cache_key $group $corner]
     lappend prepared $group
   }
@@ -288,9 +240,10 @@ proc ancor::cache_key {group corner} {
               $ancor::bisect::settled $ancor::bisect::nudge $ancor::bisect::trial_limit \
               $ancor::bisect::load $ancor::bisect::bound] \
     thresholds [ancor::session::thresholds]]
-  # side states of a constraint table run one after another in their own trial phases
+  # side states of a constraint table run one after another in their own trial phases,
+  # and its held starts in a circuit of their own
   if {[dict get $group kind] eq "constraint" && [llength [dict get $group testbenches]] > 1} {
-    lappend text side_states serial
+    lappend text side_states serial held_starts circuit
   }
   # a table with CCS waveforms simulates its extra load column too
   if {[llength [ancor::ccs::measures $group]]} {

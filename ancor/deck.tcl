@@ -155,17 +155,20 @@ proc ancor::deck {args} {
   return $path
 }
 
-# The side state that -state names, or the first
+# The side state that -state names, or the first, from its operating point
 proc ancor::deck::side_state {group name} {
-  set states [lmap testbench [dict get $group testbenches] {dict get $testbench state}]
+  set testbenches [lmap testbench [dict get $group testbenches] {
+    expr {[ancor::history::hold $testbench] eq "" ? $testbench : [continue]}
+  }]
+  set states [lmap testbench $testbenches {dict get $testbench state}]
   if {$name eq ""} {
-    return [lindex [dict get $group testbenches] 0]
+    return [lindex $testbenches 0]
   }
   set index [lsearch -exact $states $name]
   if {$index < 0} {
     error "ancor::deck: unknown state '$name' of [dict get $group id] (states: [join $states {, }])"
   }
-  return [lindex [dict get $group testbenches] $index]
+  return [lindex $testbenches $index]
 }
 
 proc ancor::deck::number {option value} {

@@ -1,59 +1,104 @@
-# Constraints right after their history: the larger of the two starts is written
+# Starts of constraint trials: the operating point, and the state held after its history
 
 namespace eval ancor::history {
-  # the held start: no wait after the edges that set the side state
-  variable hold 0.0
-  # what shapes a second search besides the first one's key
-  variable version 1
+  # holds after the history (s) that every constraint table takes as starts
+  variable holds {0.0}
+  # third starts: a hold (s) for the tables of a cell and timing type, from the probe
+  variable third {}
 }
 
-# Cache key of a table's second searches
-proc ancor::history::key {group} {
-  variable hold
-  variable version
-  return [sha1::sha1 -hex [list [dict get $group key] history $hold $version]]
-}
-
-# Jobs of the second searches at POINTS, {point centers brackets}: each side state
-# starts from its first search's last bracket (FOUND: index -> key -> {value low ...}),
-# or from the first bracket about FALLBACK (key -> value) where it has no record
-proc ancor::history::jobs {points count found fallback} {
-  set jobs {}
-  foreach point $points {
-    set key [ancor::grid::key {*}$point]
-    set centers {}
-    set brackets {}
-    for {set index 0} {$index < $count} {incr index} {
-      if {[dict exists $found $index $key]} {
-        lassign [dict get $found $index $key] value low
-        if {![string is double -strict $value] || ![string is double -strict $low] || $low >= $value} {
-          error "ancor: garbled first search at ($key): '$value' above '$low'"
-        }
-        lappend centers $value
-        lappend brackets [list $low $value]
-      } elseif {[dict exists $fallback $key]} {
-        set value [dict get $fallback $key]
-        if {![string is double -strict $value]} {
-          error "ancor: garbled first value at ($key): '$value'"
-        }
-        lappend centers $value
-        lappend brackets {}
-      } else {
-        error "ancor: no first search at ($key) to start a second one from"
-      }
+# Holds that a group takes besides its operating point
+proc ancor::history::holds_of {group} {
+  variable holds
+  variable third
+  set list $holds
+  dict for {pattern hold} $third {
+    if {[string match $pattern "[dict get $group cell]/[dict get $group timing_type]"]} {
+      lappend list $hold
     }
-    lappend jobs [list $point $centers $brackets]
   }
-  return $jobs
+  return $list
 }
 
-# The group run right after its history, held HOLD seconds, with JOBS as its points
-proc ancor::history::held_group {group hold jobs} {
-  dict set group testbenches [lmap testbench [dict get $group testbenches] {
-    ancor::settle::held $testbench $hold
-  }]
-  dict set group bench_jobs $jobs
+# A constraint group's testbenches as every start of every side state. The held starts
+# come first, so that the state they carry waits the fewest trial phases of the run.
+proc ancor::history::with_starts {group {holds ""}} {
+  if {[dict get $group kind] ne "constraint"} {
+    return $group
+  }
+  if {$holds eq ""} {
+    set holds [holds_of $group]
+  }
+  set sides [dict get $group testbenches]
+  set testbenches {}
+  foreach hold $holds {
+    if {![string is double -strict $hold] || $hold < 0} {
+      error "ancor: hold '$hold' is not a time"
+    }
+    set side 0
+    foreach testbench $sides {
+      if {![dict exists $testbench history]} {
+        error "ancor: the testbench of [dict get $testbench state] has no history to start after"
+      }
+      lappend testbenches [dict replace $testbench start [list history $hold] side $side]
+      incr side
+    }
+  }
+  set side 0
+  foreach testbench $sides {
+    lappend testbenches [dict replace $testbench start operating side $side]
+    incr side
+  }
+  dict set group testbenches $testbenches
+  dict set group sides [llength $sides]
   return $group
+}
+
+# Hold of a testbench's start, or "" from the operating point
+proc ancor::history::hold {testbench} {
+  if {![dict exists $testbench start] || [dict get $testbench start] eq "operating"} {
+    return ""
+  }
+  return [lindex [dict get $testbench start] 1]
+}
+
+# The testbench index from whose search a later start of the same side state begins,
+# or "" for an operating-point start and a held start that has none beside it
+proc ancor::history::partner {group index} {
+  set testbenches [dict get $group testbenches]
+  set testbench [lindex $testbenches $index]
+  if {[hold $testbench] eq ""} {
+    return ""
+  }
+  set other 0
+  foreach candidate $testbenches {
+    if {[hold $candidate] eq "" && [dict get $candidate side] == [dict get $testbench side]} {
+      return $other
+    }
+    incr other
+  }
+  return ""
+}
+
+# Whether a later start searches a check point: only where it raised an end of the
+# check point's interval above its partner's. ENDS are the interval's end keys; OWN and
+# PARTNER map key -> {value low trials}. Returns 1, 0, or "" while an end is missing.
+proc ancor::history::searches_check {ends own partner} {
+  set raised 0
+  foreach key $ends {
+    if {![dict exists $own $key] || ![dict exists $partner $key]} {
+      return ""
+    }
+    set mine [lindex [dict get $own $key] 0]
+    set theirs [lindex [dict get $partner $key] 0]
+    if {![string is double -strict $mine] || ![string is double -strict $theirs]} {
+      error "ancor: garbled search at ($key): '$mine' and '$theirs'"
+    }
+    if {$mine > $theirs} {
+      set raised 1
+    }
+  }
+  return $raised
 }
 
 # A table's values by point, key -> value, from its axes and nested values
@@ -82,58 +127,52 @@ proc ancor::history::by_key {axes values} {
   return $table
 }
 
-# The second searches of a table at every point of its first result's grid
-proc ancor::history::group {group entry} {
-  variable hold
-  set table [dict get $group table]
+# What the held starts raised at the index points of a finished table, from its cache
+# entry and the group's testbenches: {raised N points P worst {ps key} checks C}, the
+# raise over the larger operating-point side state, checks the check points that a
+# held start searched
+proc ancor::history::raised {group entry} {
   set axes [dict get $entry axes]
-  set first [by_key $axes [dict get $entry values $table]]
-  set found [expr {[dict exists $entry found] ? [dict get $entry found] : {}}]
-  set points [ancor::grid::product {*}$axes]
-  set count [llength [dict get $group testbenches]]
-  return [held_group $group $hold [jobs $points $count $found $first]]
-}
-
-# Cache entry of a finished second search: values key -> value, the larger side state
-proc ancor::history::result {group} {
-  set table [dict get $group table]
-  set values {}
-  dict for {key merged} [dict get $group merged] {
-    dict set values $key [dict get $merged $table]
-  }
-  return [dict create values $values found [dict get $group found]\
-            trials [ancor::bisect::trial_counts $group]]
-}
-
-# The first result with each point the larger of the two starts, and the second's
-# figures: history {raised N points P worst {ps key} trials T}
-proc ancor::history::written {table entry second} {
-  set axes [dict get $entry axes]
-  set first [by_key $axes [dict get $entry values $table]]
-  set later [dict get $second values]
+  set found [dict get $entry found]
+  set testbenches [dict get $group testbenches]
+  set points [lmap point [ancor::grid::product {*}$axes] {ancor::grid::key {*}$point}]
   set raised 0
   set worst {}
-  set larger {}
-  dict for {key value} $first {
-    if {![dict exists $later $key]} {
-      error "ancor: the search after the history has no value at ($key)"
+  foreach key $points {
+    set operating {}
+    set held {}
+    set index 0
+    foreach testbench $testbenches {
+      if {![dict exists $found $index $key]} {
+        error "ancor: [dict get $group id]: side state $index has no search at ($key)"
+      }
+      set value [lindex [dict get $found $index $key] 0]
+      if {[hold $testbench] eq ""} {
+        lappend operating $value
+      } else {
+        lappend held $value
+      }
+      incr index
     }
-    set other [dict get $later $key]
-    if {![string is double -strict $other] || ![string is double -strict $value]} {
-      error "ancor: garbled constraint at ($key): '$value' and '$other'"
+    set moved [expr {([ancor::arcs::worst $held] - [ancor::arcs::worst $operating]) * 1e12}]
+    if {$moved > 0} {
+      incr raised
     }
-    set moved [expr {($other - $value) * 1e12}]
     if {$worst eq "" || $moved > [lindex $worst 0]} {
       set worst [list $moved $key]
     }
-    if {$other > $value} {
-      incr raised
-    }
-    dict set larger $key [expr {max($value, $other)}]
   }
-  set nested [ancor::grid::table_values $axes [dict map {key value} $larger {list $table $value}] $table]
-  dict set entry values $table $nested
-  dict set entry history [dict create raised $raised points [dict size $first] worst $worst\
-                            trials [dict get $second trials]]
-  return $entry
+  set checks 0
+  set index 0
+  foreach testbench $testbenches {
+    if {[hold $testbench] ne "" && [dict exists $found $index]} {
+      dict for {key record} [dict get $found $index] {
+        if {$key ni $points} {
+          incr checks
+        }
+      }
+    }
+    incr index
+  }
+  return [dict create raised $raised points [llength $points] worst $worst checks $checks]
 }

@@ -152,7 +152,7 @@ proc ancor::session::run_phases {state run} {
   set slots {}
   set pres {}
   set posts {}
-  dict for {lane record} [dict get $state lanes] {
+  dict for {lane record} [active_lanes $state] {
     set info [lane_info $state $lane $run]
     set testbench [lane_testbench $state $lane]
     set index 0
@@ -166,7 +166,8 @@ proc ancor::session::run_phases {state run} {
     }
     if {[dict get $info kind] eq "constraint"} {
       set trial [trial_slot $state $lane]
-      lassign [ancor::bisect::trial_extent $testbench $info] lane_pre lane_post
+      lassign [expr {[dict get $info away] ? {0 0} : [ancor::bisect::trial_extent $testbench $info]}]\
+        lane_pre lane_post
       foreach {name value} [list pres $lane_pre posts $lane_post] {
         set have [expr {[dict exists [set $name] $trial] ? [dict get [set $name] $trial] : 0}]
         dict set $name $trial [expr {max($have, $value)}]
@@ -205,15 +206,21 @@ proc ancor::session::need {slew load} {
 proc ancor::session::pass_deck {state pass} {
   set folder [dict get $state folder]
   set loop [loop_text $state $pass [file join $folder results_$pass.txt]]
+  # the held circuit is sourced after the main one, so it is the newer of the two
+  set circuit [expr {$pass + 1}]
+  if {[dict exists $state circuits] && [dict size [dict get $state circuits]]
+      && [dict get $state active] eq "main"} {
+    incr circuit
+  }
   return [ancor::deck::fill pass pass [list SESSION [dict get $state name] PASS $pass\
-            CIRCUIT [expr {$pass + 1}] LOOP $loop PLANNER [planner_command $state $pass]\
+            CIRCUIT $circuit LOOP $loop PLANNER [planner_command $state $pass]\
             NEXT_PASS [file join $folder pass_[expr {$pass + 1}].cir]]]\n
 }
 
 # The run loop of a pass: run vectors, then each run's edges, transient and measures
 proc ancor::session::loop_text {state pass results} {
   set runs [dict get $state runs]
-  set lanes [dict get $state lanes]
+  set lanes [active_lanes $state]
 
   # Run vectors
   set stops {}
@@ -257,6 +264,7 @@ proc ancor::session::loop_text {state pass results} {
         dict lappend columns cramp [format %.6g [ramp [dict get $info constrained]]]
         # compose reads "a -b" as a difference, so offsets are stored shifted up by 10 ns
         dict lappend columns offset [format %.15g [expr {[dict get $info offset] + 1e-8}]]
+        dict lappend columns away [expr {[dict get $info away] ? 1 : 0}]
       }
     }
     dict for {name values} $columns {
@@ -550,8 +558,10 @@ proc ancor::session::lane_point {state lane run} {
   return [si [lindex $points $run]]
 }
 
-# What a lane simulates at a run. A constraint lane runs its pass's trials in order,
-# and an idle run repeats a reference trial at the table's first point.
+# What a lane simulates at a run. A constraint lane runs its pass's trials in order.
+# An idle run repeats a reference trial at the table's first point, or is put away
+# (its edges past the run's end and its trial phase empty) where no held start of its
+# table comes after it, whose state would then wait a different time.
 proc ancor::session::lane_info {state lane run} {
   lassign [dict get $state lanes $lane] group_id
   set group [dict get $state groups $group_id]
@@ -560,6 +570,7 @@ proc ancor::session::lane_info {state lane run} {
     return [dict create kind delay slew $slew load $load]
   }
   set trials [dict get $state trials $lane]
+  set away 0
   if {$run < [llength $trials]} {
     set trial [lindex $trials $run]
     set point [dict get $trial point]
@@ -567,11 +578,22 @@ proc ancor::session::lane_info {state lane run} {
   } else {
     set point [lmap axis [dict get $group axes] {lindex $axis 0}]
     set offset $ancor::bisect::reference_offset
+    set away [expr {[lindex [dict get $state lanes $lane] 1] >= [held_count $group] - 1}]
   }
   set related [expr {[lindex $point 0] * 1e-9}]
   set constrained [expr {[llength $point] > 1 ? [lindex $point 1] * 1e-9 : $related}]
   return [dict create kind constraint related $related constrained $constrained\
-            offset $offset load $ancor::bisect::load]
+            offset $offset load $ancor::bisect::load away $away]
+}
+
+proc ancor::session::held_count {group} {
+  set count 0
+  foreach testbench [dict get $group testbenches] {
+    if {[ancor::history::hold $testbench] ne ""} {
+      incr count
+    }
+  }
+  return $count
 }
 
 # Grid points are in library units (ns, pF)
@@ -585,6 +607,7 @@ proc ancor::session::si {point} {
 proc ancor::session::assign {stateVar} {
   upvar 1 $stateVar state
   set runs 0
+  set waiting {}
   dict for {group_id group} [dict get $state groups] {
     set open [expr {[dict get $group status] eq "open"}]
     if {[dict get $group kind] eq "constraint"} {
@@ -593,9 +616,10 @@ proc ancor::session::assign {stateVar} {
       dict for {lane record} [dict get $state lanes] {
         lassign $record lane_group index
         if {$lane_group eq $group_id} {
-          set trials [lindex $lists $index]
-          dict set state trials $lane $trials
-          set runs [expr {max($runs, [llength $trials])}]
+          dict set state trials $lane [lindex $lists $index]
+          if {[llength [lindex $lists $index]]} {
+            dict set waiting [circuit_of $state $lane] 1
+          }
         }
       }
       continue
@@ -619,8 +643,39 @@ proc ancor::session::assign {stateVar} {
       }
     }
   }
+
+  # A pass runs the lanes of one circuit, taking turns while both have trials; the
+  # other circuit's lanes keep their searches for a later pass
+  if {[dict size $waiting] == 2} {
+    dict set state active [expr {[dict get $state active] eq "main" ? "held" : "main"}]
+  } elseif {[dict size $waiting] == 1} {
+    dict set state active [dict keys $waiting]
+  }
+  dict for {lane record} [active_lanes $state] {
+    if {[dict exists $state trials $lane]} {
+      set runs [expr {max($runs, [llength [dict get $state trials $lane]])}]
+    }
+  }
+  dict for {lane record} [dict get $state lanes] {
+    if {[circuit_of $state $lane] ne [dict get $state active]} {
+      dict set state trials $lane {}
+    }
+  }
   dict set state runs $runs
   return $runs
+}
+
+# The circuit that holds a lane: "held" for a start after the history, whose .ic lines
+# need a circuit of their own, and "main" for every other lane
+proc ancor::session::circuit_of {state lane} {
+  return [expr {[dict exists $state circuits $lane] ? [dict get $state circuits $lane] : "main"}]
+}
+
+proc ancor::session::active_lanes {state} {
+  set active [expr {[dict exists $state active] ? [dict get $state active] : "main"}]
+  return [dict filter [dict get $state lanes] script {lane record} {
+    expr {[circuit_of $state $lane] eq $active}
+  }]
 }
 
 # Trials of a constraint group for the next pass, one list a side state: the searches
@@ -628,7 +683,30 @@ proc ancor::session::assign {stateVar} {
 # trial that it needs, when that is not known yet
 proc ancor::session::constraint_trials {groupVar} {
   upvar 1 $groupVar group
-  start_jobs group
+  # A held start that skips the last check points of a level completes the level with no
+  # trial to run, so the group is judged again until it has trials, ends or stalls.
+  while 1 {
+    start_jobs group
+    set lists [trial_lists $group]
+    if {[llength [concat {*}$lists]] || [dict get $group status] ne "open"} {
+      return $lists
+    }
+    set before [list [dict size [dict get $group merged]] [dict get $group plan level]]
+    set group [judge group]
+    if {[dict get $group status] ne "open"} {
+      return $lists
+    }
+    if {[list [dict size [dict get $group merged]] [dict get $group plan level]] eq $before} {
+      dict set group status failed
+      dict set group reason "no search is left to run and the grid of level [dict get $group plan level] is incomplete"
+      return $lists
+    }
+  }
+}
+
+# Each side state's trials of the next pass: the reference trials that its searches
+# still need, then the searches' next steps
+proc ancor::session::trial_lists {group} {
   set type [trial_type $group]
   set lists {}
   set index 0
@@ -672,34 +750,61 @@ proc ancor::session::reference_key {group testbench point} {
 }
 
 # Searches that the grid needs, one a point and side state, each centred on its
-# prediction. The first search of a table finds its first kit point alone.
+# prediction. The first search of a table finds its first kit point alone. A later
+# start of a side state searches a point once its operating-point start has found it,
+# from that search's last bracket, and a check point only where it raised an end of
+# the check point's interval.
 proc ancor::session::start_jobs {groupVar} {
   upvar 1 $groupVar group
   set count [llength [dict get $group testbenches]]
   if {[dict exists $group bench_jobs]} {
-    if {![dict get $group started]} {
-      for {set index 0} {$index < $count} {incr index} {
-        foreach job [dict get $group bench_jobs] {
-          # one center for every side state or one each, and maybe a first bracket each
-          lassign $job point centers brackets
-          set center [lindex $centers [expr {[llength $centers] > 1 ? $index : 0}]]
-          set search [ancor::bisect::job $point $center]
-          set bracket [lindex $brackets $index]
-          if {[llength $bracket] == 2} {
-            dict set search low [list [lindex $bracket 0] {} {}]
-            dict set search high [list [lindex $bracket 1] {} {}]
-          }
-          dict set group jobs $index [ancor::grid::key {*}$point] $search
-        }
-      }
-      dict set group started 1
-    }
-    return
+    set needed [lmap job [dict get $group bench_jobs] {lindex $job 0}]
+    set centers [lmap job [dict get $group bench_jobs] {lindex $job 1}]
+  } else {
+    set plan [dict get $group plan]
+    set needed [lsort -unique [ancor::grid::points_needed $plan]]
   }
-  set plan [dict get $group plan]
-  set needed [lsort -unique [ancor::grid::points_needed $plan]]
   for {set index 0} {$index < $count} {incr index} {
-    set found [expr {[dict exists $group raw $index] ? [dict get $group raw $index] : {}}]
+    set found [expr {[dict exists $group found $index] ? [dict get $group found $index] : {}}]
+    set partner [ancor::history::partner $group $index]
+    if {$partner ne ""} {
+      set partner_found [expr {[dict exists $group found $partner] ? [dict get $group found $partner] : {}}]
+      foreach point $needed {
+        set key [ancor::grid::key {*}$point]
+        if {[dict exists $found $key] || [dict exists $group jobs $index $key]
+            || [dict exists $group skipped $index $key] || ![dict exists $partner_found $key]} {
+          continue
+        }
+        if {![dict exists $group bench_jobs]} {
+          set ends [check_ends $plan $point]
+          if {[llength $ends]} {
+            set searches [ancor::history::searches_check $ends $found $partner_found]
+            if {$searches eq ""} {
+              continue
+            }
+            if {!$searches} {
+              dict set group skipped $index $key 1
+              continue
+            }
+          }
+        }
+        lassign [dict get $partner_found $key] value low
+        set search [ancor::bisect::job $point $value]
+        dict set search low [list $low {} {}]
+        dict set search high [list $value {} {}]
+        dict set group jobs $index $key $search
+      }
+      continue
+    }
+    if {[dict exists $group bench_jobs]} {
+      if {![dict exists $group started $index]} {
+        foreach point $needed center $centers {
+          dict set group jobs $index [ancor::grid::key {*}$point] [ancor::bisect::job $point $center]
+        }
+        dict set group started $index 1
+      }
+      continue
+    }
     foreach point $needed {
       set key [ancor::grid::key {*}$point]
       if {[dict exists $found $key] || [dict exists $group jobs $index $key]} {
@@ -714,12 +819,29 @@ proc ancor::session::start_jobs {groupVar} {
           [ancor::bisect::job $first [dict get $group seed]]
         break
       }
-      set center [prediction $plan $found $point [dict get $group table]]
+      set center [prediction $plan [dict get $group raw $index] $point [dict get $group table]]
       if {$center ne ""} {
         dict set group jobs $index $key [ancor::bisect::job $point $center]
       }
     }
   }
+}
+
+# Keys of the ends of the interval that a check point lies in, or {} for an index point
+proc ancor::session::check_ends {plan point} {
+  set axes [dict get $plan axes]
+  set checks [dict get $plan checks]
+  set axis 0
+  foreach coordinate $point {
+    if {[ancor::grid::member [lindex $checks $axis] $coordinate]} {
+      lassign [ancor::grid::locate [lindex $axes $axis] $coordinate] interval
+      return [lmap end [list $interval [expr {$interval + 1}]] {
+        ancor::grid::key {*}[lreplace $point $axis $axis [lindex $axes $axis $end]]
+      }]
+    }
+    incr axis
+  }
+  return {}
 }
 
 # Prediction of a point from the values found so far (key -> table -> value): a check
@@ -920,7 +1042,7 @@ proc ancor::session::absorb {stateVar parsed} {
   upvar 1 $stateVar state
   set busy 0
   set total 0
-  dict for {lane record} [dict get $state lanes] {
+  dict for {lane record} [active_lanes $state] {
     lassign $record group_id testbench_index
     set group [dict get $state groups $group_id]
     set kind [group_kind $group]
@@ -970,77 +1092,105 @@ proc ancor::session::absorb {stateVar parsed} {
 
   # Worst side state, then the grid check
   dict for {group_id group} [dict get $state groups] {
-    if {[dict get $group status] ne "open"} {
+    if {[dict get $group status] eq "open"} {
+      dict set state groups $group_id [judge group]
+    }
+  }
+}
+
+# A group's points merged over its side states and starts, and its grid refined once
+# every point of the level is found
+proc ancor::session::judge {groupVar} {
+  upvar 1 $groupVar group
+  set testbench_count [llength [dict get $group testbenches]]
+  set keys {}
+  for {set index 0} {$index < $testbench_count} {incr index} {
+    if {[dict exists $group raw $index]} {
+      lappend keys {*}[dict keys [dict get $group raw $index]]
+    }
+  }
+  foreach key [lsort -unique $keys] {
+    if {[dict exists $group merged $key]} {
       continue
     }
-    set testbench_count [llength [dict get $group testbenches]]
-    set keys [expr {[dict exists $group raw 0] ? [dict keys [dict get $group raw 0]] : {}}]
-    foreach key $keys {
-      if {[dict exists $group merged $key]} {
+    # a table's quantities need every side state and start that searches the point,
+    # a pin's charge those that move it
+    set quantities {}
+    set complete 1
+    set searched 0
+    for {set index 0} {$index < $testbench_count} {incr index} {
+      if {[dict exists $group skipped $index $key]} {
         continue
       }
-      # a table's quantities need every side state, a pin's charge those that move it
-      set quantities {}
-      set complete 1
-      for {set index 0} {$index < $testbench_count} {incr index} {
-        if {![dict exists $group raw $index $key]} {
-          set complete 0
-          break
-        }
-        dict for {quantity value} [dict get $group raw $index $key] {
-          dict lappend quantities $quantity $value
-        }
+      if {![dict exists $group raw $index $key]} {
+        set complete 0
+        break
       }
-      if {!$complete} {
-        continue
+      incr searched
+      dict for {quantity value} [dict get $group raw $index $key] {
+        dict lappend quantities $quantity $value
       }
-      set merged {}
-      dict for {quantity values} $quantities {
-        if {![string match *.* $quantity] && [llength $values] != $testbench_count} {
-          dict set group status failed
-          dict set group reason "$quantity measured in [llength $values] of $testbench_count side states at ($key)"
-          break
-        }
-        dict set merged $quantity [ancor::arcs::worst $values]
-      }
-      dict set group merged $key $merged
     }
-    if {[dict get $group status] ne "open"} {
-      dict set state groups $group_id $group
+    if {!$complete} {
       continue
     }
-    if {[group_kind $group] eq "constraint"} {
-      # refine once every point of the level is found
-      set complete 1
-      dict for {index jobs} [dict get $group jobs] {
-        if {[dict size $jobs]} {
-          set complete 0
-        }
+    set merged {}
+    dict for {quantity values} $quantities {
+      if {![string match *.* $quantity] && [llength $values] != $searched} {
+        dict set group status failed
+        dict set group reason "$quantity measured in [llength $values] of $searched side states at ($key)"
+        return $group
       }
-      foreach point [ancor::grid::points_needed [dict get $group plan]] {
-        if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
-          set complete 0
-        }
-      }
-      if {!$complete} {
-        dict set state groups $group_id $group
-        continue
+      dict set merged $quantity [ancor::arcs::worst $values]
+    }
+    dict set group merged $key $merged
+  }
+
+  if {[group_kind $group] eq "constraint"} {
+    dict for {index jobs} [dict get $group jobs] {
+      if {[dict size $jobs]} {
+        return $group
       }
     }
-    set plan [ancor::grid::refine [dict get $group plan] [dict get $group merged]\
-                [dict get $group tables]]
-    dict set group plan $plan
-    switch -- [dict get $plan state] {
-      done {
-        dict set group status done
-      }
-      missed {
-        dict set group status missed
-        dict set group reason "grid still misses after [dict get $plan level] levels:\
-                               [format_worst [dict get $plan worst]]"
+    foreach point [ancor::grid::points_needed [dict get $group plan]] {
+      if {![dict exists $group merged [ancor::grid::key {*}$point]]} {
+        return $group
       }
     }
-    dict set state groups $group_id $group
+  }
+  set plan [ancor::grid::refine [dict get $group plan] [dict get $group merged] [dict get $group tables]]
+  dict set group plan $plan
+  switch -- [dict get $plan state] {
+    open {
+      if {[dict exists $group skipped]} {
+        unskip group
+      }
+    }
+    done {
+      dict set group status done
+    }
+    missed {
+      dict set group status missed
+      dict set group reason "grid still misses after [dict get $plan level] levels:\
+                             [format_worst [dict get $plan worst]]"
+    }
+  }
+  return $group
+}
+
+# A check point that a later start skipped and the grid took as an index point is
+# searched from that start too, and merged again
+proc ancor::session::unskip {groupVar} {
+  upvar 1 $groupVar group
+  # keys hold six digits, so points are compared by key
+  set indexed [lmap point [ancor::grid::product {*}[dict get $group plan axes]] {ancor::grid::key {*}$point}]
+  dict for {index keys} [dict get $group skipped] {
+    dict for {key flag} $keys {
+      if {$key in $indexed} {
+        dict unset group skipped $index $key
+        dict unset group merged $key
+      }
+    }
   }
 }
 
@@ -1147,6 +1297,9 @@ proc ancor::session::load {folder} {
   set state {}
   eval $text
   use_thresholds [dict get $state thresholds]
+  if {[dict exists $state resolution]} {
+    ancor::bisect::use_resolution [dict get $state resolution]
+  }
   # A copied session folder must write its own files, never those of the folder that
   # it was copied from, whose path the state holds.
   dict set state folder [file normalize $folder]
@@ -1204,9 +1357,16 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
   file delete -force $folder
   file mkdir $folder
   set folder [file normalize $folder]
-  lassign [new_state $name $folder $corner $groups $max_step] state lanes subcircuits
+  lassign [new_state $name $folder $corner $groups $max_step] state lanes subcircuits held
+  set control [list "source [file join $folder pass_1.cir]"]
+  if {[llength $held]} {
+    # the held starts' lanes carry an .ic on every node, so they get a circuit of their own
+    write_file [file join $folder held.cir] [circuit_text "session $name, held starts" $corner $held\
+                                               $subcircuits ""]
+    set control [linsert $control 0 "source [file join $folder held.cir]"]
+  }
   write_file [file join $folder circuit.cir] [circuit_text "session $name" $corner $lanes\
-                                                $subcircuits "source [file join $folder pass_1.cir]"]
+                                                $subcircuits [join $control \n]]
   write_file [file join $folder .spiceinit] $ancor::session::spiceinit
   write_file [file join $folder pass_1.cir] [pass_deck $state 1]
   save $state
@@ -1222,9 +1382,10 @@ proc ancor::session::new_state {name folder corner groups max_step} {
   set levels [thresholds]
   use_thresholds $levels
   set state [dict create name $name folder $folder corner $corner thresholds $levels\
+               resolution [ancor::bisect::resolution]\
                max_step $max_step pass 1 runs 0 run_count 0 lane_runs 0 busy_lane_runs 0\
-               groups {} lanes {} assigned {} trials {} finished 0]
-  set lanes {}
+               groups {} lanes {} circuits {} active main assigned {} trials {} finished 0]
+  set lanes {main {} held {}}
   set settling {}
   set subcircuits {}
   set lane_index 1
@@ -1239,7 +1400,8 @@ proc ancor::session::new_state {name folder corner groups max_step} {
       } else {
         dict set group plan [ancor::grid::new_plan [dict get $group axes] $ancor::bisect::bound]
       }
-      dict set group started 0
+      dict set group started {}
+      dict set group skipped {}
       dict set group jobs [dict create]
       dict set group references [dict create]
       dict set group found [dict create]
@@ -1259,7 +1421,12 @@ proc ancor::session::new_state {name folder corner groups max_step} {
     foreach testbench [dict get $group testbenches] {
       set lane [lane_name $lane_index]
       dict set state lanes $lane [list $group_id $testbench_index]
-      lappend lanes [lane_netlist $lane $group $testbench $corner [dict get $group subcircuit]]
+      set circuit main
+      if {[ancor::history::hold $testbench] ne ""} {
+        set circuit held
+        dict set state circuits $lane held
+      }
+      dict lappend lanes $circuit [lane_netlist $lane $group $testbench $corner [dict get $group subcircuit]]
       if {[dict exists $testbench history]} {
         lappend settling [list $lane $group $testbench]
       }
@@ -1269,13 +1436,21 @@ proc ancor::session::new_state {name folder corner groups max_step} {
   }
   # a session whose state could not be settled runs nothing and fails its tables
   if {[llength $settling]} {
-    if {[catch {ancor::settle::nodesets $folder $corner $settling} lines]} {
+    if {[catch {ancor::settle::start_lines $folder $corner $settling} lines]} {
       set names [lmap item $settling {lindex $item 0}]
       dict for {group_id group} [dict get $state groups] {
         fail_group state $group_id "lanes [join $names {, }]: [regsub {^ancor: } $lines {}]"
       }
     } else {
-      lappend lanes {*}$lines
+      # ngspice prints the initial solution of every run that has a nodeset or an .ic
+      # unless told not to
+      set started {}
+      dict for {lane lane_lines} $lines {
+        dict lappend started [circuit_of $state $lane] {*}$lane_lines
+      }
+      dict for {circuit circuit_lines} $started {
+        dict lappend lanes $circuit ".options noinit" {*}$circuit_lines
+      }
     }
   }
   dict set state idle_point {0.01 0.0005}
@@ -1286,7 +1461,7 @@ proc ancor::session::new_state {name folder corner groups max_step} {
     }
   }
   assign state
-  return [list $state $lanes [dict values $subcircuits]]
+  return [list $state [dict get $lanes main] [dict values $subcircuits] [dict get $lanes held]]
 }
 
 # Start a session's ngspice in the background; progress lines are printed as they come

@@ -88,10 +88,14 @@ proc ancor::settle::inner_nodes {subcircuit} {
   return $nodes
 }
 
-# .nodeset lines of the lanes to settle, each {lane group testbench}, from a transient
-# run through each lane's history. ngspice releases a nodeset once it has guided the
-# operating point, so a stored level is kept and a slowly leaking node takes its DC value.
-proc ancor::settle::nodesets {folder corner settling} {
+# Start lines of the lanes to settle, each {lane group testbench}, lane -> lines, from one transient
+# run through every lane's history. A lane from the operating point gets a .nodeset of
+# every node at the end of the history: ngspice releases a nodeset once it has guided
+# the operating point, so a stored level is kept and a slowly leaking node takes its DC
+# value. A held lane gets an .ic of every node read its hold after its own history, and
+# no uic: the kit's models set rbodymod = 1, and uic would start the body nodes that
+# creates at 0 V, where a plain .ic lets ngspice solve them with the named nodes held.
+proc ancor::settle::start_lines {folder corner settling} {
   set folder [file join $folder settle]
   file delete -force $folder
   file mkdir $folder
@@ -102,8 +106,8 @@ proc ancor::settle::nodesets {folder corner settling} {
   set lanes {}
   set subcircuits {}
   set edges {}
-  set nodes {}
-  set stop 0
+  set readings {}
+  set settled 0
   foreach item $settling {
     lassign $item lane group testbench
     set bench [dict merge $testbench [dict get $testbench history]]
@@ -134,29 +138,50 @@ proc ancor::settle::nodesets {folder corner settling} {
       lappend edges [ancor::deck::fill settle pin [list LANE $lane PIN [string tolower $pin]\
                                                      POINTS [join $pin_points]]]
     }
-    set stop [expr {max($stop, $time + $ancor::session::short_phase)}]
 
-    lappend nodes [ancor::session::node $lane [dict get $group output]]
+    set nodes [list [ancor::session::node $lane [dict get $group output]]]
     foreach node [inner_nodes [dict get $group subcircuit]] {
       lappend nodes [string tolower x$lane].$node
     }
+    set hold [ancor::history::hold $testbench]
+    if {$hold eq ""} {
+      set settled [expr {max($settled, $time + $ancor::session::short_phase)}]
+      lappend readings [list nodeset $nodes ""]
+    } else {
+      lappend readings [list ic $nodes [expr {$time + $hold}]]
+    }
   }
 
-  # node readings
+  # node readings: a nodeset lane at the end of the longest history, a held lane at its own time
   set measures {}
+  set stop $settled
   set index 0
-  foreach node $nodes {
-    lappend measures [ancor::deck::fill settle node [list INDEX $index NODE $node\
-      AT [format %.6g [expr {$stop - 0.1e-9}]] RESULTS $results]]
-    incr index
+  foreach reading $readings {
+    lassign $reading kind nodes at
+    if {$at eq ""} {
+      set at [expr {$settled - 0.1e-9}]
+    }
+    set stop [expr {max($stop, $at + 0.1e-9)}]
+    foreach node $nodes {
+      lappend measures [ancor::deck::fill settle node [list INDEX $index NODE $node\
+        AT [format %.9g $at] RESULTS $results]]
+      incr index
+    }
   }
-  set control [ancor::deck::fill settle control [list EDGES [join $edges \n] STOP [format %.6g $stop]\
+  set control [ancor::deck::fill settle control [list EDGES [join $edges \n] STOP [format %.9g $stop]\
     MAX_STEP [format %.6g $ancor::session::max_step] MEASURES [join $measures \n]]]
   ancor::session::write_file [file join $folder settle.cir]\
     [ancor::session::circuit_text "settling run" $corner $lanes [dict values $subcircuits] $control]
   ancor::session::write_file [file join $folder .spiceinit] $ancor::session::spiceinit
   run $folder
-  return [nodeset_lines $nodes [read_values [file join $folder $results] $nodes]]
+  set all [concat {*}[lmap reading $readings {lindex $reading 1}]]
+  set values [read_values [file join $folder $results] $all]
+  set lines {}
+  foreach reading $readings item $settling {
+    lassign $reading kind nodes
+    dict set lines [lindex $item 0] [start_node_lines $kind $nodes $values]
+  }
+  return $lines
 }
 
 proc ancor::settle::run {folder} {
@@ -202,11 +227,14 @@ proc ancor::settle::read_values {path nodes} {
   return $values
 }
 
-# ngspice prints the initial solution of every run that has a nodeset unless told not to
-proc ancor::settle::nodeset_lines {nodes values} {
-  set lines [list ".options noinit"]
+# .nodeset or .ic lines of nodes
+proc ancor::settle::start_node_lines {kind nodes values} {
+  if {$kind ni {nodeset ic}} {
+    error "ancor: unknown start '$kind'"
+  }
+  set lines {}
   foreach node $nodes {
-    lappend lines [format ".nodeset v(%s)=%.6g" $node [dict get $values $node]]
+    lappend lines [format ".$kind v(%s)=%.6g" $node [dict get $values $node]]
   }
   return $lines
 }

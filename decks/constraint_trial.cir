@@ -8,7 +8,8 @@
   * offsets are stored 10 ns up, because compose reads "a -b" as a difference
   let %LANE%_off = %LANE%_offset[run] - 1e-8
 *@ clock
-  let %LANE%_clock = %LANE%_trial + clock_at%SLOT%
+  * an idle run put away moves its edges 1 s on, past the run's end
+  let %LANE%_clock = %LANE%_trial + clock_at%SLOT% + %LANE%_away[run]
   let %LANE%_clock_start = %LANE%_clock - rr / 2
   let %LANE%_clock_end = %LANE%_clock + rr / 2
 *@ clock_points

@@ -152,7 +152,7 @@ proc straight_answer {boundary trial} {
   return [list [expr {(330 - 0.5 * ($offset - $boundary)) * 1e-12}] 1.62]
 }
 
-test widen-twice {a bracket that must move outward twice converges, with no second reference} -body {
+test widen-twice {a bracket that must move outward twice converges, with no second reference in either start} -body {
   set group [setup_group]
   dict set group bench_jobs [list [list {0.5 0.5} 100e-12]]
   set state [fake_state $group]
@@ -160,7 +160,7 @@ test widen-twice {a bracket that must move outward twice converges, with no seco
   set result [dict get $state groups [dict get $group id]]
   list [format %.1f [expr {[dict get $result merged 0.5,0.5 rise_constraint] * 1e12}]] \
     [dict get $result reference_trials]
-} -result {250.0 1}
+} -result {250.0 2}
 
 test widen-left-out {a bracket that still does not bracket after four steps writes nothing and names the point} -body {
   set group [setup_group]
@@ -169,7 +169,7 @@ test widen-left-out {a bracket that still does not bracket after four steps writ
   run_fake state {straight_answer 1e6}
   set result [dict get $state groups [dict get $group id]]
   list [dict get $result status] [dict exists $result merged 0.5,0.5] \
-    [string match "lane l1: point (0.5,0.5) did not converge: no bracket after 4 widenings*" \
+    [string match "lane l2: point (0.5,0.5) did not converge: no bracket after 4 widenings*" \
        [dict get $result reason]]
 } -result {failed 0 1}
 
@@ -177,7 +177,7 @@ test references-flop {two flop points that share a CLK slew take one reference t
   set group [setup_group]
   dict set group bench_jobs {{{0.5 0.01} 90e-12} {{0.5 1.5} 90e-12}}
   set state [fake_state $group]
-  lmap trial [dict get $state trials l1] {dict get $trial step}
+  lmap trial [dict get $state trials l2] {dict get $trial step}
 } -result {reference low_end high_end low_end high_end}
 
 test references-latch {two latch setup points with D slews of 0.01 and 1.5 ns take two reference trials} -body {
@@ -195,18 +195,18 @@ test record-missing {a trial with no record fails its table with the lane named}
   set group [setup_group]
   dict set group bench_jobs [list [list {0.5 0.5} 90e-12]]
   set state [fake_state $group]
-  ancor::session::absorb state [dict create l1 [dict create 0 {2e-9 305e-12 1.62}]]
+  ancor::session::absorb state [dict create l2 [dict create 0 {2e-9 305e-12 1.62}]]
   set result [dict get $state groups [dict get $group id]]
   list [dict get $result status] [dict get $result reason]
-} -result {failed {lane l1: no record of the low_end trial at (0.5,0.5), run 1 of pass 1}}
+} -result {failed {lane l2: no record of the low_end trial at (0.5,0.5), run 1 of pass 1}}
 
 test record-offset {a trial record at another offset than planned fails with the lane named} -body {
   set group [setup_group]
   dict set group bench_jobs [list [list {0.5 0.5} 90e-12]]
   set state [fake_state $group]
-  ancor::session::absorb state [dict create l1 [dict create 0 {2e-9 305e-12 1.62} 1 {81e-12 400e-12 1.62} \
+  ancor::session::absorb state [dict create l2 [dict create 0 {2e-9 305e-12 1.62} 1 {81e-12 400e-12 1.62} \
                                                   2 {100e-12 320e-12 1.62}]]
-  string match "lane l1: the low_end trial at (0.5,0.5), run 1 of pass 1 reports an offset of*" \
+  string match "lane l2: the low_end trial at (0.5,0.5), run 1 of pass 1 reports an offset of*" \
     [dict get $state groups [dict get $group id] reason]
 } -result 1
 

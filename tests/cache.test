@@ -22,14 +22,6 @@ proc fill_cache {folder corner} {
       }
       ancor::cache_write $folder [dict get $group key] \
         [dict create axes $axes values $values capacitances $capacitances levels 1 runs 1]
-      # the search after the history, 1 ps below the first at every point
-      if {[dict get $group kind] eq "constraint"} {
-        set table [dict get $group table]
-        set later [dict map {key value} [ancor::history::by_key $axes [dict get $values $table]] {
-          expr {$value - 1e-12}
-        }]
-        ancor::cache_write $folder [ancor::history::key $group] [dict create values $later trials {}]
-      }
     }
   }
 }
@@ -103,14 +95,6 @@ test cache-netlist-change {a change in one cell's netlist re-runs only that cell
   rename saved_cell ancor::netlist::cell
   eval $cache_cleanup
 } -result {{sky130_fd_sc_hd__dlclkp_2.lib sky130_fd_sc_hd__sdfxtp_1.lib sky130_fd_sc_hd__edfxtp_1.lib sky130_fd_sc_hd__dlxtp_1.lib sky130_fd_sc_hd__sdlclkp_4.lib} 11 0}
-
-test cache-history-missing {a table whose search after the history is not cached runs it, and is left out when that fails} -setup $cache_setup -body {
-  set group [lindex [ancor::prepare_groups sky130_fd_sc_hd__dlclkp_2 [ancor::corner_info probe_cache]] end]
-  file delete [file join $folder cache [ancor::history::key $group].tcl]
-  lassign [run_cached $folder] written left_out
-  list [llength $written] [regexp -all -line {^sky130_fd_sc_hd__dlclkp_2/\S+: after its history: } $left_out]\
-    [llength [split [string trim $left_out] \n]]
-} -cleanup $cache_cleanup -result {6 1 1}
 
 test liberty-max-capacitance {max_capacitance is the last load index of the output's tables} -setup $cache_setup -body {
   run_cached $folder

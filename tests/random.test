@@ -29,7 +29,7 @@ bq Q VGND v = v(VPWR) * u(v(random))
   set state [lindex [ancor::session::run_all [list $session]] 0]
   set result [dict get $state groups [dict get $group id]]
   # the reference trial fails at random as often as the search does
-  list [dict get $result status] [regexp {^lane l1: (point \(\S+\) did not converge|the reference trial at \(\S+\), .* fails$)} \
+  list [dict get $result status] [regexp {^lane l[12]: (point \(\S+\) did not converge|the reference trial at \(\S+\), .* fails$)} \
                                     [dict get $result reason]]
 } -cleanup {
   rename ancor::netlist::cell {}

@@ -80,7 +80,7 @@ test settling-crash {a settling run that crashes fails the session's table with 
   set group [group_of sky130_fd_sc_hd__dfrtp_1 pulse_clock_high]
   lassign [ancor::session::new_state crash $folder [ancor::corner_info hot_low] [list $group] ""] state
   set result [dict get $state groups [dict get $group id]]
-  list [dict get $result status] [string match "lanes l1, l2: the settling run in * failed: *" [dict get $result reason]]\
+  list [dict get $result status] [string match "lanes l1, l2, l3, l4: the settling run in * failed: *" [dict get $result reason]]\
     [dict get $state runs]
 } -cleanup {
   set ancor::session::ngspice $saved
@@ -115,65 +115,104 @@ test read-no-file {a settling run that wrote nothing fails} -body {
   ancor::settle::read_values [file join [pwd] build test-settle none.txt] {l1_q}
 } -returnCodes error -match glob -result {ancor: settling run wrote no *none.txt}
 
-test nodeset-lines {the readings become nodesets, with the initial solution's printout off} -body {
-  ancor::settle::nodeset_lines {l1_q xl1.a_1#} {l1_q 1.62 xl1.a_1# 0.33}
-} -result {{.options noinit} {.nodeset v(l1_q)=1.62} {.nodeset v(xl1.a_1#)=0.33}}
+test start-node-lines {the readings become nodesets or initial conditions} -body {
+  list [ancor::settle::start_node_lines nodeset {l1_q xl1.a_1#} {l1_q 1.62 xl1.a_1# 0.33}]\
+    [ancor::settle::start_node_lines ic {l2_q} {l2_q 0.01}]
+} -result {{{.nodeset v(l1_q)=1.62} {.nodeset v(xl1.a_1#)=0.33}} {{.ic v(l2_q)=0.01}}}
+
+test start-node-unknown {an unknown start fails} -body {
+  ancor::settle::start_node_lines uic {l2_q} {l2_q 0.01}
+} -returnCodes error -result {ancor: unknown start 'uic'}
 
 # Probe figures
 
-test probe-point {the probe point is the middle of each axis on a log scale} -body {
-  ancor::bench::probe_point {{0.01 0.1 1} {0.04 0.16}}
-} -result {0.1 0.08}
+test probe-point {the probe point is the index point nearest the middle of each axis on a log scale} -body {
+  ancor::bench::probe_point {{0.01 0.1 1} {0.01 0.05 0.5}}
+} -result {0.1 0.05}
 
-test probe-bracket-start {the probe's second search starts from the first one's last bracket, each side state its own} -body {
-  set group [group_of sky130_fd_sc_hd__sdfxtp_1 setup_rise_sce]
-  dict set group bench_jobs [list [list {0.1 0.1} {100e-12 200e-12} {{99.6e-12 100e-12} {199.7e-12 200e-12}}]]
-  lassign [ancor::session::new_state probe [file join [pwd] build test-probe-bracket]\
-             [ancor::corner_info hot_low] [list $group] ""] state
-  lmap lane {l1 l2} {
-    lmap trial [dict get $state trials $lane] {
-      expr {[dict get $trial step] eq "reference" ? [continue] : [format %.4g [expr {[dict get $trial offset] * 1e12}]]}
-    }
+test probe-most-raised {the probe's second point is the index point that the held start raised most} -body {
+  set group [group_of sky130_fd_sc_hd__dfrtp_1 setup_fall]
+  set entry [dict create axes {{0.01 0.1} {0.01 0.1}} found [dict create\
+    0 {0.01,0.01 {101e-12 0 1} 0.01,0.1 {104e-12 0 1} 0.1,0.01 {100e-12 0 1} 0.1,0.1 {99e-12 0 1}}\
+    1 {0.01,0.01 {100e-12 0 1} 0.01,0.1 {100e-12 0 1} 0.1,0.01 {100e-12 0 1} 0.1,0.1 {100e-12 0 1}}]]
+  ancor::bench::most_raised $group $entry 0
+} -result {0.01 0.1}
+
+test probe-group {the probe group holds one side state from both starts and each hold, at one point} -body {
+  set group [group_of sky130_fd_sc_hd__dfrtp_1 pulse_clock_high]
+  set probe [ancor::bench::probe_group $group 1 {0.1} {10e-9 1e-6}]
+  list [lmap testbench [dict get $probe testbenches] {list [dict get $testbench state] [dict get $testbench start]}]\
+    [lindex [dict get $probe bench_jobs] 0 0]
+} -result {{{D=0 {history 0.0}} {D=0 {history 10e-9}} {D=0 {history 1e-6}} {D=0 operating}} 0.1}
+
+# made probe records: operating point 100 ps, right after the history 101 ps
+proc probe_record {holds} {
+  return [list sky130_fd_sc_hd__dfrtp_1/setup_fall RESET_B=1 {0.1 0.1}\
+            [dict merge {operating 100e-12 0.0 101e-12} $holds]]
+}
+
+test probe-limit {a need of 0.49 ps above the larger start passes and one of 0.51 ps fails} -body {
+  set under [ancor::bench::probe_summary [list [probe_record {1e-8 101.49e-12}]]]
+  set over [ancor::bench::probe_summary [list [probe_record {1e-8 101.51e-12}]]]
+  list [ancor::bench::probe_over [lindex $under 0] 0.5] [ancor::bench::probe_over [lindex $over 0] 0.5]
+} -result {{} sky130_fd_sc_hd__dfrtp_1/setup}
+
+test probe-largest-every-order {the largest of three held starts is picked in every order} -body {
+  set values {1e-8 100.2e-12 1e-7 101.7e-12 1e-6 101.3e-12}
+  set picked {}
+  foreach order {{0 1 2} {0 2 1} {1 0 2} {1 2 0} {2 0 1} {2 1 0}} {
+    set holds [concat {*}[lmap index $order {lrange $values [expr {2 * $index}] [expr {2 * $index + 1}]}]]
+    lassign [ancor::bench::probe_need [probe_record $holds]] need hold
+    lappend picked [format "%.2f %s" $need $hold]
   }
-} -result {{99.6 100} {199.7 200}}
+  lsort -unique $picked
+} -result {{0.70 1e-7}}
 
-test probe-larger {the held start is compared with the larger of the first two, whichever it is} -body {
-  list [ancor::bench::probe_larger {a s 100e-12 103e-12 101e-12}] [ancor::bench::probe_larger {a s 103e-12 100e-12 101e-12}]
-} -result {{a s 1.03e-10 101e-12} {a s 1.03e-10 101e-12}}
+test probe-larger-start {the need is taken above the larger of the two starts, whichever it is} -body {
+  list [format %.2f [lindex [ancor::bench::probe_need [list a s {0.1} {operating 103e-12 0.0 100e-12 1e-8 104e-12}]] 0]]\
+    [format %.2f [lindex [ancor::bench::probe_need [list a s {0.1} {operating 100e-12 0.0 103e-12 1e-8 104e-12}]] 0]]
+} -result {1.00 1.00}
 
-test probe-larger-undecided {a first start that did not converge leaves the larger undecided} -body {
-  ancor::bench::probe_larger {a s undecided 103e-12 101e-12}
-} -result {a s undecided 101e-12}
+test probe-worst-kind-both-orders {the largest need of a kind is found whichever record comes first} -body {
+  set small [probe_record {1e-8 101.2e-12}]
+  set large [lreplace [probe_record {1e-8 102.5e-12}] 1 1 other]
+  list [lindex [dict get [lindex [ancor::bench::probe_summary [list $small $large]] 0] sky130_fd_sc_hd__dfrtp_1/setup] 3]\
+    [lindex [dict get [lindex [ancor::bench::probe_summary [list $large $small]] 0] sky130_fd_sc_hd__dfrtp_1/setup] 3]
+} -result {other other}
 
-test probe-larger-garbled {a record short of a start, or with a start that is no number, fails} -body {
-  list [catch {ancor::bench::probe_larger {a s 100e-12 101e-12}} one] $one\
-    [catch {ancor::bench::probe_larger {a s 100ps 103e-12 101e-12}} two] $two
-} -result {1 {ancor: garbled probe record 'a s 100e-12 101e-12'} 1 {ancor: garbled probe record 'a s 100ps 103e-12 101e-12'}}
+test probe-undecided {a search that did not converge leaves its record undecided, named} -body {
+  lassign [ancor::bench::probe_summary [list [probe_record {1e-8 undecided}]]] largest undecided
+  list [dict size $largest] [lrange [lindex $undecided 0] 0 1]
+} -result {0 {sky130_fd_sc_hd__dfrtp_1/setup_fall RESET_B=1}}
 
-test compare-limit {a move of 0.49 ps passes and one of 0.51 ps does not} -body {
-  lassign [ancor::bench::settle_moves {{a s 100e-12 100.49e-12} {b s 100e-12 99.49e-12}} 0.5] worst misses
-  list [format %.2f [lindex $worst 0]] [lmap record $misses {lindex $record 0}]
-} -result {-0.51 b}
+test probe-garbled {a record whose value is no number fails with its side state named} -body {
+  ancor::bench::probe_need [probe_record {1e-8 101ps}]
+} -returnCodes error -result {ancor: probe: sky130_fd_sc_hd__dfrtp_1/setup_fall [RESET_B=1] has a garbled value '101ps' from start 1e-8}
 
-test compare-both-orders {the worst move is found whichever record comes first} -body {
-  set small {a s 100e-12 100.2e-12}
-  set large {b s 100e-12 98.9e-12}
-  list [lrange [lindex [ancor::bench::settle_moves [list $small $large] 0.5] 0] 1 2]\
-    [lrange [lindex [ancor::bench::settle_moves [list $large $small] 0.5] 0] 1 2]
-} -result {{b s} {b s}}
+test probe-missing-start {a record without the search right after the history fails with its side state named} -body {
+  ancor::bench::probe_need [list sky130_fd_sc_hd__dfrtp_1/setup_fall RESET_B=1 {0.1 0.1} {operating 100e-12 1e-8 101e-12}]
+} -returnCodes error -result {ancor: probe: sky130_fd_sc_hd__dfrtp_1/setup_fall [RESET_B=1] has no search from start 0.0}
 
-test compare-undecided {an undecided search is counted and moves nothing} -body {
-  lassign [ancor::bench::settle_moves {{a s undecided 100e-12} {b s 100e-12 100.1e-12}} 0.5] worst misses undecided
-  list [lindex $worst 1] $undecided
-} -result {b 1}
+test probe-short {a record with a field missing fails} -body {
+  ancor::bench::probe_need {a s {0.1}}
+} -returnCodes error -result {ancor: garbled probe record 'a s {0.1}'}
 
-test compare-garbled {a record whose value is no number fails} -body {
-  ancor::bench::settle_moves {{a s 100e-12 100ps}} 0.5
-} -returnCodes error -result {ancor: garbled probe record 'a s 100e-12 100ps'}
-
-test compare-short {a record with a field missing fails} -body {
-  ancor::bench::settle_moves {{a s 100e-12}} 0.5
-} -returnCodes error -result {ancor: garbled probe record 'a s 100e-12'}
+test probe-run-folder {a probe session whose result line is missing or garbled leaves its side state undecided} -body {
+  set group [group_of sky130_fd_sc_hd__dfrtp_1 setup_fall]
+  set probe [ancor::bench::probe_group $group 0 {0.1 0.1} {1e-8}]
+  set folder [file join [pwd] build test-probe-folder]
+  lassign [ancor::session::new_state probe $folder [ancor::corner_info hot_low] [list $probe] ""] state
+  set outcomes {}
+  foreach text [list "" "C 0 l3 offset=1E-10 figure=garbled final=1.62\n"] {
+    set copy $state
+    if {[catch {ancor::session::absorb copy [ancor::session::parse_results $copy $text]}]} {
+      dict set copy groups [dict get $probe id] status failed
+    }
+    set record [ancor::bench::probe_record $probe [dict get $copy groups [dict get $probe id]]]
+    lappend outcomes [lindex $record 1] [lindex [ancor::bench::probe_need $record] 0]
+  }
+  set outcomes
+} -result {RESET_B=1 undecided RESET_B=1 undecided}
 
 # The sign-off draw's point: dlclkp_2's GATE setup fall at hot_low, CLK 282.2 ps and
 # GATE 173.3 ps. From the operating point GCLK still pulses fully 105.7 ps ahead of CLK
@@ -204,6 +243,13 @@ test sign-off-point-nodeset {the deck starts from the operating point guided by 
   close $channel
   list [regexp {vl1gate l1_gate 0 pwl\(0 1.62 1 1.62\)} $text] [regexp {\.nodeset v\(xl1\.a_381_369#\)=} $text]
 } -result {1 1}
+
+# After a 100 ns hold the .ic start (104.53 ps) and hand decks with every edge in the netlist
+# (failing at 104.43 ps, holding at 104.63 ps, tests/history.test) agree, and the same trial with
+# its edges set by alter in the deck's run loop still fails at 104.8 ps
+test deck-hold-gate {the deck's held trial holds 104.8 ps after a 100 ns hold, as hand decks do} -body {
+  gate_trial 0.1048 -hold 100
+} -match regexp -result {^0\.0[0-9]$}
 
 test sign-off-point-history {the trial 1.3 ns after GATE rises, as it was run before, passes at 100.6 ps} -body {
   gate_trial 0.1006 -hold 0

@@ -9,13 +9,15 @@ proc trial::ramp {slew} {
   return [expr {$slew / 0.6}]
 }
 
-# PWL text of a pin from {time level} edges, each edge a ramp of the given length
-proc trial::pwl {initial edges} {
+# PWL text of a pin from {time level} edges, each edge a ramp of the given length.
+# Six digits place an edge within 0.5 ps only up to 1 ns, so a trial after a long hold
+# asks for more.
+proc trial::pwl {initial edges {digits 6}} {
   set points [list 0 $initial]
   set level $initial
   foreach edge $edges {
     lassign $edge start to length
-    lappend points [format %.6g $start] $level [format %.6g [expr {$start + $length}]] $to
+    lappend points [format %.${digits}g $start] $level [format %.${digits}g [expr {$start + $length}]] $to
     set level $to
   }
   return "pwl([join $points])"
@@ -118,5 +120,66 @@ proc trial::judge {rows edge reference} {
   set delay [expr {$out eq "" ? 1.0 : $out - $clock}]
   set settled [expr {$edge eq "rise" ? $final > 0.9 * $vdd : $final < 0.1 * $vdd}]
   set pass [expr {$settled && ($reference eq "" || $delay <= 1.1 * $reference)}]
+  return [list $pass $delay]
+}
+
+# Deck of one trial after the edges that set the side state and a hold, every edge in
+# the netlist. kind: dfrtp_setup_fall (Q set high by a clock pulse, then D falls ahead
+# of CLK) or dlclkp_setup_fall (GATE high, then GATE falls ahead of CLK). Returns
+# {text clock_time}.
+proc trial::held_deck {kind offset related constrained hold} {
+  set corner [ancor::corner_info hot_low]
+  set vdd [dict get $corner vdd]
+  set fixed [ramp 50e-12]
+  set clock_ramp [ramp $related]
+  set data_ramp [ramp $constrained]
+  switch -- $kind {
+    dfrtp_setup_fall {
+      set cell sky130_fd_sc_hd__dfrtp_1
+      # reset released at 0.1 ns, a clock pulse from 1.1 ns, the history over at 2.694 ns
+      set c [expr {2.694333e-9 + $hold + 0.3e-9}]
+      set sources [list \
+        "vreset reset 0 [pwl 0 [list [list 0.1e-9 $vdd $fixed]] 12]" \
+        "vd d 0 [pwl $vdd [list [list [expr {$c - $offset - $data_ramp / 2}] 0 $data_ramp]] 12]" \
+        "vclk clk 0 [pwl 0 [list [list 1.1e-9 $vdd $fixed] [list 1.794333e-9 0 $fixed]\
+                                [list [expr {$c - $clock_ramp / 2}] $vdd $clock_ramp]] 12]"]
+      set instance "x1 clk d reset 0 0 vpwr vpwr out $cell"
+    }
+    dlclkp_setup_fall {
+      set cell sky130_fd_sc_hd__dlclkp_2
+      # GATE up at 0.1 ns, the history over at 1 ns
+      set c [expr {1e-9 + $hold + 0.3e-9}]
+      set sources [list \
+        "vgate gate 0 [pwl 0 [list [list 0.1e-9 $vdd $fixed] [list [expr {$c - $offset - $data_ramp / 2}] 0 $data_ramp]] 12]" \
+        "vclk clk 0 [pwl 0 [list [list [expr {$c - $clock_ramp / 2}] $vdd $clock_ramp]] 12]"]
+      set instance "x1 clk gate 0 0 vpwr vpwr out $cell"
+    }
+  }
+  set stop [expr {$c + 2.5e-9}]
+  set lines [list "* hand trial $kind after a hold" {*}[ancor::netlist::models $corner]\
+               ".options $ancor::session::options" [ancor::kit::subcircuit $cell] "vpwr vpwr 0 $vdd"\
+               {*}$sources $instance "cout out 0 0.5f"\
+               .control "tran 1e-12 [format %.9g $stop] 0 10p" "wrdata wave.txt v(clk) v(out)" .endc .end]
+  return [list [join $lines \n]\n $c]
+}
+
+# Judge a held trial off its waveform. A capture of OUT falling: OUT ends low and its
+# delay from CLK is within 10 % of the reference's. A disabled clock gate: OUT stays
+# within 10 % of the swing of ground after the clock edge.
+proc trial::judge_held {rows check clock reference} {
+  set vdd [dict get [ancor::corner_info hot_low] vdd]
+  if {$check eq "stand_low"} {
+    set highest 0
+    foreach row $rows {
+      if {[lindex $row 0] >= $clock - 1e-9} {
+        set highest [expr {max($highest, [lindex $row 2])}]
+      }
+    }
+    return [list [expr {$highest < 0.1 * $vdd}] $highest]
+  }
+  set crossing [crossing $rows 1 [expr {$vdd / 2}] rise [expr {$clock - 1e-9}]]
+  set out [crossing $rows 2 [expr {$vdd / 2}] fall $crossing]
+  set delay [expr {$out eq "" ? 1.0 : $out - $crossing}]
+  set pass [expr {[lindex $rows end 2] < 0.1 * $vdd && ($reference eq "" || $delay <= 1.1 * $reference)}]
   return [list $pass $delay]
 }

@@ -1,10 +1,9 @@
 # Table of a corner's sessions from their run folders: bin/ancor tools/sessions.tcl CORNER
 # Trials a point count one search a point and side state, with the shared reference trials.
-# Folders s* hold the first searches, h* those right after the history.
 lassign $argv corner
 puts "| session | tables | passes | runs | lane use | CPU (s) | wall (s) | levels, grid | searches | trials a point, mean and worst |"
 puts "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
-foreach folder [lsort -dictionary [glob -nocomplain -type d [file join build run $corner s*] [file join build run $corner h*]]] {
+foreach folder [lsort -dictionary [glob -nocomplain -type d [file join build run $corner s*]]] {
   set state [ancor::session::load $folder]
   set cpu {}
   if {[file readable [file join $folder cpu.txt]]} {

@@ -1,34 +1,53 @@
-# Settling probe: bin/ancor tools/settle.tcl CORNER HOLD_NS JOBS CELL[/ARC]...
-set patterns [lassign $argv corner hold jobs]
-if {![string is double -strict $hold] || ![string is integer -strict $jobs] || ![llength $patterns]} {
-  error "usage: bin/ancor tools/settle.tcl CORNER HOLD_NS JOBS CELL\[/ARC\]..."
+# Settling probe: bin/ancor tools/settle.tcl CORNER JOBS CELL[/ARC]...
+set patterns [lassign $argv corner jobs]
+if {![string is integer -strict $jobs] || ![llength $patterns]} {
+  error "usage: bin/ancor tools/settle.tcl CORNER JOBS CELL\[/ARC\]..."
 }
 set limit 0.5
-set folder [file join build probe $corner hold_$hold]
-set records [ancor::bench::settle_probe $corner $patterns [expr {$hold * 1e-9}] $folder $jobs]
+set holds {10e-9 100e-9 1e-6}
+
+# searches narrowed to a last bracket of 0.1 ps
+set ancor::bisect::converged 0.1e-12
+set ancor::bisect::recheck_margin 0.1e-12
+set ancor::bisect::settled 0.1e-12
+set ancor::bisect::nudge 0.04e-12
+
+set folder [file join build probe $corner]
+set records [ancor::bench::settle_probe $corner $patterns $holds [file join build cache] $folder $jobs]
 
 proc picoseconds {value} {
   return [expr {[string is double -strict $value] ? [format %.2f [expr {$value * 1e12}]] : $value}]
 }
 
-# against the operating point, then against the larger start that the table takes
-set moves {}
 foreach record $records {
-  lassign $record id state operating history held
-  lassign [ancor::bench::probe_larger $record] - - larger
-  set moved [expr {[string is double -strict $larger] && [string is double -strict $held]
-                   ? [format %.2f [expr {($held - $larger) * 1e12}]] : "undecided"}]
-  puts "probe: $id \[$state\] operating point [picoseconds $operating] ps,\
-        after the history [picoseconds $history] ps, held $hold ns [picoseconds $held] ps,\
-        held against the larger $moved ps"
-  lappend moves [list $id $state $operating $held]
+  lassign $record id state point values
+  set starts [lmap {start value} $values {
+    set name [expr {$start eq "operating" ? "operating point" : "held [format %g [expr {$start * 1e9}]] ns"}]
+    format "%s %s ps" $name [picoseconds $value]
+  }]
+  puts "probe: $id \[$state\] at ([join $point {, }]) ns: [join $starts {, }]"
 }
-foreach {name list} [list operating $moves larger [lmap record $records {ancor::bench::probe_larger $record}]] {
-  lassign [ancor::bench::settle_moves $list $limit] worst misses undecided
-  if {$worst eq ""} {
-    error "no search of the probe converged"
+
+lassign [ancor::bench::probe_summary $records] largest undecided
+puts "| cell | kind | largest need above the larger start (ps) | hold that sets it (ns) | side state | point (ns) |"
+puts "| --- | --- | --- | --- | --- | --- |"
+set worst {}
+dict for {name record} $largest {
+  lassign $record need hold id state point
+  lassign [split $name /] cell kind
+  puts "| [string map {sky130_fd_sc_hd__ {}} $cell] | $kind | [format %+.2f $need] |\
+        [format %g [expr {$hold * 1e9}]] | $state | ([join $point {, }]) |"
+  if {![llength $worst] || $need > [lindex $worst 0]} {
+    set worst [list $need $name]
   }
-  puts "${name}_worst_moved_ps = [format %.3f [lindex $worst 0]] ([lrange $worst 1 end])"
-  puts "${name}_moved_${limit}_ps_or_more = [llength $misses]"
-  puts "${name}_undecided = $undecided"
+}
+puts "worst_need_ps = [format %.3f [lindex $worst 0]] ([lindex $worst 1])"
+set over [ancor::bench::probe_over $largest $limit]
+puts "kinds_over_${limit}_ps = [llength $over] ([join $over {, }])"
+puts "undecided = [llength $undecided]"
+foreach record $undecided {
+  puts "undecided: [lrange $record 0 2]"
+}
+if {[llength $undecided]} {
+  error "[llength $undecided] searches of the probe did not converge"
 }

@@ -135,9 +135,15 @@ We start from the operating point because a held state settles far too slowly to
 
 #### Right after the history
 
-Once a table's grid is found from the operating point, every index point is searched again with the history edges in the run and the trial in its usual place after them (a hold of 0), each side state starting from the last bracket of its first search, so that a point where the two starts agree costs four trials: the bracket's ends and the recheck 0.5 ps outside them. Each point of the written table is the larger of the two. The table's check points are not searched again, so between index points the written table is held by the constraint bench, whose fresh searches take the same two starts. A table whose second search does not converge at some point is left out, like one whose first search does not. The second searches are cached under a key of their own, made from the first ones' key and the hold.
+The second start is simulated once, not in every trial. The same settling run that reads the nodesets also runs a lane of each side state through its history and holds it, and reads every node of the cell at the end of the hold (a hold of 0 for the start right after the history). That lane's trials then start from those voltages with an `.ic` on every node. We give no `uic`: the kit's models set `rbodymod = 1`, so every transistor has internal body nodes that no `.ic` names, and `uic` would start them at 0 V. With a plain `.ic` ngspice solves each run's operating point with the named nodes held, and the body nodes follow. A `.nodeset` would not do here, because the operating point it guides lets a leaking node fall back to its DC value.
 
-`ancor::deck ... -hold T` runs one point with the history, the side state held T ns before the trial, and the settling probe (`bin/ancor tools/settle.tcl CORNER HOLD JOBS CELL...`) searches one point of every constraint table from the operating point and after a hold of the state.
+Each start is a lane of the table's own session, and the table's value at a point is the largest over its side states and starts, so refinement judges the function that is written. The held lanes sit in a circuit of their own (`held.cir`, sourced into the same ngspice process after `circuit.cir`), and a pass runs the lanes of one circuit, the two taking turns while both have trials. One circuit with every lane would cost twice as much a trial, because every time step solves every lane's cell: dfrtp_1's CLK high pulse at hot_low took 781 CPU-s with its four lanes in one circuit and 289 CPU-s in two, on the same grid and searches (the constraints report). Within the held circuit the held lanes come in side-state order, and each waits the trial phases of the ones before it. An idle lane takes no trial phase, its edges moved past the end of the run, except a held lane that another held lane follows: it runs a reference trial at the table's first point, so that the next held state never meets its trial straight after its `.ic` in one run and a trial phase later in another. A held lane searches a point once its side state's operating-point lane has found it, from that search's last bracket, so that a point where the two starts agree costs four trials: the bracket's ends and the recheck 0.5 ps outside them. It searches every index point, and a check point only where it raised an end of the check point's interval above the operating point's value. A check point that the grid then takes as an index point is searched from the held start as well. A table whose search from either start does not converge at some point is left out.
+
+`ancor::history::third` names tables (CELL/TIMING_TYPE, with `*` allowed) that take a further held start, a hold of their own after the history, where the settling probe finds that a hold needs more than 0.5 ps above the larger of the two starts.
+
+`ancor::deck ... -hold T` runs one point with the history in the run and the side state held T ns before the trial. `tests/history.test` holds the `.ic` start against that form within 0.1 ps at one point of dfrtp_1 and one of dlclkp_2's GATE setup.
+
+The settling probe (`bin/ancor tools/settle.tcl CORNER JOBS CELL...`) reads a built corner's cache and searches two index points of every constraint table, for each side state: the one nearest the middle of each axis on a log scale, and the one that the held start raised most. Each is searched from both starts and with the state held 10 ns, 100 ns and 1 us, every search narrowed to a last bracket of 0.1 ps. It prints, per cell and kind, the largest need of a hold above the larger of the two starts and the hold that sets it. No hold may need more than 0.5 ps.
 
 ### Search
 
