@@ -15,7 +15,7 @@ BUILD    := build
 # RUN = srun -c1 hands each corner to a batch scheduler
 RUN      ?=
 
-.PHONY: lib lib-reference sample rewrite test signoff check clean
+.PHONY: lib lib-reference sample sample-hot_low rewrite test signoff check clean
 
 lib:
 	$(MAKE) corner CORNER=hot_low
@@ -29,6 +29,10 @@ sample:
 
 corner-%:
 	$(MAKE) corner CORNER=$*
+
+# the CI sample at hot_low alone, for a fault that one corner shows
+sample-hot_low:
+	$(MAKE) corner CORNER=hot_low CELLS="$(SAMPLE)" ARCS="$(SAMPLE_ARCS)"
 
 # the sample's Liberty written again from the result cache, simulating nothing
 rewrite:
