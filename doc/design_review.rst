@@ -268,3 +268,33 @@ Row 12 of the review of the changed plan came with the pi model and is closed by
      - A net with no resistance lumped: every Ceff its total (the region driver keeps it so), each sink the pin's waveform.
      - ``tests/ceff.test`` holds every Ceff of a lumped pi at its total. ``tests/spef.test`` takes a ``*CAP``-only net of three pins through ``ancor::reduce``: valid, every Ceff within 1e-9 of the total at both edges, each sink's delay the driver pin's, the pin's 50 % time within 0.1 ps of the table's at the total load, the reduced SPEF written with ``*C2_R1_C1 C 0 0`` and bare ``*RC`` lines that read back and that a fresh ``sta`` reads with no warning.
 
+
+Constraints over every history
+------------------------------
+
+The Design review of the ANCOR plan (review of the fourth change) numbers the findings below 23, 24 and 28. Rows 25 to 27 come with CI on two cores, the commands' input and correlation, and are not the project's rows 25 to 27. No reviewer has read the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - A held start simulated in every trial: one reference and one trial of edfxtp_1's D setup fall at (0.1225, 0.1225) ns took 0.97, 1.97, 7.44 and 67.2 CPU-s with holds of 0, 10, 100 and 1,000 ns, so a 1 us third start on edfxtp_1's setups alone would cost about 6.8 CPU-hours.
+     - Blows the corner budget and a session
+     - The settling run simulates each side state's history and hold once and reads every node of the cell at the end. The held lanes start from those voltages with an ``.ic`` on every node and no ``uic``, in a circuit of their own beside the operating-point lanes, and a pass runs one circuit's lanes.
+     - ``tests/history.test``: after a 100 ns hold the constraint from ``.ic`` holds 0.1 ps later and fails 0.1 ps earlier in hand-written decks with the hold in the run, at dfrtp_1's D setup fall (111.86 ps) and dlclkp_2's GATE setup fall (104.53 ps); one such search took 4 CPU-s against 29 CPU-s with the hold in every trial. Not run: the CPU of a rebuilt corner (listed).
+   * - 24
+     - The settling probe at a table's geometric middle judges an interpolation: dfrtp_1's D setup fall read 110.76 ps there where a search gave 108.44 ps, so 2.3 ps of interpolation can hide a history effect or invent one.
+     - Makes a delivered table wrong by the plan's own rule
+     - The probe searches index points: the one nearest the middle of each axis and the one that the held start raised most, each side state, from both starts and after holds of 10 ns, 100 ns and 1 us, narrowed to 0.1 ps. A table kind that needs more than 0.5 ps takes that hold as a third start (``ancor::history::third``).
+     - ``tests/settle.test``: made needs of 0.49 and 0.51 ps, the largest of three holds in every order, the larger of the two starts either way, and garbled, short and undecided records, a probe session with a missing or garbled result line among them. The probe's figures on a rebuilt corner are not run yet (listed).
+   * - 28
+     - edfxtp_1's D setup fall at (0.1131, 0.09999) ns: the table gives 189.24 ps, and fresh searches give 179.87 ps from the operating point and 184.01 ps after the history, 5.23 ps pessimistic, because the second start raised the index points and not the interior.
+     - Misses the 5 ps bound
+     - Both starts are lanes of one session and a point's value is their larger, so refinement judges the function that is written. A held lane searches a check point wherever it raised an end of the check point's interval, and a skipped check point that becomes an index point is searched from it as well.
+     - ``tests/history.test``: on a made table whose held start raises both ends and bends between them the check points are searched from both starts and the interval is split; one that raises neither end skips them and passes; a skipped check point taken as an index point is searched again, also where its key rounds its coordinate. The constraint bench with seed 90211 on rebuilt libraries is not run yet (listed).

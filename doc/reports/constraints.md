@@ -252,3 +252,35 @@ The miss is edfxtp_1's D hold fall at (0.1923, 0.3151) ns, the point where the s
 | sdlclkp_4 pulse width | 0.00 | 0.00 | 0.00 | 0 of 2 |
 
 So the rule that a second start moves the constraint by less than 0.5 ps is still not met, and `signoff/pending` keeps its row with these figures. The constraint does not depend on the hold monotonically everywhere, so two starts bound it from below at most points but not at all of them.
+
+## Held starts from the settling run
+
+The start right after the history used to simulate the history in every trial, and refinement judged the first start alone, so the second start raised the index points and not the interior. Both are changed (`doc/testbenches.md`, Right after the history):
+
+- The settling run simulates each side state's history once and reads every node of the cell at its end, or after a hold, and the held lanes start from those voltages with an `.ic` on every node and no `uic`.
+- The held lanes are lanes of the table's own session, in a second circuit of the same ngspice process, and each table point takes the larger of all its lanes, so that refinement judges the function that is written. A held lane searches a point once the operating point has found it, from that search's last bracket, every index point, and a check point only where it raised an end of the check point's interval.
+
+### The held start against a second simulation
+
+`tests/history.test` searches one point from the `.ic` start after a 100 ns hold, narrowed to a last bracket of 0.02 ps, and runs hand-written decks of the same history and hold (every edge in the netlist, `tests/trial.tcl`) 0.1 ps on either side of the found constraint. At hot_low:
+
+| point | from `.ic` | hand deck 0.1 ps later | hand deck 0.1 ps earlier |
+| --- | --- | --- | --- |
+| dfrtp_1 D setup fall at (0.1225, 0.1225) ns | 111.86 ps | passes | fails |
+| dlclkp_2 GATE setup fall at (0.2822, 0.1733) ns | 104.53 ps | passes | fails |
+
+The dfrtp_1 value agrees with the 111.98 ps that the probe of commit baf6554 found with the hold in the run and 0.5 ps brackets. One search from `.ic` took 4 CPU-s at either point, where the same search with the 100 ns hold in every trial took 29 CPU-s for dlclkp_2.
+
+With the hold in the run, the session's search put dlclkp_2's point at 104.92 ps, and `ancor::deck ... -hold 100` fails at 104.6, 104.8 and 104.887 ps, where the hand decks hold from 104.63 ps. The deck's trial alone in its run, or with a 1 ps step limit, fails the same way, so it is neither the run before it nor the step. The cause is not found. The sessions no longer run the history in the trial, and the deck's miss is the listed case `deck-hold-gate`.
+
+### What the two circuits save
+
+One-off runs of dfrtp_1's CLK high pulse at hot_low (two side states, so four lanes), each building the same grid (level 3, twelve index points) from 117 searches, each with other work on the machine beside it:
+
+| layout | CPU | lane use |
+| --- | --- | --- |
+| every lane in one circuit, idle lanes running a reference trial | 1,140 s | 54 % |
+| every lane in one circuit, idle lanes put away | 781 s | 52 % |
+| held lanes in a circuit of their own | 289 s | 87 % |
+
+Every time step solves every cell of its circuit, so a lane costs time in every other lane's trials. The held lanes searched 27 points and skipped 63 check points whose interval the held start had not raised.
