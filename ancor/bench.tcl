@@ -312,9 +312,10 @@ proc ancor::bench::probe_group {group side point holds} {
 
 # Searches of the probe at two index points of every side state of every table that
 # PATTERNS name (CELL or CELL/ARC, with * allowed), the table's cache entry in CACHE
-# giving the point that the held start raised most. Returns records
-# {id state point {start value ...}}, value "undecided" where a search did not converge.
-proc ancor::bench::settle_probe {corner_name patterns holds cache folder jobs} {
+# giving the point that the held start raised most, each search to RESOLUTION (a dict
+# of ancor::bisect::resolution). Returns records {id state point {start value ...}},
+# value "undecided" where a search did not converge.
+proc ancor::bench::settle_probe {corner_name patterns holds cache folder jobs resolution} {
   set corner [ancor::corner_info $corner_name]
   set probes {}
   set cells [lsort -unique [lmap pattern $patterns {lindex [split $pattern /] 0}]]
@@ -349,8 +350,16 @@ proc ancor::bench::settle_probe {corner_name patterns holds cache folder jobs} {
   if {![llength $probes]} {
     error "ancor: probe: no constraint table is named by [join $patterns {, }]"
   }
+  # the tables' cache keys hold the search's own resolution, so the probe's is set after
+  set saved [ancor::bisect::resolution]
+  ancor::bisect::use_resolution $resolution
+  set failed [catch {sessions $corner_name $corner $probes probe $folder $jobs} states]
+  ancor::bisect::use_resolution $saved
+  if {$failed} {
+    error $states
+  }
   set records {}
-  foreach probe $probes state [sessions $corner_name $corner $probes probe $folder $jobs] {
+  foreach probe $probes state $states {
     lappend records [probe_record $probe [dict get $state groups [dict get $probe id]]]
   }
   return $records

@@ -188,9 +188,80 @@ proc ancor::grid::allowance {bound value} {
   return [expr {max($relative * abs($value), $absolute)}]
 }
 
+# Crease lines of a table whose written value is the larger of its side states (SIDES,
+# one results dict each): on each axis, where the larger side state changes between two
+# neighbouring index points of an index line of the other axis, the crossing that linear
+# interpolation of their difference gives. A crossing takes a line only where the
+# written table's interpolation misses the two sides' common value there by more than
+# half of BOUND, because a crease that no line meets exactly would otherwise take lines
+# for ever. At most two an interval (the outermost), and none on an index value.
+# Returns one list of new index values an axis.
+proc ancor::grid::creases {axes sides quantity bound} {
+  set dimensions [llength $axes]
+  set lines {}
+  for {set axis 0} {$axis < $dimensions} {incr axis} {
+    set others [expr {$dimensions == 1 ? [list {}] : [lindex $axes [expr {1 - $axis}]]}]
+    set added {}
+    foreach low [lrange [lindex $axes $axis] 0 end-1] high [lrange [lindex $axes $axis] 1 end] {
+      set crossings {}
+      foreach other $others {
+        set ends {}
+        foreach x [list $low $high] {
+          set point [expr {$dimensions == 1 ? [list $x] : ($axis == 0 ? [list $x $other] : [list $other $x])}]
+          lappend ends [lmap side $sides {lookup $side $quantity {*}$point}]
+        }
+        lassign $ends at_low at_high
+        set first [larger_index $at_low]
+        set second [larger_index $at_high]
+        if {$first == $second} {
+          continue
+        }
+        set difference_low [expr {[lindex $at_low $first] - [lindex $at_low $second]}]
+        set difference_high [expr {[lindex $at_high $first] - [lindex $at_high $second]}]
+        if {$difference_low - $difference_high <= 0} {
+          continue
+        }
+        set fraction [expr {$difference_low / ($difference_low - $difference_high)}]
+        if {$fraction <= 1e-9 || $fraction >= 1 - 1e-9} {
+          continue
+        }
+        set common [expr {[lindex $at_low $first]
+                          + $fraction * ([lindex $at_high $first] - [lindex $at_low $first])}]
+        set written [expr {[lindex $at_low $first]
+                           + $fraction * ([lindex $at_high $second] - [lindex $at_low $first])}]
+        if {abs($written - $common) > 0.5 * [allowance $bound $common]} {
+          lappend crossings [expr {$low + $fraction * ($high - $low)}]
+        }
+      }
+      set crossings [lsort -real -unique $crossings]
+      if {[llength $crossings] > 2} {
+        set crossings [list [lindex $crossings 0] [lindex $crossings end]]
+      }
+      lappend added {*}$crossings
+    }
+    lappend lines $added
+  }
+  return $lines
+}
+
+# Index of the largest value, the first of equal ones
+proc ancor::grid::larger_index {values} {
+  set best 0
+  set index 0
+  foreach value $values {
+    if {$value > [lindex $values $best]} {
+      set best $index
+    }
+    incr index
+  }
+  return $best
+}
+
 # Check the pending points against the current grid and promote those that miss.
-# results: dict point-key -> dict quantity -> value. Returns the updated plan.
-proc ancor::grid::refine {plan results quantities} {
+# results: dict point-key -> dict quantity -> value. A table written as the larger of
+# its side states also checks each side state (SIDES, one results dict each) against its
+# own interpolation and takes their crease lines. Returns the updated plan.
+proc ancor::grid::refine {plan results quantities {sides {}}} {
   if {[dict get $plan levels] == 0} {
     dict set plan state done
     return $plan
@@ -201,8 +272,9 @@ proc ancor::grid::refine {plan results quantities} {
   set dimensions [llength $axes]
   set promoted {}
   set worst {}
+  set judged [list $results {*}[expr {[llength $sides] > 1 ? $sides : {}}]]
   foreach quantity $quantities {
-    dict set tables $quantity [table_values $axes $results $quantity]
+    dict set tables $quantity [lmap judged_results $judged {table_values $axes $judged_results $quantity}]
   }
   for {set axis 0} {$axis < $dimensions} {incr axis} {
     set missed {}
@@ -217,15 +289,16 @@ proc ancor::grid::refine {plan results quantities} {
         set point [expr {$dimensions == 1 ? [list $check]
                          : ($axis == 0 ? [list $check $other] : [list $other $check])}]
         foreach quantity $quantities {
-          set table [dict get $tables $quantity]
-          set simulated [lookup $results $quantity {*}$point]
-          set error [expr {$simulated - [interpolate $axes $table $point]}]
-          set ratio [expr {abs($error) / [allowance $bound $simulated]}]
-          if {![dict exists $worst $quantity] || $ratio > [lindex [dict get $worst $quantity] 0]} {
-            dict set worst $quantity [list $ratio $error $point]
-          }
-          if {$ratio > 0.5} {
-            set miss 1
+          foreach judged_results $judged table [dict get $tables $quantity] {
+            set simulated [lookup $judged_results $quantity {*}$point]
+            set error [expr {$simulated - [interpolate $axes $table $point]}]
+            set ratio [expr {abs($error) / [allowance $bound $simulated]}]
+            if {![dict exists $worst $quantity] || $ratio > [lindex [dict get $worst $quantity] 0]} {
+              dict set worst $quantity [list $ratio $error $point]
+            }
+            if {$ratio > 0.5} {
+              set miss 1
+            }
           }
         }
       }
@@ -234,6 +307,10 @@ proc ancor::grid::refine {plan results quantities} {
       }
     }
     lappend promoted $missed
+  }
+  if {[llength $sides] > 1} {
+    set lines [creases $axes $sides [lindex $quantities 0] $bound]
+    set promoted [lmap missed $promoted line $lines {sorted_union $missed $line}]
   }
   dict set plan worst $worst
   set total [llength [concat {*}$promoted]]

@@ -1158,7 +1158,8 @@ proc ancor::session::judge {groupVar} {
       }
     }
   }
-  set plan [ancor::grid::refine [dict get $group plan] [dict get $group merged] [dict get $group tables]]
+  set plan [ancor::grid::refine [dict get $group plan] [dict get $group merged] [dict get $group tables]\
+              [side_results $group]]
   dict set group plan $plan
   switch -- [dict get $plan state] {
     open {
@@ -1176,6 +1177,33 @@ proc ancor::session::judge {groupVar} {
     }
   }
   return $group
+}
+
+# Each side state's values, the larger of its starts at every merged point, one results
+# dict a side state; none for a table of one side state
+proc ancor::session::side_results {group} {
+  if {![dict exists $group sides] || [dict get $group sides] < 2} {
+    return {}
+  }
+  set table [dict get $group table]
+  set sides {}
+  for {set side 0} {$side < [dict get $group sides]} {incr side} {
+    set results {}
+    dict for {key merged} [dict get $group merged] {
+      set values {}
+      set index 0
+      foreach testbench [dict get $group testbenches] {
+        if {[dict get $testbench side] == $side && [dict exists $group raw $index $key]
+            && ![dict exists $group skipped $index $key]} {
+          lappend values [dict get $group raw $index $key $table]
+        }
+        incr index
+      }
+      dict set results $key $table [ancor::arcs::worst $values]
+    }
+    lappend sides $results
+  }
+  return $sides
 }
 
 # A check point that a later start skipped and the grid took as an index point is

@@ -210,6 +210,27 @@ test record-offset {a trial record at another offset than planned fails with the
     [dict get $state groups [dict get $group id] reason]
 } -result 1
 
+test resolution-in-state {a session keeps the search's resolution for its planner, which takes it back on load} -body {
+  set saved [ancor::bisect::resolution]
+  ancor::bisect::use_resolution {converged 0.1e-12 recheck_margin 0.1e-12 settled 0.1e-12 nudge 0.04e-12}
+  set group [setup_group]
+  dict set group bench_jobs [list [list {0.5 0.5} 90e-12]]
+  set folder [file join [pwd] build test-resolution]
+  ancor::session::create resolution $folder [ancor::corner_info hot_low] [list $group]
+  ancor::bisect::use_resolution $saved
+  set before $ancor::bisect::converged
+  ancor::session::load $folder
+  set loaded $ancor::bisect::converged
+  ancor::bisect::use_resolution $saved
+  list [format %.2f [expr {$before * 1e12}]] [format %.2f [expr {$loaded * 1e12}]]
+} -result {0.50 0.10}
+
+test resolution-garbled {a resolution that is no positive number, or names no setting, fails} -body {
+  list [catch {ancor::bisect::use_resolution {converged 0.1ps}} one] $one\
+    [catch {ancor::bisect::use_resolution {converged 0}} two] $two\
+    [catch {ancor::bisect::use_resolution {widenings 3}} three] $three
+} -result {1 {ancor: garbled search resolution 'converged 0.1ps'} 1 {ancor: garbled search resolution 'converged 0'} 1 {ancor: garbled search resolution 'widenings 3'}}
+
 test negative-hold-written {a negative hold is written as negative} -body {
   set arc [dict create kind constraint pin D related CLK output Q timing_type hold_rising \
              table rise_constraint tables rise_constraint \

@@ -133,4 +133,101 @@ test refine-level-limit {a table that still misses at the last level is marked m
   dict get [ancor::grid::refine $plan [results_for kink $plan] value] state
 } -result missed
 
+# Crease lines of a table written as the larger of two side states, values in ps
+
+# results dicts of two side states from expressions in x and y, at the given points
+proc side_results {points expressions} {
+  set sides {}
+  foreach expression $expressions {
+    set results {}
+    foreach point $points {
+      lassign $point x y
+      dict set results [ancor::grid::key {*}$point] value [expr [string map [list x $x y [expr {$y eq "" ? 0 : $y}]] $expression]]
+    }
+    lappend sides $results
+  }
+  return $sides
+}
+
+proc index_points {axes} {
+  return [ancor::grid::product {*}$axes]
+}
+
+test crease-planar {two planes whose larger changes inside an interval put a line on their true crossing} -body {
+  set axes {{0.0 1.5 3.0} {0.0 1.0}}
+  ancor::grid::creases $axes [side_results [index_points $axes] {{100 + 10*x + 5*y} {120 - 10*x + 5*y}}] value {0 5}
+} -result {1.0 {}}
+
+test crease-planar-second-axis {the same planes turned a quarter put the line on the other axis} -body {
+  set axes {{0.0 1.0} {0.0 1.5 3.0}}
+  ancor::grid::creases $axes [side_results [index_points $axes] {{100 + 10*y + 5*x} {120 - 10*y + 5*x}}] value {0 5}
+} -result {{} 1.0}
+
+test crease-on-index {a crease lying exactly on an index line adds no line} -body {
+  set axes {{0.0 1.0 2.0} {0.0 1.0}}
+  ancor::grid::creases $axes [side_results [index_points $axes] {{100 + 10*x + 5*y} {120 - 10*x + 5*y}}] value {0 5}
+} -result {{} {}}
+
+test crease-never-wins {a side state that never wins adds no line} -body {
+  set axes {{0.0 1.5 3.0} {0.0 1.0}}
+  ancor::grid::creases $axes [side_results [index_points $axes] {{100 + 10*x + 5*y} {90 + 10*x + 5*y}}] value {0 5}
+} -result {{} {}}
+
+test crease-both-orders {the line is the same whichever side state is listed first} -body {
+  set axes {{0.0 1.5 3.0} {0.0 1.0}}
+  set points [index_points $axes]
+  list [ancor::grid::creases $axes [side_results $points {{100 + 10*x} {120 - 10*x}}] value {0 5}]\
+    [ancor::grid::creases $axes [side_results $points {{120 - 10*x} {100 + 10*x}}] value {0 5}]
+} -result {{1.0 {}} {1.0 {}}}
+
+test crease-small-kink {a crossing whose kink the written table misses by under half the bound takes no line, and one just over does} -body {
+  set axes {{0.0 1.5 3.0} {0.0 1.0}}
+  set points [index_points $axes]
+  # slopes of +s and -s crossing at x = 1: the written table misses the kink by 2s/3
+  list [ancor::grid::creases $axes [side_results $points {{100 + 3.6*x} {107.2 - 3.6*x}}] value {0 5}]\
+    [lmap line [ancor::grid::creases $axes [side_results $points {{100 + 3.9*x} {107.8 - 3.9*x}}] value {0 5}] {
+      lmap value $line {format %.4f $value}
+    }]
+} -result {{{} {}} {1.0000 {}}}
+
+test crease-two-at-most {an interval takes at most two lines, the outermost crossings} -body {
+  set axes {{0.0 3.0} {0.0 1.0 2.0}}
+  # the crossing moves with y: x = 1 + y / 2
+  ancor::grid::creases $axes [side_results [index_points $axes] {{100 + 10*x} {110 + 5*y}}] value {0 5}
+} -result {{1.0 2.0} {}}
+
+test side-state-checked {a side state that bends below the written table is refined as a table of its own} -body {
+  set plan [ancor::grid::new_plan {{0.0 3.0}} {0 5}]
+  set points [ancor::grid::points_needed $plan]
+  set sides [side_results $points {{200 + x} {100 + 10*x*x}}]
+  set merged {}
+  foreach point $points {
+    set key [ancor::grid::key {*}$point]
+    dict set merged $key value [expr {max([dict get [lindex $sides 0] $key value], [dict get [lindex $sides 1] $key value])}]
+  }
+  list [dict get [ancor::grid::refine $plan $merged value] axes] [dict get [ancor::grid::refine $plan $merged value $sides] axes]
+} -result {{{0.0 3.0}} {{0.0 0.75 1.5 2.25 3.0}}}
+
+# refinement with made side states: every needed point evaluated, until the plan ends
+proc refine_sides {expressions} {
+  set plan [ancor::grid::new_plan {{0.01 0.5 1.5} {0.01 0.5 1.5}} {0 5e-12}]
+  while {[dict get $plan state] eq "open"} {
+    set points [ancor::grid::points_needed $plan]
+    set sides [side_results $points $expressions]
+    set merged {}
+    foreach point $points {
+      set key [ancor::grid::key {*}$point]
+      dict set merged $key value [expr {max([dict get [lindex $sides 0] $key value], [dict get [lindex $sides 1] $key value])}]
+    }
+    set plan [ancor::grid::refine $plan $merged value $sides]
+  }
+  return $plan
+}
+
+test crease-curved-holds {two curved side states crossing: the table with its crease line holds the 2.5 ps check} -body {
+  set plan [refine_sides {{(100 + 40*x*x + 10*y) * 1e-12} {(140 - 30*x + 10*y) * 1e-12}}]
+  set crease [lmap value [lindex [dict get $plan axes] 0] {expr {$value > 0.6 && $value < 0.66 ? [format %.3f $value] : [continue]}}]
+  list [dict get $plan state] [expr {[lindex [dict get $plan worst] 1 0] <= 0.5}] $crease
+} -result {done 1 0.636}
+
 cleanupTests

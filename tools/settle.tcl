@@ -7,13 +7,10 @@ set limit 0.5
 set holds {10e-9 100e-9 1e-6}
 
 # searches narrowed to a last bracket of 0.1 ps
-set ancor::bisect::converged 0.1e-12
-set ancor::bisect::recheck_margin 0.1e-12
-set ancor::bisect::settled 0.1e-12
-set ancor::bisect::nudge 0.04e-12
+set resolution {converged 0.1e-12 recheck_margin 0.1e-12 settled 0.1e-12 nudge 0.04e-12}
 
 set folder [file join build probe $corner]
-set records [ancor::bench::settle_probe $corner $patterns $holds [file join build cache] $folder $jobs]
+set records [ancor::bench::settle_probe $corner $patterns $holds [file join build cache] $folder $jobs $resolution]
 
 proc picoseconds {value} {
   return [expr {[string is double -strict $value] ? [format %.2f [expr {$value * 1e12}]] : $value}]

@@ -284,3 +284,34 @@ One-off runs of dfrtp_1's CLK high pulse at hot_low (two side states, so four la
 | held lanes in a circuit of their own | 289 s | 87 % |
 
 Every time step solves every cell of its circuit, so a lane costs time in every other lane's trials. The held lanes searched 27 points and skipped 63 check points whose interval the held start had not raised.
+
+### The CI sample with the held starts
+
+`make sample` of commit 62bbe16 from an empty cache took 25.1 min of wall time and 132 CPU-minutes on this 8-core machine, with a one-off run of one pulse table beside it part of the time. Each table's session, CPU in s (user and system, from its `cpu.txt`):
+
+| table | hot_low | tt_025C_1v80 |
+| --- | --- | --- |
+| dfrtp_1 setup, D rising | 271 | 279 |
+| dfrtp_1 hold, D falling | 359 | 391 |
+| dfrtp_1 recovery | 230 | 194 |
+| dfrtp_1 removal | 308 | 325 |
+| dfrtp_1 CLK high pulse | 348 | 342 |
+| dlclkp_2 setup, GATE rising | 203 | 206 |
+| dlclkp_2 hold, GATE falling | 259 | 284 |
+| dlclkp_2 CLK low pulse | 667 | 534 |
+| delay sessions of dfrtp_1, dlclkp_2 and sdfxtp_1 | 1,277 | 1,330 |
+
+Every table converged and none was left out. Against the sample of commit 89f7817 at hot_low, each new table read at the old table's index points (`bin/ancor` with `ancor::bench::tables` and `ancor::grid::interpolate`, a one-off script):
+
+| table | index points, before and after | largest move at the old index points |
+| --- | --- | --- |
+| dfrtp_1 setup, D rising | 8 by 8, 8 by 8 | -0.48 ps |
+| dfrtp_1 hold, D falling | 7 by 7, 7 by 7 | +0.20 ps |
+| dfrtp_1 recovery | 11 by 5, 12 by 5 | -0.20 ps |
+| dfrtp_1 removal | 8 by 7, 8 by 7 | 0.00 ps |
+| dfrtp_1 CLK high pulse | 12, 12 | +0.08 ps |
+| dlclkp_2 setup, GATE rising | 8 by 7, 8 by 7 | 0.00 ps |
+| dlclkp_2 hold, GATE falling | 7 by 7, 6 by 7 | -2.32 ps |
+| dlclkp_2 CLK low pulse | 22, 21 | -0.72 ps |
+
+The recovery table gained an index line at a CLK slew of 0.6111 ns, where the larger of the two starts missed its check point. dlclkp_2's GATE hold fall lost the line at 0.0644 ns of CLK slew, which the old table had taken from the first start alone and which the larger of both starts now passes within 2.5 ps, so at that line the new table lies 2.32 ps below the old one's searched values. The constraint bench of the CI sign-off below judges both at points that no fit saw.
