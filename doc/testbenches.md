@@ -170,6 +170,10 @@ The `reference` trial is run once for each side state and slew of the pin that t
 | refinement levels | 4 for a 2-D table, 8 for a 1-D table |
 | check points of an interval | a third of the way along in a 2-D table; a quarter, a half and three quarters in a 1-D table |
 
+### Tables of two side states
+
+A table whose written value is the larger of two side states (a select or enable pin storing either level, or a pulse with D at either level) has a crease where the larger state changes, and bilinear interpolation misses a crease until an index line lies on it. Each side state, the larger of its own starts, is therefore checked against its own interpolation at every check point as well as the written table, and refinement adds crease lines. On each axis, where the larger side state changes between two neighbouring index points of an index line of the other axis, the crossing of the two states is found by interpolating their difference linearly between those points. A line is added there, in both states, where the written table's interpolation misses the two states' common value at the crossing by more than half the bound. A curved crease never lies exactly on a line that was added for it, so without that test every level would add another line. An interval takes at most two such lines, the outermost crossings, and a crossing on an index value adds none. `tests/grid.test` holds the rules on made tables: planes whose crossing lands on an index line or inside an interval, a side state that never wins, a kink just under and just over half the bound, and two curved states whose table with its crease line passes the 2.5 ps check.
+
 ## One point by hand
 
 `ancor::deck` writes one point of any arc as a standalone deck from the same templates, with the corner's model includes, `.temp` and the simulator options, and a `.spiceinit` beside it:
