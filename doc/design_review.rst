@@ -292,7 +292,7 @@ The Design review of the ANCOR plan (review of the fourth change) numbers the fi
      - The settling probe at a table's geometric middle judges an interpolation: dfrtp_1's D setup fall read 110.76 ps there where a search gave 108.44 ps, so 2.3 ps of interpolation can hide a history effect or invent one.
      - Makes a delivered table wrong by the plan's own rule
      - The probe searches index points: the one nearest the middle of each axis and the one that the held start raised most, each side state, from both starts and after holds of 10 ns, 100 ns and 1 us, narrowed to 0.1 ps. A table kind that needs more than 0.5 ps takes that hold as a third start (``ancor::history::third``).
-     - ``tests/settle.test``: made needs of 0.49 and 0.51 ps, the largest of three holds in every order, the larger of the two starts either way, and garbled, short and undecided records, a probe session with a missing or garbled result line among them. The probe's figures on a rebuilt corner are not run yet (listed).
+     - ``tests/settle.test``: made needs of 0.49 and 0.51 ps, the largest of three holds in every order, the larger of the two starts either way, and garbled, short and undecided records, a probe session with a missing or garbled result line among them. The probe on the eight constraint tables of the CI sample at hot_low (20 points, every search converged) found no hold needing more than 0.07 ps above the larger start (the constraints report). Not run: the other four cells, tt_025C_1v80 and a rebuilt full library (listed).
    * - 28
      - edfxtp_1's D setup fall at (0.1131, 0.09999) ns: the table gives 189.24 ps, and fresh searches give 179.87 ps from the operating point and 184.01 ps after the history, 5.23 ps pessimistic, because the second start raised the index points and not the interior.
      - Misses the 5 ps bound

@@ -315,3 +315,27 @@ Every table converged and none was left out. Against the sample of commit 89f781
 | dlclkp_2 CLK low pulse | 22, 21 | -0.72 ps |
 
 The recovery table gained an index line at a CLK slew of 0.6111 ns, where the larger of the two starts missed its check point. dlclkp_2's GATE hold fall lost the line at 0.0644 ns of CLK slew, which the old table had taken from the first start alone and which the larger of both starts now passes within 2.5 ps, so at that line the new table lies 2.32 ps below the old one's searched values. The constraint bench of the CI sign-off below judges both at points that no fit saw.
+
+`make sample JOBS=3` of commit a6717c9, which adds the crease lines and the per-side-state checks (`doc/testbenches.md`, Tables of two side states), wrote the same hot_low cell files byte for byte in 38.4 min of wall time and 131 CPU-minutes, beside the clean CI run below and the settling probe. Its two tables of two side states, dfrtp_1's CLK high pulse and dlclkp_2's CLK low pulse, took no crease line.
+
+### The settling probe on the CI sample
+
+`bin/ancor tools/settle.tcl hot_low 2` with the eight constraint tables of the CI sample (dfrtp_1's setup rise, hold fall, recovery, removal and CLK high pulse, dlclkp_2's setup rise, hold fall and CLK low pulse), on the result cache of the `make sample` of commit 62bbe16, searched 20 points: for each of the 12 side states the index point nearest the middle of the table and the one that the held start raised most (one point where the two are the same). Each point was searched from the operating point, right after the history and after holds of 10 ns, 100 ns and 1 us, each search to a last bracket of 0.1 ps. It took 53 min of wall time and 45.6 CPU-minutes beside the clean CI run below, most of the wall time in the twenty settling runs of 1 us, which run one after another before the sessions start. Every search converged. The largest need of a hold above the larger of the two starts, per kind:
+
+| cell | kind | largest need (ps) | hold that sets it | side state | point (ns) |
+| --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | setup | +0.05 | 100 ns | RESET_B=1 | (0.01, 0.1733) |
+| dfrtp_1 | hold | -1.80 | 10 ns | RESET_B=1 | (0.1733, 0.1733) |
+| dfrtp_1 | recovery | +0.06 | 100 ns | D=1 | (0.1007, 0.1733) |
+| dfrtp_1 | removal | 0.00 | 10 ns | D=1 | (0.1733, 0.1733) |
+| dfrtp_1 | pulse width | 0.00 | 1 us | D=1 | (0.1325) |
+| dlclkp_2 | setup | +0.07 | 1 us | | (0.01, 0.01) |
+| dlclkp_2 | hold | -2.61 | 10 ns | | (0.1733, 0.1733) |
+| dlclkp_2 | pulse width | -0.05 | 100 ns | GATE=0 | (0.1325) |
+
+No kind needs more than 0.5 ps, so these eight tables take no third start. The holds of both flops' and the gate's hold fall fall steadily from right after the history towards the operating point (dfrtp_1 at (1.5, 1.5) ns: -292.26, -296.54, -299.46 and -301.72 ps after 0, 10, 100 and 1,000 ns, -302.76 ps from the operating point), so there the start right after the history bounds every hold. The probe has not been run on the other four cells, at tt_025C_1v80 or on a rebuilt full library.
+
+### The clean CI run
+
+`.ci/run` on a clean clone of commit b166957 with an empty HOME ended SIGNOFF PASS and `399 passed, 0 failed`, with `ccs-opensta-dcalc`, `ccs-second-simulation-inside`, `deck-hold-gate` and `flop-hold-independent` as the listed misses. It took 64.1 min of wall time and 167 CPU-minutes on this 8-core machine, with the second `make sample` and the settling probe above running beside it: the unit tests 1,118 s, the CI sample 2,022 s and the sign-off 703 s, the three faults 601 s of it. The constraint bench, whose searches take both starts, found at unseen points a worst of 2.00 ps (setup), 1.49 ps (hold), 1.09 ps (recovery), 2.39 ps (removal) and 0.78 ps (pulse width) for dfrtp_1, and 1.09, 1.11 and 1.78 ps for dlclkp_2's setup, hold and pulse width, with no undecided point. The sdfxtp_1 fault, now rebuilt at hot_low alone, was caught there (563.3 ps against 273.7 ps).
+
