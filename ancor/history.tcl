@@ -20,8 +20,8 @@ proc ancor::history::holds_of {group} {
   return $list
 }
 
-# A constraint group's testbenches as every start of every side state. The held starts
-# come first, so that the state they carry waits the fewest trial phases of the run.
+# A constraint group's testbenches as every start of every side state: the held starts
+# first, hold by hold, then the operating points, each in side-state order
 proc ancor::history::with_starts {group {holds ""}} {
   if {[dict get $group kind] ne "constraint"} {
     return $group
@@ -99,32 +99,6 @@ proc ancor::history::searches_check {ends own partner} {
     }
   }
   return $raised
-}
-
-# A table's values by point, key -> value, from its axes and nested values
-proc ancor::history::by_key {axes values} {
-  set table {}
-  if {[llength $axes] == 1} {
-    if {[llength $values] != [llength [lindex $axes 0]]} {
-      error "ancor: [llength $values] values on an axis of [llength [lindex $axes 0]]"
-    }
-    foreach x [lindex $axes 0] value $values {
-      dict set table [ancor::grid::key $x] $value
-    }
-    return $table
-  }
-  if {[llength $values] != [llength [lindex $axes 0]]} {
-    error "ancor: [llength $values] rows on an axis of [llength [lindex $axes 0]]"
-  }
-  foreach x [lindex $axes 0] row $values {
-    if {[llength $row] != [llength [lindex $axes 1]]} {
-      error "ancor: a row of [llength $row] values on an axis of [llength [lindex $axes 1]]"
-    }
-    foreach y [lindex $axes 1] value $row {
-      dict set table [ancor::grid::key $x $y] $value
-    }
-  }
-  return $table
 }
 
 # What the held starts raised at the index points of a finished table, from its cache

@@ -558,10 +558,8 @@ proc ancor::session::lane_point {state lane run} {
   return [si [lindex $points $run]]
 }
 
-# What a lane simulates at a run. A constraint lane runs its pass's trials in order.
-# An idle run repeats a reference trial at the table's first point, or is put away
-# (its edges past the run's end and its trial phase empty) where no held start of its
-# table comes after it, whose state would then wait a different time.
+# What a lane simulates at a run. A constraint lane runs its pass's trials in order,
+# and an idle run is put away: its edges past the run's end and its trial phase empty.
 proc ancor::session::lane_info {state lane run} {
   lassign [dict get $state lanes $lane] group_id
   set group [dict get $state groups $group_id]
@@ -578,22 +576,12 @@ proc ancor::session::lane_info {state lane run} {
   } else {
     set point [lmap axis [dict get $group axes] {lindex $axis 0}]
     set offset $ancor::bisect::reference_offset
-    set away [expr {[lindex [dict get $state lanes $lane] 1] >= [held_count $group] - 1}]
+    set away 1
   }
   set related [expr {[lindex $point 0] * 1e-9}]
   set constrained [expr {[llength $point] > 1 ? [lindex $point 1] * 1e-9 : $related}]
   return [dict create kind constraint related $related constrained $constrained\
             offset $offset load $ancor::bisect::load away $away]
-}
-
-proc ancor::session::held_count {group} {
-  set count 0
-  foreach testbench [dict get $group testbenches] {
-    if {[ancor::history::hold $testbench] ne ""} {
-      incr count
-    }
-  }
-  return $count
 }
 
 # Grid points are in library units (ns, pF)
@@ -618,7 +606,7 @@ proc ancor::session::assign {stateVar} {
         if {$lane_group eq $group_id} {
           dict set state trials $lane [lindex $lists $index]
           if {[llength [lindex $lists $index]]} {
-            dict set waiting [circuit_of $state $lane] 1
+            dict set waiting [turn_of $state $lane] 1
           }
         }
       }
@@ -644,25 +632,56 @@ proc ancor::session::assign {stateVar} {
     }
   }
 
-  # A pass runs the lanes of one circuit, taking turns while both have trials; the
-  # other circuit's lanes keep their searches for a later pass
-  if {[dict size $waiting] == 2} {
-    dict set state active [expr {[dict get $state active] eq "main" ? "held" : "main"}]
-  } elseif {[dict size $waiting] == 1} {
-    dict set state active [dict keys $waiting]
+  # A pass takes one turn: the main circuit's lanes, or one held lane with the rest of
+  # its circuit put away, the turns going round while more than one has trials. A held
+  # lane has a turn of its own because its trial phase follows those of the lanes before
+  # it, and its state, which moves from its .ic on, must meet the trial at the same time
+  # in every run. Lanes out of turn keep their searches for a later pass.
+  if {[dict size $waiting]} {
+    dict set state turn [next_turn [turns $state] [dict keys $waiting] [dict get $state turn]]
+  }
+  dict set state active [expr {[dict get $state turn] eq "main" ? "main" : "held"}]
+  dict for {lane record} [dict get $state lanes] {
+    if {[turn_of $state $lane] ne [dict get $state turn]} {
+      dict set state trials $lane {}
+    }
   }
   dict for {lane record} [active_lanes $state] {
     if {[dict exists $state trials $lane]} {
       set runs [expr {max($runs, [llength [dict get $state trials $lane]])}]
     }
   }
-  dict for {lane record} [dict get $state lanes] {
-    if {[circuit_of $state $lane] ne [dict get $state active]} {
-      dict set state trials $lane {}
-    }
-  }
   dict set state runs $runs
   return $runs
+}
+
+# A lane's turn: "main" for a lane of the main circuit, the lane itself for a held one
+proc ancor::session::turn_of {state lane} {
+  return [expr {[circuit_of $state $lane] eq "main" ? "main" : $lane}]
+}
+
+# Every turn of a session in its order: the main circuit, then the held lanes
+proc ancor::session::turns {state} {
+  set turns main
+  dict for {lane record} [dict get $state lanes] {
+    if {[circuit_of $state $lane] ne "main"} {
+      lappend turns $lane
+    }
+  }
+  return $turns
+}
+
+# The turn after LAST in the order of TURNS, among those WAITING
+proc ancor::session::next_turn {turns waiting last} {
+  set start [lsearch -exact $turns $last]
+  set count [llength $turns]
+  for {set step 1} {$step <= $count} {incr step} {
+    set turn [lindex $turns [expr {($start + $step) % $count}]]
+    if {$turn in $waiting} {
+      return $turn
+    }
+  }
+  error "ancor: no turn of [join $turns {, }] is waiting"
 }
 
 # The circuit that holds a lane: "held" for a start after the history, whose .ic lines
@@ -1412,7 +1431,7 @@ proc ancor::session::new_state {name folder corner groups max_step} {
   set state [dict create name $name folder $folder corner $corner thresholds $levels\
                resolution [ancor::bisect::resolution]\
                max_step $max_step pass 1 runs 0 run_count 0 lane_runs 0 busy_lane_runs 0\
-               groups {} lanes {} circuits {} active main assigned {} trials {} finished 0]
+               groups {} lanes {} circuits {} active main turn main assigned {} trials {} finished 0]
   set lanes {main {} held {}}
   set settling {}
   set subcircuits {}

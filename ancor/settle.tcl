@@ -88,8 +88,8 @@ proc ancor::settle::inner_nodes {subcircuit} {
   return $nodes
 }
 
-# Start lines of the lanes to settle, each {lane group testbench}, lane -> lines, from one transient
-# run through every lane's history. A lane from the operating point gets a .nodeset of
+# Start lines of the lanes to settle (SETTLING, each {lane group testbench}), as a dict
+# lane -> lines, from one transient run through every lane's history. A lane from the operating point gets a .nodeset of
 # every node at the end of the history: ngspice releases a nodeset once it has guided
 # the operating point, so a stored level is kept and a slowly leaking node takes its DC
 # value. A held lane gets an .ic of every node read its hold after its own history, and

@@ -217,21 +217,6 @@ test raised-missing {an index point that a start did not search fails} -body {
   ancor::history::raised $group [raised_entry {0.01 {105e-12 0 1}} {0.01 {100e-12 0 1} 0.1 {100e-12 0 1}}]
 } -returnCodes error -result {ancor: sky130_fd_sc_hd__dfrtp_1/pulse_clock_high: side state 0 has no search at (0.1)}
 
-# Tables by point
-
-test by-key-two-axes {a 2-D table maps each index pair to its value} -body {
-  set table [ancor::history::by_key {{0.01 0.1} {0.02 0.2 1.0}} {{1 2 3} {4 5 6}}]
-  list [dict get $table 0.01,1] [dict get $table 0.1,0.02] [dict size $table]
-} -result {3 4 6}
-
-test by-key-one-axis {a 1-D table maps each index to its value} -body {
-  ancor::history::by_key {{0.01 0.1}} {7 8}
-} -result {0.01 7 0.1 8}
-
-test by-key-short-row {a row shorter than its axis fails} -body {
-  ancor::history::by_key {{0.01 0.1} {0.02 0.2 1.0}} {{1 2 3} {4 5}}
-} -returnCodes error -result {ancor: a row of 2 values on an axis of 3}
-
 # The held start's session
 
 test held-session-bracket {a held start's first trials are the ends of its operating point's last bracket} -body {
@@ -278,6 +263,89 @@ test held-circuit-turns {a pass runs the lanes of one circuit, taking turns whil
   ancor::session::assign state
   list $first $second [regexp {setcirc 3\n} $deck] [regexp {l2_} $deck] [dict get $state active]
 } -result {{main 0 4} {held 2 0} 1 0 main}
+
+test held-lanes-turns {held lanes take turns, one a pass with the others put away, so each trial phase starts where the .ic does} -body {
+  set group [group_of sky130_fd_sc_hd__edfxtp_1 setup_fall_de]
+  dict set group bench_jobs {{{0.0874 0.0791} 158e-12}}
+  set folder [file join [pwd] build test-history-held-turns]
+  lassign [ancor::session::new_state turns $folder [ancor::corner_info hot_low] [list $group] ""] state
+  set id [dict get $group id]
+  foreach index {2 3} value {170e-12 163e-12} {
+    dict set state groups $id found $index [dict create 0.0874,0.0791 [list $value [expr {$value - 0.4e-12}] 9]]
+    dict set state groups $id jobs $index {}
+  }
+  set seen {}
+  foreach pass {1 2 3} {
+    ancor::session::assign state
+    set turn [dict get $state turn]
+    lassign [ancor::session::run_phases $state 0] starts
+    lappend seen $turn [llength [dict get $state trials l1]] [llength [dict get $state trials l2]]\
+      [lindex $starts [ancor::session::trial_slot $state $turn]]
+  }
+  set seen
+} -result {l1 2 0 0 l2 0 2 0 l1 2 0 0}
+
+test held-turn-order {turns go round in order among those waiting, and none waiting fails} -body {
+  list [ancor::session::next_turn {main l1 l2} {main l2} main] [ancor::session::next_turn {main l1 l2} {main l1} l2]\
+    [ancor::session::next_turn {main l1 l2} {l1} l1] [catch {ancor::session::next_turn {main l1} {} main}]
+} -result {l2 main l1 1}
+
+# edfxtp_1's DE setup fall at hot_low, storing 0, from the held start at (0.0874, 0.0791) ns:
+# the records of its lane in a one-off session of commit 3e0ff29 (offset, the highest level
+# of Q, its final level, and the time from the .ic to the start of the lane's trial phase).
+# The held lane before it ran a 2 ns reference trial when idle, so the trial phase began
+# 3.12 ns after the .ic in some runs and 1.33 ns in others, and the state had moved between.
+set recorded_de_setup {
+  1.62431e-10 0.00237509 8.51887e-07 3.121e-09
+  1.62888e-10 0.00237499 8.39197e-07 3.121e-09
+  1.60606e-10 0.00240827 9.35444e-07 3.121e-09
+  1.53306e-10 1.62 1.62 3.121e-09
+  1.56956e-10 1.62 1.62 1.33668e-09
+  1.58781e-10 0.00243436 1.07228e-06 1.33486e-09
+  1.57869e-10 1.62 1.62 1.32756e-09
+  1.58525e-10 0.00243711 1.14031e-06 1.33121e-09
+  1.57997e-10 0.00243561 2.32389e-06 1.33303e-09
+  1.57369e-10 1.62 1.62 1.33394e-09
+  1.58497e-10 1.62 1.62 3.121e-09
+}
+
+# The planner's search from the operating point's last bracket, each trial's outcome taken
+# from RECORDS; returns {stage reason {offset/phase start of the last pass's trials}}
+proc replay_held {records} {
+  set job [ancor::bisect::job {0.0874 0.0791} 162.8875e-12]
+  dict set job low {162.43125e-12 {} {}}
+  dict set job high {162.8875e-12 {} {}}
+  while {[dict get $job stage] ni {done failed}} {
+    set outcomes {}
+    set used {}
+    foreach trial [ancor::bisect::next_trials $job before] {
+      lassign $trial step offset
+      set found {}
+      foreach {at figure final start} $records {
+        if {abs($at - $offset) < 1e-5 * $offset} {
+          set found [list $figure $final $start]
+        }
+      }
+      if {![llength $found]} {
+        error "no record at [format %.3f [expr {$offset * 1e12}]] ps"
+      }
+      lassign $found figure final start
+      lassign [ancor::bisect::outcome {stand Q 0} 1.62 "" $figure $final] passed measure
+      lappend outcomes [list $step $offset $passed $measure]
+      lappend used [format %.2f/%.2f [expr {$offset * 1e12}] [expr {$start * 1e9}]]
+    }
+    set job [ancor::bisect::advance $job before $outcomes]
+  }
+  list [dict get $job stage] [expr {[dict exists $job reason] ? [dict get $job reason] : ""}] $used
+}
+
+test held-recorded-nonconverging {the recorded search replayed through the planner fails at its recheck, whose high end ran 3.12 ns after the .ic where its bracket ran 1.33 ns after} -body {
+  replay_held $recorded_de_setup
+} -result {failed {the ends of its last bracket, 157.87 to 158.00 ps, no longer fail and pass} {157.37/1.33 158.50/3.12}}
+
+test held-recorded-garbled {a replay that meets a trial with no record fails} -body {
+  replay_held [lrange $recorded_de_setup 0 end-4]
+} -returnCodes error -result {no record at 158.497 ps}
 
 # A held start from .ic against the same history and a 100 ns hold in the run: the
 # session's search, narrowed to 0.02 ps, against one deck a trial written by hand with

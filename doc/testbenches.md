@@ -137,7 +137,7 @@ We start from the operating point because a held state settles far too slowly to
 
 The second start is simulated once, not in every trial. The same settling run that reads the nodesets also runs a lane of each side state through its history and holds it, and reads every node of the cell at the end of the hold (a hold of 0 for the start right after the history). That lane's trials then start from those voltages with an `.ic` on every node. We give no `uic`: the kit's models set `rbodymod = 1`, so every transistor has internal body nodes that no `.ic` names, and `uic` would start them at 0 V. With a plain `.ic` ngspice solves each run's operating point with the named nodes held, and the body nodes follow. A `.nodeset` would not do here, because the operating point it guides lets a leaking node fall back to its DC value.
 
-Each start is a lane of the table's own session, and the table's value at a point is the largest over its side states and starts, so refinement judges the function that is written. The held lanes sit in a circuit of their own (`held.cir`, sourced into the same ngspice process after `circuit.cir`), and a pass runs the lanes of one circuit, the two taking turns while both have trials. One circuit with every lane would cost twice as much a trial, because every time step solves every lane's cell: dfrtp_1's CLK high pulse at hot_low took 781 CPU-s with its four lanes in one circuit and 289 CPU-s in two, on the same grid and searches (the constraints report). Within the held circuit the held lanes come in side-state order, and each waits the trial phases of the ones before it. An idle lane takes no trial phase, its edges moved past the end of the run, except a held lane that another held lane follows: it runs a reference trial at the table's first point, so that the next held state never meets its trial straight after its `.ic` in one run and a trial phase later in another. A held lane searches a point once its side state's operating-point lane has found it, from that search's last bracket, so that a point where the two starts agree costs four trials: the bracket's ends and the recheck 0.5 ps outside them. It searches every index point, and a check point only where it raised an end of the check point's interval above the operating point's value. A check point that the grid then takes as an index point is searched from the held start as well. A table whose search from either start does not converge at some point is left out.
+Each start is a lane of the table's own session, and the table's value at a point is the largest over its side states and starts, so refinement judges the function that is written. The held lanes sit in a circuit of their own (`held.cir`, sourced into the same ngspice process after `circuit.cir`), and a pass runs the lanes of one circuit, the two taking turns while both have trials. One circuit with every lane would cost twice as much a trial, because every time step solves every lane's cell: dfrtp_1's CLK high pulse at hot_low took 781 CPU-s with its four lanes in one circuit and 289 CPU-s in two, on the same grid and searches (the constraints report). A held state moves from its `.ic` on, so it must meet its trial at the same time after the `.ic` in every run. A lane's trial phase follows those of the lanes before it, so a pass takes one turn: the main circuit's lanes, or a single held lane with the rest of the held circuit put away, the turns going round while more than one has trials. An idle lane takes no trial phase, its edges moved past the end of the run. Before this, a held lane that another followed ran a 2 ns reference trial when idle, and the second held state met its trial 1.33 ns after its `.ic` in some runs and 3.12 ns in others: edfxtp_1's DE setup fall at hot_low, storing 0, at (0.0874, 0.0791) ns then failed at 158.50 ps in a run of the long wait, above a bracket of 157.87 to 158.00 ps found in runs of the short one, and the search did not converge (a one-off session of commit 3e0ff29, replayed through the planner in `tests/history.test`). With turns, the same one-off session converged at both recorded points, the held state storing 0 at 156.96 ps. A held lane searches a point once its side state's operating-point lane has found it, from that search's last bracket, so that a point where the two starts agree costs four trials: the bracket's ends and the recheck 0.5 ps outside them. It searches every index point, and a check point only where it raised an end of the check point's interval above the operating point's value. A check point that the grid then takes as an index point is searched from the held start as well. A table whose search from either start does not converge at some point is left out.
 
 `ancor::history::third` names tables (CELL/TIMING_TYPE, with `*` allowed) that take a further held start, a hold of their own after the history, where the settling probe finds that a hold needs more than 0.5 ps above the larger of the two starts.
 
