@@ -272,7 +272,7 @@ Row 12 of the review of the changed plan came with the pi model and is closed by
 Constraints over every history
 ------------------------------
 
-The Design review of the ANCOR plan (review of the fourth change) numbers the findings below 23, 24 and 28. Rows 25 to 27 come with CI on two cores, the commands' input and correlation, and are not the project's rows 25 to 27. No reviewer has read the fixes.
+The Design review of the ANCOR plan (review of the fourth change) numbers the findings below 23, 24, 28 and 29. Rows 25 to 27 come with CI on two cores, the commands' input and correlation, and are not the project's rows 25 to 27. No reviewer has read the fixes.
 
 .. list-table::
    :header-rows: 1
@@ -298,3 +298,8 @@ The Design review of the ANCOR plan (review of the fourth change) numbers the fi
      - Misses the 5 ps bound
      - Both starts are lanes of one session and a point's value is their larger, so refinement judges the function that is written. A held lane searches a check point wherever it raised an end of the check point's interval, and a skipped check point that becomes an index point is searched from it as well.
      - ``tests/history.test``: on a made table whose held start raises both ends and bends between them the check points are searched from both starts and the interval is split; one that raises neither end skips them and passes; a skipped check point taken as an index point is searched again, also where its key rounds its coordinate. The constraint bench with seed 90211 on rebuilt libraries is not run yet (listed).
+   * - 29
+     - edfxtp_1's DE setup fall at hot_low after the history, lane l2, at (0.0874, 0.0791) ns: the ends of the last bracket no longer fail and pass when run again (157.92 and 158.05 ps at review; 157.87 and 158.00 ps in a one-off session of commit 3e0ff29), so the search does not converge. A held lane's trial phase followed that of the held lane before it, which ran a 2 ns reference trial when idle, so the held state met its trial 3.12 ns after its ``.ic`` in some runs and 1.33 ns in others; the recheck above the bracket failed in a run of the long wait.
+     - A delivered table that no bench can hold
+     - A pass takes one turn: the main circuit's lanes, or one held lane with the rest of the held circuit put away, so every held state meets its trial at the same time after its ``.ic``. Every idle lane is put away.
+     - ``tests/history.test``: the recorded search replayed through the planner fails at the recheck that ran after the long wait, and a replay that meets a trial with no record fails; two held lanes of edfxtp_1's DE setup fall take turns, one a pass, each trial phase starting where the ``.ic`` does; turns go round among those waiting in both orders. The same one-off session after the fix converged at both recorded points (the held state storing 0 at 156.96 ps at (0.0874, 0.0791) ns). The bench with no undecided point on a rebuilt library is not run yet.
