@@ -1,10 +1,11 @@
 # ANCOR: characterisation of sky130_fd_sc_hd sequential cells at unshipped PVT points
 
 package require Tcl 8.6
-package require sha1
 
 namespace eval ancor {
   variable home [file dirname [file dirname [file normalize [info script]]]]
+  # the digest of cache keys
+  variable sha1sum sha1sum
   variable corners
   array set corners {}
 }

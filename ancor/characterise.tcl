@@ -253,7 +253,24 @@ proc ancor::cache_key {group corner} {
   if {[dict get $group kind] eq "constraint"} {
     lappend text search_code [ancor::bisect::source_text]
   }
-  return [sha1::sha1 -hex $text]
+  return [digest $text]
+}
+
+# SHA-1 of a text in hex, each character taken as its low byte as tcllib's sha1 takes
+# it, from coreutils' sha1sum: tcllib's pure-Tcl hash took half a second for the search
+# code that every constraint key holds, some 36 s to key the six cells' 60 groups
+proc ancor::digest {text} {
+  variable sha1sum
+  set channel [file tempfile path]
+  fconfigure $channel -translation binary
+  puts -nonewline $channel $text
+  close $channel
+  set status [catch {exec $sha1sum $path} output]
+  file delete $path
+  if {$status || ![regexp {^([0-9a-f]{40}) } $output -> hash]} {
+    error "ancor: $sha1sum gave no digest: $output"
+  }
+  return $hash
 }
 
 proc ancor::cache_read {folder key} {

@@ -332,7 +332,7 @@ proc ancor::reduce::run_decks {folders jobs} {
 # The decks inline their subcircuits and include the kit's models by fixed paths, so
 # the key does not move with the project's folder.
 proc ancor::reduce::deck_key {folder} {
-  return [sha1::sha1 -hex [list [file_text [file join $folder deck.cir]] $ancor::session::spiceinit]]
+  return [ancor::digest [list [file_text [file join $folder deck.cir]] $ancor::session::spiceinit]]
 }
 
 # Results of a deck run before

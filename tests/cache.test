@@ -123,3 +123,19 @@ test cache-key-netlist-only {the netlist change moves the keys of that cell alon
 } -result {1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0}
 
 cleanupTests
+
+# The key digest against tcllib's sha1, which made every key before it
+test digest-as-tcllib {the digest equals tcllib's sha1 of ASCII text, of text past ASCII and of none} -body {
+  package require sha1
+  lmap text [list "abc" "a\u00b5b\n" "x\u2014y" "" [ancor::bisect::source_text]] {
+    expr {[ancor::digest $text] eq [sha1::sha1 -hex $text]}
+  }
+} -result {1 1 1 1 1}
+
+test digest-missing-tool {a digest with no sha1sum to run fails} -body {
+  set saved $ancor::sha1sum
+  set ancor::sha1sum [file join [pwd] build no-such-sha1sum]
+  set status [catch {ancor::digest abc} message]
+  set ancor::sha1sum $saved
+  list $status [string match "ancor: *no-such-sha1sum gave no digest: *" $message]
+} -result {1 1}
