@@ -90,4 +90,10 @@ test bench-draw-fixed-seed {the same seed draws the same points} -body {
   expr {[ancor::bench::draw {{0.01 1.5}} 4 11] eq [ancor::bench::draw {{0.01 1.5}} 4 11]}
 } -result 1
 
+test bench-seeded-garbled {the seeded bench with a seed that is no integer fails before it simulates} -body {
+  set status [catch {exec [file join $ancor::home bin ancor] [file join $ancor::home tools bench_seeded.tcl]\
+                       90211x sky130_fd_sc_hd__dfrtp_1 2>@1} output]
+  list $status [regexp {bench seed '90211x' is no integer} $output]
+} -result {1 1}
+
 cleanupTests
