@@ -68,19 +68,7 @@ proc ancor::characterise {args} {
   # other lanes' (a trial cost 0.23 s alone and 1.8 s among 14 lanes). At most -jobs
   # sessions run at a time.
   if {[llength $missing]} {
-    # the delay sessions first, because they are the longest and the queue ends with
-    # whatever starts last
-    set shares {}
-    foreach group $missing {
-      if {[dict get $group kind] eq "delay"} {
-        dict lappend shares "[dict get $group cell]/delay" $group
-      }
-    }
-    foreach group $missing {
-      if {[dict get $group kind] ne "delay"} {
-        dict lappend shares [dict get $group id] $group
-      }
-    }
+    set shares [session_shares $missing]
     set folders {}
     set index 0
     dict for {share share_groups} $shares {
@@ -254,6 +242,26 @@ proc ancor::cache_key {group corner} {
     lappend text search_code [ancor::bisect::source_text]
   }
   return [digest $text]
+}
+
+# Sessions in the order they start, as a dict name -> groups: the delay sessions, one a
+# cell, then one a constraint table, those with the most testbenches first (two side
+# states from both starts refine longest), because the queue ends with whatever starts last (lsort is stable)
+proc ancor::session_shares {groups} {
+  set shares {}
+  foreach group $groups {
+    if {[dict get $group kind] eq "delay"} {
+      dict lappend shares "[dict get $group cell]/delay" $group
+    }
+  }
+  set tables [lmap group $groups {
+    expr {[dict get $group kind] eq "delay" ? [continue] : [list [llength [dict get $group testbenches]] $group]}
+  }]
+  foreach item [lsort -integer -decreasing -index 0 $tables] {
+    set group [lindex $item 1]
+    dict lappend shares [dict get $group id] $group
+  }
+  return $shares
 }
 
 # SHA-1 of a text in hex, each character taken as its low byte as tcllib's sha1 takes

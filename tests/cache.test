@@ -139,3 +139,14 @@ test digest-missing-tool {a digest with no sha1sum to run fails} -body {
   set ancor::sha1sum $saved
   list $status [string match "ancor: *no-such-sha1sum gave no digest: *" $message]
 } -result {1 1}
+
+test session-order {delay sessions first, one a cell, then the tables with the most testbenches, in catalogue order among equals} -body {
+  set groups {}
+  foreach {kind cell id count} {constraint c1 c1/setup 2 delay c1 c1/clock_to_q 1 constraint c1 c1/setup_sce 4
+                                delay c2 c2/clock_to_q 1 constraint c2 c2/hold 2 constraint c1 c1/hold_sce 4
+                                delay c1 c1/clear 1} {
+    lappend groups [dict create kind $kind cell $cell id $id testbenches [lrepeat $count {}]]
+  }
+  set shares [ancor::session_shares $groups]
+  list [dict keys $shares] [llength [dict get $shares c1/delay]]
+} -result {{c1/delay c2/delay c1/setup_sce c1/hold_sce c1/setup c2/hold} 2}
