@@ -339,3 +339,26 @@ No kind needs more than 0.5 ps, so these eight tables take no third start. The h
 
 `.ci/run` on a clean clone of commit b166957 with an empty HOME ended SIGNOFF PASS and `399 passed, 0 failed`, with `ccs-opensta-dcalc`, `ccs-second-simulation-inside`, `deck-hold-gate` and `flop-hold-independent` as the listed misses. It took 64.1 min of wall time and 167 CPU-minutes on this 8-core machine, with the second `make sample` and the settling probe above running beside it: the unit tests 1,118 s, the CI sample 2,022 s and the sign-off 703 s, the three faults 601 s of it. The constraint bench, whose searches take both starts, found at unseen points a worst of 2.00 ps (setup), 1.49 ps (hold), 1.09 ps (recovery), 2.39 ps (removal) and 0.78 ps (pulse width) for dfrtp_1, and 1.09, 1.11 and 1.78 ps for dlclkp_2's setup, hold and pulse width, with no undecided point. The sdfxtp_1 fault, now rebuilt at hot_low alone, was caught there (563.3 ps against 273.7 ps).
 
+
+## Held lanes in turns
+
+### The recorded search that did not converge
+
+The design review (review of the fourth change, row 29) recorded edfxtp_1's DE setup fall at hot_low, storing 0, from the start right after the history at (0.0874, 0.0791) ns: the ends of its last bracket no longer failed and passed when run again. A one-off session of commit 3e0ff29 (`ancor::bench::sessions` with that table's group and two points) showed the same, with the bracket at 157.87 to 158.00 ps. Its records say why. The held lanes of a table's two side states sat in one circuit, and each lane's trial phase followed that of the lane before it. An idle held lane that another followed ran a reference trial with the constrained edge 2 ns away, so the second held state met its trial 1.33 ns after its `.ic` in runs where the first lane had a trial and 3.12 ns after it in runs where it had none. A held state moves from its `.ic` on, and the constraint moved with the wait:
+
+| offset (ps) | trial phase after the `.ic` (ns) | Q |
+| --- | --- | --- |
+| 157.37 | 1.33 | switched (fails) |
+| 157.87 | 1.33 | switched (fails) |
+| 158.00 | 1.33 | stood (passes) |
+| 158.50 | 3.12 | switched (fails) |
+| 158.52 | 1.33 | stood (passes) |
+| 160.61 | 3.12 | stood (passes) |
+
+The recheck 0.5 ps above the bracket ran in a run of the long wait and failed. `tests/history.test` replays the recorded search through the planner, which fails there with the same bracket.
+
+A pass now takes one turn: the main circuit's lanes, or a single held lane with the rest of the held circuit put away, the turns going round while more than one has trials, and every idle lane is put away (`doc/testbenches.md`, Right after the history). Each held state now meets its trial where the `.ic` starts. The same one-off session after the change (commit 5affbd1) converged at both points, the held state storing 0 at 156.96 ps at (0.0874, 0.0791) ns, in 71 runs and 34 passes and 52.7 CPU-s, where the session before the change took 48 runs, 21 passes and 51.3 CPU-s and failed. Tables of one side state have one held lane and are not changed. The probe's held starts (0, 10 ns, 100 ns and 1 us, each side state) also waited each other's trial phases before this, so the probe figures above were taken with holds up to about two trial phases (a few ns) longer than named.
+
+### The CI sample
+
+The CI sample's cell files at hot_low were written again (`make rewrite`) from the result cache of the full rebuild of commit 5affbd1, whose finished sessions' entries a one-off script wrote as `ancor::characterise` writes them once every session of a corner has ended. Only dlclkp_2's CLK low pulse changed, by at most 0.54 ps at its 21 index points (+0.46 ps at a CLK slew of 0.01 ns and +0.54 ps at 1.5 ns); dfrtp_1's CLK high pulse, also of two side states, came out byte for byte the same.
