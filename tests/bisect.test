@@ -231,6 +231,28 @@ test resolution-garbled {a resolution that is no positive number, or names no se
     [catch {ancor::bisect::use_resolution {widenings 3}} three] $three
 } -result {1 {ancor: garbled search resolution 'converged 0.1ps'} 1 {ancor: garbled search resolution 'converged 0'} 1 {ancor: garbled search resolution 'widenings 3'}}
 
+# A held start's search begins from its operating point's last bracket, which may be a
+# few femtoseconds wide. edfxtp_1's DE hold fall at hot_low (make lib of commit 5affbd1)
+# left its table out: the held lane at (0.2416, 1.1189) ns widened four times from such a
+# bracket to one of -305.45 to -303.77 ps that still did not fail and pass at its ends.
+# A made hold whose held start needs 13 ps less than the operating point's value:
+test held-narrow-bracket-widens {a held search from a bracket 0.0066 ps wide reaches a value 13 ps away} -body {
+  set value -290.0e-12
+  set job [ancor::bisect::job {0.2416 1.1189} $value]
+  dict set job low [list [expr {$value - 0.0066e-12}] {} {}]
+  dict set job high [list $value {} {}]
+  set boundary [expr {$value - 13e-12}]
+  while {[dict get $job stage] ni {done failed}} {
+    set records [lmap trial [ancor::bisect::next_trials $job after] {
+      lassign $trial step offset
+      list $step $offset [expr {$offset >= $boundary}] [expr {($boundary - $offset) * 1e12}]
+    }]
+    set job [ancor::bisect::advance $job after $records]
+  }
+  list [dict get $job stage] [expr {[dict get $job stage] eq "done"
+                                    && abs([dict get $job value] - $boundary) < 0.5e-12}]
+} -result {done 1}
+
 test negative-hold-written {a negative hold is written as negative} -body {
   set arc [dict create kind constraint pin D related CLK output Q timing_type hold_rising \
              table rise_constraint tables rise_constraint \
