@@ -362,3 +362,34 @@ A pass now takes one turn: the main circuit's lanes, or a single held lane with 
 ### The CI sample
 
 The CI sample's cell files at hot_low were written again (`make rewrite`) from the result cache of the full rebuild of commit 5affbd1, whose finished sessions' entries a one-off script wrote as `ancor::characterise` writes them once every session of a corner has ended. Only dlclkp_2's CLK low pulse changed, by at most 0.54 ps at its 21 index points (+0.46 ps at a CLK slew of 0.01 ns and +0.54 ps at 1.5 ns); dfrtp_1's CLK high pulse, also of two side states, came out byte for byte the same.
+
+### The rebuild of hot_low, stopped part-way
+
+`make lib JOBS=4` and `make lib-reference JOBS=4` of commit 5affbd1 started side by side from a cache that held only delay arcs. tt_025C_1v80 was stopped after 65 minutes with 25 of its 55 sessions done, to give its cores to hot_low, and is not written. At hot_low the 26 tables that the first process had not started (sdfxtp_1's pulses, edfxtp_1's, dlxtp_1's and sdlclkp_4's tables) ran in two more `ancor::characterise` processes with run folders of their own, and their places in the first process's queue were made to end at once. The whole build was stopped after 3 h 4 min of wall time, with 16 to 20 processes on the 8 cores and two CI runs beside it, so its CPU times are higher than a build alone would give. At that point:
+
+- dfrtp_1, dlclkp_2 and dlxtp_1 were complete, and their cell files, written from the result cache, are the ones now in `liberty/hot_low/`. Nothing was left out.
+- sdfxtp_1's SCE setups, SCE hold rise and CLK low pulse were at refinement level 3, edfxtp_1's DE setups and hold rise at levels 2 and 3, and six of sdlclkp_4's tables had not finished, so sdfxtp_1, edfxtp_1 and sdlclkp_4 keep their files of commits 39b9030 and 89f7817.
+- edfxtp_1's DE hold fall failed: the held start's search at (0.2416, 1.1189) ns found no bracket after four widenings (-305.45 to -303.77 ps). A held search begins from its operating point's last bracket, which can be a few femtoseconds wide, and each widening is four times the bracket's width, so a held value 13 ps away is never reached. `tests/bisect.test` holds the case on a made boundary (the listed miss `held-narrow-bracket-widens`); the widening needs a floor of the first half-width, and the fix moves searches, so it waits for the next rebuild.
+
+CPU of the finished cells (user and system from each session's `cpu.txt`), against the first full build (commit 4e31f12, the full-library report):
+
+| cell | this build | first full build |
+| --- | --- | --- |
+| dfrtp_1 | 64.2 min | 53.1 min |
+| dlclkp_2 | 31.9 min | 23.4 min |
+| dlxtp_1 | 20.6 min | 10.5 min |
+
+The constraint bench (`tools/bench.tcl` with the bench's own seed, and `tools/bench_seeded.tcl` with seed 90211, run by hand at hot_low on these cell files with the kit's netlists), worst error per kind in ps, each point searched from both starts, no point undecided:
+
+| cell | seed | setup | hold | recovery | removal | pulse width |
+| --- | --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | own | 2.38 | 1.06 | 1.09 | 3.64 | 0.78 |
+| dfrtp_1 | 90211 | 1.41 | 2.66 | 0.67 | 2.39 | 0.68 |
+| dlclkp_2 | own | 1.82 | 2.08 | | | 1.09 |
+| dlclkp_2 | 90211 | 1.68 | 1.96 | | | 0.81 |
+| dlxtp_1 | own | 2.42 | 2.39 | | | 0.80 |
+| dlxtp_1 | 90211 | 1.10 | 1.77 | | | 0.68 |
+
+edfxtp_1's D setup fall, whose delivered table lies 5.23 ps above fresh searches at (0.1131, 0.09999) ns with seed 90211 (design review row 28), came out of this build at 187.03 ps there, where one-off searches give 183.92 ps after the history and 179.72 ps from the operating point: 3.11 ps, inside the 5 ps bound. The table is not delivered yet, because edfxtp_1's DE tables did not finish.
+
+Not run at this stop: `signoff run signoff/ancor-full.toml` (it needs both corners), the settling probe on any rebuilt table, and the bench on sdfxtp_1, edfxtp_1 and sdlclkp_4.
