@@ -26,7 +26,7 @@ The scan flop and the enable flop take three quarters of the time. Their select 
 
 ## Left out
 
-Seven tables miss in characterisation and are left out of their corner's library, and each stands on `signoff/pending` by name with its error. `corners.tcl` leaves them out of later runs.
+Seven tables miss in characterisation and are left out of their corner's library, and each stands on `signoff/pending` by name with its error. `corners.tcl` left them out of later runs until commit 3e0ff29, which lists none, so that the next rebuild tries every table again.
 
 | table | corner | cause |
 | --- | --- | --- |
