@@ -175,6 +175,7 @@ proc ancor::bisect::estimate {job} {
 # Fold a job's trials of one pass into it: records {step offset pass figure}.
 # Returns the job with stage narrow, recheck, a widening, done (value) or failed (reason).
 proc ancor::bisect::advance {job type records} {
+  variable half_width
   variable widen_factor
   variable widenings
   variable trial_limit
@@ -208,7 +209,9 @@ proc ancor::bisect::advance {job type records} {
       dict incr job widenings
       set low [lindex [dict get $job low] 0]
       set high [lindex [dict get $job high] 0]
-      set width [expr {$widen_factor * ($high - $low)}]
+      # never narrower than a first bracket's half-width: a held start begins from its
+      # operating point's last bracket, which can be a few femtoseconds wide
+      set width [expr {max($widen_factor * ($high - $low), $half_width)}]
       if {$low_pass && $high_pass} {
         if {$type eq "pulse" && $low <= 1e-12} {
           return [failed $job "a pulse of 1 ps still passes"]

@@ -77,12 +77,10 @@ proc ancor::characterise {args} {
       lappend folders [file normalize $folder]
       incr index
     }
-    foreach state [ancor::session::run_all $folders $jobs] {
+    foreach state [ancor::session::run_all $folders $jobs [list ancor::cache_session $cache]] {
       dict for {group_id group} [dict get $state groups] {
         if {[dict get $group status] eq "done"} {
-          set entry [ancor::group_result $group]
-          ancor::cache_write $cache [dict get $group key] $entry
-          dict set results $group_id $entry
+          dict set results $group_id [ancor::group_result $group]
         } else {
           dict set failures $group_id [dict get $group reason]
         }
@@ -152,6 +150,15 @@ proc ancor::characterise {args} {
     ancor::warn "left out at $corner_name: $line"
   }
   return $written
+}
+
+# Cache entries of a session's done groups, written as the session ends
+proc ancor::cache_session {cache state} {
+  dict for {group_id group} [dict get $state groups] {
+    if {[dict get $group status] eq "done"} {
+      ancor::cache_write $cache [dict get $group key] [ancor::group_result $group]
+    }
+  }
 }
 
 # Groups of a cell with kit axes, netlist and cache key
@@ -228,11 +235,6 @@ proc ancor::cache_key {group corner} {
               $ancor::bisect::settled $ancor::bisect::nudge $ancor::bisect::trial_limit \
               $ancor::bisect::load $ancor::bisect::bound] \
     thresholds [ancor::session::thresholds]]
-  # side states of a constraint table run one after another in their own trial phases,
-  # and its held starts in a circuit of their own
-  if {[dict get $group kind] eq "constraint" && [llength [dict get $group testbenches]] > 1} {
-    lappend text side_states serial held_starts circuit
-  }
   # a table with CCS waveforms simulates its extra load column too
   if {[llength [ancor::ccs::measures $group]]} {
     lappend text ccs_load_factor $ancor::ccs::load_factor

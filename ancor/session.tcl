@@ -209,7 +209,7 @@ proc ancor::session::pass_deck {state pass} {
   # the held circuit is sourced after the main one, so it is the newer of the two
   set circuit [expr {$pass + 1}]
   if {[dict exists $state circuits] && [dict size [dict get $state circuits]]
-      && [dict get $state active] eq "main"} {
+      && [active_circuit $state] eq "main"} {
     incr circuit
   }
   return [ancor::deck::fill pass pass [list SESSION [dict get $state name] PASS $pass\
@@ -640,7 +640,6 @@ proc ancor::session::assign {stateVar} {
   if {[dict size $waiting]} {
     dict set state turn [next_turn [turns $state] [dict keys $waiting] [dict get $state turn]]
   }
-  dict set state active [expr {[dict get $state turn] eq "main" ? "main" : "held"}]
   dict for {lane record} [dict get $state lanes] {
     if {[turn_of $state $lane] ne [dict get $state turn]} {
       dict set state trials $lane {}
@@ -690,8 +689,15 @@ proc ancor::session::circuit_of {state lane} {
   return [expr {[dict exists $state circuits $lane] ? [dict get $state circuits $lane] : "main"}]
 }
 
+# The circuit whose lanes run in this pass: the main one, or the held one in a held
+# lane's turn
+proc ancor::session::active_circuit {state} {
+  set turn [expr {[dict exists $state turn] ? [dict get $state turn] : "main"}]
+  return [expr {$turn eq "main" ? "main" : "held"}]
+}
+
 proc ancor::session::active_lanes {state} {
-  set active [expr {[dict exists $state active] ? [dict get $state active] : "main"}]
+  set active [active_circuit $state]
   return [dict filter [dict get $state lanes] script {lane record} {
     expr {[circuit_of $state $lane] eq $active}
   }]
@@ -1431,7 +1437,7 @@ proc ancor::session::new_state {name folder corner groups max_step} {
   set state [dict create name $name folder $folder corner $corner thresholds $levels\
                resolution [ancor::bisect::resolution]\
                max_step $max_step pass 1 runs 0 run_count 0 lane_runs 0 busy_lane_runs 0\
-               groups {} lanes {} circuits {} active main turn main assigned {} trials {} finished 0]
+               groups {} lanes {} circuits {} turn main assigned {} trials {} finished 0]
   set lanes {main {} held {}}
   set settling {}
   set subcircuits {}
@@ -1557,8 +1563,10 @@ proc ancor::session::read_output {folder} {
   }
 }
 
-# Run the sessions side by side and return their final states
-proc ancor::session::run_all {folders {limit 0}} {
+# Run the sessions side by side and return their final states. DONE, when given, is
+# called with each session's final state as it ends, so a build stopped part-way keeps
+# the sessions that ended.
+proc ancor::session::run_all {folders {limit 0} {done ""}} {
   variable running
   if {$limit <= 0} {
     set limit [llength $folders]
@@ -1566,6 +1574,7 @@ proc ancor::session::run_all {folders {limit 0}} {
   set here [pwd]
   set waiting $folders
   set active {}
+  set states {}
   while {[llength $waiting] || [llength $active]} {
     while {[llength $waiting] && [llength $active] < $limit} {
       set folder [lindex $waiting 0]
@@ -1579,31 +1588,44 @@ proc ancor::session::run_all {folders {limit 0}} {
       lappend active $folder
     }
     vwait ::ancor::session::finished
-    set active [lmap folder $active {expr {[dict get $running($folder) done] ? [continue] : $folder}}]
-  }
-  set states {}
-  foreach folder $folders {
-    set state [load $folder]
-    set status [dict get $running($folder) status]
-    if {![dict get $state finished]} {
-      set lanes [dict keys [dict get $state lanes]]
-      set reason "ngspice ended before the session did ([string range $status 0 200]),\
-                  lanes [join $lanes {, }]"
-      dict for {group_id group} [dict get $state groups] {
-        fail_group state $group_id $reason
+    set active [lmap folder $active {
+      if {![dict get $running($folder) done]} {
+        set folder
+      } else {
+        dict set states $folder [final_state $folder]
+        if {$done ne ""} {
+          {*}$done [dict get $states $folder]
+        }
+        continue
       }
-    }
-    set cpu {}
-    if {[file readable [file join $folder cpu.txt]]} {
-      set channel [open [file join $folder cpu.txt]]
-      set cpu [lindex [split [string trim [read $channel]] \n] end]
-      close $channel
-    }
-    dict set state cpu $cpu
-    report $state
-    lappend states $state
+    }]
   }
-  return $states
+  return [lmap folder $folders {dict get $states $folder}]
+}
+
+# A session's state once its ngspice has ended: every group failed if the session did
+# not finish, with its CPU, reported
+proc ancor::session::final_state {folder} {
+  variable running
+  set state [load $folder]
+  set status [dict get $running($folder) status]
+  if {![dict get $state finished]} {
+    set lanes [dict keys [dict get $state lanes]]
+    set reason "ngspice ended before the session did ([string range $status 0 200]),\
+                lanes [join $lanes {, }]"
+    dict for {group_id group} [dict get $state groups] {
+      fail_group state $group_id $reason
+    }
+  }
+  set cpu {}
+  if {[file readable [file join $folder cpu.txt]]} {
+    set channel [open [file join $folder cpu.txt]]
+    set cpu [lindex [split [string trim [read $channel]] \n] end]
+    close $channel
+  }
+  dict set state cpu $cpu
+  report $state
+  return $state
 }
 
 proc ancor::session::report {state} {

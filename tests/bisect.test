@@ -253,6 +253,31 @@ test held-narrow-bracket-widens {a held search from a bracket 0.0066 ps wide rea
                                     && abs([dict get $job value] - $boundary) < 0.5e-12}]
 } -result {done 1}
 
+test held-narrow-bracket-widens-up {a held search from a bracket 0.0066 ps wide reaches a value 13 ps above it} -body {
+  set value -290.0e-12
+  set job [ancor::bisect::job {0.2416 1.1189} $value]
+  dict set job low [list [expr {$value - 0.0066e-12}] {} {}]
+  dict set job high [list $value {} {}]
+  set boundary [expr {$value + 13e-12}]
+  set stages {}
+  while {[dict get $job stage] ni {done failed}} {
+    set records [lmap trial [ancor::bisect::next_trials $job after] {
+      lassign $trial step offset
+      list $step $offset [expr {$offset >= $boundary}] [expr {($boundary - $offset) * 1e12}]
+    }]
+    set job [ancor::bisect::advance $job after $records]
+    lappend stages [dict get $job stage]
+  }
+  list [lindex $stages 0] [dict get $job stage] [expr {abs([dict get $job value] - $boundary) < 0.5e-12}]
+} -result {widen_high done 1}
+
+test widening-keeps-factor {a first bracket 20 ps wide still widens four times its width} -body {
+  set job [ancor::bisect::job {0.01 0.01} 100e-12]
+  set job [ancor::bisect::advance $job before {{low_end 90e-12 1 -1.0} {high_end 110e-12 1 -2.0}}]
+  list [dict get $job stage] [format %.1f [expr {[lindex [dict get $job low] 0] * 1e12}]]\
+    [format %.1f [expr {[lindex [dict get $job high] 0] * 1e12}]]
+} -result {widen_low 10.0 90.0}
+
 test negative-hold-written {a negative hold is written as negative} -body {
   set arc [dict create kind constraint pin D related CLK output Q timing_type hold_rising \
              table rise_constraint tables rise_constraint \

@@ -140,6 +140,42 @@ test digest-missing-tool {a digest with no sha1sum to run fails} -body {
   list $status [string match "ancor: *no-such-sha1sum gave no digest: *" $message]
 } -result {1 1}
 
+test cache-session-done {a session's done table is cached as the session ends, and its failed one is not} -body {
+  set folder [file join [pwd] build test-cache-session]
+  file delete -force $folder
+  set done [dict create kind constraint status done key k_done tables rise_constraint\
+              plan {axes {{0.01 0.5}} level 1} found {} reference_trials 2\
+              merged [dict create [ancor::grid::key 0.01] {rise_constraint 1e-10}\
+                        [ancor::grid::key 0.5] {rise_constraint 2e-10}]]
+  set failed [dict replace $done status failed key k_failed reason "no bracket"]
+  ancor::cache_session $folder [dict create groups [dict create a $done b $failed]]
+  list [dict get [ancor::cache_read $folder k_done] values] [ancor::cache_read $folder k_failed]
+} -result {{rise_constraint {1e-10 2e-10}} {}}
+
+test run-all-done-each {run_all hands each session's final state on as it ends, once, and returns them in folder order} -setup {
+  set folder [file join [pwd] build test-run-all]
+  file delete -force $folder
+  file mkdir $folder
+  set saved $ancor::session::ngspice
+  set ancor::session::ngspice [crashing_ngspice $folder]
+} -body {
+  ancor::corner probe_done -process tt -vdd 1.61 -temp 125
+  set corner [ancor::corner_info probe_done]
+  set folders {}
+  foreach cell {sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dfrtp_1} {
+    set group [lindex [ancor::prepare_groups $cell $corner] 0]
+    set session [file join $folder $cell]
+    ancor::session::create "probe_done $cell" $session $corner [list $group]
+    lappend folders [file normalize $session]
+  }
+  set ::handed {}
+  proc hand {state} { lappend ::handed [lindex [dict get $state name] 1] }
+  set states [ancor::session::run_all $folders 1 hand]
+  list $::handed [lmap state $states {lindex [dict get $state name] 1}]
+} -cleanup {
+  set ancor::session::ngspice $saved
+} -result {{sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dfrtp_1} {sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dfrtp_1}}
+
 test session-order {delay sessions first, one a cell, then the tables with the most testbenches, in catalogue order among equals} -body {
   set groups {}
   foreach {kind cell id count} {constraint c1 c1/setup 2 delay c1 c1/clock_to_q 1 constraint c1 c1/setup_sce 4

@@ -253,15 +253,15 @@ test held-circuit-turns {a pass runs the lanes of one circuit, taking turns whil
   dict set group bench_jobs {{{0.01 0.01} 100e-12} {{0.1 0.1} 140e-12}}
   set folder [file join [pwd] build test-history-turns]
   lassign [ancor::session::new_state turns $folder [ancor::corner_info hot_low] [list $group] ""] state
-  set first [list [dict get $state active] [llength [dict get $state trials l1]] [llength [dict get $state trials l2]]]
+  set first [list [ancor::session::active_circuit $state] [llength [dict get $state trials l1]] [llength [dict get $state trials l2]]]
   set id [dict get $group id]
   dict set state groups $id found 1 [dict create 0.01,0.01 {100e-12 99.6e-12 9}]
   dict set state groups $id jobs 1 [dict remove [dict get $state groups $id jobs 1] 0.01,0.01]
   ancor::session::assign state
-  set second [list [dict get $state active] [llength [dict get $state trials l1]] [llength [dict get $state trials l2]]]
+  set second [list [ancor::session::active_circuit $state] [llength [dict get $state trials l1]] [llength [dict get $state trials l2]]]
   set deck [ancor::session::pass_deck $state 2]
   ancor::session::assign state
-  list $first $second [regexp {setcirc 3\n} $deck] [regexp {l2_} $deck] [dict get $state active]
+  list $first $second [regexp {setcirc 3\n} $deck] [regexp {l2_} $deck] [ancor::session::active_circuit $state]
 } -result {{main 0 4} {held 2 0} 1 0 main}
 
 test held-lanes-turns {held lanes take turns, one a pass with the others put away, so each trial phase starts where the .ic does} -body {
@@ -310,11 +310,22 @@ set recorded_de_setup {
 }
 
 # The planner's search from the operating point's last bracket, each trial's outcome taken
-# from RECORDS; returns {stage reason {offset/phase start of the last pass's trials}}
+# from RECORDS; returns {stage reason {offset/phase start of the last pass's trials}}.
+# The search widens as it did when the records were made, with no floor on the width.
 proc replay_held {records} {
   set job [ancor::bisect::job {0.0874 0.0791} 162.8875e-12]
   dict set job low {162.43125e-12 {} {}}
   dict set job high {162.8875e-12 {} {}}
+  set saved $ancor::bisect::half_width
+  set ancor::bisect::half_width 0
+  try {
+    replay_job $job $records
+  } finally {
+    set ancor::bisect::half_width $saved
+  }
+}
+
+proc replay_job {job records} {
   while {[dict get $job stage] ni {done failed}} {
     set outcomes {}
     set used {}
