@@ -150,7 +150,7 @@ The settling probe (`bin/ancor tools/settle.tcl CORNER JOBS CELL...`) reads a bu
 The search of a point runs in the planner, one or two trials a pass, and the trials of all points of a table share each pass. A search takes these steps:
 
 1. `low_end` and `high_end`: a first bracket of 10 ps each side of the prediction. A check point is predicted by interpolating the found ends of its interval, and it waits for them. Any other point takes the nearest found point, and the first point of a table takes a fixed seed.
-2. A bracket whose ends do not fail and pass moves outward, four times wider at each step, for at most four steps. The end that was already run is kept, so a step costs one trial.
+2. A bracket whose ends do not fail and pass moves outward, four times wider at each step and never by less than the first bracket's half-width (10 ps), for at most four steps. The end that was already run is kept, so a step costs one trial. The floor serves a held start, whose search begins from its operating point's last bracket, a few femtoseconds wide at times: four times that, four times over, never reaches a held value 13 ps away (`tests/bisect.test`).
 3. `narrow`: false position on the trial's figure (the pushout over the limit, or the disturbance past it) while both ends carry one, and halving otherwise. An end that is kept twice in a row has its figure halved (the Illinois rule), and once an estimate lies within 0.5 ps of the last one, the trial goes 0.2 ps past it toward the end that has not moved.
 4. `low_recheck` and `high_recheck`: once the bracket is narrower than 0.5 ps, its ends are run again 0.5 ps outside it and must still fail and pass. The written value is the passing end.
 
@@ -161,7 +161,7 @@ The `reference` trial is run once for each side state and slew of the pin that t
 | reference offset | 2 ns |
 | pushout and disturbance limits | 10 % |
 | first bracket | 10 ps each side of the prediction |
-| widening | four times wider, at most four steps |
+| widening | four times wider, at least 10 ps, at most four steps |
 | converged bracket | narrower than 0.5 ps |
 | settled estimates, and the step past them | 0.5 ps, 0.2 ps |
 | recheck margin | 0.5 ps outside the last bracket |

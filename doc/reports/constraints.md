@@ -369,7 +369,7 @@ The CI sample's cell files at hot_low were written again (`make rewrite`) from t
 
 - dfrtp_1, dlclkp_2 and dlxtp_1 were complete, and their cell files, written from the result cache, are the ones now in `liberty/hot_low/`. Nothing was left out.
 - sdfxtp_1's SCE setups, SCE hold rise and CLK low pulse were at refinement level 3, edfxtp_1's DE setups and hold rise at levels 2 and 3, and six of sdlclkp_4's tables had not finished, so sdfxtp_1, edfxtp_1 and sdlclkp_4 keep their files of commits 39b9030 and 89f7817.
-- edfxtp_1's DE hold fall failed: the held start's search at (0.2416, 1.1189) ns found no bracket after four widenings (-305.45 to -303.77 ps). A held search begins from its operating point's last bracket, which can be a few femtoseconds wide, and each widening is four times the bracket's width, so a held value 13 ps away is never reached. `tests/bisect.test` holds the case on a made boundary (the listed miss `held-narrow-bracket-widens`); the widening needs a floor of the first half-width, and the fix moves searches, so it waits for the next rebuild.
+- edfxtp_1's DE hold fall failed: the held start's search at (0.2416, 1.1189) ns found no bracket after four widenings (-305.45 to -303.77 ps). A held search begins from its operating point's last bracket, which can be a few femtoseconds wide, and each widening is four times the bracket's width, so a held value 13 ps away is never reached. `tests/bisect.test` holds the case on a made boundary (the listed miss `held-narrow-bracket-widens`); commit 7c9d934 gives the widening a floor of the first half-width (10 ps), and the case passes; the fix moved searches, so the CI sample was written again (below), and the full libraries wait for the rebuild.
 
 CPU of the finished cells (user and system from each session's `cpu.txt`), against the first full build (commit 4e31f12, the full-library report):
 
@@ -393,3 +393,22 @@ The constraint bench (`tools/bench.tcl` with the bench's own seed, and `tools/be
 edfxtp_1's D setup fall, whose delivered table lies 5.23 ps above fresh searches at (0.1131, 0.09999) ns with seed 90211 (design review row 28), came out of this build at 187.03 ps there, where one-off searches give 183.92 ps after the history and 179.72 ps from the operating point: 3.11 ps, inside the 5 ps bound. The table is not delivered yet, because edfxtp_1's DE tables did not finish.
 
 Not run at this stop: `signoff run signoff/ancor-full.toml` (it needs both corners), the settling probe on any rebuilt table, and the bench on sdfxtp_1, edfxtp_1 and sdlclkp_4.
+
+## The widening's floor
+
+A widening is now never narrower than a first bracket's half-width, 10 ps (commit 7c9d934), so a held search that begins from a bracket a few femtoseconds wide reaches a value 13 ps away on the made case of `tests/bisect.test`, and a first bracket 20 ps wide still widens by four times its width. The recorded search of the held lanes (above) is replayed under the widening of the run that made its records.
+
+### The CI sample
+
+`make sample JOBS=4` of commit 7c9d934, from a cache that held only the delay arcs, wrote the sample's cell files at hot_low again. sdfxtp_1's file is byte for byte the same. The largest move of each changed table at its index points (`tclsh`, a one-off script reading both files):
+
+| table | largest move |
+| --- | --- |
+| dfrtp_1 setup, D rising | +0.20 ps |
+| dfrtp_1 hold, D falling | +0.31 ps |
+| dfrtp_1 recovery | -0.28 ps |
+| dfrtp_1 CLK high pulse | -0.001 ps |
+| dlclkp_2 hold, GATE falling | -0.25 ps |
+| dlclkp_2 CLK low pulse | -0.36 ps |
+
+dfrtp_1's removal and dlclkp_2's setup did not move. Each move is inside the 0.5 ps to which a search converges; it comes from held searches that widened and now take a wider first step. The eight tables took 2,543 CPU-s at hot_low and 2,550 CPU-s at tt_025C_1v80 (each session's `cpu.txt`), with the full rebuild's first sessions beside them for the last minutes.
