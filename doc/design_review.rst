@@ -302,4 +302,4 @@ The Design review of the ANCOR plan (review of the fourth change) numbers the fi
      - edfxtp_1's DE setup fall at hot_low after the history, lane l2, at (0.0874, 0.0791) ns: the ends of the last bracket no longer fail and pass when run again (157.92 and 158.05 ps at review; 157.87 and 158.00 ps in a one-off session of commit 3e0ff29), so the search does not converge. A held lane's trial phase followed that of the held lane before it, which ran a 2 ns reference trial when idle, so the held state met its trial 3.12 ns after its ``.ic`` in some runs and 1.33 ns in others; the recheck above the bracket failed in a run of the long wait.
      - A delivered table that no bench can hold
      - A pass takes one turn: the main circuit's lanes, or one held lane with the rest of the held circuit put away, so every held state meets its trial at the same time after its ``.ic``. Every idle lane is put away.
-     - ``tests/history.test``: the recorded search replayed through the planner fails at the recheck that ran after the long wait, and a replay that meets a trial with no record fails; two held lanes of edfxtp_1's DE setup fall take turns, one a pass, each trial phase starting where the ``.ic`` does; turns go round among those waiting in both orders. The same one-off session after the fix converged at both recorded points (the held state storing 0 at 156.96 ps at (0.0874, 0.0791) ns). The bench with no undecided point on a rebuilt library is not run yet.
+     - ``tests/history.test``: the recorded search replayed through the planner, with the widening of the run that made the records, fails at the recheck that ran after the long wait, and a replay that meets a trial with no record fails; two held lanes of edfxtp_1's DE setup fall take turns, one a pass, each trial phase starting where the ``.ic`` does; turns go round among those waiting in both orders. The same one-off session after the fix converged at both recorded points (the held state storing 0 at 156.96 ps at (0.0874, 0.0791) ns). The bench with no undecided point on a rebuilt library is not run yet.

@@ -412,3 +412,7 @@ A widening is now never narrower than a first bracket's half-width, 10 ps (commi
 | dlclkp_2 CLK low pulse | -0.36 ps |
 
 dfrtp_1's removal and dlclkp_2's setup did not move. Each move is inside the 0.5 ps to which a search converges; it comes from held searches that widened and now take a wider first step. The eight tables took 2,543 CPU-s at hot_low and 2,550 CPU-s at tt_025C_1v80 (each session's `cpu.txt`), with the full rebuild's first sessions beside them for the last minutes.
+
+### The clean CI run
+
+`.ci/run` on a clean clone of commit 7655162 with an empty HOME ended SIGNOFF PASS and `420 passed, 0 failed`, with `ccs-opensta-dcalc`, `ccs-second-simulation-inside`, `deck-hold-gate` and `flop-hold-independent` as the listed misses. It took 79.4 min of wall time and 152.5 CPU-min on this 8-core machine, beside the rebuild below (ten sessions at once): the unit tests 493 s, the CI sample 3,411 s (its sessions 3,677 CPU-s at hot_low and 3,720 CPU-s at tt_025C_1v80) and the sign-off 858 s. The constraint bench found at unseen points a worst of 2.00 ps (setup), 1.46 ps (hold), 1.09 ps (recovery), 2.39 ps (removal) and 0.78 ps (pulse width) for dfrtp_1, and 1.09, 0.98 and 1.78 ps for dlclkp_2's setup, hold and pulse width, with no undecided point.
