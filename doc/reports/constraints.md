@@ -416,3 +416,26 @@ dfrtp_1's removal and dlclkp_2's setup did not move. Each move is inside the 0.5
 ### The clean CI run
 
 `.ci/run` on a clean clone of commit 7655162 with an empty HOME ended SIGNOFF PASS and `420 passed, 0 failed`, with `ccs-opensta-dcalc`, `ccs-second-simulation-inside`, `deck-hold-gate` and `flop-hold-independent` as the listed misses. It took 79.4 min of wall time and 152.5 CPU-min on this 8-core machine, beside the rebuild below (ten sessions at once): the unit tests 493 s, the CI sample 3,411 s (its sessions 3,677 CPU-s at hot_low and 3,720 CPU-s at tt_025C_1v80) and the sign-off 858 s. The constraint bench found at unseen points a worst of 2.00 ps (setup), 1.46 ps (hold), 1.09 ps (recovery), 2.39 ps (removal) and 0.78 ps (pulse width) for dfrtp_1, and 1.09, 0.98 and 1.78 ps for dlclkp_2's setup, hold and pulse width, with no undecided point.
+
+### The rebuild of commit 7c9d934, under way
+
+Both corners are being rebuilt with commit 7c9d934 in four `ancor::characterise` processes with run folders of their own (one-off script, sharing one result cache): dfrtp_1, dlclkp_2 and dlxtp_1 at each corner, and sdfxtp_1, edfxtp_1 and sdlclkp_4 at each corner with four sessions at a time, after the `make sample` above, whose tables they took from the cache. The delay arcs came from the cache of the rebuild of commit 5affbd1, whose keys are unchanged. Each session's done tables are now written to the cache as the session ends (`ancor::cache_session`), so a build stopped part-way keeps them.
+
+dfrtp_1, dlclkp_2 and dlxtp_1 are complete at both corners, and nothing was left out. Their constraint tables took, from each session's `cpu.txt`, with eight to eighteen processes on the 8 cores:
+
+| cell | hot_low | tt_025C_1v80 |
+| --- | --- | --- |
+| dfrtp_1 | 54.8 CPU-min | 44.8 CPU-min |
+| dlclkp_2 | 26.0 CPU-min | 24.4 CPU-min |
+| dlxtp_1 | 15.4 CPU-min | 11.0 CPU-min |
+
+Their hot_low files, written from the cache with `make lib`'s command line, are now in `liberty/hot_low/`. Against the files of commit 5affbd1 every table moved by at most 0.31 ps at its index points, and dfrtp_1's D setup fall took an index line more, at a D slew of 0.6111 ns, where its check point between 0.5 and 0.8333 ns now splits the interval. The constraint bench on these files (`tools/bench.tcl` with its own seed and `tools/bench_seeded.tcl` with seed 90211, run by hand at hot_low with the kit's netlists), worst error per kind in ps, no point undecided:
+
+| cell | seed | setup | hold | recovery | removal | pulse width |
+| --- | --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | own | 2.21 | 0.99 | 1.09 | 3.64 | 0.78 |
+| dfrtp_1 | 90211 | 1.47 | 2.61 | 0.67 | 2.39 | 0.68 |
+| dlclkp_2 | own | 1.82 | 2.01 | | | 1.09 |
+| dlclkp_2 | 90211 | 1.68 | 1.96 | | | 0.83 |
+| dlxtp_1 | own | 2.42 | 2.39 | | | 0.78 |
+| dlxtp_1 | 90211 | 1.10 | 1.77 | | | 0.73 |
