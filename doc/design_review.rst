@@ -287,7 +287,7 @@ The Design review of the ANCOR plan (review of the fourth change) numbers the fi
      - A held start simulated in every trial: one reference and one trial of edfxtp_1's D setup fall at (0.1225, 0.1225) ns took 0.97, 1.97, 7.44 and 67.2 CPU-s with holds of 0, 10, 100 and 1,000 ns, so a 1 us third start on edfxtp_1's setups alone would cost about 6.8 CPU-hours.
      - Blows the corner budget and a session
      - The settling run simulates each side state's history and hold once and reads every node of the cell at the end. The held lanes start from those voltages with an ``.ic`` on every node and no ``uic``, in a circuit of their own beside the operating-point lanes, and a pass runs one circuit's lanes.
-     - ``tests/history.test``: after a 100 ns hold the constraint from ``.ic`` holds 0.1 ps later and fails 0.1 ps earlier in hand-written decks with the hold in the run, at dfrtp_1's D setup fall (111.86 ps) and dlclkp_2's GATE setup fall (104.53 ps); one such search took 4 CPU-s against 29 CPU-s with the hold in every trial. Not run: the CPU of a whole rebuilt corner; the rebuild of hot_low with commit 5affbd1 was stopped part-way, and its three finished cells took 64.2, 31.9 and 20.6 CPU-min beside other work (the constraints report).
+     - ``tests/history.test``: after a 100 ns hold the constraint from ``.ic`` holds 0.1 ps later and fails 0.1 ps earlier in hand-written decks with the hold in the run, at dfrtp_1's D setup fall (111.86 ps) and dlclkp_2's GATE setup fall (104.53 ps); one such search took 4 CPU-s against 29 CPU-s with the hold in every trial. Not run: the CPU of a whole rebuilt corner; the rebuild of hot_low with commit 5affbd1 was stopped part-way, and its three finished cells took 64.2, 31.9 and 20.6 CPU-min beside other work; in the rebuild of commit 7c9d934 the same cells' constraint tables took 54.8, 26.0 and 15.4 CPU-min at hot_low and 44.8, 24.4 and 11.0 at tt_025C_1v80 (the constraints report).
    * - 24
      - The settling probe at a table's geometric middle judges an interpolation: dfrtp_1's D setup fall read 110.76 ps there where a search gave 108.44 ps, so 2.3 ps of interpolation can hide a history effect or invent one.
      - Makes a delivered table wrong by the plan's own rule
@@ -297,7 +297,7 @@ The Design review of the ANCOR plan (review of the fourth change) numbers the fi
      - edfxtp_1's D setup fall at (0.1131, 0.09999) ns: the table gives 189.24 ps, and fresh searches give 179.87 ps from the operating point and 184.01 ps after the history, 5.23 ps pessimistic, because the second start raised the index points and not the interior.
      - Misses the 5 ps bound
      - Both starts are lanes of one session and a point's value is their larger, so refinement judges the function that is written. A held lane searches a check point wherever it raised an end of the check point's interval, and a skipped check point that becomes an index point is searched from it as well.
-     - ``tests/history.test``: on a made table whose held start raises both ends and bends between them the check points are searched from both starts and the interval is split; one that raises neither end skips them and passes; a skipped check point taken as an index point is searched again, also where its key rounds its coordinate. A rebuild of hot_low with commit 5affbd1, stopped part-way, gives edfxtp_1's D setup fall 187.03 ps at the recorded point, where one-off searches give 183.92 ps after the history and 179.72 ps from the operating point (3.11 ps); that table is not delivered yet, because edfxtp_1's DE tables did not finish. The bench with seed 90211 on the three rebuilt cells (dfrtp_1, dlclkp_2, dlxtp_1) found at most 2.66 ps (the constraints report). The full sign-off on rebuilt libraries is not run yet (listed).
+     - ``tests/history.test``: on a made table whose held start raises both ends and bends between them the check points are searched from both starts and the interval is split; one that raises neither end skips them and passes; a skipped check point taken as an index point is searched again, also where its key rounds its coordinate. A rebuild of hot_low with commit 5affbd1, stopped part-way, gives edfxtp_1's D setup fall 187.03 ps at the recorded point, where one-off searches give 183.92 ps after the history and 179.72 ps from the operating point (3.11 ps); that table is not delivered yet, because edfxtp_1's DE tables did not finish. The bench with seed 90211 on the three cells rebuilt with commit 7c9d934 (dfrtp_1, dlclkp_2, dlxtp_1) found at most 2.61 ps, and with the bench's own seed at most 3.64 ps (the constraints report). The full sign-off on rebuilt libraries is not run yet (listed).
    * - 29
      - edfxtp_1's DE setup fall at hot_low after the history, lane l2, at (0.0874, 0.0791) ns: the ends of the last bracket no longer fail and pass when run again (157.92 and 158.05 ps at review; 157.87 and 158.00 ps in a one-off session of commit 3e0ff29), so the search does not converge. A held lane's trial phase followed that of the held lane before it, which ran a 2 ns reference trial when idle, so the held state met its trial 3.12 ns after its ``.ic`` in some runs and 1.33 ns in others; the recheck above the bracket failed in a run of the long wait.
      - A delivered table that no bench can hold
