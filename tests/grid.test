@@ -74,6 +74,17 @@ test refine-kink-promoted {a check point that misses becomes an index point, its
     [lmap value [lindex [dict get $plan checks] 0] {format %.4f $value}] [lindex [dict get $plan checks] 1]
 } -result {open 2 {0.0 1.0 1.6666666666666665 3.0} {1.2222 2.1111} {}}
 
+# edfxtp_1's D hold fall at hot_low: its D slew interval 0.01 to 0.5 ns was checked at
+# the first level's CLK slews alone, never on the CLK slew lines that later levels added
+test refinement-new-lines-checked {an index line that a level adds is checked across every interval of the other axis} -body {
+  set plan [ancor::grid::new_plan {{0.0 1.0 3.0} {0.0 2.0 5.0}} {0.05 1e-3}]
+  set plan [ancor::grid::refine $plan [results_for kink $plan] value]
+  set needed [lmap point [ancor::grid::points_needed $plan] {ancor::grid::key {*}$point}]
+  list [lindex [dict get $plan axes] 0] [lmap point {{1.6666666666666665 0.6666666666666666} {1.6666666666666665 3.0}} {
+    expr {[ancor::grid::key {*}$point] in $needed}
+  }]
+} -result {{0.0 1.0 1.6666666666666665 3.0} {1 1}}
+
 test refine-just-past-half-bound {a miss of 0.51 of the allowance promotes, 0.49 does not} -body {
   set outcome {}
   foreach size {0.51 0.49} {

@@ -439,3 +439,24 @@ Their hot_low files, written from the cache with `make lib`'s command line, are 
 | dlclkp_2 | 90211 | 1.68 | 1.96 | | | 0.83 |
 | dlxtp_1 | own | 2.42 | 2.39 | | | 0.78 |
 | dlxtp_1 | 90211 | 1.10 | 1.77 | | | 0.73 |
+
+### edfxtp_1 at hot_low
+
+edfxtp_1 is complete at hot_low in this rebuild. Its four D tables ran in a fifth `ancor::characterise` process of their own (the first process's sessions for them were made to end at once), and its DE tables took 97.8, 81.5, 69.2 and 72.9 CPU-min (setup rise, hold rise, setup fall, hold fall), its CLK pulses 8.8 and 9.5 and its four D tables 24.0 together. Every DE table came back: each refined to level 4 with every check point within 2.5 ps, and the DE hold fall's searches all converged with the widening's floor. The constraint bench on the cell file (own seed and seed 90211, hot_low, worst per table in ps):
+
+| table | own seed | seed 90211 |
+| --- | --- | --- |
+| D setup rise | 1.25 | 1.20 |
+| D setup fall | 3.89 | 3.29 |
+| D hold rise | 0.91 | 1.35 |
+| D hold fall | 5.69 at (0.1923, 0.3151) ns | 4.52 at (0.588, 0.3169) ns |
+| DE setup rise | 0.96 | 1.46 |
+| DE setup fall | 2.50 | 3.18 |
+| DE hold rise | 1.14 | 1.36 |
+| DE hold fall | 1.18 | 1.28 |
+| CLK high pulse | 0.57 | 0.42 |
+| CLK low pulse | 0.09 | 0.77 |
+
+At the point of design review row 28, (0.1131, 0.09999) ns, the D setup fall now gives 187.13 ps against searches of 184.06 ps after the history and 179.73 ps from the operating point: 3.07 ps, where the delivered table was 5.23 ps above.
+
+The D hold fall misses at the same point as in every build before. Its D slew axis has no index point between 0.01 and 0.5 ns. That interval's check points (a D slew of 0.1733 ns) were searched only at the first level's CLK slews, 0.01, 0.5 and 1.5 ns, where linear interpolation misses by 1.2 to 1.4 ps (-180.50 against -179.22 ps after the history at 0.01 ns, for one). The later levels added CLK slew lines at 0.0644, 0.1733, 0.2822 and 0.8333 ns, and a new line is checked only across the other axis's intervals that the same level split, so the D slew interval was never checked again, although its bend near a CLK slew of 0.2 ns is four times larger. `tests/grid.test` holds the case on a made table (the listed miss `refinement-new-lines-checked`). The fix is to check every new index line across every interval of the other axis; it changes every table's searches, so it waits for the next rebuild. Until then the table is left out at hot_low (`corners.tcl`), and the cell file in `liberty/hot_low/` is written from the cache without it.
