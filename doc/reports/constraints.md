@@ -459,4 +459,4 @@ edfxtp_1 is complete at hot_low in this rebuild. Its four D tables ran in a fift
 
 At the point of design review row 28, (0.1131, 0.09999) ns, the D setup fall now gives 187.13 ps against searches of 184.06 ps after the history and 179.73 ps from the operating point: 3.07 ps, where the delivered table was 5.23 ps above.
 
-The D hold fall misses at the same point as in every build before. Its D slew axis has no index point between 0.01 and 0.5 ns. That interval's check points (a D slew of 0.1733 ns) were searched only at the first level's CLK slews, 0.01, 0.5 and 1.5 ns, where linear interpolation misses by 1.2 to 1.4 ps (-180.50 against -179.22 ps after the history at 0.01 ns, for one). The later levels added CLK slew lines at 0.0644, 0.1733, 0.2822 and 0.8333 ns, and a new line is checked only across the other axis's intervals that the same level split, so the D slew interval was never checked again, although its bend near a CLK slew of 0.2 ns is four times larger. `tests/grid.test` holds the case on a made table (the listed miss `refinement-new-lines-checked`). The fix is to check every new index line across every interval of the other axis; it changes every table's searches, so it waits for the next rebuild. Until then the table is left out at hot_low (`corners.tcl`), and the cell file in `liberty/hot_low/` is written from the cache without it.
+The D hold fall misses at the same point as in every build before. Its D slew axis has no index point between 0.01 and 0.5 ns. That interval's check points (a D slew of 0.1733 ns) were searched only at the first level's CLK slews, 0.01, 0.5 and 1.5 ns, where linear interpolation misses by 1.2 to 1.4 ps (-180.50 against -179.22 ps after the history at 0.01 ns, for one). The later levels added CLK slew lines at 0.0644, 0.1733, 0.2822 and 0.8333 ns, and a new line is checked only across the other axis's intervals that the same level split, so the D slew interval was never checked again on those lines, and near a CLK slew of 0.2 ns it bends far more than on the lines that were checked. `tests/grid.test` holds the case on a made table (the listed miss `refinement-new-lines-checked`). The fix is to check every new index line across every interval of the other axis; it changes every table's searches, so it waits for the next rebuild. Until then the table is left out at hot_low (`corners.tcl`), and the cell file in `liberty/hot_low/` is written from the cache without it.
