@@ -460,3 +460,23 @@ edfxtp_1 is complete at hot_low in this rebuild. Its four D tables ran in a fift
 At the point of design review row 28, (0.1131, 0.09999) ns, the D setup fall now gives 187.13 ps against searches of 184.06 ps after the history and 179.73 ps from the operating point: 3.07 ps, where the delivered table was 5.23 ps above.
 
 The D hold fall misses at the same point as in every build before. Its D slew axis has no index point between 0.01 and 0.5 ns. That interval's check points (a D slew of 0.1733 ns) were searched only at the first level's CLK slews, 0.01, 0.5 and 1.5 ns, where linear interpolation misses by 1.2 to 1.4 ps (-180.50 against -179.22 ps after the history at 0.01 ns, for one). The later levels added CLK slew lines at 0.0644, 0.1733, 0.2822 and 0.8333 ns, and a new line is checked only across the other axis's intervals that the same level split, so the D slew interval was never checked again on those lines, and near a CLK slew of 0.2 ns it bends far more than on the lines that were checked. `tests/grid.test` holds the case on a made table (the listed miss `refinement-new-lines-checked`). The fix is to check every new index line across every interval of the other axis; it changes every table's searches, so it waits for the next rebuild. Until then the table is left out at hot_low (`corners.tcl`), and the cell file in `liberty/hot_low/` is written from the cache without it.
+
+### The settling probe on three rebuilt cells
+
+`bin/ancor tools/settle.tcl hot_low 2` with dfrtp_1, dlclkp_2 and dlxtp_1, on the result cache of the rebuild of commit 7c9d934, searched 48 points of their 19 constraint tables at hot_low: each side state's index point nearest the middle and the one that the held start raised most, from both starts and after holds of 10 ns, 100 ns and 1 us, each search to a last bracket of 0.1 ps. It took 87.3 min of wall time and 95 CPU-min beside the rebuild, the CI run and the constraint bench. The largest need of a hold above the larger of the two starts, per kind:
+
+| cell | kind | largest need (ps) | hold that sets it | side state | point (ns) |
+| --- | --- | --- | --- | --- | --- |
+| dfrtp_1 | setup | +0.10 | 10 ns | RESET_B=1 | (0.1733, 0.1733) |
+| dfrtp_1 | hold | -0.46 | 10 ns | RESET_B=1 | (0.1733, 0.1733) |
+| dfrtp_1 | recovery | 0.00 | 10 ns | D=1 | (0.1007, 0.1733) |
+| dfrtp_1 | removal | 0.00 | 10 ns | D=1 | (0.1733, 0.1733) |
+| dfrtp_1 | pulse width | +0.23 | 1 us | D=1 | (0.75) |
+| dlclkp_2 | setup | 0.00 | 10 ns | | (0.1007, 0.1733) |
+| dlclkp_2 | hold | 0.00 | 10 ns | | (0.1733, 0.1733) |
+| dlclkp_2 | pulse width | -0.19 | 10 ns | GATE=0 | (0.0406) |
+| dlxtp_1 | setup | 0.00 | 10 ns | | (0.1007, 0.1733) |
+| dlxtp_1 | hold | 0.00 | 10 ns | | (0.1733, 0.1733) |
+| dlxtp_1 | pulse width | 0.00 | 1 us | D=0 | (0.1325) |
+
+No kind needs more than 0.5 ps, so none of these tables takes a third start. The probe still failed, because one search did not converge: dlclkp_2's CLK low pulse with GATE=0 at a CLK slew of 0.1325 ns after a 100 ns hold. Its last bracket was 275.55 to 275.60 ps; run again 0.1 ps outside, the low end at 275.45 ps gave GCLK a disturbance of 0.1616 V, under the 0.162 V limit, where 275.55 ps had given 0.1620 V. There the disturbance lies flat at its limit to within 0.4 mV over a tenth of a picosecond, finer than the trial resolves; the table's own search, to 0.5 ps, converged at that point. The probe's other starts at that point were stopped with the session and count as undecided too.
