@@ -479,4 +479,4 @@ The D hold fall misses at the same point as in every build before. Its D slew ax
 | dlxtp_1 | hold | 0.00 | 10 ns | | (0.1733, 0.1733) |
 | dlxtp_1 | pulse width | 0.00 | 1 us | D=0 | (0.1325) |
 
-No kind needs more than 0.5 ps, so none of these tables takes a third start. The probe still failed, because one search did not converge: dlclkp_2's CLK low pulse with GATE=0 at a CLK slew of 0.1325 ns after a 100 ns hold. Its last bracket was 275.55 to 275.60 ps; run again 0.1 ps outside, the low end at 275.45 ps gave GCLK a disturbance of 0.1616 V, under the 0.162 V limit, where 275.55 ps had given 0.1620 V. There the disturbance lies flat at its limit to within 0.4 mV over a tenth of a picosecond, finer than the trial resolves; the table's own search, to 0.5 ps, converged at that point. The probe's other starts at that point were stopped with the session and count as undecided too.
+No kind needs more than 0.5 ps, so none of these tables takes a third start. The probe still failed, because one search did not converge: dlclkp_2's CLK low pulse with GATE=0 at a CLK slew of 0.1325 ns after a 100 ns hold. Its last bracket was 275.55 to 275.60 ps; run again 0.1 ps outside, the low end at 275.45 ps gave GCLK a disturbance of 0.1616 V, under the 0.162 V limit, where 275.55 ps had given 0.1620 V. There the disturbance lies flat at its limit to within 0.4 mV over a tenth of a picosecond, finer than the trial resolves; the table's own search, to 0.5 ps, converged at that point. A search that does not converge fails its table's probe group, so the other starts at that point read as undecided too.
