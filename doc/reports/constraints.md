@@ -480,3 +480,11 @@ The D hold fall misses at the same point as in every build before. Its D slew ax
 | dlxtp_1 | pulse width | 0.00 | 1 us | D=0 | (0.1325) |
 
 No kind needs more than 0.5 ps, so none of these tables takes a third start. The probe still failed, because one search did not converge: dlclkp_2's CLK low pulse with GATE=0 at a CLK slew of 0.1325 ns after a 100 ns hold. Its last bracket was 275.55 to 275.60 ps; run again 0.1 ps outside, the low end at 275.45 ps gave GCLK a disturbance of 0.1616 V, under the 0.162 V limit, where 275.55 ps had given 0.1620 V. There the disturbance lies flat at its limit to within 0.4 mV over a tenth of a picosecond, finer than the trial resolves; the table's own search, to 0.5 ps, converged at that point. A search that does not converge fails its table's probe group, so the other starts at that point read as undecided too.
+
+### The clean CI run with edfxtp_1's file
+
+`.ci/run` on a clean clone of commit 6e37437 with an empty HOME ended SIGNOFF PASS and `420 passed, 0 failed`, now with five listed misses (`refinement-new-lines-checked` added). It took 39.5 min of wall time and 144.3 CPU-min on this 8-core machine, beside the settling probe above: the unit tests 470 s, the CI sample 1,231 s (its delay sessions 40.1 CPU-min and its constraint tables 75.9 CPU-min, each session's `cpu.txt`) and the sign-off 662 s. The constraint bench figures are those of the run of commit 7655162 above, to the digit, the sample's tables being the same.
+
+### Every new index line checked, and the rebuild it needs
+
+Branch `refine-new-lines` (commit 283b8be) checks each index line that a level adds across every interval of the other axis, and puts the refinement's code into every cache key, delay tables' too, since their grids come from the same refinement. On it the made cases of `tests/grid.test` pass in both axis orders and the unit tests end `420 passed, 4 failed (4 listed misses)`. It changes every table's searches, so it is not on the main line yet: the rebuild of commit 7c9d934 was stopped when the case was found (sdfxtp_1 and sdlclkp_4 unfinished at both corners, edfxtp_1 at tt_025C_1v80), and a rebuild of both corners with commit 283b8be was started after this CI run, the CI sample first.
