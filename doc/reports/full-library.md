@@ -1,6 +1,6 @@
 # The full library
 
-The libraries were built again from settled trials with commit a27a3c8, and the constraints report (Settled trials) gives that run's times, the tables that came back or are left out now, and its sign-off. The hot_low files of dfrtp_1, dlclkp_2 and dlxtp_1 were built again with commit 5affbd1 (the constraints report, The rebuild of hot_low, stopped part-way), and the other three cells and tt_025C_1v80 were not. The figures below are those of the first full run.
+The libraries were built again from settled trials with commit a27a3c8, and the constraints report (Settled trials) gives that run's times, the tables that came back or are left out now, and its sign-off. The hot_low files of dfrtp_1, dlclkp_2, dlxtp_1 and edfxtp_1 were built again with commit 7c9d934, edfxtp_1's D hold fall left out in `corners.tcl` (the constraints report, The rebuild of commit 7c9d934, under way), and sdfxtp_1, sdlclkp_4 and tt_025C_1v80 were not delivered from it. The figures below are those of the first full run.
 
 All six cells of the specification are now characterised: dfrtp_1, dlclkp_2, sdfxtp_1, edfxtp_1, dlxtp_1 and sdlclkp_4. The figures below come from `make lib JOBS=4` and `make lib-reference JOBS=4`, run side by side from an empty cache on this machine's 8 cores, with the arc catalogue of commit 4e31f12. For part of the run the machine also ran a CI clone (about 28 minutes) and unit tests, so the wall times are longer than the runs alone would take. The CPU times are per session and are not affected.
 
