@@ -26,7 +26,7 @@ The scan flop and the enable flop take three quarters of the time. Their select 
 
 ## Left out
 
-Seven tables miss in characterisation and are left out of their corner's library, and each stands on `signoff/pending` by name with its error. `corners.tcl` left them out of later runs until commit 3e0ff29, which lists none, so that the next rebuild tries every table again.
+Seven tables miss in characterisation and are left out of their corner's library, and each stands on `signoff/pending` by name with its error. `corners.tcl` left them out of later runs until commit 3e0ff29, which lists none, so that the next rebuild tries every table again; since commit b0630ac it lists edfxtp_1's D hold fall at hot_low, which the constraint bench found 5.69 ps off on the rebuild of commit 7c9d934.
 
 | table | corner | cause |
 | --- | --- | --- |
