@@ -463,7 +463,7 @@ The D hold fall misses at the same point as in every build before. Its D slew ax
 
 ### The settling probe on three rebuilt cells
 
-`bin/ancor tools/settle.tcl hot_low 2` with dfrtp_1, dlclkp_2 and dlxtp_1, on the result cache of the rebuild of commit 7c9d934, searched 48 points of their 19 constraint tables at hot_low: each side state's index point nearest the middle and the one that the held start raised most, from both starts and after holds of 10 ns, 100 ns and 1 us, each search to a last bracket of 0.1 ps. It took 87.3 min of wall time and 95 CPU-min beside the rebuild, the CI run and the constraint bench. The largest need of a hold above the larger of the two starts, per kind:
+`bin/ancor tools/settle.tcl hot_low 2` with dfrtp_1, dlclkp_2 and dlxtp_1, on the result cache of the rebuild of commit 7c9d934, searched 48 points of their 19 constraint tables at hot_low: each side state's index point nearest the middle and the one that the held start raised most, from both starts and after holds of 10 ns, 100 ns and 1 us, each search to a last bracket of 0.1 ps. It took 87.3 min of wall time and 95 CPU-min beside the rebuild, the CI run and the constraint bench, 80 min of the wall time in its 48 settling runs, which run one after another before the sessions start, and 8 min in the sessions. The largest need of a hold above the larger of the two starts, per kind:
 
 | cell | kind | largest need (ps) | hold that sets it | side state | point (ns) |
 | --- | --- | --- | --- | --- | --- |
