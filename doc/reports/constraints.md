@@ -487,4 +487,4 @@ No kind needs more than 0.5 ps, so none of these tables takes a third start. The
 
 ### Every new index line checked, and the rebuild it needs
 
-Branch `refine-new-lines` (commit 283b8be) checks each index line that a level adds across every interval of the other axis, and puts the refinement's code into every cache key, delay tables' too, since their grids come from the same refinement. On it the made cases of `tests/grid.test` pass in both axis orders and the unit tests end `420 passed, 4 failed (4 listed misses)`. It changes every table's searches, so it is not on the main line yet: the rebuild of commit 7c9d934 was stopped when the case was found (sdfxtp_1 and sdlclkp_4 unfinished at both corners, edfxtp_1 at tt_025C_1v80), and a rebuild of both corners with commit 283b8be was started after this CI run, the CI sample first.
+Branch `refine-new-lines` (commit 283b8be) checks each index line that a level adds across every interval of the other axis, and puts the refinement's code into every cache key, delay tables' too, since their grids come from the same refinement. On it the made cases of `tests/grid.test` pass in both axis orders and the unit tests end `420 passed, 4 failed (4 listed misses)`. It changes every table's searches, so it is not on the main line yet: the rebuild of commit 7c9d934 was stopped when the case was found (sdfxtp_1 and sdlclkp_4 unfinished at both corners, edfxtp_1 at tt_025C_1v80), and a rebuild of both corners with commit 283b8be was started after this CI run, the CI sample first. Its `make sample JOBS=4`, from an empty cache, wrote the CI sample's three hot_low files byte for byte the same as the committed ones: no table of the sample took a new index line, and its 2-D tables took 4 to 11 % more searches (dfrtp_1's D hold fall 266 against 250, its recovery 237 against 214, dlclkp_2's GATE setup rise 209 against 195, each session's state against that of the `make sample` of commit 7c9d934).
