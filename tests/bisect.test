@@ -236,29 +236,14 @@ test resolution-garbled {a resolution that is no positive number, or names no se
 # left its table out: the held lane at (0.2416, 1.1189) ns widened four times from such a
 # bracket to one of -305.45 to -303.77 ps that still did not fail and pass at its ends.
 # A made hold whose held start needs 13 ps less than the operating point's value:
-test held-narrow-bracket-widens {a held search from a bracket 0.0066 ps wide reaches a value 13 ps away} -body {
+# A hold search from a bracket 0.0066 ps wide below -290 ps, to a boundary SHIFT away;
+# returns the stage after each pass and the job at its end
+proc narrow_held_search {shift} {
   set value -290.0e-12
   set job [ancor::bisect::job {0.2416 1.1189} $value]
   dict set job low [list [expr {$value - 0.0066e-12}] {} {}]
   dict set job high [list $value {} {}]
-  set boundary [expr {$value - 13e-12}]
-  while {[dict get $job stage] ni {done failed}} {
-    set records [lmap trial [ancor::bisect::next_trials $job after] {
-      lassign $trial step offset
-      list $step $offset [expr {$offset >= $boundary}] [expr {($boundary - $offset) * 1e12}]
-    }]
-    set job [ancor::bisect::advance $job after $records]
-  }
-  list [dict get $job stage] [expr {[dict get $job stage] eq "done"
-                                    && abs([dict get $job value] - $boundary) < 0.5e-12}]
-} -result {done 1}
-
-test held-narrow-bracket-widens-up {a held search from a bracket 0.0066 ps wide reaches a value 13 ps above it} -body {
-  set value -290.0e-12
-  set job [ancor::bisect::job {0.2416 1.1189} $value]
-  dict set job low [list [expr {$value - 0.0066e-12}] {} {}]
-  dict set job high [list $value {} {}]
-  set boundary [expr {$value + 13e-12}]
+  set boundary [expr {$value + $shift}]
   set stages {}
   while {[dict get $job stage] ni {done failed}} {
     set records [lmap trial [ancor::bisect::next_trials $job after] {
@@ -268,7 +253,18 @@ test held-narrow-bracket-widens-up {a held search from a bracket 0.0066 ps wide 
     set job [ancor::bisect::advance $job after $records]
     lappend stages [dict get $job stage]
   }
-  list [lindex $stages 0] [dict get $job stage] [expr {abs([dict get $job value] - $boundary) < 0.5e-12}]
+  return [list $stages $job [expr {[dict get $job stage] eq "done"
+                                    && abs([dict get $job value] - $boundary) < 0.5e-12}]]
+}
+
+test held-narrow-bracket-widens {a held search from a bracket 0.0066 ps wide reaches a value 13 ps away} -body {
+  lassign [narrow_held_search -13e-12] stages job reached
+  list [dict get $job stage] $reached
+} -result {done 1}
+
+test held-narrow-bracket-widens-up {a held search from a bracket 0.0066 ps wide reaches a value 13 ps above it} -body {
+  lassign [narrow_held_search 13e-12] stages job reached
+  list [lindex $stages 0] [dict get $job stage] $reached
 } -result {widen_high done 1}
 
 test widening-keeps-factor {a first bracket 20 ps wide still widens four times its width} -body {
