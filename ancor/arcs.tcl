@@ -179,7 +179,7 @@ namespace eval ancor::arcs {
   variable trial_phase 4
   # the trials of one point's search: a widening runs a new end, and narrowing trials
   # repeat until the rechecks
-  variable search_steps {reference low_end high_end narrow low_recheck high_recheck}
+  variable search_steps {reference low_end high_end narrow low_recheck high_recheck scan}
 }
 
 proc ancor::arcs::constraint {cell name pin related output timing_type table axis_type

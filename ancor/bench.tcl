@@ -306,6 +306,7 @@ proc ancor::bench::probe_group {group side point holds} {
   dict set group testbenches $sides
   set probe [ancor::history::with_starts $group [concat 0.0 $holds]]
   dict set probe bench_jobs [list [list $point [dict get $group seed]]]
+  dict set probe scan 1
   dict set probe id "[dict get $group id] [dict get [lindex $sides 0] state] at ([join $point {, }])"
   return $probe
 }

@@ -15,6 +15,11 @@ namespace eval ancor::bisect {
   variable trial_limit 40
   variable load 0.5e-15
   variable bound {0.0 5e-12}
+  # the probe's scan of a figure lying flat at its limit
+  variable scan_step 0.05e-12
+  variable scan_margin 0.3e-12
+  variable scan_steps 40
+  variable interleave 0.25e-12
 }
 
 # The search's resolution, kept in a session's state for its planner
@@ -144,6 +149,9 @@ proc ancor::bisect::next_trials {job type} {
       return [list [list low_recheck [expr {$low - $recheck_margin}]]\
                 [list high_recheck [expr {$high + $recheck_margin}]]]
     }
+    scan {
+      return [lmap offset [scan_offsets $job] {list scan $offset}]
+    }
   }
   error "ancor: job at ([join [dict get $job point] {, }]) has no trial to run in stage [dict get $job stage]"
 }
@@ -189,6 +197,9 @@ proc ancor::bisect::advance {job type records} {
     }
   }
   dict incr job trials [llength $records]
+  foreach record $records {
+    dict lappend job tried [lrange $record 1 2]
+  }
   set stage [dict get $job stage]
   switch -- $stage {
     ends - widen_low - widen_high - widen_both {
@@ -255,11 +266,32 @@ proc ancor::bisect::advance {job type records} {
       lassign [lindex $records 0] step low_offset low_pass
       lassign [lindex $records 1] step high_offset high_pass
       if {$low_pass || !$high_pass} {
+        dict set job flipped 1
         return [failed $job "the ends of its last bracket, [bracket_text $job], no longer fail and pass"]
       }
       dict set job stage done
       dict set job value [lindex [dict get $job high] 0]
       return $job
+    }
+    scan {
+      dict incr job scanned [llength $records]
+      lassign [scan_verdict [dict get $job point] [dict get $job tried]\
+                 [lindex $records end 1] [dict get $job scanned]] verdict value
+      switch -- $verdict {
+        more {
+          return $job
+        }
+        done {
+          dict set job stage done
+          dict set job value $value
+          dict set job low [list [expr {$value - $ancor::bisect::scan_step}] 0 {}]
+          dict set job high [list $value 1 {}]
+          return $job
+        }
+        undecided {
+          return [failed $job "undecided after its scan: $value"]
+        }
+      }
     }
   }
   error "ancor: job at ([join [dict get $job point] {, }]) cannot advance in stage $stage"
@@ -276,6 +308,93 @@ proc ancor::bisect::settle {job} {
     dict set job stage recheck
   }
   return $job
+}
+
+# The probe's scan, for a search whose last bracket flipped when run again or that
+# shares its point with one. A figure that lies flat at its limit passes and fails at
+# random over a few tenths of a ps, so the scan steps upward in 0.05 ps from 0.3 ps
+# below the last bracket until 0.3 ps of passes stand above the highest failing trial,
+# and writes that failure plus one step, the pessimistic end.
+proc ancor::bisect::start_scan {job} {
+  variable scan_margin
+  dict set job stage scan
+  dict set job scanned 0
+  dict set job scan_start [expr {[lindex [dict get $job low] 0] - $scan_margin}]
+  return [dict remove $job reason flipped]
+}
+
+# Offsets of the scan's next pass: from its next step up to 0.3 ps above the highest
+# failing trial so far, within its 40 steps
+proc ancor::bisect::scan_offsets {job} {
+  variable scan_step
+  variable scan_margin
+  variable scan_steps
+  set failing [highest_failing [dict get $job point] [dict get $job tried]]
+  set offsets {}
+  for {set step [dict get $job scanned]} {$step < $scan_steps} {incr step} {
+    set offset [expr {[dict get $job scan_start] + $step * $scan_step}]
+    lappend offsets $offset
+    if {$failing eq "" || $offset >= $failing + $scan_margin - 1e-16} {
+      break
+    }
+  }
+  return $offsets
+}
+
+# Highest failing offset of trial records {offset pass}, "" when none failed
+proc ancor::bisect::highest_failing {point tried} {
+  set highest ""
+  foreach record $tried {
+    lassign [checked_trial $point $record] offset pass
+    if {!$pass && ($highest eq "" || $offset > $highest)} {
+      set highest $offset
+    }
+  }
+  return $highest
+}
+
+proc ancor::bisect::checked_trial {point record} {
+  if {[llength $record] != 2 || ![string is double -strict [lindex $record 0]]
+      || [lindex $record 1] ni {0 1}} {
+    error "ancor: scan at ([join $point {, }]): garbled trial '$record'"
+  }
+  return $record
+}
+
+# Verdict of a scan from every trial of its search (TRIED, {offset pass} in any
+# order), the highest offset that it has scanned and its steps so far: {more}, {done
+# VALUE}, or {undecided WHY}. A search is decided when no failing trial lies more than
+# 0.25 ps above the lowest passing one.
+proc ancor::bisect::scan_verdict {point tried top steps} {
+  variable scan_step
+  variable scan_margin
+  variable scan_steps
+  variable interleave
+  set failing [highest_failing $point $tried]
+  set passing ""
+  foreach record $tried {
+    lassign $record offset pass
+    if {$pass && ($passing eq "" || $offset < $passing)} {
+      set passing $offset
+    }
+  }
+  if {$failing eq "" || $passing eq ""} {
+    return [list undecided "its trials do not both fail and pass"]
+  }
+  if {$top < $failing + $scan_margin - 1e-16} {
+    if {$steps < $scan_steps} {
+      return [list more]
+    }
+    return [list undecided "[format %.2f [expr {$failing * 1e12}]] ps fails and $steps steps of\
+                            [format %.2f [expr {$scan_step * 1e12}]] ps do not reach\
+                            [format %.2f [expr {$scan_margin * 1e12}]] ps of passes above it"]
+  }
+  if {$failing - $passing > $interleave + 1e-16} {
+    return [list undecided "[format %.2f [expr {$failing * 1e12}]] ps fails\
+                            [format %.2f [expr {($failing - $passing) * 1e12}]] ps above a pass at\
+                            [format %.2f [expr {$passing * 1e12}]] ps"]
+  }
+  return [list done [expr {$failing + $scan_step}]]
 }
 
 proc ancor::bisect::failed {job reason} {

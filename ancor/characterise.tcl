@@ -239,9 +239,11 @@ proc ancor::cache_key {group corner} {
   if {[llength [ancor::ccs::measures $group]]} {
     lappend text ccs_load_factor $ancor::ccs::load_factor
   }
-  # a constraint is what its search finds, so the search's code is part of its key
+  # a table is what its refinement and search find, so their code is part of its key
   if {[dict get $group kind] eq "constraint"} {
     lappend text search_code [ancor::bisect::source_text]
+  } else {
+    lappend text refine_code [ancor::grid::source_text]
   }
   return [digest $text]
 }

@@ -4,6 +4,9 @@ namespace eval ancor::grid {
   variable levels 4
   # a 1-D table costs little a level, so it may take more
   variable single_axis_levels 8
+  # a cell's middle misses by about 9/8 of its edges' misses, and may take 3/4 of the bound
+  variable middle_gain 1.125
+  variable middle_share 0.75
 }
 
 proc ancor::grid::key {args} {
@@ -106,6 +109,17 @@ proc ancor::grid::sorted_union {args} {
   return [lsort -real $all]
 }
 
+# The refinement's code, for the cache keys of delay tables
+proc ancor::grid::source_text {} {
+  variable source_text
+  if {![info exists source_text]} {
+    set channel [open [file join $ancor::home ancor grid.tcl]]
+    set source_text [read $channel]
+    close $channel
+  }
+  return $source_text
+}
+
 # Cartesian product, 1 or 2 axes
 proc ancor::grid::product {first args} {
   set points {}
@@ -121,9 +135,9 @@ proc ancor::grid::product {first args} {
   return $points
 }
 
-# A refinement plan holds the grid (index values), the pending check points and the
-# level. The bound is {relative absolute}: a check point misses when its simulated
-# value differs from the interpolation by more than both.
+# A refinement plan holds the grid (index values), the check points of every interval
+# and the level. The bound is {relative absolute}: a check point misses when its
+# simulated value differs from the interpolation by more than both.
 
 # With no levels the plan simulates its index points and checks nothing (probes, tests).
 proc ancor::grid::new_plan {axes bound} {
@@ -133,12 +147,16 @@ proc ancor::grid::new_plan {axes bound} {
     set checks [lmap axis $axes {list}]
     set count 0
   } else {
-    set fractions [check_fractions [llength $axes]]
-    set checks [lmap axis $axes {check_points $axis $fractions}]
+    set checks [all_checks $axes]
     set count [expr {[llength $axes] == 1 ? $single_axis_levels : $levels}]
   }
   return [dict create axes $axes checks $checks level 1 levels $count bound $bound\
             state open worst {}]
+}
+
+proc ancor::grid::all_checks {axes} {
+  set fractions [check_fractions [llength $axes]]
+  return [lmap axis $axes {check_points $axis $fractions}]
 }
 
 # A plan of given points only, checked against nothing (the constraint bench)
@@ -257,64 +275,134 @@ proc ancor::grid::larger_index {values} {
   return $best
 }
 
-# Check the pending points against the current grid and promote those that miss.
-# results: dict point-key -> dict quantity -> value. A table written as the larger of
-# its side states also checks each side state (SIDES, one results dict each) against its
-# own interpolation and takes their crease lines. Returns the updated plan.
+# Interpolation errors at the check points of every interval, on every index line of
+# the other axis: one list an axis, of one list an interval, of one list a line, of
+# {point simulated error} a check point
+proc ancor::grid::check_errors {axes table results quantity} {
+  set dimensions [llength $axes]
+  set fractions [check_fractions $dimensions]
+  set errors {}
+  for {set axis 0} {$axis < $dimensions} {incr axis} {
+    set others [expr {$dimensions == 1 ? [list {}] : [lindex $axes [expr {1 - $axis}]]}]
+    set intervals {}
+    foreach low [lrange [lindex $axes $axis] 0 end-1] high [lrange [lindex $axes $axis] 1 end] {
+      set lines {}
+      foreach other $others {
+        set line {}
+        foreach check [interval_checks $low $high $fractions] {
+          set point [expr {$dimensions == 1 ? [list $check]
+                           : ($axis == 0 ? [list $check $other] : [list $other $check])}]
+          set simulated [lookup $results $quantity {*}$point]
+          lappend line [list $point $simulated [expr {$simulated - [interpolate $axes $table $point]}]]
+        }
+        lappend lines $line
+      }
+      lappend intervals $lines
+    }
+    lappend errors $intervals
+  }
+  return $errors
+}
+
+# Largest error magnitude at the check points of an interval on two neighbouring lines
+proc ancor::grid::edge_miss {intervals interval line} {
+  set largest 0.0
+  foreach index [list $line [expr {$line + 1}]] {
+    foreach record [lindex $intervals $interval $index] {
+      set largest [expr {max($largest, abs([lindex $record 2]))}]
+    }
+  }
+  return $largest
+}
+
+# Middle rule of a 2-D table. Bilinear errors along the two axes add in a cell's middle,
+# which no check point reaches: a curvature that misses by e1 and e2 at the one-third
+# points misses by about 9/8 (e1 + e2) there. A cell whose predicted middle miss exceeds
+# three quarters of the bound at its interpolated middle is split along the axis of its
+# larger edge miss, at that interval's check point. Returns {lines worst}: new index
+# values an axis, and the worst cell as {ratio predicted point}.
+proc ancor::grid::middle_splits {axes table errors bound} {
+  variable middle_gain
+  variable middle_share
+  set lines [list {} {}]
+  set worst {}
+  lassign $axes axis1 axis2
+  for {set i 0} {$i < [llength $axis1] - 1} {incr i} {
+    for {set j 0} {$j < [llength $axis2] - 1} {incr j} {
+      set along1 [edge_miss [lindex $errors 0] $i $j]
+      set along2 [edge_miss [lindex $errors 1] $j $i]
+      set predicted [expr {$middle_gain * ($along1 + $along2)}]
+      set middle [list [expr {([lindex $axis1 $i] + [lindex $axis1 [expr {$i + 1}]]) / 2.0}]\
+                    [expr {([lindex $axis2 $j] + [lindex $axis2 [expr {$j + 1}]]) / 2.0}]]
+      set ratio [expr {$predicted / [allowance $bound [interpolate $axes $table $middle]]}]
+      if {![llength $worst] || $ratio > [lindex $worst 0]} {
+        set worst [list $ratio $predicted $middle]
+      }
+      if {$ratio <= $middle_share} {
+        continue
+      }
+      set axis [expr {$along1 >= $along2 ? 0 : 1}]
+      set interval [expr {$axis == 0 ? $i : $j}]
+      set check [lindex [lindex $errors $axis $interval 0 0 0] $axis]
+      lset lines $axis [sorted_union [lindex $lines $axis] [list $check]]
+    }
+  }
+  return [list $lines $worst]
+}
+
+# Judge every check point against the current grid and promote those that miss, and
+# in a 2-D table the check points that the middle rule picks. results: dict point-key
+# -> dict quantity -> value. A table written as the larger of its side states also
+# judges each side state (SIDES, one results dict each) and takes their crease lines.
+# Each level's new index lines are checked across every interval of the other axis,
+# because the plan's check points cover every interval. Returns the updated plan.
 proc ancor::grid::refine {plan results quantities {sides {}}} {
   if {[dict get $plan levels] == 0} {
     dict set plan state done
     return $plan
   }
   set axes [dict get $plan axes]
-  set checks [dict get $plan checks]
   set bound [dict get $plan bound]
   set dimensions [llength $axes]
-  set promoted {}
+  set promoted [lrepeat $dimensions {}]
   set worst {}
   set judged [list $results {*}[expr {[llength $sides] > 1 ? $sides : {}}]]
   foreach quantity $quantities {
-    dict set tables $quantity [lmap judged_results $judged {table_values $axes $judged_results $quantity}]
-  }
-  for {set axis 0} {$axis < $dimensions} {incr axis} {
-    set missed {}
-    foreach check [lindex $checks $axis] {
-      if {$dimensions == 1} {
-        set lines [list {}]
-      } else {
-        set lines [lindex $axes [expr {1 - $axis}]]
-      }
-      set miss 0
-      foreach other $lines {
-        set point [expr {$dimensions == 1 ? [list $check]
-                         : ($axis == 0 ? [list $check $other] : [list $other $check])}]
-        foreach quantity $quantities {
-          foreach judged_results $judged table [dict get $tables $quantity] {
-            set simulated [lookup $judged_results $quantity {*}$point]
-            set error [expr {$simulated - [interpolate $axes $table $point]}]
-            set ratio [expr {abs($error) / [allowance $bound $simulated]}]
-            if {![dict exists $worst $quantity] || $ratio > [lindex [dict get $worst $quantity] 0]} {
-              dict set worst $quantity [list $ratio $error $point]
-            }
-            if {$ratio > 0.5} {
-              set miss 1
+    foreach judged_results $judged {
+      set table [table_values $axes $judged_results $quantity]
+      set errors [check_errors $axes $table $judged_results $quantity]
+      for {set axis 0} {$axis < $dimensions} {incr axis} {
+        foreach interval [lindex $errors $axis] {
+          foreach line $interval {
+            foreach record $line {
+              lassign $record point simulated error
+              set ratio [expr {abs($error) / [allowance $bound $simulated]}]
+              if {![dict exists $worst $quantity] || $ratio > [lindex [dict get $worst $quantity] 0]} {
+                dict set worst $quantity [list $ratio $error $point]
+              }
+              if {$ratio > 0.5} {
+                lset promoted $axis [sorted_union [lindex $promoted $axis] [list [lindex $point $axis]]]
+              }
             }
           }
         }
       }
-      if {$miss} {
-        lappend missed $check
+      if {$dimensions == 2} {
+        lassign [middle_splits $axes $table $errors $bound] lines middle
+        set promoted [lmap added $promoted line $lines {sorted_union $added $line}]
+        set name "$quantity middle"
+        if {![dict exists $worst $name] || [lindex $middle 0] > [lindex [dict get $worst $name] 0]} {
+          dict set worst $name $middle
+        }
       }
     }
-    lappend promoted $missed
   }
   if {[llength $sides] > 1} {
     set lines [creases $axes $sides [lindex $quantities 0] $bound]
-    set promoted [lmap missed $promoted line $lines {sorted_union $missed $line}]
+    set promoted [lmap added $promoted line $lines {sorted_union $added $line}]
   }
   dict set plan worst $worst
-  set total [llength [concat {*}$promoted]]
-  if {$total == 0} {
+  if {[llength [concat {*}$promoted]] == 0} {
     dict set plan state done
     dict set plan checks [lmap axis $axes {list}]
     return $plan
@@ -323,27 +411,9 @@ proc ancor::grid::refine {plan results quantities {sides {}}} {
     dict set plan state missed
     return $plan
   }
-  set new_axes {}
-  set new_checks {}
-  set fractions [check_fractions $dimensions]
-  for {set axis 0} {$axis < $dimensions} {incr axis} {
-    set old [lindex $axes $axis]
-    set added [lindex $promoted $axis]
-    set grid [sorted_union $old $added]
-    set next {}
-    foreach low [lrange $grid 0 end-1] high [lrange $grid 1 end] {
-      foreach value $added {
-        if {abs($value - $low) < 1e-15 || abs($value - $high) < 1e-15} {
-          lappend next {*}[interval_checks $low $high $fractions]
-          break
-        }
-      }
-    }
-    lappend new_axes $grid
-    lappend new_checks [sorted_union $next]
-  }
-  dict set plan axes $new_axes
-  dict set plan checks $new_checks
+  set axes [lmap axis $axes added $promoted {sorted_union $axis $added}]
+  dict set plan axes $axes
+  dict set plan checks [all_checks $axes]
   dict incr plan level
   return $plan
 }

@@ -117,3 +117,41 @@ proc ancor::report::number_kind {groups line} {
   }
   return other
 }
+
+# Largest move between two tables of one quantity, each {axes values}, over the index
+# points of both, each read by its own bilinear interpolation: {difference point}
+proc ancor::report::table_move {before after} {
+  lassign $before before_axes before_values
+  lassign $after after_axes after_values
+  if {[llength $before_axes] != [llength $after_axes]} {
+    error "ancor: compare: a table of [llength $before_axes] axes against one of [llength $after_axes]"
+  }
+  foreach table [list $before $after] {
+    lassign $table axes values
+    set rows [expr {[llength $axes] == 1 ? [list $values] : $values}]
+    set width [llength [lindex $axes end]]
+    if {[llength $rows] != [llength [lindex $axes 0]] && [llength $axes] == 2} {
+      error "ancor: compare: [llength $rows] rows for an axis of [llength [lindex $axes 0]]"
+    }
+    foreach row $rows {
+      if {[llength $row] != $width} {
+        error "ancor: compare: a row of [llength $row] values for an axis of $width"
+      }
+      foreach value $row {
+        if {![string is double -strict $value]} {
+          error "ancor: compare: '$value' is not a table value"
+        }
+      }
+    }
+  }
+  set axes [lmap one $before_axes other $after_axes {ancor::grid::sorted_union $one $other}]
+  set largest {}
+  foreach point [ancor::grid::product {*}$axes] {
+    set difference [expr {abs([ancor::grid::interpolate $after_axes $after_values $point]
+                              - [ancor::grid::interpolate $before_axes $before_values $point])}]
+    if {![llength $largest] || $difference > [lindex $largest 0]} {
+      set largest [list $difference $point]
+    }
+  }
+  return $largest
+}

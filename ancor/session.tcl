@@ -1247,6 +1247,36 @@ proc ancor::session::unskip {groupVar} {
   }
 }
 
+# A probe's search whose last bracket flipped is scanned, and so is every other search
+# at its point, finished or not, so that their values compare like with like. A
+# finished search is kept until its group ends, to be scanned when another flips.
+proc ancor::session::scanned {groupVar index key job} {
+  upvar 1 $groupVar group
+  set stage [dict get $job stage]
+  if {$stage eq "failed" && [dict exists $job flipped]} {
+    if {![dict exists $group scanning $key]} {
+      dict set group scanning $key 1
+      dict for {other jobs} [dict get $group finished] {
+        if {$other != $index && [dict exists $jobs $key]} {
+          dict set group jobs $other $key [ancor::bisect::start_scan [dict get $jobs $key]]
+          dict unset group finished $other $key
+          dict unset group found $other $key
+          dict unset group raw $other $key
+          dict unset group merged $key
+        }
+      }
+    }
+    return [ancor::bisect::start_scan $job]
+  }
+  if {$stage eq "done"} {
+    if {[dict exists $group scanning $key] && ![dict exists $job scan_start]} {
+      return [ancor::bisect::start_scan $job]
+    }
+    dict set group finished $index $key $job
+  }
+  return $job
+}
+
 # Judge the trials of one constraint lane and advance its searches
 proc ancor::session::absorb_trials {stateVar lane parsed} {
   upvar 1 $stateVar state
@@ -1294,6 +1324,9 @@ proc ancor::session::absorb_trials {stateVar lane parsed} {
       lappend outcomes [list $step $offset $passed $measure]
     }
     set job [ancor::bisect::advance [dict get $group jobs $index $key] $type $outcomes]
+    if {[dict exists $group scan]} {
+      set job [scanned group $index $key $job]
+    }
     switch -- [dict get $job stage] {
       done {
         dict set group raw $index $key [dict get $group table] [dict get $job value]
@@ -1405,12 +1438,29 @@ proc ancor::session::circuit_text {title corner lanes subcircuits control} {
             LANES [join $lanes \n] SUBCIRCUITS [join $subcircuits \n] CONTROL $control]]\n
 }
 
-# Build a session's folder: circuit deck, state and first pass
+# Build a session's folder: circuit deck, state and first pass. A session whose lanes
+# start from a settling run gets its circuit once that run has ended (see run_all), so
+# that the settling runs of many sessions go side by side.
 proc ancor::session::create {name folder corner groups {max_step ""}} {
   file delete -force $folder
   file mkdir $folder
   set folder [file normalize $folder]
-  lassign [new_state $name $folder $corner $groups $max_step] state lanes subcircuits held
+  lassign [new_state $name $folder $corner $groups $max_step 0] state lanes subcircuits held
+  if {[dict exists $state settling]} {
+    write_file [file join $folder lanes.tcl] [list $lanes $held $subcircuits]
+  } else {
+    write_circuits $state $lanes $held $subcircuits
+  }
+  write_file [file join $folder .spiceinit] $ancor::session::spiceinit
+  write_file [file join $folder pass_1.cir] [pass_deck $state 1]
+  save $state
+  return $folder
+}
+
+proc ancor::session::write_circuits {state lanes held subcircuits} {
+  set folder [dict get $state folder]
+  set name [dict get $state name]
+  set corner [dict get $state corner]
   set control [list "source [file join $folder pass_1.cir]"]
   if {[llength $held]} {
     # the held starts' lanes carry an .ic on every node, so they get a circuit of their own
@@ -1420,14 +1470,47 @@ proc ancor::session::create {name folder corner groups {max_step ""}} {
   }
   write_file [file join $folder circuit.cir] [circuit_text "session $name" $corner $lanes\
                                                 $subcircuits [join $control \n]]
-  write_file [file join $folder .spiceinit] $ancor::session::spiceinit
-  write_file [file join $folder pass_1.cir] [pass_deck $state 1]
+}
+
+# A session's circuit once its settling run has ended with STATUS: 1, or 0 when the
+# run failed, its tables failed with it and nothing left to run
+proc ancor::session::settled {folder status} {
+  set state [load $folder]
+  lassign [dict get $state settling] readings names
+  set channel [open [file join $folder lanes.tcl]]
+  lassign [read $channel] lanes held subcircuits
+  close $channel
+  dict unset state settling
+  if {[catch {ancor::settle::lines $folder $readings $names $status} lines]} {
+    dict for {group_id group} [dict get $state groups] {
+      fail_group state $group_id "lanes [join $names {, }]: [regsub {^ancor: } $lines {}]"
+    }
+    dict set state finished 1
+    save $state
+    return 0
+  }
+  set circuits [dict create main $lanes held $held]
+  add_start_lines state circuits $lines
+  write_circuits $state [dict get $circuits main] [dict get $circuits held] $subcircuits
   save $state
-  return $folder
+  return 1
+}
+
+# ngspice prints the initial solution of every run that has a nodeset or an .ic unless
+# told not to
+proc ancor::session::add_start_lines {stateVar circuitsVar lines} {
+  upvar 1 $stateVar state $circuitsVar circuits
+  set started {}
+  dict for {lane lane_lines} $lines {
+    dict lappend started [circuit_of $state $lane] {*}$lane_lines
+  }
+  dict for {circuit circuit_lines} $started {
+    dict lappend circuits $circuit ".options noinit" {*}$circuit_lines
+  }
 }
 
 # State of a new session with its first pass assigned: {state lanes subcircuits}
-proc ancor::session::new_state {name folder corner groups max_step} {
+proc ancor::session::new_state {name folder corner groups max_step {settle_now 1}} {
   variable bound
   if {$max_step eq ""} {
     set max_step $ancor::session::max_step
@@ -1459,6 +1542,7 @@ proc ancor::session::new_state {name folder corner groups max_step} {
       dict set group references [dict create]
       dict set group found [dict create]
       dict set group reference_trials 0
+      dict set group finished [dict create]
       for {set index 0} {$index < [llength [dict get $group testbenches]]} {incr index} {
         dict set group jobs $index {}
       }
@@ -1489,20 +1573,21 @@ proc ancor::session::new_state {name folder corner groups max_step} {
   }
   # a session whose state could not be settled runs nothing and fails its tables
   if {[llength $settling]} {
-    if {[catch {ancor::settle::start_lines $folder $corner $settling} lines]} {
-      set names [lmap item $settling {lindex $item 0}]
+    set names [lmap item $settling {lindex $item 0}]
+    set failed [catch {ancor::settle::write_deck $folder $corner $settling} readings]
+    if {!$failed && !$settle_now} {
+      dict set state settling [list $readings $names]
+    } elseif {!$failed} {
+      set failed [catch {
+        ancor::settle::lines $folder $readings $names [run_one [file join $folder settle] settle.cir settle.log]
+      } readings]
+      if {!$failed} {
+        add_start_lines state lanes $readings
+      }
+    }
+    if {$failed} {
       dict for {group_id group} [dict get $state groups] {
-        fail_group state $group_id "lanes [join $names {, }]: [regsub {^ancor: } $lines {}]"
-      }
-    } else {
-      # ngspice prints the initial solution of every run that has a nodeset or an .ic
-      # unless told not to
-      set started {}
-      dict for {lane lane_lines} $lines {
-        dict lappend started [circuit_of $state $lane] {*}$lane_lines
-      }
-      dict for {circuit circuit_lines} $started {
-        dict lappend lanes $circuit ".options noinit" {*}$circuit_lines
+        fail_group state $group_id "lanes [join $names {, }]: [regsub {^ancor: } $readings {}]"
       }
     }
   }
@@ -1517,8 +1602,9 @@ proc ancor::session::new_state {name folder corner groups max_step} {
   return [list $state [dict get $lanes main] [dict values $subcircuits] [dict get $lanes held]]
 }
 
-# Start a session's ngspice in the background; progress lines are printed as they come
-proc ancor::session::start {folder} {
+# Every ngspice process starts here, in the background, one thread, in FOLDER, with
+# its output in LOG and its CPU time in cpu.txt; progress lines are printed as they come
+proc ancor::session::start {folder {deck circuit.cir} {log session.log}} {
   variable ngspice
   variable running
   set time_command [auto_execok /usr/bin/time]
@@ -1529,12 +1615,30 @@ proc ancor::session::start {folder} {
     error "ancor: ngspice ($ngspice) is not on PATH"
   }
   set ::env(OMP_NUM_THREADS) 1
-  set log [open [file join $folder session.log] w]
-  set channel [open "|[list {*}$time_command -f {%U %S %e} -o [file join $folder cpu.txt]\
-                        {*}[auto_execok $ngspice] -b circuit.cir] < /dev/null 2>@1" r]
+  set log [open [file join $folder $log] w]
+  set here [pwd]
+  cd $folder
+  set failed [catch {open "|[list {*}$time_command -f {%U %S %e} -o [file join $folder cpu.txt]\
+                              {*}[auto_execok $ngspice] -b $deck] < /dev/null 2>@1" r} channel]
+  cd $here
+  if {$failed} {
+    close $log
+    error "ancor: ngspice could not start in $folder: $channel"
+  }
   chan configure $channel -blocking 0 -buffering line
   set running($folder) [dict create channel $channel log $log printed 0 done 0]
   chan event $channel readable [list ancor::session::read_output $folder]
+}
+
+# Run one ngspice deck to its end: its exit status, ok or the error
+proc ancor::session::run_one {folder deck log} {
+  variable running
+  set folder [file normalize $folder]
+  start $folder $deck $log
+  while {![dict get $running($folder) done]} {
+    vwait ::ancor::session::finished
+  }
+  return [dict get $running($folder) status]
 }
 
 proc ancor::session::read_output {folder} {
@@ -1563,42 +1667,51 @@ proc ancor::session::read_output {folder} {
   }
 }
 
-# Run the sessions side by side and return their final states. DONE, when given, is
-# called with each session's final state as it ends, so a build stopped part-way keeps
-# the sessions that ended.
+# Run the sessions side by side, at most LIMIT ngspice processes at a time, and return
+# their final states. A session that waits for its settling run takes its slot with
+# that run and keeps it for its own. DONE, when given, is called with each session's
+# final state as it ends, so a build stopped part-way keeps the sessions that ended.
 proc ancor::session::run_all {folders {limit 0} {done ""}} {
   variable running
   if {$limit <= 0} {
     set limit [llength $folders]
   }
-  set here [pwd]
   set waiting $folders
   set active {}
   set states {}
-  while {[llength $waiting] || [llength $active]} {
-    while {[llength $waiting] && [llength $active] < $limit} {
+  while {[llength $waiting] || [dict size $active]} {
+    while {[llength $waiting] && [dict size $active] < $limit} {
       set folder [lindex $waiting 0]
       set waiting [lrange $waiting 1 end]
-      cd $folder
-      if {[catch {start $folder} message]} {
-        cd $here
-        error $message
+      if {[dict exists [load $folder] settling]} {
+        start [file join $folder settle] settle.cir settle.log
+        dict set active $folder settle
+      } else {
+        start $folder
+        dict set active $folder session
       }
-      cd $here
-      lappend active $folder
     }
     vwait ::ancor::session::finished
-    set active [lmap folder $active {
-      if {![dict get $running($folder) done]} {
-        set folder
-      } else {
-        dict set states $folder [final_state $folder]
-        if {$done ne ""} {
-          {*}$done [dict get $states $folder]
+    dict for {folder stage} $active {
+      if {$stage eq "settle"} {
+        set settle [file join $folder settle]
+        if {![dict get $running($settle) done]} {
+          continue
         }
+        if {[settled $folder [dict get $running($settle) status]]} {
+          start $folder
+          dict set active $folder session
+          continue
+        }
+      } elseif {![dict get $running($folder) done]} {
         continue
       }
-    }]
+      dict unset active $folder
+      dict set states $folder [final_state $folder]
+      if {$done ne ""} {
+        {*}$done [dict get $states $folder]
+      }
+    }
   }
   return [lmap folder $folders {dict get $states $folder}]
 }
@@ -1608,8 +1721,8 @@ proc ancor::session::run_all {folders {limit 0} {done ""}} {
 proc ancor::session::final_state {folder} {
   variable running
   set state [load $folder]
-  set status [dict get $running($folder) status]
   if {![dict get $state finished]} {
+    set status [expr {[info exists running($folder)] ? [dict get $running($folder) status] : "never started"}]
     set lanes [dict keys [dict get $state lanes]]
     set reason "ngspice ended before the session did ([string range $status 0 200]),\
                 lanes [join $lanes {, }]"

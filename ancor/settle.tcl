@@ -88,14 +88,16 @@ proc ancor::settle::inner_nodes {subcircuit} {
   return $nodes
 }
 
-# Start lines of the lanes to settle (SETTLING, each {lane group testbench}), as a dict
-# lane -> lines, from one transient run through every lane's history. A lane from the operating point gets a .nodeset of
-# every node at the end of the history: ngspice releases a nodeset once it has guided
-# the operating point, so a stored level is kept and a slowly leaking node takes its DC
-# value. A held lane gets an .ic of every node read its hold after its own history, and
-# no uic: the kit's models set rbodymod = 1, and uic would start the body nodes that
-# creates at 0 V, where a plain .ic lets ngspice solve them with the named nodes held.
-proc ancor::settle::start_lines {folder corner settling} {
+# The settling run of the lanes to settle (SETTLING, each {lane group testbench}), one
+# transient run through every lane's history, written to FOLDER/settle; returns its
+# readings, one {kind nodes time} a lane. A lane from the operating point gets a
+# .nodeset of every node at the end of the history: ngspice releases a nodeset once it
+# has guided the operating point, so a stored level is kept and a slowly leaking node
+# takes its DC value. A held lane gets an .ic of every node read its hold after its own
+# history, and no uic: the kit's models set rbodymod = 1, and uic would start the body
+# nodes that creates at 0 V, where a plain .ic lets ngspice solve them with the named
+# nodes held.
+proc ancor::settle::write_deck {folder corner settling} {
   set folder [file join $folder settle]
   file delete -force $folder
   file mkdir $folder
@@ -173,30 +175,25 @@ proc ancor::settle::start_lines {folder corner settling} {
   ancor::session::write_file [file join $folder settle.cir]\
     [ancor::session::circuit_text "settling run" $corner $lanes [dict values $subcircuits] $control]
   ancor::session::write_file [file join $folder .spiceinit] $ancor::session::spiceinit
-  run $folder
-  set all [concat {*}[lmap reading $readings {lindex $reading 1}]]
-  set values [read_values [file join $folder $results] $all]
-  set lines {}
-  foreach reading $readings item $settling {
-    lassign $reading kind nodes
-    dict set lines [lindex $item 0] [start_node_lines $kind $nodes $values]
-  }
-  return $lines
+  return $readings
 }
 
-proc ancor::settle::run {folder} {
-  set ngspice [auto_execok $ancor::session::ngspice]
-  if {$ngspice eq ""} {
-    error "ancor: ngspice ($ancor::session::ngspice) is not on PATH"
+# Start lines of the settled lanes (NAMES, in the order of READINGS) as a dict lane ->
+# lines, once the settling run in FOLDER/settle has ended with STATUS
+proc ancor::settle::lines {folder readings names status} {
+  set folder [file join $folder settle]
+  set path [file join $folder settled.txt]
+  if {$status ne "ok" && ![file readable $path]} {
+    error "ancor: the settling run in $folder failed: [string range $status 0 300]"
   }
-  set ::env(OMP_NUM_THREADS) 1
-  set here [pwd]
-  cd $folder
-  set failed [catch {exec {*}$ngspice -b settle.cir < /dev/null >& settle.log} message]
-  cd $here
-  if {$failed && ![file readable [file join $folder settled.txt]]} {
-    error "ancor: the settling run in $folder failed: [string range $message 0 300]"
+  set all [concat {*}[lmap reading $readings {lindex $reading 1}]]
+  set values [read_values $path $all]
+  set lines {}
+  foreach reading $readings name $names {
+    lassign $reading kind nodes
+    dict set lines $name [start_node_lines $kind $nodes $values]
   }
+  return $lines
 }
 
 # Node voltages of a settling run: lines "S NODE VALUE", one for every node asked for

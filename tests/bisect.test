@@ -284,4 +284,105 @@ test negative-hold-written {a negative hold is written as negative} -body {
   regexp {values\("-0.0050000, -0.0030000"} $text
 } -result 1
 
+# The probe's scan of a figure lying flat at its limit, on made trial records {offset
+# pass}, offsets in ps
+
+proc trials_ps {list} {
+  return [lmap record $list {list [expr {[lindex $record 0] * 1e-12}] [lindex $record 1]}]
+}
+
+proc verdict_ps {list top steps} {
+  lassign [ancor::bisect::scan_verdict {0.1325} [trials_ps $list] [expr {$top * 1e-12}] $steps] verdict value
+  return [list $verdict [expr {[string is double -strict $value] ? [format %.2f [expr {$value * 1e12}]] : $value}]]
+}
+
+# an interleave of 0.20 ps: 275.30 passes, 275.50 fails, and passes from 275.55 to 275.80
+set interleave_020 {{275.20 0} {275.30 1} {275.40 0} {275.50 0} {275.55 1} {275.60 1} {275.70 1} {275.80 1}}
+set interleave_030 {{275.20 1} {275.30 0} {275.40 0} {275.50 0} {275.55 1} {275.60 1} {275.70 1} {275.80 1}}
+
+test scan-interleave-decided {an interleave of 0.20 ps is decided at the highest failure plus 0.05 ps, in both orders} -body {
+  list [verdict_ps $interleave_020 275.80 12] [verdict_ps [lreverse $interleave_020] 275.80 12]
+} -result {{done 275.55} {done 275.55}}
+
+test scan-interleave-wide {an interleave of 0.30 ps is undecided, in both orders} -body {
+  list [lindex [verdict_ps $interleave_030 275.80 12] 0] [lindex [verdict_ps [lreverse $interleave_030] 275.80 12] 0]
+} -result {undecided undecided}
+
+test scan-interleave-edge {an interleave just under 0.25 ps is decided and one just over is not} -body {
+  list [lindex [verdict_ps {{275.26 1} {275.50 0} {275.80 1}} 275.80 12] 0]\
+    [lindex [verdict_ps {{275.24 1} {275.50 0} {275.80 1}} 275.80 12] 0]
+} -result {done undecided}
+
+test scan-top-fails {a failing top trial leaves the scan going, in both orders} -body {
+  set failing_top [concat $interleave_020 {{275.85 0}}]
+  list [verdict_ps $failing_top 275.85 13] [verdict_ps [lreverse $failing_top] 275.85 13]
+} -result {{more {}} {more {}}}
+
+test scan-forty-steps {40 steps without 0.3 ps of passes above the highest failure are undecided, in both orders} -body {
+  set trials {}
+  for {set step 0} {$step < 40} {incr step} {
+    lappend trials [list [expr {275.0 + 0.05 * $step}] [expr {$step % 2}]]
+  }
+  list [lindex [verdict_ps $trials 276.95 40] 0] [lindex [verdict_ps [lreverse $trials] 276.95 40] 0]\
+    [lindex [verdict_ps $trials 276.95 39] 0]
+} -result {undecided undecided more}
+
+test scan-garbled {a garbled trial record fails with its point named} -body {
+  ancor::bisect::scan_verdict {0.1325} {{275.2e-12 0} {275.3e-12 maybe}} 275.8e-12 12
+} -returnCodes error -result {ancor: scan at (0.1325): garbled trial '275.3e-12 maybe'}
+
+test scan-offsets {a scan steps 0.05 ps from 0.3 ps below its last bracket to 0.3 ps above the highest failure} -body {
+  set job [narrowing {275.45e-12 0 {}} {275.55e-12 1 {}}]
+  dict set job stage recheck
+  set job [ancor::bisect::advance $job pulse {{low_recheck 275.35e-12 0 {}} {high_recheck 275.65e-12 0 {}}}]
+  set flipped [dict get $job stage]
+  set job [ancor::bisect::start_scan $job]
+  set offsets [lmap trial [ancor::bisect::next_trials $job pulse] {format %.2f [expr {[lindex $trial 1] * 1e12}]}]
+  list $flipped [lindex $offsets 0] [lindex $offsets end] [llength $offsets]
+} -result {failed 275.15 275.95 17}
+
+test scan-extends {a scan whose top trial fails takes a further pass up to 0.3 ps above it, and the earlier pass at 275.55 ps decides it} -body {
+  set job [narrowing {275.45e-12 0 {}} {275.55e-12 1 {}}]
+  dict set job tried [trials_ps {{275.45 0} {275.55 1}}]
+  set job [ancor::bisect::start_scan $job]
+  set records {}
+  foreach trial [ancor::bisect::next_trials $job pulse] {
+    set offset [lindex $trial 1]
+    lappend records [list scan $offset [expr {$offset > 275.72e-12}] {}]
+  }
+  set records [lreplace $records end end [lreplace [lindex $records end] 2 2 0]]
+  set job [ancor::bisect::advance $job pulse $records]
+  set first [list [dict get $job stage] [llength $records]]
+  set records [lmap trial [ancor::bisect::next_trials $job pulse] {list scan [lindex $trial 1] 1 {}}]
+  set job [ancor::bisect::advance $job pulse $records]
+  list $first [llength $records] [dict get $job stage] [format %.2f [expr {[dict get $job value] * 1e12}]]
+} -result {{scan 13} 6 done 275.80}
+
+# A probe point with two searches, one finished, whose other search flips when run again
+test scan-every-search {one scanned search at a point makes every search there scanned} -body {
+  set done [narrowing {275.45e-12 0 {}} {275.55e-12 1 {}}]
+  dict set done stage done
+  dict set done value 275.55e-12
+  set group [dict create scan 1 finished [dict create 0 [dict create 0.1325 $done]]\
+               found [dict create 0 [dict create 0.1325 {275.55e-12 275.45e-12 9}]]\
+               raw [dict create 0 [dict create 0.1325 {rise_constraint 275.55e-12}]]\
+               merged {} jobs [dict create 0 {} 1 {}]]
+  set flipped [narrowing {275.40e-12 0 {}} {275.50e-12 1 {}}]
+  dict set flipped stage recheck
+  set flipped [ancor::bisect::advance $flipped pulse {{low_recheck 275.30e-12 1 {}} {high_recheck 275.60e-12 1 {}}}]
+  set flipped [ancor::session::scanned group 1 0.1325 $flipped]
+  list [dict get $flipped stage] [dict get $group jobs 0 0.1325 stage] [dict exists $group found 0 0.1325]\
+    [dict exists $group raw 0 0.1325] [dict get $group scanning]
+} -result {scan scan 0 0 {0.1325 1}}
+
+test scan-later-search {a search that ends after its point is scanned is scanned too} -body {
+  set group [dict create scan 1 scanning [dict create 0.1325 1] finished {}]
+  set job [narrowing {275.45e-12 0 {}} {275.55e-12 1 {}}]
+  dict set job stage done
+  dict set job value 275.55e-12
+  set job [ancor::session::scanned group 0 0.1325 $job]
+  set again [dict replace $job stage done value 275.6e-12]
+  list [dict get $job stage] [dict get [ancor::session::scanned group 0 0.1325 $again] stage]
+} -result {scan done}
+
 cleanupTests

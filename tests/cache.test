@@ -122,6 +122,17 @@ test cache-key-netlist-only {the netlist change moves the keys of that cell alon
   lmap a $before b $after {expr {$a eq $b}}
 } -result {1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0}
 
+test cache-key-refinement {the refinement's code moves the key of a delay table} -body {
+  set corner [ancor::corner_info hot_low]
+  set group [lindex [ancor::prepare_groups sky130_fd_sc_hd__dlclkp_2 $corner] 0]
+  set before [ancor::cache_key $group $corner]
+  set saved [ancor::grid::source_text]
+  set ancor::grid::source_text "$saved\n# changed"
+  set after [ancor::cache_key $group $corner]
+  set ancor::grid::source_text $saved
+  list [dict get $group kind] [expr {$before eq $after}] [expr {$before eq [ancor::cache_key $group $corner]}]
+} -result {delay 0 1}
+
 cleanupTests
 
 # The key digest against tcllib's sha1, which made every key before it

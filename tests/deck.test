@@ -57,7 +57,12 @@ test templates-filled {every placeholder of the project's templates is filled in
   foreach cell [ancor::arcs::cells] {
     foreach group [ancor::prepare_groups $cell $corner] {
       ancor::session::create probe $folder $corner [list $group]
-      foreach name {circuit.cir pass_1.cir} {
+      set names {circuit.cir pass_1.cir}
+      if {[file exists [file join $folder settle settle.cir]]} {
+        ancor::session::settled $folder [ancor::session::run_one [file join $folder settle] settle.cir settle.log]
+        lappend names [file join settle settle.cir]
+      }
+      foreach name $names {
         set channel [open [file join $folder $name]]
         set text [read $channel]
         close $channel

@@ -67,12 +67,12 @@ proc kink {x y} {
   return [expr {1.0 + ($x > 1.5 ? 10.0 * ($x - 1.5) : 0.0) + $y}]
 }
 
-test refine-kink-promoted {a check point that misses becomes an index point, its intervals get checks} -body {
+test refine-kink-promoted {a check point that misses becomes an index point, and every interval keeps a check point} -body {
   set plan [ancor::grid::new_plan {{0.0 1.0 3.0} {0.0 2.0 5.0}} {0.05 1e-3}]
   set plan [ancor::grid::refine $plan [results_for kink $plan] value]
   list [dict get $plan state] [dict get $plan level] [lindex [dict get $plan axes] 0] \
-    [lmap value [lindex [dict get $plan checks] 0] {format %.4f $value}] [lindex [dict get $plan checks] 1]
-} -result {open 2 {0.0 1.0 1.6666666666666665 3.0} {1.2222 2.1111} {}}
+    [lmap axis [dict get $plan checks] {lmap value $axis {format %.4f $value}}]
+} -result {open 2 {0.0 1.0 1.6666666666666665 3.0} {{0.3333 1.2222 2.1111} {0.6667 3.0000}}}
 
 # edfxtp_1's D hold fall at hot_low: its D slew interval 0.01 to 0.5 ns was checked at
 # the first level's CLK slews alone, never on the CLK slew lines that later levels added
@@ -84,6 +84,77 @@ test refinement-new-lines-checked {an index line that a level adds is checked ac
     expr {[ancor::grid::key {*}$point] in $needed}
   }]
 } -result {{0.0 1.0 1.6666666666666665 3.0} {1 1}}
+
+proc kink_across {x y} {
+  return [kink $y $x]
+}
+
+test refinement-new-lines-checked-across {the same with the axes swapped: a new line of the second axis is checked across every interval of the first} -body {
+  set plan [ancor::grid::new_plan {{0.0 2.0 5.0} {0.0 1.0 3.0}} {0.05 1e-3}]
+  set plan [ancor::grid::refine $plan [results_for kink_across $plan] value]
+  set needed [lmap point [ancor::grid::points_needed $plan] {ancor::grid::key {*}$point}]
+  list [lindex [dict get $plan axes] 1] [lmap point {{0.6666666666666666 1.6666666666666665} {3.0 1.6666666666666665}} {
+    expr {[ancor::grid::key {*}$point] in $needed}
+  }]
+} -result {{0.0 1.0 1.6666666666666665 3.0} {1 1}}
+
+# Middle rule: one cell, f = c + a u(1-u) + b v(1-v) with u and v its fractions along
+# each axis, plus a bilinear part so that its corners all differ. Each check point at a
+# third misses by 2a/9 or 2b/9, and the middle by (a + b)/4.
+proc curved {c a b x y} {
+  set u [expr {$x / 3.0}]
+  set v [expr {$y / 6.0}]
+  return [expr {$c + $a * $u * (1 - $u) + $b * $v * (1 - $v) + 1e-12 * ($x + 2 * $y + 0.5 * $x * $y)}]
+}
+
+proc middle_refined {c a b bound} {
+  set plan [ancor::grid::new_plan {{0.0 3.0} {0.0 6.0}} $bound]
+  set results {}
+  foreach point [ancor::grid::points_needed $plan] {
+    dict set results [ancor::grid::key {*}$point] value [curved $c $a $b {*}$point]
+  }
+  set plan [ancor::grid::refine $plan $results value]
+  return [list [dict get $plan state] [lmap axis [dict get $plan axes] {lmap x $axis {format %g $x}}]]
+}
+
+test middle-both-axes {curvature of 11.25 ps along both axes passes each check at 2.5 ps and is split once} -body {
+  lassign [middle_refined 100e-12 11.25e-12 11.25e-12 {0.0 5e-12}] state axes
+  list $state [expr {[llength [concat {*}$axes]] - 4}]
+} -result {open 1}
+
+test middle-one-axis {the same curvature along one axis only is left} -body {
+  middle_refined 100e-12 11.25e-12 0.0 {0.0 5e-12}
+} -result {done {{0 3} {0 6}}}
+
+test middle-larger-axis {unequal curvatures in both orders split the axis of the larger miss} -body {
+  list [middle_refined 100e-12 11e-12 9e-12 {0.0 5e-12}] [middle_refined 100e-12 9e-12 11e-12 {0.0 5e-12}]
+} -result {{open {{0 1 3} {0 6}}} {open {{0 3} {0 2 6}}}}
+
+# A delay of 1 ns in the middle (the bilinear part adds 9.75 ps there), with a predicted
+# middle miss of 3.76 % and 3.74 %
+test middle-delay-just-past {a delay table whose predicted middle miss is 3.76 % is split, one of 3.74 % is not} -body {
+  list [middle_refined 990.25e-12 75.2e-12 75.2e-12 {0.05 2e-12}] [middle_refined 990.25e-12 74.8e-12 74.8e-12 {0.05 2e-12}]
+} -result {{open {{0 1 3} {0 6}}} {done {{0 3} {0 6}}}}
+
+test middle-one-dimension {a 1-D table has no middle rule} -body {
+  set plan [ancor::grid::new_plan {{0.0 3.0}} {0.0 5e-12}]
+  set results {}
+  foreach point [ancor::grid::points_needed $plan] {
+    dict set results [ancor::grid::key {*}$point] value [curved 100e-12 9e-12 0.0 {*}$point 0.0]
+  }
+  set plan [ancor::grid::refine $plan $results value]
+  list [dict get $plan state] [dict keys [dict get $plan worst]]
+} -result {done value}
+
+test middle-worst-reported {a split for the middle rule names the predicted miss} -body {
+  set plan [ancor::grid::new_plan {{0.0 3.0} {0.0 6.0}} {0.0 5e-12}]
+  set results {}
+  foreach point [ancor::grid::points_needed $plan] {
+    dict set results [ancor::grid::key {*}$point] value [curved 100e-12 11.25e-12 11.25e-12 {*}$point]
+  }
+  lassign [dict get [ancor::grid::refine $plan $results value] worst {value middle}] ratio predicted point
+  list [format %.3f $ratio] [format %.3g [expr {$predicted * 1e12}]] $point
+} -result {1.125 5.62 {1.5 3.0}}
 
 test refine-just-past-half-bound {a miss of 0.51 of the allowance promotes, 0.49 does not} -body {
   set outcome {}

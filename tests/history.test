@@ -238,6 +238,7 @@ test held-settle-ic {a held lane starts from an .ic of every node in a circuit o
   set group [group_of sky130_fd_sc_hd__dfrtp_1 setup_rise]
   set folder [file join [pwd] build test-history-ic]
   ancor::session::create ic $folder [ancor::corner_info hot_low] [list $group]
+  ancor::session::settled $folder [ancor::session::run_one [file join $folder settle] settle.cir settle.log]
   foreach name {held circuit} {
     set channel [open [file join $folder $name.cir]]
     set $name [read $channel]

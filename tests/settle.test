@@ -86,6 +86,91 @@ test settling-crash {a settling run that crashes fails the session's table with 
   set ancor::session::ngspice $saved
 } -result {failed 1 0}
 
+test settling-crash-pool {a settling run that crashes in the pool fails the session's table with its lanes named, and starts no session} -setup {
+  set folder [file join [pwd] build test-settle-crash-pool]
+  file delete -force $folder
+  file mkdir $folder
+  set saved $ancor::session::ngspice
+  set stand_in [file join $folder fake-ngspice]
+  ancor::session::write_file $stand_in "#!/bin/sh\necho \"\$2\" >> [file join $folder calls]\nexit 3\n"
+  file attributes $stand_in -permissions 0755
+  set ancor::session::ngspice $stand_in
+} -body {
+  set group [group_of sky130_fd_sc_hd__dfrtp_1 pulse_clock_high]
+  set session [ancor::session::create crash [file join $folder s0] [ancor::corner_info hot_low] [list $group]]
+  set state [lindex [ancor::session::run_all [list $session] 1] 0]
+  set result [dict get $state groups [dict get $group id]]
+  set channel [open [file join $folder calls]]
+  set calls [read $channel]
+  close $channel
+  list [dict get $result status] [string match "lanes l1, l2, l3, l4: the settling run in * failed: *" [dict get $result reason]]\
+    [string trim $calls]
+} -cleanup {
+  set ancor::session::ngspice $saved
+} -result {failed 1 settle.cir}
+
+# A recording ngspice: each call notes its deck and how many calls were running at
+# once, waiting up to 40 polls for a second to start and for it to note itself before
+# leaving, and then fails, so that no session follows its settling run
+proc recording_ngspice {folder} {
+  set path [file join $folder fake-ngspice]
+  ancor::session::write_file $path [string map [list @ $folder] {#!/bin/sh
+mkdir -p @/running
+touch @/running/$$
+polls=0
+while [ "$(ls @/running | wc -l)" -lt 2 ] && [ $polls -lt 40 ]; do sleep 0.05; polls=$((polls + 1)); done
+echo "$2 $(ls @/running | wc -l)" >> @/calls
+polls=0
+while [ "$(wc -l < @/calls)" -lt 2 ] && [ $polls -lt 40 ]; do sleep 0.05; polls=$((polls + 1)); done
+rm @/running/$$
+exit 3
+}]
+  file attributes $path -permissions 0755
+  return $path
+}
+
+# a made cache entry: every start 100 ps at every index point, the held start 101 ps
+# at the first, so that each side state has one probe point
+proc probe_entry {group} {
+  set axes [lmap axis [dict get $group axes] {lrange $axis 0 1}]
+  set found {}
+  set index 0
+  foreach testbench [dict get $group testbenches] {
+    foreach point [ancor::grid::product {*}$axes] {
+      set first [expr {$point eq [lmap axis $axes {lindex $axis 0}]}]
+      set value [expr {[ancor::history::hold $testbench] ne "" && $first ? 101e-12 : 100e-12}]
+      dict set found $index [ancor::grid::key {*}$point] [list $value [expr {$value - 0.1e-12}] 9]
+    }
+    incr index
+  }
+  return [dict create axes $axes values {} found $found]
+}
+
+test probe-settling-pool {the probe of two cells with JOBS=2 starts its settling runs two at a time} -setup {
+  set folder [file join [pwd] build test-probe-pool]
+  file delete -force $folder
+  file mkdir $folder
+  set saved $ancor::session::ngspice
+  set ancor::session::ngspice [recording_ngspice $folder]
+} -body {
+  set corner [ancor::corner_info hot_low]
+  set tables {sky130_fd_sc_hd__dfrtp_1/setup_fall sky130_fd_sc_hd__dlclkp_2/setup_fall}
+  foreach table $tables {
+    lassign [split $table /] cell name
+    set group [group_of $cell $name]
+    ancor::cache_write [file join $folder cache] [dict get $group key] [probe_entry $group]
+  }
+  set records [ancor::bench::settle_probe hot_low $tables {1e-8} [file join $folder cache]\
+                 [file join $folder probe] 2 {converged 0.1e-12 recheck_margin 0.1e-12 settled 0.1e-12 nudge 0.04e-12}]
+  set channel [open [file join $folder calls]]
+  set calls [split [string trim [read $channel]] \n]
+  close $channel
+  list [llength $records] [llength $calls] [lsort -unique [lmap call $calls {lindex $call 0}]]\
+    [lrange [lmap call $calls {lindex $call 1}] 0 1]
+} -cleanup {
+  set ancor::session::ngspice $saved
+} -result {2 2 settle.cir {2 2}}
+
 test deck-hold-delay {-hold on a delay arc fails} -body {
   ancor::deck hot_low sky130_fd_sc_hd__dfrtp_1 clock_to_q -hold 100
 } -returnCodes error -result {ancor::deck: sky130_fd_sc_hd__dfrtp_1 clock_to_q is no constraint; -hold does not apply}
