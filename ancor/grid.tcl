@@ -365,6 +365,7 @@ proc ancor::grid::refine {plan results quantities {sides {}}} {
   set bound [dict get $plan bound]
   set dimensions [llength $axes]
   set promoted [lrepeat $dimensions {}]
+  set split [lrepeat $dimensions {}]
   set worst {}
   set judged [list $results {*}[expr {[llength $sides] > 1 ? $sides : {}}]]
   foreach quantity $quantities {
@@ -389,7 +390,7 @@ proc ancor::grid::refine {plan results quantities {sides {}}} {
       }
       if {$dimensions == 2} {
         lassign [middle_splits $axes $table $errors $bound] lines middle
-        set promoted [lmap added $promoted line $lines {sorted_union $added $line}]
+        set split [lmap added $split line $lines {sorted_union $added $line}]
         set name "$quantity middle"
         if {![dict exists $worst $name] || [lindex $middle 0] > [lindex [dict get $worst $name] 0]} {
           dict set worst $name $middle
@@ -402,13 +403,26 @@ proc ancor::grid::refine {plan results quantities {sides {}}} {
     set promoted [lmap added $promoted line $lines {sorted_union $added $line}]
   }
   dict set plan worst $worst
+
+  # At the last level a cell's middle is split no more, and misses only where its
+  # predicted miss passes the bound itself
+  if {[dict get $plan level] >= [dict get $plan levels]} {
+    set missed [llength [concat {*}$promoted]]
+    dict for {name record} $worst {
+      if {[string match "* middle" $name] && [lindex $record 0] > 1} {
+        set missed 1
+      }
+    }
+    dict set plan state [expr {$missed ? "missed" : "done"}]
+    if {!$missed} {
+      dict set plan checks [lmap axis $axes {list}]
+    }
+    return $plan
+  }
+  set promoted [lmap added $promoted line $split {sorted_union $added $line}]
   if {[llength [concat {*}$promoted]] == 0} {
     dict set plan state done
     dict set plan checks [lmap axis $axes {list}]
-    return $plan
-  }
-  if {[dict get $plan level] >= [dict get $plan levels]} {
-    dict set plan state missed
     return $plan
   }
   set axes [lmap axis $axes added $promoted {sorted_union $axis $added}]

@@ -136,6 +136,13 @@ test middle-delay-just-past {a delay table whose predicted middle miss is 3.76 %
   list [middle_refined 990.25e-12 75.2e-12 75.2e-12 {0.05 2e-12}] [middle_refined 990.25e-12 74.8e-12 74.8e-12 {0.05 2e-12}]
 } -result {{open {{0 1 3} {0 6}}} {done {{0 3} {0 6}}}}
 
+test middle-last-level {at the last level a predicted middle miss of 5.06 ps leaves the table out, and one of 4.94 ps is kept unsplit} -body {
+  set ancor::grid::levels 1
+  set outcome [list [middle_refined 100e-12 10.12e-12 10.12e-12 {0.0 5e-12}] [middle_refined 100e-12 9.88e-12 9.88e-12 {0.0 5e-12}]]
+  set ancor::grid::levels 4
+  set outcome
+} -result {{missed {{0 3} {0 6}}} {done {{0 3} {0 6}}}}
+
 test middle-one-dimension {a 1-D table has no middle rule} -body {
   set plan [ancor::grid::new_plan {{0.0 3.0}} {0.0 5e-12}]
   set results {}
