@@ -2,7 +2,7 @@
 
 ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit does not ship, for delay-calculator work. It is a Tcl package that runs inside OpenSTA's `sta` shell. It writes testbenches from the cell netlists of the kit, runs them in ngspice 45 batch sessions that load the models once, with every sweep inside the ngspice control loop and every constraint search planned between its passes, and writes one Liberty file per cell and corner, which `make` merges into a corner library.
 
-Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound. Setup, hold, recovery, removal and pulse-width tables come from a bracketing search (false position with the Illinois rule) on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Every point is searched from the DC operating point of its side state and again right after the edges that set that state, and the larger constraint is written, because some internal nodes settle over microseconds after those edges and neither start is the worse one for every cell (`doc/testbenches.md`). A settling run simulates each side state's history once, and the trials start from its node voltages, with a `.nodeset` for the operating point and an `.ic` on every node for the start after the history. Both starts are lanes of the table's own session, so refinement judges the larger value that is written, and the held lanes sit in a second circuit of the same ngspice process, because every lane's cell costs time in every step of every run. Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
+Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound at every check point and a cell's predicted middle miss holds three quarters of it (`doc/testbenches.md`, Refinement). Setup, hold, recovery, removal and pulse-width tables come from a bracketing search (false position with the Illinois rule) on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Every point is searched from the DC operating point of its side state and again right after the edges that set that state, and the larger constraint is written, because some internal nodes settle over microseconds after those edges and neither start is the worse one for every cell (`doc/testbenches.md`). A settling run simulates each side state's history once, and the trials start from its node voltages, with a `.nodeset` for the operating point and an `.ic` on every node for the start after the history. Both starts are lanes of the table's own session, so refinement judges the larger value that is written, and the held lanes sit in a second circuit of the same ngspice process, because every lane's cell costs time in every step of every run. Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
 
 Every testbench is a SPICE deck template under `decks/`, which the session fills by name. `doc/testbenches.md` gives each cell's arcs, side states, edge order, thresholds and trial criteria, and the search constants. `doc/design_review.rst` keeps the review of the plan.
 
@@ -77,7 +77,7 @@ It runs the unit tests, characterises the CI sample afresh at both corners, runs
 
 The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It searches every constraint table of the library afresh at four slew pairs drawn with a fixed seed, clear of every index and check point, each from both starts, and prints the worst error of each kind between the larger constraint and the table's interpolation and the count of points that did not converge. `[[spec]]` rows hold the worst to 5 ps and the count to 0. `bin/ancor tools/bench_seeded.tcl SEED CELL`, with the same variables set, runs it with another seed for its draw.
 
-The settling probe (`bin/ancor tools/settle.tcl CORNER JOBS CELL...`) reads a built corner's result cache and searches two index points of every constraint table of the named cells, for each side state: the one nearest the middle of the table and the one that the start after the history raised most. Each point is searched from both starts and with the side state held 10 ns, 100 ns and 1 us after its history, every search narrowed to a last bracket of 0.1 ps. It prints, per cell and kind, the largest need of a hold above the larger of the two starts and the hold that sets it, and fails when a search does not converge. No hold may need more than 0.5 ps. A table kind that does is given that hold as a third start in `ancor::history::third`. The probe is run by hand at every rebuild of a corner and its figures are in the constraints report.
+The settling probe (`bin/ancor tools/settle.tcl CORNER JOBS CELL...`) reads a built corner's result cache and searches two index points of every constraint table of the named cells, for each side state: the one nearest the middle of the table and the one that the start after the history raised most. Each point is searched from both starts and with the side state held 10 ns, 100 ns and 1 us after its history, every search narrowed to a last bracket of 0.1 ps. A search whose last bracket no longer fails and passes when run again is scanned in steps of 0.05 ps, with every other search at its point, and is decided when no failure lies more than 0.25 ps above the lowest pass. Its settling runs go through the session pool, JOBS at a time. It prints, per cell and kind, the largest need of a hold above the larger of the two starts and the hold that sets it, and fails when a search stays undecided. No hold may need more than 0.5 ps. A table kind that does is given that hold as a third start in `ancor::history::third`. The probe is run by hand at every rebuild of a corner and its figures are in the constraints report.
 
 The full libraries (`make lib` and `make lib-reference`) are signed off with `signoff run signoff/ancor-full.toml`, which judges all six cells and adds the constraint bench of the four cells that the sample leaves out. Both configurations take the corners and the first two cells' bench from `signoff/ancor.common.toml`. The report of the full run is committed under `doc/reports/`.
 

@@ -143,7 +143,9 @@ Each start is a lane of the table's own session, and the table's value at a poin
 
 `ancor::deck ... -hold T` runs one point with the history in the run and the side state held T ns before the trial. `tests/history.test` holds the `.ic` start against that form within 0.1 ps at one point of dfrtp_1 and one of dlclkp_2's GATE setup.
 
-The settling probe (`bin/ancor tools/settle.tcl CORNER JOBS CELL...`) reads a built corner's cache and searches two index points of every constraint table, for each side state: the one nearest the middle of each axis on a log scale, and the one that the held start raised most. Each is searched from both starts and with the state held 10 ns, 100 ns and 1 us, every search narrowed to a last bracket of 0.1 ps. It prints, per cell and kind, the largest need of a hold above the larger of the two starts and the hold that sets it. No hold may need more than 0.5 ps.
+The settling probe (`bin/ancor tools/settle.tcl CORNER JOBS CELL...`) reads a built corner's cache and searches two index points of every constraint table, for each side state: the one nearest the middle of each axis on a log scale, and the one that the held start raised most. Each is searched from both starts and with the state held 10 ns, 100 ns and 1 us, every search narrowed to a last bracket of 0.1 ps. It prints, per cell and kind, the largest need of a hold above the larger of the two starts and the hold that sets it. No hold may need more than 0.5 ps. Each probe group is a session with its own settling run, and the settling runs go through the same pool as the sessions, JOBS at a time: a session takes its slot with its settling run and keeps it for its own run, so one session's settling runs beside another's passes.
+
+A search narrowed to 0.1 ps can meet a figure that lies flat at its limit. dlclkp_2's CLK low pulse with GATE=0 at hot_low after a 100 ns hold gave GCLK a disturbance of 0.1616 V at 275.45 ps and 0.1620 V at 275.55 ps against the 0.162 V limit, so the ends of its last bracket no longer failed and passed when run again. In the probe, such a search is scanned instead of failed, and so is every other search at its point, finished or not, so that the need above the larger start compares like with like. The scan steps upward in 0.05 ps from 0.3 ps below the last bracket until 0.3 ps of passes stand above the highest failing trial, at most 40 steps, and writes that failure plus 0.05 ps. Every trial of the search counts, the bisection's and its re-runs included. The search is decided when no failing trial lies more than 0.25 ps above the lowest passing one. A wider interleave, or 40 steps without 0.3 ps of passes above the failures, leaves it undecided, and the probe fails. The tables' own searches are never scanned.
 
 ### Search
 
@@ -169,6 +171,12 @@ The `reference` trial is run once for each side state and slew of the pin that t
 | constraint lane load | 0.5 fF |
 | refinement levels | 4 for a 2-D table, 8 for a 1-D table |
 | check points of an interval | a third of the way along in a 2-D table; a quarter, a half and three quarters in a 1-D table |
+
+### Refinement
+
+Every interval of each axis has a check point, a third of the way along in a 2-D table and at a quarter, a half and three quarters in a 1-D table, and each check point is simulated on every index line of the other axis. A check point whose value the bilinear interpolation misses by more than half the bound becomes an index point. The plan keeps the check points of every interval at every level, so an index line that a level adds is checked across every interval of the other axis, including those that earlier levels passed. Before this, edfxtp_1's D hold fall at hot_low kept its D slew interval from 0.01 to 0.5 ns, checked only on the first level's CLK slew lines, and lay 5.69 ps above fresh searches next to a CLK slew line added later (make lib of commit 7c9d934). A check point already simulated is not run again.
+
+The check points lie on index lines, so the middle of a cell is never simulated, and the errors of the two axes add there. A curvature that misses by e1 at the check point of one axis and by e2 at that of the other misses by about 9/8 (e1 + e2) in the middle, so two checks that pass at 2.5 ps each allow 5.6 ps. A cell is therefore also split where 9/8 of the sum of the largest misses at the check points on its edges, one sum term an axis, exceeds three quarters of the bound at the cell's interpolated middle (3.75 ps for constraints, 3.75 % or 1.5 ps for delays). It is split along the axis of the larger miss, at that interval's check point, which is already simulated. The rule reads only simulated check points and adds no simulation of its own. At the last level a cell is split no more, and the table is left out only where that predicted middle miss passes the whole bound, as a check point's miss of half the bound leaves it out. A 1-D table has no middle rule, because its three check points an interval already reach the middle. `tests/grid.test` holds both rules on made tables, including a curvature of 11.25 ps along both axes, which passes each check at 2.5 ps and is split, and the same along one axis, which is left.
 
 ### Tables of two side states
 
