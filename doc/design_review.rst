@@ -303,3 +303,54 @@ The Design review of the ANCOR plan (review of the fourth change) numbers the fi
      - A delivered table that no bench can hold
      - A pass takes one turn: the main circuit's lanes, or one held lane with the rest of the held circuit put away, so every held state meets its trial at the same time after its ``.ic``. Every idle lane is put away.
      - ``tests/history.test``: the recorded search replayed through the planner, with the widening of the run that made the records, fails at the recheck that ran after the long wait, and a replay that meets a trial with no record fails; two held lanes of edfxtp_1's DE setup fall take turns, one a pass, each trial phase starting where the ``.ic`` does; turns go round among those waiting in both orders. The same one-off session after the fix converged at both recorded points (the held state storing 0 at 156.96 ps at (0.0874, 0.0791) ns). The bench with no undecided point on a rebuilt library is not run yet.
+
+
+Refinement, the probe's scan and two cores
+------------------------------------------
+
+The Design review of the ANCOR plan (review of the fifth change) numbers the findings below 30 to 36. Row 35 was found by the project's own constraint bench before that review. Rows 33 to 35 are built, and rows 30 to 32 are budget and correlation rows whose runs come with the rebuild and with correlation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - The CI budget's lines summed to exactly 100 CPU-min, with the unit tests (one stream) and the sdfxtp_1 fault's one session counted at half their time, so two cores would need about 63 min.
+     - Blows the 60-minute two-core budget
+     - CI's figures are taken on a quiet machine, single streams count at their full wall time, and the proof is a run of ``.ci/run`` on a clean clone pinned to two cores with nothing else on them.
+     - The review's pinned run of commit 97aa3ee: green in 41.0 min and 73.8 CPU-min. The refinement rules below add 14 % to the CI sample's runs (the constraints report), so the pinned run is made again with them (the constraints report, Refinement that judges each cell's middle).
+   * - 31
+     - A sample that drops sdfxtp_1 at tt_025C_1v80 fails ``liberty`` there, because ``signoff`` judges every cell of ``[library]`` at every corner, and moves the tt median onto dfrtp_1 alone.
+     - Makes CI fail or skews a gate
+     - Every listed cell stays at both corners. The sample shrinks first by its tt constraint tables and benches (rows with ``corners = ["hot_low"]``), then by the chain bench's trees.
+     - No shrink is needed while the pinned run ends under 50 min.
+   * - 32
+     - Correlation in CI on ``designs/clock_gating.v``, whose sdlclkp_4, edfxtp_1 and dlxtp_1 have no Liberty in CI's build.
+     - A check that cannot run
+     - CI correlates ``designs/clock_gating_sample.v`` (dlclkp_2 driving dfrtp_1 and sdfxtp_1), and the full design runs in the full sign-off.
+     - Comes with correlation (listed).
+   * - 33
+     - A probe search whose re-run 0.1 ps outside flips, scanned with its re-runs left out, can be decided at 275.50 ps while 276.05 ps is known to fail. A scan whose top trial fails has no pass above its value, and a point with one scanned search compares a pessimistic end with plain bracket ends.
+     - Can hide a needed third start, or ask for one that is not needed
+     - Every trial of a search counts. The scan steps up in 0.05 ps from 0.3 ps below the last bracket until 0.3 ps of passes stand above the highest failure, at most 40 steps, and writes that failure plus 0.05 ps. It is decided when no failure lies more than 0.25 ps above the lowest pass. When one search at a point is scanned, every search there is.
+     - ``tests/bisect.test``: interleaves of 0.20 ps (decided at the highest failure plus 0.05 ps) and 0.30 ps (undecided), 0.24 and 0.26 ps, a failing top trial that extends the scan, 40 steps without 0.3 ps of passes, each in both orders of offset, a garbled record, the scan's offsets and two passes of one scan, and one scanned search making every search at its point scanned, finished or not. The probe on dlclkp_2's CLK low pulse at hot_low (commit ca41748) decided the recorded point at 275.60 ps for all five searches.
+   * - 34
+     - The check points lie on index lines, so a cell's middle is never judged: with a curvature of 11.25 ps along each axis every check passes at 2.5 ps while the middle misses by 5.63 ps.
+     - Lets a table miss the 5 ps bound with every check passing
+     - A cell is also split, along the axis of its larger miss, where 9/8 of the sum of its edges' largest misses exceeds three quarters of the bound, from check points already simulated. At the last level a cell is split no more, and the table is left out where the predicted middle miss passes the bound.
+     - ``tests/grid.test``: that table split once, and left with one axis curved; unequal curvatures split the larger axis in both orders; a delay table at 3.76 % split and at 3.74 % not; at the last level 5.06 ps left out and 4.94 ps kept; a 1-D table untouched; the predicted miss named. On the CI sample the rule changed 11 tables by at most 2.39 ps (constraints) and 7.71 ps (2.3 % of a delay), and left none out.
+   * - 35
+     - An index line added by a later level is checked only across the intervals that its own level split: edfxtp_1's D hold fall at hot_low kept its D slew interval 0.01 to 0.5 ns, checked only on the first level's CLK slew lines, and the constraint bench found it 5.69 ps above fresh searches.
+     - Misses the 5 ps bound
+     - The plan keeps the check points of every interval at every level, so every new index line is checked across every interval of the other axis. The refinement's code is part of every table's cache key.
+     - ``tests/grid.test`` ``refinement-new-lines-checked`` in both axis orders, no longer a listed miss; ``tests/cache.test`` moves a delay table's key with the refinement's code. The rebuild's constraint bench is not run yet (listed).
+   * - 36
+     - No table of the latch is built in CI, so its setup_falling reference keyed by the D slew and its loss-only hold criterion would reach the main line untried between rebuilds.
+     - None in the project; the plan did not say so
+     - The plan's CI sample names the unit tests that run them.
+     - ``tests/bisect.test`` (two latch setup points at D slews of 0.01 and 1.5 ns take two reference trials) and ``tests/latch.test`` (dlxtp_1's setup and hold trials from standalone decks at hot_low).

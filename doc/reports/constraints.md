@@ -488,3 +488,45 @@ No kind needs more than 0.5 ps, so none of these tables takes a third start. The
 ### Every new index line checked, and the rebuild it needs
 
 Branch `refine-new-lines` (commit 283b8be) checks each index line that a level adds across every interval of the other axis, and puts the refinement's code into every cache key, delay tables' too, since their grids come from the same refinement. On it the made cases of `tests/grid.test` pass in both axis orders and the unit tests end `420 passed, 4 failed (4 listed misses)`. It changes every table's searches, so it is not on the main line yet: the rebuild of commit 7c9d934 was stopped when the case was found (sdfxtp_1 and sdlclkp_4 unfinished at both corners, edfxtp_1 at tt_025C_1v80), and a rebuild of both corners with commit 283b8be was started after this CI run, the CI sample first. Its `make sample JOBS=4`, from an empty cache, wrote the CI sample's three hot_low files byte for byte the same as the committed ones: no table of the sample took a new index line, and its 2-D tables took 4 to 11 % more searches (dfrtp_1's D hold fall 266 against 250, its recovery 237 against 214, dlclkp_2's GATE setup rise 209 against 195, each session's state against that of the `make sample` of commit 7c9d934).
+
+The fix of that branch was lost with its machine and is written again on the main line (below), together with the middle rule.
+
+## Refinement that judges each cell's middle
+
+Refinement now keeps the check points of every interval at every level, so each index line that a level adds is checked across every interval of the other axis, and it also splits a cell whose predicted middle miss, 9/8 of the sum of its edges' largest check misses along the two axes, exceeds three quarters of the bound (`doc/testbenches.md`, Refinement). At the last level a cell is split no more, and the table is left out only where its predicted middle miss passes the whole bound. A first version that left a table out wherever the three-quarter rule still split at the last level lost dlclkp_2's CLK to GCLK at tt_025C_1v80, whose fall_transition middle was predicted at 0.78 of the allowance (2.17 ps at a CLK slew of 1.374 ns and 2.8 fF) after four levels, and with it the cell.
+
+### The CI sample
+
+Three `make sample` runs from an empty cache on this 8-core machine, each alone: commit 97aa3ee (before), commit ca41748 (both rules) and commit ca41748 with the middle rule switched off in a scratch copy (every new line checked only). Each rule's changes are told apart by the third run. The `largest move` is the largest difference between the two written tables, each read by its own bilinear interpolation, over the index points of both (`bin/ancor tools/compare_runs.tcl`). Runs are the session's simulator runs (`tools/sessions.tcl`), which repeat exactly. CPU is each session's `cpu.txt`, and it is noisy with eight sessions on eight cores: tables with the same grid and searches moved by -21 to +17 % between these runs (sdfxtp_1's CLK to Q at hot_low took 617, 582 and 485 CPU-s).
+
+| corner | table | rule | index lines added | grid | largest move (ps) | runs | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| hot_low | dfrtp_1 clock_to_q and clear (one session) | middle | clear: slew 0.4051 ns, loads 2.059 and 5.465 fF | 7x7 to 8x9 | 0.00 and 7.71 | 133 to 199 | 482 to 772 |
+| hot_low | dlclkp_2 clock_to_gclk | middle | slew 1.123 ns, loads 2.365 and 6.851 fF | 8x7 to 9x9 | 4.93 | 155 to 234 | 199 to 315 |
+| hot_low | dfrtp_1 hold_fall | middle | index_1 1.056 ns | 7x7 to 8x7 | 2.37 | 2,116 to 2,568 | 278 to 401 |
+| hot_low | dlclkp_2 setup_rise | middle | index_1 0.3548 ns | 8x7 to 9x7 | 1.90 | 1,383 to 1,680 | 120 to 167 |
+| hot_low | dlclkp_2 hold_fall | middle | index_1 0.06444 and 1.056 ns, index_2 0.06444 ns | 6x7 to 8x8 | 2.35 | 1,974 to 3,280 | 137 to 279 |
+| hot_low | dfrtp_1 setup_rise, recovery, removal | new lines checked | none | same | 0.00 | 1,742 to 1,873, 1,470 to 1,632, 1,883 to 1,970 | 253 to 316, 193 to 248, 218 to 270 |
+| tt_025C_1v80 | dfrtp_1 clock_to_q and clear | middle | clear: load 5.465 fF | 7x7 to 7x8 | 0.00 and 4.28 | 133 to 153 | 537 to 642 |
+| tt_025C_1v80 | dlclkp_2 clock_to_gclk | new lines checked | load 6.851 fF | 10x7 to 10x8 | 3.75 | 185 to 232 | 203 to 374 |
+| tt_025C_1v80 | dfrtp_1 setup_rise | middle | index_1 0.02815 ns | 8x8 to 9x8 | 2.12 | 1,747 to 2,123 | 259 to 353 |
+| tt_025C_1v80 | dfrtp_1 hold_fall | middle | index_1 1.056 ns | 7x7 to 8x7 | 2.38 | 2,123 to 2,577 | 287 to 400 |
+| tt_025C_1v80 | dfrtp_1 removal | middle | index_2 0.2822 and 0.6111 ns | 8x7 to 8x9 | 2.39 | 1,882 to 2,522 | 211 to 351 |
+| tt_025C_1v80 | dlclkp_2 setup_rise | middle | index_1 0.3548 ns, index_2 0.06444 ns | 8x7 to 9x8 | 2.15 | 1,391 to 1,945 | 150 to 199 |
+| tt_025C_1v80 | dfrtp_1 recovery, dlclkp_2 hold_fall | new lines checked | none | same | 0.00 | 1,135 to 1,303, 2,742 to 2,893 | 182 to 197, 218 to 280 |
+
+sdfxtp_1's CLK to Q and the two pulse-width tables at each corner are unchanged, to the run. In all, the sample's sessions took 13,613 runs before and 16,193 after at hot_low (+19 %), and 14,584 and 15,994 at tt_025C_1v80 (+10 %); by `cpu.txt` 6,823 CPU-s before and 8,472 after, both corners. The moves lie where the earlier grid was only interpolated, so each is the earlier table's error there. The largest constraint move is 2.39 ps, under the 5 ps bound, and the largest delay move, 7.71 ps on dfrtp_1's RESET_B to Q at hot_low, is 2.3 % of that delay (cell_fall, 335.4 ps at a RESET_B slew of 0.4051 ns and 5.465 fF), inside the 5 % bound. With the check rule alone, only dlclkp_2's CLK to GCLK at tt_025C_1v80 took a line, so every other change above comes from the middle rule. `liberty/sample/hot_low/` holds the new dfrtp_1 and dlclkp_2 files; sdfxtp_1's is byte for byte the same.
+
+### The probe's scan on dlclkp_2's CLK low pulse
+
+`bin/ancor tools/settle.tcl hot_low 8 sky130_fd_sc_hd__dlclkp_2/pulse_clock_low` on the cache of the `make sample` of commit ca41748 searched four points (GATE=0 and GATE=1, each at the index point nearest the middle and at the one that the held start raised most) in 1.9 min of wall time and 6.7 CPU-min, its four settling runs side by side. No search is undecided, and no hold needs more than the larger start. At a CLK slew of 0.1325 ns with GATE=0, the operating point's search flipped when run again, so all five searches there were scanned, 13 steps each from 275.25 to 275.85 ps. Every one wrote 275.60 ps, the highest failing offset (275.55 ps) plus 0.05 ps. After the 100 ns hold the window is 0.10 ps wide: 275.45 ps passed, 275.50 and 275.55 ps failed, and every trial from 275.60 ps up passed. The 1 us hold shows the same window, and the other three searches failed at every trial up to 275.55 ps and passed from 275.60 ps. The other three points converged without a scan:
+
+| side state | point (ns) | operating point | right after the history | 10 ns | 100 ns | 1 us |
+| --- | --- | --- | --- | --- | --- | --- |
+| GATE=0 | 0.1325 | 275.60 | 275.60 | 275.60 | 275.60 | 275.60 |
+| GATE=0 | 0.04063 | 174.07 | 175.47 | 175.28 | 174.85 | 174.42 |
+| GATE=1 | 0.1325 | 183.00 | 183.98 | 183.50 | 183.23 | 183.00 |
+| GATE=1 | 1.5 | 541.80 | 543.65 | 542.96 | 542.28 | 541.86 |
+
+The probe has not been run on the other cells, at tt_025C_1v80, or on a rebuilt library since.
+
