@@ -343,7 +343,7 @@ The Design review of the ANCOR plan (review of the fifth change) numbers the fin
      - The check points lie on index lines, so a cell's middle is never judged: with a curvature of 11.25 ps along each axis every check passes at 2.5 ps while the middle misses by 5.63 ps.
      - Lets a table miss the 5 ps bound with every check passing
      - A cell is also split, along the axis of its larger miss, where 9/8 of the sum of its edges' largest misses exceeds three quarters of the bound, from check points already simulated. At the last level a cell is split no more, and the table is left out where the predicted middle miss passes the bound.
-     - ``tests/grid.test``: that table split once, and left with one axis curved; unequal curvatures split the larger axis in both orders; a delay table at 3.76 % split and at 3.74 % not; at the last level 5.06 ps left out and 4.94 ps kept; a 1-D table untouched; the predicted miss named. On the CI sample the rule changed 11 tables by at most 2.39 ps (constraints) and 7.71 ps (2.3 % of a delay), and left none out.
+     - ``tests/grid.test``: that table split once, and left with one axis curved; unequal curvatures split the larger axis in both orders; a delay table at 3.76 % split and at 3.74 % not; at the last level 5.06 ps left out and 4.94 ps kept; a 1-D table untouched; the predicted miss named. On the CI sample the rule changed 10 tables by at most 2.39 ps (constraints) and 7.71 ps (2.3 % of a delay), and left none out.
    * - 35
      - An index line added by a later level is checked only across the intervals that its own level split: edfxtp_1's D hold fall at hot_low kept its D slew interval 0.01 to 0.5 ns, checked only on the first level's CLK slew lines, and the constraint bench found it 5.69 ps above fresh searches.
      - Misses the 5 ps bound
