@@ -8,6 +8,13 @@ namespace eval ancor::bench {
   variable clearance 0.03
   variable kinds {setup_rising setup hold_rising hold setup_falling setup hold_falling hold
                   recovery_rising recovery removal_rising removal min_pulse_width pulse}
+  # Fixed rows, searched at every run whatever the draw, each from a history of its own
+  # held HOLD seconds before the trial: {cell arc state name point hold phases}
+  variable rows {
+    {sky130_fd_sc_hd__dfrtp_1 removal D=1 removal_after_reset_edge {1.278 1.278} 5e-9
+      {{release short {{RESET_B 1 fixed}}} {rise0 settle {{CLK 1 fixed}}} {fall0 short {{CLK 0 fixed}}}
+       {reset short {{RESET_B 0 fixed}}}}}
+  }
 }
 
 # Constraint tables of one cell in a written library:
@@ -164,11 +171,59 @@ proc ancor::bench::misses {summary} {
   return $misses
 }
 
-# The bench at one corner for one cell: prints "KIND_worst_ps = X" and "undecided = N"
+# A fixed row's group: the table's side state STATE from its history PHASES, held HOLD
+# seconds, searched at POINT with the table's interpolation as the prediction
+proc ancor::bench::row_group {group table row} {
+  lassign $row cell arc state name point hold phases
+  set operating {}
+  foreach testbench [dict get $group testbenches] {
+    if {[ancor::history::hold $testbench] eq "" && [dict get $testbench state] eq $state} {
+      set operating $testbench
+    }
+  }
+  if {$operating eq ""} {
+    error "ancor: bench: row $name: [dict get $group id] has no side state '$state'"
+  }
+  set testbench [ancor::arcs::trial_testbench $state [dict get $operating history initial] $phases\
+                   [dict get $operating trial] [dict get $operating check]]
+  set testbench [ancor::settle::from_operating_point $testbench]
+  dict set group testbenches [list [dict replace $testbench start [list history $hold] side 0]]
+  dict set group sides 1
+  dict set group id "[dict get $group id] $name"
+  dict set group row $name
+  set expected [expr {[ancor::grid::interpolate [dict get $table axes] [dict get $table values] $point] * 1e-9}]
+  dict set group bench_jobs [list [list $point $expected]]
+  return $group
+}
+
+# Whether a written table is the one that a catalogue group makes
+proc ancor::bench::made_by {table group} {
+  foreach name {pin related timing_type table} {
+    if {[dict get $table $name] ne [dict get $group $name]} {
+      return 0
+    }
+  }
+  return 1
+}
+
+# The catalogue group that made a written table
+proc ancor::bench::match {catalogue table library} {
+  foreach group $catalogue {
+    if {[made_by $table $group]} {
+      return $group
+    }
+  }
+  error "ancor: bench: no testbench for the [dict get $table table] of [dict get $table pin]\
+         ([dict get $table timing_type]) in $library"
+}
+
+# The bench at one corner for one cell: prints "KIND_worst_ps = X", "undecided = N" and
+# "ROW_ps = X" for each fixed row of the cell
 proc ancor::bench::run {corner_name cell_name library folder jobs} {
   variable seed
   variable points_per_table
   variable kinds
+  variable rows
   set corner [ancor::corner_info $corner_name]
   set written [tables $library $cell_name]
   set catalogue [lmap group [ancor::prepare_groups $cell_name $corner] {
@@ -178,18 +233,7 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
   # every constraint table of the library, with the testbench that made it
   set groups {}
   foreach table $written {
-    set match {}
-    foreach group $catalogue {
-      if {[dict get $table pin] eq [dict get $group pin] && [dict get $table related] eq [dict get $group related]
-          && [dict get $table timing_type] eq [dict get $group timing_type]
-          && [dict get $table table] eq [dict get $group table]} {
-        set match $group
-      }
-    }
-    if {$match eq ""} {
-      error "ancor: bench: no testbench for the [dict get $table table] of [dict get $table pin]\
-             ([dict get $table timing_type]) in $library"
-    }
+    set match [match $catalogue $table $library]
     set points [draw [dict get $table axes] $points_per_table [expr {$seed + [llength $groups]}]]
     set jobs_of_group {}
     foreach point $points {
@@ -199,8 +243,32 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
     dict set match bench_jobs $jobs_of_group
     lappend groups $match
   }
+  # the fixed rows of the cell
+  foreach row $rows {
+    lassign $row cell arc state name
+    if {$cell ne $cell_name} {
+      continue
+    }
+    set group {}
+    foreach candidate $catalogue {
+      if {[dict get $candidate name] eq $arc} {
+        set group $candidate
+      }
+    }
+    set table {}
+    foreach candidate $written {
+      if {$group ne "" && [made_by $candidate $group]} {
+        set table $candidate
+      }
+    }
+    if {$table eq ""} {
+      error "ancor: bench: row $name: $library has no table of $cell_name/$arc"
+    }
+    lappend groups [row_group $group $table $row]
+  }
 
   set errors {}
+  set row_errors {}
   set states [sessions $corner_name $corner $groups bench $folder $jobs]
   foreach group $groups state $states {
     set kind [dict get $kinds [dict get $group timing_type]]
@@ -209,13 +277,21 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
     set result [dict get $state groups $id]
     foreach job [dict get $group bench_jobs] {
       set key [ancor::grid::key {*}[lindex $job 0]]
+      set row [expr {[dict exists $group row] ? [dict get $group row] : ""}]
       if {[dict get $result status] eq "failed" || ![dict exists $result merged $key]} {
+        if {$row ne ""} {
+          dict set row_errors $row undecided
+        }
         lappend errors [list $kind undecided]
         continue
       }
       set found [dict get $result merged $key $table]
       set expected [lindex $job 1]
-      lappend errors [list $kind [expr {($found - $expected) * 1e12}]]
+      if {$row ne ""} {
+        dict set row_errors $row [expr {($found - $expected) * 1e12}]
+      } else {
+        lappend errors [list $kind [expr {($found - $expected) * 1e12}]]
+      }
       set starts [lmap {name value} [start_values $group $result $key] {
         format "%.2f ps %s" [expr {$value * 1e12}] $name
       }]
@@ -223,7 +299,7 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
                    bisection [join $starts {, }], table [format %.2f [expr {$expected * 1e12}]] ps"
     }
   }
-  return [summarise $errors]
+  return [list {*}[summarise $errors] $row_errors]
 }
 
 # The larger side state of each start at one point of a finished group:
