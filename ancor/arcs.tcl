@@ -200,9 +200,11 @@ proc ancor::arcs::trial_testbench {state initial phases trial check} {
 }
 
 proc ancor::arcs::dfrtp_constraints {cell} {
-  # Q low: reset released at the start; Q high: then a clock pulse with D high
+  # Q low: reset released at the start; Q high: then a clock pulse with D high; reset:
+  # then RESET_B asserted by an edge while CLK is low
   set q_low {{release short {{RESET_B 1 fixed}}}}
   set q_high {{release short {{RESET_B 1 fixed}}} {rise0 settle {{CLK 1 fixed}}} {fall0 short {{CLK 0 fixed}}}}
+  set reset [concat $q_high {{reset short {{RESET_B 0 fixed}}}}]
   set groups {}
 
   # setup: D settles before CLK rises, and Q must take it
@@ -223,11 +225,11 @@ proc ancor::arcs::dfrtp_constraints {cell} {
 
   # recovery: reset released before CLK rises, and Q must take D
   lappend groups [constraint $cell recovery RESET_B CLK Q recovery_rising rise_constraint pair 0.1e-9\
-    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} {}\
+    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} $reset\
        {before {CLK rise} {RESET_B rise}} {capture Q rise CLK rise}]]
   # removal: reset released after CLK rises, and Q must stay low
   lappend groups [constraint $cell removal RESET_B CLK Q removal_rising rise_constraint pair 0.0\
-    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} {}\
+    [trial_testbench "D=1" {CLK 0 D 1 RESET_B 0} $reset\
        {after {CLK rise} {RESET_B rise}} {stand Q 0}]]
 
   # pulse widths: CLK high and low must still capture D at either level, RESET_B low
