@@ -1,0 +1,60 @@
+package require tcltest
+namespace import -force tcltest::*
+
+# dlclkp_2's CLK low pulse at hot_low and a CLK slew of 1.375 ns, one trial a deck of
+# ancor::deck, judged as the planner judges it: 1 when the trial at OFFSET (ns) passes
+proc gate_pulse_trial {state offset} {
+  set folder [file join [pwd] build test-gate-pulse [string map {" " _ = _} $state]_$offset]
+  file delete -force $folder
+  set cell sky130_fd_sc_hd__dlclkp_2
+  ancor::deck hot_low $cell pulse_clock_low -slews 1.375 -state $state -offset $offset -out $folder
+  exec sh -c "cd $folder && ngspice -b deck.cir > deck.log 2>&1"
+  set channel [open [file join $folder results.txt]]
+  set lines [split [string trim [read $channel]] \n]
+  close $channel
+  foreach group [ancor::prepare_groups $cell [ancor::corner_info hot_low]] {
+    if {[dict get $group name] eq "pulse_clock_low"} {
+      set testbench [ancor::deck::side_state $group $state]
+    }
+  }
+  set vdd [dict get [ancor::corner_info hot_low] vdd]
+  set figures {}
+  foreach run {0 1} {
+    set line [lsearch -inline -regexp $lines "^C $run "]
+    if {![regexp {figure=(\S+) final=(\S+)} $line -> figure final]} {
+      error "no result of run $run in $folder"
+    }
+    lappend figures [list $figure $final]
+  }
+  set check [dict get $testbench check]
+  set reference ""
+  if {[lindex $check 0] eq "capture"} {
+    set reference [lindex $figures 0 0]
+  }
+  lassign [lindex $figures 1] figure final
+  return [lindex [ancor::bisect::outcome $check $vdd $reference $figure $final] 0]
+}
+
+# The latch taking 0: GCLK follows CLK down, stays low once there and does not rise
+# with CLK. At a 0.8 ns pulse GCLK is still at 1.50 V at the bottom of the CLK triangle,
+# then falls and stays below 1 mV; a 0.40 ns pulse is too short for the latch to take 0.
+test gate-pulse-zero-works {GATE=0 at 0.8 ns: GCLK falls and stays low, so the trial passes} -body {
+  gate_pulse_trial GATE=0 0.8
+} -result 1
+
+test gate-pulse-zero-short {GATE=0 at 0.40 ns: the trial fails} -body {
+  gate_pulse_trial GATE=0 0.40
+} -result 0
+
+# The enable held high through the pulse: GCLK must follow CLK down to within 10 % of
+# ground and rise again. A 0.62 ns pulse takes GCLK only to about 0.55 V; a 0.70 ns
+# pulse takes it below 0.162 V.
+test gate-pulse-held-swallowed {GATE held high at 0.62 ns: GCLK does not reach its low level, so the trial fails} -body {
+  gate_pulse_trial "GATE held high" 0.62
+} -result 0
+
+test gate-pulse-held-follows {GATE held high at 0.70 ns: GCLK reaches its low level and rises again, so the trial passes} -body {
+  gate_pulse_trial "GATE held high" 0.70
+} -result 1
+
+cleanupTests
