@@ -174,7 +174,9 @@ proc ancor::arcs::sdfxtp_groups {cell} {
 #   capture OUT EDGE TRIG TRIG_EDGE: OUT switches to its new level, and TRIG to OUT is
 #     no more than 10 % longer than with the constrained edge 2 ns away
 #   stand OUT LEVEL: OUT stays within 10 % of the swing of LEVEL
-#   stand_after OUT LEVEL: the same from the pulse's second edge on
+#   reach OUT 0: OUT falls within 10 % of the swing of ground and stays there
+#   follow OUT 0: OUT follows a pulse down within 10 % of the swing of ground and ends
+#     within 10 % of the swing of its high level
 namespace eval ancor::arcs {
   variable trial_phase 4
   # the trials of one point's search: a widening runs a new end, and narrowing trials
@@ -290,15 +292,19 @@ proc ancor::arcs::gate_constraints {cell enable initial state suffix} {
   return $groups
 }
 
-# CLK low must be long enough for the latch to take GATE at either level
+# CLK low must be long enough for the latch to take GATE at either level, and for GCLK
+# to follow it down and back with GATE held high
 proc ancor::arcs::gate_pulse {cell initial} {
   set low_pulse [constraint $cell pulse_clock_low CLK CLK GCLK min_pulse_width fall_constraint single 0.3e-9\
     [trial_testbench "GATE=1" $initial {{rise0 settle {{CLK 1 fixed}}} {gate_rise short {{GATE 1 fixed}}}}\
        {pulse {CLK fall}} {capture GCLK rise CLK rise}]]
+  dict lappend low_pulse testbenches \
+    [trial_testbench "GATE held high" $initial {{gate_rise short {{GATE 1 fixed}}} {rise0 settle {{CLK 1 fixed}}}}\
+       {pulse {CLK fall}} {follow GCLK 0}]
   dict set initial GATE 1
   dict lappend low_pulse testbenches \
     [trial_testbench "GATE=0" $initial {{rise0 settle {{CLK 1 fixed}}} {gate_fall short {{GATE 0 fixed}}}}\
-       {pulse {CLK fall}} {stand_after GCLK 0}]
+       {pulse {CLK fall}} {reach GCLK 0}]
   return [list $low_pulse]
 }
 

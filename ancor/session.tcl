@@ -501,15 +501,31 @@ proc ancor::session::check_lines {state lane testbench results} {
         OUT [string tolower $out] OUT_EDGE $edge\
         OUT_LEVEL [format %.6g [expr {[dict get $levels output] * $vdd}]]]]]
     }
-    stand - stand_after {
+    stand {
       lassign $check kind out level
-      set from [expr {$kind eq "stand" ? "trial" : "pulse_start"}]
-      set values [list LANE $lane OUT [string tolower $out] FROM $from]
+      set values [list LANE $lane OUT [string tolower $out] FROM trial]
       if {$level} {
         set lines [list [ancor::deck::fill constraint_trial stand_high $values]]
       } else {
         set lines [list [ancor::deck::fill constraint_trial stand_low [concat $values [list VDD $vdd]]]]
       }
+    }
+    follow {
+      # the lowest level, as of an output that stands high
+      lassign $check kind out level
+      if {$level} {
+        error "ancor: check '$check': an output that follows a pulse up is not built"
+      }
+      set lines [list [ancor::deck::fill constraint_trial stand_high [list LANE $lane OUT [string tolower $out] FROM trial]]]
+    }
+    reach {
+      lassign $check kind out level
+      if {$level} {
+        error "ancor: check '$check': an output that must reach its high level is not built"
+      }
+      set limit [format %.6g [expr {$ancor::bisect::disturbance * $vdd}]]
+      set lines [list [ancor::deck::fill constraint_trial reach_low [list LANE $lane OUT [string tolower $out]\
+                                                                       LIMIT $limit VDD $vdd]]]
     }
     default {
       error "ancor: unknown check '$check'"

@@ -39,6 +39,34 @@ test outcome-stand-switched {a standing output that switched over and stays ther
        [ancor::bisect::outcome {stand GCLK 1} $::vdd "" 0.0 0.0]
 } -result {{0 {}} 0.738 {0 {}}}
 
+# The limit is 0.162 V at 1.62 V
+test outcome-reach {an output that must reach ground passes with its figure just under the limit and fails just over it} -body {
+  lmap figure {0.161 0.163} {
+    lassign [ancor::bisect::outcome {reach GCLK 0} $::vdd "" $figure 0.0] pass margin
+    list $pass [format %.4f $margin]
+  }
+} -result {{1 -0.0010} {0 0.0010}}
+
+test outcome-reach-never {an output that never reaches ground, or came back to the rail, fails with its figure over the limit} -body {
+  list [format %.3f [lindex [ancor::bisect::outcome {reach GCLK 0} $::vdd "" 0.55 1.62] 1]] \
+       [ancor::bisect::outcome {reach GCLK 0} $::vdd "" 1.62 1.62]
+} -result {0.388 {0 1.4580000000000002}}
+
+test outcome-follow {an output that follows a pulse down passes under the limit and fails over it, when it is back high} -body {
+  list [lindex [ancor::bisect::outcome {follow GCLK 0} $::vdd "" 0.161 1.62] 0] \
+       [lindex [ancor::bisect::outcome {follow GCLK 0} $::vdd "" 0.163 1.62] 0] \
+       [lindex [ancor::bisect::outcome {follow GCLK 0} $::vdd "" 0.161 1.459] 0]
+} -result {1 0 1}
+
+test outcome-follow-not-back {an output that follows a pulse down and does not come back fails with no figure} -body {
+  list [ancor::bisect::outcome {follow GCLK 0} $::vdd "" 0.0 0.0] \
+       [ancor::bisect::outcome {follow GCLK 0} $::vdd "" 0.0 1.457]
+} -result {{0 {}} {0 {}}}
+
+test outcome-unknown {a check of an unknown kind fails} -body {
+  ancor::bisect::outcome {stand_after GCLK 0} $::vdd "" 0.0 0.0
+} -returnCodes error -result {ancor: unknown check 'stand_after GCLK 0'}
+
 test false-position-both-orders {false position lands between the ends, nearer the end whose figure is nearer the limit} -body {
   set near_high [ancor::bisect::estimate [narrowing {80e-12 0 3e-12} {100e-12 1 -1e-12}]]
   set near_low [ancor::bisect::estimate [narrowing {80e-12 0 1e-12} {100e-12 1 -3e-12}]]

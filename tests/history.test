@@ -420,4 +420,9 @@ test held-ic-gate {dlclkp_2's GATE setup fall after a 100 ns hold: the constrain
   held_hand dlclkp_setup_fall stand_low $constraint {0.2822 0.1733} 100e-9
 } -result {1 0}
 
+test held-ic-removal {dfrtp_1's removal at (1.278, 1.278) ns, 5 ns after RESET_B was asserted by an edge: the constraint from .ic holds 0.1 ps later and fails 0.1 ps earlier in hand decks} -body {
+  set constraint [held_search sky130_fd_sc_hd__dfrtp_1 removal {1.278 1.278} 5e-9]
+  held_hand dfrtp_removal stand_low $constraint {1.278 1.278} 5e-9
+} -result {1 0}
+
 cleanupTests

@@ -125,8 +125,9 @@ proc trial::judge {rows edge reference} {
 
 # Deck of one trial after the edges that set the side state and a hold, every edge in
 # the netlist. kind: dfrtp_setup_fall (Q set high by a clock pulse, then D falls ahead
-# of CLK) or dlclkp_setup_fall (GATE high, then GATE falls ahead of CLK). Returns
-# {text clock_time}.
+# of CLK), dfrtp_removal (Q set high by a clock pulse and cleared by a RESET_B edge,
+# then RESET_B rises after CLK) or dlclkp_setup_fall (GATE high, then GATE falls ahead
+# of CLK). Returns {text clock_time}.
 proc trial::held_deck {kind offset related constrained hold} {
   set corner [ancor::corner_info hot_low]
   set vdd [dict get $corner vdd]
@@ -145,6 +146,19 @@ proc trial::held_deck {kind offset related constrained hold} {
                                 [list [expr {$c - $clock_ramp / 2}] $vdd $clock_ramp]] 12]"]
       set instance "x1 clk d reset 0 0 vpwr vpwr out $cell"
     }
+    dfrtp_removal {
+      set cell sky130_fd_sc_hd__dfrtp_1
+      # reset released at 0.1 ns, a clock pulse from 1.1 ns, reset asserted at 2.794 ns,
+      # the history over at 3.794 ns; the trial's CLK starts 0.1 ns into its run
+      set c [expr {3.794333e-9 + $hold + 0.1e-9 + $clock_ramp / 2}]
+      set sources [list \
+        "vreset reset 0 [pwl 0 [list [list 0.1e-9 $vdd $fixed] [list 2.794333e-9 0 $fixed]\
+                                  [list [expr {$c + $offset - $data_ramp / 2}] $vdd $data_ramp]] 12]" \
+        "vd d 0 $vdd" \
+        "vclk clk 0 [pwl 0 [list [list 1.1e-9 $vdd $fixed] [list 1.794333e-9 0 $fixed]\
+                                [list [expr {$c - $clock_ramp / 2}] $vdd $clock_ramp]] 12]"]
+      set instance "x1 clk d reset 0 0 vpwr vpwr out $cell"
+    }
     dlclkp_setup_fall {
       set cell sky130_fd_sc_hd__dlclkp_2
       # GATE up at 0.1 ns, the history over at 1 ns
@@ -155,7 +169,7 @@ proc trial::held_deck {kind offset related constrained hold} {
       set instance "x1 clk gate 0 0 vpwr vpwr out $cell"
     }
   }
-  set stop [expr {$c + 2.5e-9}]
+  set stop [expr {$c + max($offset, 0) + 2.5e-9}]
   set lines [list "* hand trial $kind after a hold" {*}[ancor::netlist::models $corner]\
                ".options $ancor::session::options" [ancor::kit::subcircuit $cell] "vpwr vpwr 0 $vdd"\
                {*}$sources $instance "cout out 0 0.5f"\
