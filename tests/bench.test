@@ -96,4 +96,37 @@ test bench-seeded-garbled {the seeded bench with a seed that is no integer fails
   list $status [regexp {bench seed '90211x' is no integer} $output]
 } -result {1 1}
 
+# Fixed rows
+
+proc removal_group {} {
+  foreach group [ancor::prepare_groups sky130_fd_sc_hd__dfrtp_1 [ancor::corner_info hot_low]] {
+    if {[dict get $group name] eq "removal"} {
+      return $group
+    }
+  }
+}
+
+# a table whose corners all differ; at (1.0, 0.5) bilinear interpolation by hand gives
+# 0.2 (0.3356)(0.6711) + 0.3 (0.3356)(0.3289) + 0.4 (0.6644)(0.6711) + 0.7 (0.6644)(0.3289) = 0.4095
+set row_table [dict create pin RESET_B related CLK timing_type removal_rising table rise_constraint\
+                 axes {{0.01 1.5} {0.01 1.5}} values {{0.2 0.3} {0.4 0.7}}]
+set row {sky130_fd_sc_hd__dfrtp_1 removal D=1 edge_row {1.0 0.5} 5e-9 {{release short {{RESET_B 1 fixed}}} {reset short {{RESET_B 0 fixed}}}}}
+
+test bench-row-group {a fixed row searches its point from its own history held before the trial, predicted by the table} -body {
+  set group [ancor::bench::row_group [removal_group] $row_table $row]
+  set testbench [lindex [dict get $group testbenches] 0]
+  lassign [lindex [dict get $group bench_jobs] 0] point expected
+  list [llength [dict get $group testbenches]] [dict get $testbench start] [dict get $testbench history phases]\
+    [dict get $testbench trial] $point [format %.4f [expr {$expected * 1e9}]]
+} -result {1 {history 5e-9} {{release short {{RESET_B 1 fixed}}} {reset short {{RESET_B 0 fixed}}} {wait2 none {}} {wait3 none {}}} {after {CLK rise} {RESET_B rise}} {1.0 0.5} 0.4095}
+
+test bench-row-unknown-state {a fixed row of a side state that the table lacks fails} -body {
+  ancor::bench::row_group [removal_group] $row_table [lreplace $row 2 2 D=0]
+} -returnCodes error -result {ancor: bench: row edge_row: sky130_fd_sc_hd__dfrtp_1/removal has no side state 'D=0'}
+
+test bench-row-no-table {a library without the table of a fixed row fails before it simulates} -body {
+  set text [string map {{cell ("c")} {cell ("sky130_fd_sc_hd__dfrtp_1")}} $table_cell]
+  ancor::bench::run hot_low sky130_fd_sc_hd__dfrtp_1 [library_file $text] [file join [pwd] build test-bench-row] 1
+} -returnCodes error -result "ancor: bench: row removal_after_reset_edge: [file join [pwd] build test-bench.lib] has no table of sky130_fd_sc_hd__dfrtp_1/removal"
+
 cleanupTests

@@ -75,7 +75,7 @@ make check
 
 It runs the unit tests, characterises the CI sample afresh at both corners, runs `signoff run signoff/ancor.toml` whole, checks that no accuracy gate stands on `signoff/pending`, prints that list and each step's wall time, and ends with a line `N passed, N failed`. A unit test that fails and is listed in `tests/misses` is reported as a known miss and does not fail the run.
 
-The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It searches every constraint table of the library afresh at four slew pairs drawn with a fixed seed, clear of every index and check point, each from both starts, and prints the worst error of each kind between the larger constraint and the table's interpolation and the count of points that did not converge. `[[spec]]` rows hold the worst to 5 ps and the count to 0. `bin/ancor tools/bench_seeded.tcl SEED CELL`, with the same variables set, runs it with another seed for its draw.
+The constraint bench (`tools/bench.tcl`) is run by `signoff` at each corner as a `[[bench]]` command. It searches every constraint table of the library afresh at four slew pairs drawn with a fixed seed, clear of every index and check point, each from both starts, and prints the worst error of each kind between the larger constraint and the table's interpolation and the count of points that did not converge. It also searches fixed rows at every run, each from a history of its own: dfrtp_1's removal at CLK and RESET_B slews of 1.278 ns after a clock pulse sets Q and an edge asserts RESET_B, the state then held 5 ns. `[[spec]]` rows hold the worst and each row to 5 ps and the count to 0. `bin/ancor tools/bench_seeded.tcl SEED CELL`, with the same variables set, runs it with another seed for its draw.
 
 The settling probe (`bin/ancor tools/settle.tcl CORNER JOBS CELL...`) reads a built corner's result cache and searches two index points of every constraint table of the named cells, for each side state: the one nearest the middle of the table and the one that the start after the history raised most. Each point is searched from both starts and with the side state held 10 ns, 100 ns and 1 us after its history, every search narrowed to a last bracket of 0.1 ps. A search whose last bracket no longer fails and passes when run again is scanned in steps of 0.05 ps, with every other search at its point, and is decided when no failure lies more than 0.25 ps above the lowest pass. Its settling runs go through the session pool, JOBS at a time. It prints, per cell and kind, the largest need of a hold above the larger of the two starts and the hold that sets it, and fails when a search stays undecided. No hold may need more than 0.5 ps. A table kind that does is given that hold as a third start in `ancor::history::third`. The probe is run by hand at every rebuild of a corner and its figures are in the constraints report.
 

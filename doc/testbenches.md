@@ -47,8 +47,8 @@ A run stops 0.2 ns after its last phase. The transient runs with a 1 ps print st
 | RESET_B to Q, `clear` | CLK and D at either level | release, rise1 (CLK, fixed), fall1 if CLK=0, d_fall if D=0, reset (RESET_B falls), release2 | cell_fall and fall_transition at reset, the charge of RESET_B |
 | setup_rising on D, rise and fall | RESET_B=1 | Q set to the opposite level, then the trial: D before CLK | capture: Q takes D |
 | hold_rising on D, rise and fall | RESET_B=1 | Q set to the opposite level, D set to the level to capture, then the trial: D changes after CLK | capture: Q takes the level that D had at the edge |
-| recovery_rising on RESET_B | D=1 | RESET_B low from the start, the trial: RESET_B rises before CLK | capture: Q rises |
-| removal_rising on RESET_B | D=1 | the trial: RESET_B rises after CLK | stand: Q stays low |
+| recovery_rising on RESET_B | D=1 | release, rise0 (CLK, fixed, sets Q high), fall0, reset (RESET_B falls with CLK low), the trial: RESET_B rises before CLK | capture: Q rises |
+| removal_rising on RESET_B | D=1 | release, rise0, fall0, reset, the trial: RESET_B rises after CLK | stand: Q stays low |
 | min_pulse_width on CLK, high | D=1 (Q low before), D=0 (Q high before) | the trial: a CLK high pulse | capture: Q takes D |
 | min_pulse_width on CLK, low | D=1 and D=0, CLK high before | the trial: a CLK low pulse, then CLK rises | capture: Q takes D |
 | min_pulse_width on RESET_B, low | CLK=0 and CLK=1, Q high before | the trial: a RESET_B low pulse | capture: Q falls |
@@ -62,7 +62,7 @@ A run stops 0.2 ns after its last phase. The transient runs with a 1 ps print st
 | setup_rising on GATE, fall | none | GATE high, the trial: GATE falls before CLK | stand: GCLK stays low |
 | hold_rising on GATE, rise | none | the trial: GATE rises after CLK | stand: GCLK stays low |
 | hold_rising on GATE, fall | none | GATE high, the trial: GATE falls after CLK | capture: GCLK rises |
-| min_pulse_width on CLK, low | GATE=1 and GATE=0, CLK high before | the trial: a CLK low pulse, then CLK rises | capture: GCLK rises (GATE=1), stand from the pulse's end: GCLK stays low (GATE=0) |
+| min_pulse_width on CLK, low | GATE=1, GATE=0 and GATE held high | GATE=1: rise0 (CLK), gate_rise; GATE=0: rise0, gate_fall; GATE held high: gate_rise, rise0; the trial: a CLK low pulse, then CLK rises | capture: GCLK rises (GATE=1); reach: GCLK falls within 10 % of ground and stays there (GATE=0); follow: GCLK falls within 10 % of ground and rises again (GATE held high) |
 
 The CLK to GCLK lanes also record the current into the load (`output_current_rise` at rise1, `output_current_fall` at fall1), through a 0 V source in series with the load capacitor. The samples are: where the CLK ramp starts, when GCLK still stands at its rail; 60 samples evenly in time from there to GCLK's 1 % level, because before it GCLK is pulled by CLK's coupling, first away from its swing and then back; and GCLK's crossing of each 2 % of the swing, of 1, 5, 15, 85, 95, 97, 98.5, 99, 99.25, 99.5, 99.75 and 99.9 %, each found after CLK's 50 % crossing. Their times are echoed from that crossing, because echo prints six digits. The written `reference_time` is the 50 % crossing of the ramp, half its length. The grid adds one load at twice the last load of the delay grid at every slew, for the CCS tables only. At each point the vector comes from the side state whose delay the NLDM table holds.
 
@@ -115,13 +115,13 @@ The latch's setup is timed from the D edge, so its reference trial is run once f
 | CLK to GCLK, `combinational` | GATE=1 and GATE=0 at CLK fall with SCE low, SCE=1 and SCE=0 at CLK fall with GATE low | as on dlclkp_2, with the enable that the state names | as on dlclkp_2, with the charge of CLK, GATE and SCE |
 | setup_rising and hold_rising on GATE, rise and fall | SCE=0 | as on dlclkp_2 | as on dlclkp_2 |
 | setup_rising and hold_rising on SCE, rise and fall | GATE=0 | as on dlclkp_2, with SCE as the enable | as on dlclkp_2 |
-| min_pulse_width on CLK, low | GATE=1 and GATE=0 with SCE=0 | as on dlclkp_2 | as on dlclkp_2 |
+| min_pulse_width on CLK, low | GATE=1, GATE=0 and GATE held high, with SCE=0 | as on dlclkp_2 | as on dlclkp_2 |
 
 The worst side state is written: the largest delay, slew and constraint of all side states at each point.
 
 ## Trial and search
 
-A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
+A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A reach trial (the clock gate's latch taking 0 in a CLK low pulse) passes when the output falls within 10 % of the swing of ground and never rises over that again before the run ends; its figure is the output's lowest level, or its highest after it rose over the limit again, so a pulse too short for the output to get there fails as well. A follow trial (the clock gate with its enable held high) passes when the output falls within 10 % of the swing of ground and ends within 10 % of its high level; its figure is its lowest level. A pulse narrower than its ramp becomes a triangle that stops short of the rail, and at slow CLK slews GCLK is still falling at its bottom, so both judge GCLK from the start of the trial.
 
 ### Two starts
 
@@ -145,7 +145,7 @@ Each start is a lane of the table's own session, and the table's value at a poin
 
 The settling probe (`bin/ancor tools/settle.tcl CORNER JOBS CELL...`) reads a built corner's cache and searches two index points of every constraint table, for each side state: the one nearest the middle of each axis on a log scale, and the one that the held start raised most. Each is searched from both starts and with the state held 10 ns, 100 ns and 1 us, every search narrowed to a last bracket of 0.1 ps. It prints, per cell and kind, the largest need of a hold above the larger of the two starts and the hold that sets it. No hold may need more than 0.5 ps. Each probe group is a session with its own settling run, and the settling runs go through the same pool as the sessions, JOBS at a time: a session takes its slot with its settling run and keeps it for its own run, so one session's settling runs beside another's passes.
 
-A search narrowed to 0.1 ps can meet a figure that lies flat at its limit. dlclkp_2's CLK low pulse with GATE=0 at hot_low after a 100 ns hold gave GCLK a disturbance of 0.1616 V at 275.45 ps and 0.1620 V at 275.55 ps against the 0.162 V limit, so the ends of its last bracket no longer failed and passed when run again. In the probe, such a search is scanned instead of failed, and so is every other search at its point, finished or not, so that the need above the larger start compares like with like. The scan steps upward in 0.05 ps from 0.3 ps below the last bracket until 0.3 ps of passes stand above the highest failing trial, at most 40 steps, and writes that failure plus 0.05 ps. Every trial of the search counts, the bisection's and its re-runs included. The search is decided when no failing trial lies more than 0.25 ps above the lowest passing one. A wider interleave, or 40 steps without 0.3 ps of passes above the failures, leaves it undecided, and the probe fails. The tables' own searches are never scanned.
+A search narrowed to 0.1 ps can meet a figure that lies flat at its limit. dlclkp_2's CLK low pulse with GATE=0 at hot_low after a 100 ns hold, under the check of commit ca41748 (GCLK's highest level from the pulse's second edge), gave GCLK a disturbance of 0.1616 V at 275.45 ps and 0.1620 V at 275.55 ps against the 0.162 V limit, so the ends of its last bracket no longer failed and passed when run again. In the probe, such a search is scanned instead of failed, and so is every other search at its point, finished or not, so that the need above the larger start compares like with like. The scan steps upward in 0.05 ps from 0.3 ps below the last bracket until 0.3 ps of passes stand above the highest failing trial, at most 40 steps, and writes that failure plus 0.05 ps. Every trial of the search counts, the bisection's and its re-runs included. The search is decided when no failing trial lies more than 0.25 ps above the lowest passing one. A wider interleave, or 40 steps without 0.3 ps of passes above the failures, leaves it undecided, and the probe fails. The tables' own searches are never scanned.
 
 ### Search
 
