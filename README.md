@@ -1,6 +1,6 @@
 # ANCOR
 
-ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit does not ship, for delay-calculator work. It is a Tcl package that runs inside OpenSTA's `sta` shell. It writes testbenches from the cell netlists of the kit, runs them in ngspice 45 batch sessions that load the models once, with every sweep inside the ngspice control loop and every constraint search planned between its passes, and writes one Liberty file per cell and corner, which `make` merges into a corner library.
+ANCOR characterises sky130_fd_sc_hd sequential cells at PVT points that the kit does not ship, for delay-calculator work. It is a Tcl package that runs inside OpenSTA's `sta` shell. It writes testbenches from the cell netlists of the kit, runs them in ngspice 45 batch sessions that load the models once, with every sweep inside the ngspice control loop and every constraint search planned between its passes, and writes one Liberty file per cell and corner, which `make` merges into a corner library. These netlists carry no parasitics, which the specification allows for this release, so the tables describe them and not a laid-out cell: at tt_025C_1v80 their delays and slews lie 16.1 % (median) from the kit's own tables (the full-library report, section Sign-off), and they are no timing model for a layout.
 
 Delay and slew tables come from sweeps over the kit's index grid and one-third check points, refined until bilinear interpolation holds half of the 5 % or 2 ps bound at every check point and a cell's predicted middle miss holds three quarters of it (`doc/testbenches.md`, Refinement). Setup, hold, recovery, removal and pulse-width tables come from a bracketing search (false position with the Illinois rule) on a trial that fails when the output takes the wrong value or its clock-to-output delay is pushed out by more than 10 %, refined until interpolation holds 2.5 ps. Every point is searched from the DC operating point of its side state and again right after the edges that set that state, and the larger constraint is written, because some internal nodes settle over microseconds after those edges and neither start is the worse one for every cell (`doc/testbenches.md`). A settling run simulates each side state's history once, and the trials start from its node voltages, with a `.nodeset` for the operating point and an `.ic` on every node for the start after the history. Both starts are lanes of the table's own session, so refinement judges the larger value that is written, and the held lanes sit in a second circuit of the same ngspice process, because every lane's cell costs time in every step of every run. Each constraint table runs in an ngspice session of its own, and the delay arcs of a cell share one.
 
