@@ -174,7 +174,8 @@ proc ancor::arcs::sdfxtp_groups {cell} {
 #   capture OUT EDGE TRIG TRIG_EDGE: OUT switches to its new level, and TRIG to OUT is
 #     no more than 10 % longer than with the constrained edge 2 ns away
 #   stand OUT LEVEL: OUT stays within 10 % of the swing of LEVEL
-#   reach OUT 0: OUT falls within 10 % of the swing of ground and stays there
+#   stand_from OUT LEVEL TRIG TRIG_EDGE: OUT stands within 10 % of the swing of LEVEL
+#     from TRIG's crossing on (its pulse's second edge)
 #   follow OUT 0: OUT follows a pulse down within 10 % of the swing of ground and ends
 #     within 10 % of the swing of its high level
 namespace eval ancor::arcs {
@@ -304,7 +305,7 @@ proc ancor::arcs::gate_pulse {cell initial} {
   dict set initial GATE 1
   dict lappend low_pulse testbenches \
     [trial_testbench "GATE=0" $initial {{rise0 settle {{CLK 1 fixed}}} {gate_fall short {{GATE 0 fixed}}}}\
-       {pulse {CLK fall}} {reach GCLK 0}]
+       {pulse {CLK fall}} {stand_from GCLK 0 CLK rise}]
   return [list $low_pulse]
 }
 

@@ -67,12 +67,11 @@ proc ancor::bisect::trial_extent {testbench info} {
 
 # Pass or fail of one trial and its continuous figure, positive on the failing side:
 # the pushout over the limit of a capture, the disturbance past the limit of a
-# standing output, the lowest level over the limit of an output that follows a pulse
-# down and back, and for an output that must reach its low level and stay there, its
-# lowest level or its highest after it came back, over the limit. A capture whose
-# output never switches, or ends wrong, has none, and neither has a standing output
-# that switched over and stays there, whose disturbance is the whole swing wherever the
-# trial lies, nor a following output that never came back.
+# standing output, and the lowest level over the limit of an output that follows a
+# pulse down and back. A capture whose output never switches, or ends wrong, has none,
+# and neither has a standing output that switched over and stays there, whose
+# disturbance is the whole swing wherever the trial lies, nor a following output that
+# never came back.
 # figure: the measured delay (1 when the measure failed) or the extreme level;
 # final: the output's level at the end of the run.
 proc ancor::bisect::outcome {check vdd reference figure final} {
@@ -93,7 +92,7 @@ proc ancor::bisect::outcome {check vdd reference figure final} {
       set limit [expr {(1 + $pushout) * $reference}]
       return [list [expr {$figure <= $limit}] [expr {$figure - $limit}]]
     }
-    stand {
+    stand - stand_from {
       if {[lindex $check 2]} {
         set pass [expr {$figure > $high}]
         return [list $pass [expr {$final < $low ? "" : $high - $figure}]]
@@ -104,9 +103,6 @@ proc ancor::bisect::outcome {check vdd reference figure final} {
     follow {
       set back [expr {$final > $high}]
       return [list [expr {$back && $figure < $low}] [expr {$back ? $figure - $low : ""}]]
-    }
-    reach {
-      return [list [expr {$figure < $low}] [expr {$figure - $low}]]
     }
   }
   error "ancor: unknown check '$check'"

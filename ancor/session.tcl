@@ -518,14 +518,17 @@ proc ancor::session::check_lines {state lane testbench results} {
       }
       set lines [list [ancor::deck::fill constraint_trial stand_high [list LANE $lane OUT [string tolower $out] FROM trial]]]
     }
-    reach {
-      lassign $check kind out level
+    stand_from {
+      lassign $check kind out level trigger trigger_edge
+      set lines [list [ancor::deck::fill constraint_trial crossing [list LANE $lane\
+        TRIGGER [string tolower $trigger] TRIGGER_EDGE $trigger_edge\
+        IN_LEVEL [format %.6g [expr {[dict get $levels input] * $vdd}]]]]]
+      set values [list LANE $lane OUT [string tolower $out] FROM crossed]
       if {$level} {
-        error "ancor: check '$check': an output that must reach its high level is not built"
+        lappend lines [ancor::deck::fill constraint_trial stand_high $values]
+      } else {
+        lappend lines [ancor::deck::fill constraint_trial stand_low [concat $values [list VDD $vdd]]]
       }
-      set limit [format %.6g [expr {$ancor::bisect::disturbance * $vdd}]]
-      set lines [list [ancor::deck::fill constraint_trial reach_low [list LANE $lane OUT [string tolower $out]\
-                                                                       LIMIT $limit VDD $vdd]]]
     }
     default {
       error "ancor: unknown check '$check'"

@@ -52,21 +52,9 @@ $&%LANE%_clock_start %FROM% $&%LANE%_clock_end $&%LANE%_peak $&%LANE%_pulse_star
   let %LANE%_final = %VDD%
   meas tran %LANE%_figure max v(%LANE%_%OUT%) from=$&%LANE%_%FROM% to=$&tend
   meas tran %LANE%_final find v(%LANE%_%OUT%) at=$&tend
-*@ reach_low
-  * an output that must fall within the limit and stay there: its lowest level, or its
-  * highest level after it rises over the limit again
-  let %LANE%_figure = %VDD%
-  let %LANE%_final = %VDD%
-  let %LANE%_reached = -1
-  let %LANE%_back = -1
-  meas tran %LANE%_figure min v(%LANE%_%OUT%) from=$&%LANE%_trial to=$&tend
-  meas tran %LANE%_reached when v(%LANE%_%OUT%)=%LIMIT% fall=1 td=$&%LANE%_trial
-  if %LANE%_reached ge 0
-    meas tran %LANE%_back when v(%LANE%_%OUT%)=%LIMIT% rise=1 td=$&%LANE%_reached
-  end
-  if %LANE%_back ge 0
-    meas tran %LANE%_figure max v(%LANE%_%OUT%) from=$&%LANE%_back to=$&tend
-  end
-  meas tran %LANE%_final find v(%LANE%_%OUT%) at=$&tend
+*@ crossing
+  * the trigger's crossing from which a standing output is judged; 1 s when it fails
+  let %LANE%_crossed = 1
+  meas tran %LANE%_crossed when v(%LANE%_%TRIGGER%)=%IN_LEVEL% %TRIGGER_EDGE%=1 td=$&%LANE%_trial
 *@ result
   echo "C $&run %LANE% offset=$&%LANE%_off figure=$&%LANE%_figure final=$&%LANE%_final" >> %RESULTS%

@@ -40,17 +40,12 @@ test outcome-stand-switched {a standing output that switched over and stays ther
 } -result {{0 {}} 0.738 {0 {}}}
 
 # The limit is 0.162 V at 1.62 V
-test outcome-reach {an output that must reach ground passes with its figure just under the limit and fails just over it} -body {
-  lmap figure {0.161 0.163} {
-    lassign [ancor::bisect::outcome {reach GCLK 0} $::vdd "" $figure 0.0] pass margin
+test outcome-stand-from {an output that stands low from a trigger's crossing passes just under the limit and fails just over it, and has no figure when it stays high} -body {
+  list {*}[lmap figure {0.161 0.163} {
+    lassign [ancor::bisect::outcome {stand_from GCLK 0 CLK rise} $::vdd "" $figure 0.0] pass margin
     list $pass [format %.4f $margin]
-  }
-} -result {{1 -0.0010} {0 0.0010}}
-
-test outcome-reach-never {an output that never reaches ground, or came back to the rail, fails with its figure over the limit} -body {
-  list [format %.3f [lindex [ancor::bisect::outcome {reach GCLK 0} $::vdd "" 0.55 1.62] 1]] \
-       [ancor::bisect::outcome {reach GCLK 0} $::vdd "" 1.62 1.62]
-} -result {0.388 {0 1.4580000000000002}}
+  }] [ancor::bisect::outcome {stand_from GCLK 0 CLK rise} $::vdd "" 1.62 1.62]
+} -result {{1 -0.0010} {0 0.0010} {0 {}}}
 
 test outcome-follow {an output that follows a pulse down passes under the limit and fails over it, when it is back high} -body {
   list [lindex [ancor::bisect::outcome {follow GCLK 0} $::vdd "" 0.161 1.62] 0] \

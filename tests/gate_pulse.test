@@ -1,13 +1,14 @@
 package require tcltest
 namespace import -force tcltest::*
 
-# dlclkp_2's CLK low pulse at hot_low and a CLK slew of 1.375 ns, one trial a deck of
-# ancor::deck, judged as the planner judges it: 1 when the trial at OFFSET (ns) passes
-proc gate_pulse_trial {state offset} {
-  set folder [file join [pwd] build test-gate-pulse [string map {" " _ = _} $state]_$offset]
+# dlclkp_2's CLK low pulse at hot_low, by default at a CLK slew of 1.375 ns, one trial a
+# deck of ancor::deck, judged as the planner judges it: 1 when the trial at OFFSET (ns)
+# passes
+proc gate_pulse_trial {state offset {slew 1.375}} {
+  set folder [file join [pwd] build test-gate-pulse [string map {" " _ = _} $state]_${slew}_$offset]
   file delete -force $folder
   set cell sky130_fd_sc_hd__dlclkp_2
-  ancor::deck hot_low $cell pulse_clock_low -slews 1.375 -state $state -offset $offset -out $folder
+  ancor::deck hot_low $cell pulse_clock_low -slews $slew -state $state -offset $offset -out $folder
   exec sh -c "cd $folder && ngspice -b deck.cir > deck.log 2>&1"
   set channel [open [file join $folder results.txt]]
   set lines [split [string trim [read $channel]] \n]
@@ -35,9 +36,10 @@ proc gate_pulse_trial {state offset} {
   return [lindex [ancor::bisect::outcome $check $vdd $reference $figure $final] 0]
 }
 
-# The latch taking 0: GCLK follows CLK down, stays low once there and does not rise
-# with CLK. At a 0.8 ns pulse GCLK is still at 1.50 V at the bottom of the CLK triangle,
-# then falls and stays below 1 mV; a 0.40 ns pulse is too short for the latch to take 0.
+# The latch taking 0: GCLK is within 10 % of ground when CLK's rising edge crosses 50 %,
+# and stays there. At a 0.8 ns pulse GCLK is still at 1.50 V at the bottom of the CLK
+# triangle, then falls and stays below 1 mV; a 0.40 ns pulse is too short for the latch
+# to take 0.
 test gate-pulse-zero-works {GATE=0 at 0.8 ns: GCLK falls and stays low, so the trial passes} -body {
   gate_pulse_trial GATE=0 0.8
 } -result 1
@@ -55,6 +57,21 @@ test gate-pulse-held-swallowed {GATE held high at 0.62 ns: GCLK does not reach i
 
 test gate-pulse-held-follows {GATE held high at 0.70 ns: GCLK reaches its low level and rises again, so the trial passes} -body {
   gate_pulse_trial "GATE held high" 0.70
+} -result 1
+
+# At a CLK slew of 0.2 ns a 0.215 ns pulse leaves GCLK high when CLK rises, and it falls
+# only once the latch settles to 0 during CLK high; at 0.245 ns GCLK follows CLK down and
+# up again to 0.69 V before it falls; from 0.255 ns it stays low.
+test gate-pulse-zero-late {GATE=0 at 0.215 ns and a CLK slew of 0.2 ns: GCLK falls only after CLK rises, so the trial fails} -body {
+  gate_pulse_trial GATE=0 0.215 0.2
+} -result 0
+
+test gate-pulse-zero-glitch {GATE=0 at 0.245 ns and a CLK slew of 0.2 ns: GCLK rises again with CLK, so the trial fails} -body {
+  gate_pulse_trial GATE=0 0.245 0.2
+} -result 0
+
+test gate-pulse-zero-wide {GATE=0 at 0.26 ns and a CLK slew of 0.2 ns: the trial passes} -body {
+  gate_pulse_trial GATE=0 0.26 0.2
 } -result 1
 
 cleanupTests

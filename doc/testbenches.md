@@ -62,7 +62,7 @@ A run stops 0.2 ns after its last phase. The transient runs with a 1 ps print st
 | setup_rising on GATE, fall | none | GATE high, the trial: GATE falls before CLK | stand: GCLK stays low |
 | hold_rising on GATE, rise | none | the trial: GATE rises after CLK | stand: GCLK stays low |
 | hold_rising on GATE, fall | none | GATE high, the trial: GATE falls after CLK | capture: GCLK rises |
-| min_pulse_width on CLK, low | GATE=1, GATE=0 and GATE held high | GATE=1: rise0 (CLK), gate_rise; GATE=0: rise0, gate_fall; GATE held high: gate_rise, rise0; the trial: a CLK low pulse, then CLK rises | capture: GCLK rises (GATE=1); reach: GCLK falls within 10 % of ground and stays there (GATE=0); follow: GCLK falls within 10 % of ground and rises again (GATE held high) |
+| min_pulse_width on CLK, low | GATE=1, GATE=0 and GATE held high | GATE=1: rise0 (CLK), gate_rise; GATE=0: rise0, gate_fall; GATE held high: gate_rise, rise0; the trial: a CLK low pulse, then CLK rises | capture: GCLK rises (GATE=1); stand from CLK's rising 50 % crossing: GCLK stays low (GATE=0); follow: GCLK falls within 10 % of ground and rises again (GATE held high) |
 
 The CLK to GCLK lanes also record the current into the load (`output_current_rise` at rise1, `output_current_fall` at fall1), through a 0 V source in series with the load capacitor. The samples are: where the CLK ramp starts, when GCLK still stands at its rail; 60 samples evenly in time from there to GCLK's 1 % level, because before it GCLK is pulled by CLK's coupling, first away from its swing and then back; and GCLK's crossing of each 2 % of the swing, of 1, 5, 15, 85, 95, 97, 98.5, 99, 99.25, 99.5, 99.75 and 99.9 %, each found after CLK's 50 % crossing. Their times are echoed from that crossing, because echo prints six digits. The written `reference_time` is the 50 % crossing of the ramp, half its length. The grid adds one load at twice the last load of the delay grid at every slew, for the CCS tables only. At each point the vector comes from the side state whose delay the NLDM table holds.
 
@@ -121,7 +121,7 @@ The worst side state is written: the largest delay, slew and constraint of all s
 
 ## Trial and search
 
-A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A reach trial (the clock gate's latch taking 0 in a CLK low pulse) passes when the output falls within 10 % of the swing of ground and never rises over that again before the run ends; its figure is the output's lowest level, or its highest after it rose over the limit again, so a pulse too short for the output to get there fails as well. A follow trial (the clock gate with its enable held high) passes when the output falls within 10 % of the swing of ground and ends within 10 % of its high level; its figure is its lowest level. A pulse narrower than its ramp becomes a triangle that stops short of the rail, and at slow CLK slews GCLK is still falling at its bottom, so both judge GCLK from the start of the trial.
+A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A clock gate's latch taking 0 in a CLK low pulse is a stand trial judged from the moment CLK's rising edge crosses 50 %: GCLK must be within 10 % of the swing of ground then and stay there to the end of the run, so the latch has taken 0 while CLK was low. A pulse from which the latch settles to 0 only after CLK has risen fails, and so does a wider one that lets GCLK follow CLK down and up again before the latch settles; judged from the end of the pulse alone, the first would pass below a failing window of the second (at hot_low and a CLK slew of 0.2 ns, 0.205 to 0.240 ns below 0.245 to 0.250 ns, `tests/gate_pulse.test`). A follow trial (the clock gate with its enable held high) passes when the output falls within 10 % of the swing of ground and ends within 10 % of its high level; its figure is its lowest level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
 
 ### Two starts
 

@@ -44,7 +44,7 @@ The bench is held to 5 ps by `[[spec]]` rows, dlclkp_2's pulse width among them 
 
 ## The pulse tables that were left out
 
-- dlclkp_2's CLK low pulse, both corners. The worse side state is GATE low, whose width stays flat up to about 0.05 ns of CLK slew and then rises steeply (152 ps at 0.01 ns, 164 ps at 0.054 ns, 178 ps at 0.064 ns and 224 ps at 0.101 ns at tt_025C_1v80). Four levels could not place enough points at that knee. At hot_low the table passed its check points after 6 levels and at tt_025C_1v80 after 7, with the 1-D limit raised to 8 levels, and both return to the library.
+- dlclkp_2's CLK low pulse, both corners. Under the check of that time, which read GCLK's highest level from the pulse's second edge, the worse side state was GATE low, whose width stayed flat up to about 0.05 ns of CLK slew and then rose steeply (152 ps at 0.01 ns, 164 ps at 0.054 ns, 178 ps at 0.064 ns and 224 ps at 0.101 ns at tt_025C_1v80). That knee was the check's: past it GCLK was still on its ordinary fall at the pulse's second edge (section The clock gates' CLK low pulse). Four levels could not place enough points at it. At hot_low the table passed its check points after 6 levels and at tt_025C_1v80 after 7, with the 1-D limit raised to 8 levels, and both return to the library.
 - dfrtp_1's CLK low pulse at tt_025C_1v80 stays left out. Its worse side state is D low up to 0.17 ns of CLK slew and D high from 0.5 ns. The side state with D low is nearly flat up to 0.034 ns (128.4 ps at 0.01 ns, 129.7 ps at 0.034 ns) and then bends up (136.3 ps at 0.06 ns, 158.1 ps at 0.1 ns, 201.0 ps at 0.173 ns). The check point of the 0.01 to 0.5 ns interval (0.173 ns) lands where the chord meets the curve, 0.8 ps off, so the interval is never split, and the table lies 9.5 ps above the cell at 0.034 ns. Fresh searches of the table alone at nine slews between 0.015 and 0.13 ns found this shape. More levels cannot help, because no check point misses.
 
 ## Recovery and removal against the kit
