@@ -520,15 +520,12 @@ proc ancor::session::check_lines {state lane testbench results} {
     }
     stand_from {
       lassign $check kind out level trigger trigger_edge
-      set lines [list [ancor::deck::fill constraint_trial crossing [list LANE $lane\
-        TRIGGER [string tolower $trigger] TRIGGER_EDGE $trigger_edge\
-        IN_LEVEL [format %.6g [expr {[dict get $levels input] * $vdd}]]]]]
-      set values [list LANE $lane OUT [string tolower $out] FROM crossed]
       if {$level} {
-        lappend lines [ancor::deck::fill constraint_trial stand_high $values]
-      } else {
-        lappend lines [ancor::deck::fill constraint_trial stand_low [concat $values [list VDD $vdd]]]
+        error "ancor: check '$check': an output that stands high from a crossing is not built"
       }
+      set lines [list [ancor::deck::fill constraint_trial stand_from_low [list LANE $lane\
+        OUT [string tolower $out] TRIGGER [string tolower $trigger] TRIGGER_EDGE $trigger_edge\
+        IN_LEVEL [format %.6g [expr {[dict get $levels input] * $vdd}]] VDD $vdd]]]
     }
     default {
       error "ancor: unknown check '$check'"

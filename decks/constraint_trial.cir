@@ -52,9 +52,20 @@ $&%LANE%_clock_start %FROM% $&%LANE%_clock_end $&%LANE%_peak $&%LANE%_pulse_star
   let %LANE%_final = %VDD%
   meas tran %LANE%_figure max v(%LANE%_%OUT%) from=$&%LANE%_%FROM% to=$&tend
   meas tran %LANE%_final find v(%LANE%_%OUT%) at=$&tend
-*@ crossing
-  * the trigger's crossing from which a standing output is judged; 1 s when it fails
+*@ stand_from_low
+  * an output that stands low from the trigger's crossing on: its level at the crossing,
+  * interpolated between time points, or its highest level after it; a measure that
+  * fails leaves the supply here
   let %LANE%_crossed = 1
+  let %LANE%_at = %VDD%
+  let %LANE%_figure = %VDD%
+  let %LANE%_final = %VDD%
   meas tran %LANE%_crossed when v(%LANE%_%TRIGGER%)=%IN_LEVEL% %TRIGGER_EDGE%=1 td=$&%LANE%_trial
+  meas tran %LANE%_at find v(%LANE%_%OUT%) at=$&%LANE%_crossed
+  meas tran %LANE%_figure max v(%LANE%_%OUT%) from=$&%LANE%_crossed to=$&tend
+  if %LANE%_at gt %LANE%_figure
+    let %LANE%_figure = %LANE%_at
+  end
+  meas tran %LANE%_final find v(%LANE%_%OUT%) at=$&tend
 *@ result
   echo "C $&run %LANE% offset=$&%LANE%_off figure=$&%LANE%_figure final=$&%LANE%_final" >> %RESULTS%

@@ -5,6 +5,11 @@ namespace import -force tcltest::*
 # deck of ancor::deck, judged as the planner judges it: 1 when the trial at OFFSET (ns)
 # passes
 proc gate_pulse_trial {state offset {slew 1.375}} {
+  lindex [gate_pulse_outcome $state $offset $slew] 0
+}
+
+# The same trial's {pass figure}, the figure as the deck measured it
+proc gate_pulse_outcome {state offset slew} {
   set folder [file join [pwd] build test-gate-pulse [string map {" " _ = _} $state]_${slew}_$offset]
   file delete -force $folder
   set cell sky130_fd_sc_hd__dlclkp_2
@@ -33,7 +38,7 @@ proc gate_pulse_trial {state offset {slew 1.375}} {
     set reference [lindex $figures 0 0]
   }
   lassign [lindex $figures 1] figure final
-  return [lindex [ancor::bisect::outcome $check $vdd $reference $figure $final] 0]
+  return [list [lindex [ancor::bisect::outcome $check $vdd $reference $figure $final] 0] $figure]
 }
 
 # The latch taking 0: GCLK is within 10 % of ground when CLK's rising edge crosses 50 %,
@@ -72,6 +77,20 @@ test gate-pulse-zero-glitch {GATE=0 at 0.245 ns and a CLK slew of 0.2 ns: GCLK r
 
 test gate-pulse-zero-wide {GATE=0 at 0.26 ns and a CLK slew of 0.2 ns: the trial passes} -body {
   gate_pulse_trial GATE=0 0.26 0.2
+} -result 1
+
+# GCLK's level at CLK's crossing is read between time points: the level at the first
+# time point after the crossing moved by up to 0.03 V as the pulse widened by 0.1 ps
+# near the limit, at a CLK slew of 1.1875 ns
+test gate-pulse-zero-steady {GATE=0 at a CLK slew of 1.1875 ns: GCLK's level falls with every 0.1 ps of width near the limit} -body {
+  set figures [lmap offset {0.5302 0.5303 0.5304 0.5305} {lindex [gate_pulse_outcome GATE=0 $offset 1.1875] 1}]
+  set falling 1
+  foreach wider [lrange $figures 1 end] narrower [lrange $figures 0 end-1] {
+    if {$wider >= $narrower} {
+      set falling 0
+    }
+  }
+  set falling
 } -result 1
 
 cleanupTests
