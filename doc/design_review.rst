@@ -354,3 +354,13 @@ The Design review of the ANCOR plan (review of the fifth change) numbers the fin
      - None in the project; the plan did not say so
      - The plan's CI sample names the unit tests that run them.
      - ``tests/bisect.test`` (two latch setup points at D slews of 0.01 and 1.5 ns take two reference trials) and ``tests/latch.test`` (dlxtp_1's setup and hold trials from standalone decks at hot_low).
+   * - 37
+     - dfrtp_1's removal, hot_low, (1.278, 1.278) ns: 687.4 ps needed after a RESET_B edge, 670.8 ps written; no history in its testbench.
+     - Optimistic past 5 ps
+     - Histories set Q, then assert RESET_B by an edge.
+     - Bench row, ``held-ic-removal``.
+   * - 38
+     - dlclkp_2's CLK low pulse, hot_low, 1.375 ns: GCLK's own fall read as disturbance, 953.5 ps written, 643.9 ps suffice; enable held high untried.
+     - Pessimistic 60 times the bound
+     - GATE=0 judged from CLK's rising crossing; enable held high added.
+     - ``tests/gate_pulse.test``

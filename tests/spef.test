@@ -156,11 +156,13 @@ test spef-input-slew-alone {-input_slew without the pi model fails} -body {
     -input_slew 1e-10
 } -returnCodes error -result {ancor::reduce: -input_slew is for the pi model}
 
+# dlclkp_2's CLK slew index at hot_low: 0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507,
+# 0.9338, 1.123 and 1.5 ns
 test spef-default-slew {without an input slew the pi model takes the middle of the driver's index} -body {
   set result [ancor::reduce [file join $spef_cases clk_tree_11.spef] -model pi -corner hot_low -lib $spef_libraries \
                 -receivers $spef_receivers -out [file join $spef_build default]]
   format %.4g [expr {[dict get $result slew] * 1e9}]
-} -result 0.1225
+} -result 0.2823
 
 # A net with no resistance: capacitance on its pins and the net, no *RES
 

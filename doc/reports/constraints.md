@@ -530,3 +530,54 @@ sdfxtp_1's CLK to Q and the two pulse-width tables at each corner are unchanged,
 
 The probe has not been run on the other cells, at tt_025C_1v80, or on a rebuilt library since.
 
+
+## The RESET_B edge and the clock gates' CLK low pulse
+
+Two testbenches gave tables that missed the 5 ps bound by far (design review, rows 37 and 38). dfrtp_1's recovery and removal testbenches had no history: RESET_B was low from time zero, so their start right after the history was their operating point, and no run asserted reset with an edge. The clock gates' CLK low pulse judged the latch taking 0 by GCLK's highest level from the pulse's second edge, which for a triangle is its bottom, where GCLK is still on its ordinary fall at slow slews, and no side state held the enable high through the pulse. `doc/testbenches.md` gives the testbenches as they are now.
+
+### What the fixed bench row and the rows of the trial found first
+
+The constraint bench's fixed row (dfrtp_1's removal at CLK and RESET_B slews of 1.278 ns, searched after a clock pulse sets Q and an edge asserts RESET_B, the state held 5 ns) searched 687.63 ps on the hot_low file of the rebuild of commit 7c9d934, whose table gives 670.81 ps there: 16.82 ps over (a one-off run of the row alone, commit ac43353). With the new history, the same table's searches from both starts gave 687.44 ps right after the history and 673.07 ps from the operating point at that point, 391.14 and 381.82 ps at (0.391, 0.337) ns and 503.75 and 490.68 ps at (0.0644, 1.056) ns (one-off session of commit c01a83f). `tests/history.test` holds the search from `.ic`, 5 ns after the RESET_B edge at (1.278, 1.278) ns, against hand decks with every edge in the netlist: 0.1 ps later the flop stays reset and 0.1 ps earlier it takes D.
+
+The trial of dlclkp_2's CLK low pulse at hot_low and a CLK slew of 1.375 ns with GATE=0 failed at 0.8 ns with a disturbance of 1.50 V, where GCLK falls and stays low (`tests/gate_pulse.test`, commit d78fb76).
+
+### The latch taking 0 in a window
+
+A first fix judged the latch taking 0 by GCLK rising again once it had fallen within 10 % of ground. That trial is not monotone in the pulse width: at hot_low and a CLK slew of 0.2 ns, one-off decks passed from 0.205 to 0.240 ns (GCLK stays high through the pulse and falls only once the latch settles, after CLK has risen), failed at 0.245 and 0.250 ns (GCLK follows CLK down within 10 % of ground and back up to 0.69 V before it falls) and passed from 0.255 ns. Its rebuild (commit 37e377d) searched GATE=0 at 195 or 233 ps at neighbouring CLK slews near 0.16 ns and piled hundreds of index lines there, and was stopped. Judged from CLK's rising 50 % crossing, GCLK's highest level falls steadily with the width at CLK slews of 0.16, 0.2, 0.3, 0.5 and 1.375 ns. Read at the first time point after the crossing it moved by up to 0.03 V for 0.1 ps of width near the limit, and the rebuild of commit c39f377 left both gates' tables out at hot_low, a last bracket no longer failing and passing (dlclkp_2 at 1.1875 ns, sdlclkp_4 at 0.875 ns). Read at the crossing itself, it falls by about 0.042 V a picosecond there (`tests/gate_pulse.test`).
+
+Where the latch settles after CLK has risen and no failing window lies above, this rule asks for more than the first fix's: dlclkp_2 at hot_low needs 349.39 ps with GATE=0 at a CLK slew of 0.4 ns and 391.75 ps at 0.5 ns, where the enable held high needs 346.37 and 387.45 ps, so the table lies 3.0 and 4.3 ps above what the first fix's rule would write there (one-off session of commit ec5efc6; at 0.5 ns the first fix's rule passes every width from 0.285 ns in 5 ps steps).
+
+### The rebuild
+
+`make lib` and `make lib-reference` of commit ec5efc6 with dfrtp_1, dlclkp_2 and sdlclkp_4, `JOBS=4` each, side by side on this 8-core machine from a cache that held their delay arcs (written by the stopped rebuilds of commits c01a83f and 37e377d, whose delay code is the same), took 5,353 CPU-s at hot_low and 5,368 CPU-s at tt_025C_1v80 in their constraint tables (each session's `cpu.txt`) and about 29 minutes of wall time. Nothing was left out. The hot_low files of the three cells in `liberty/hot_low/` are these; their other tables now carry the refinement of every new index line and the middle rule as well. Against the files they replace (the rebuild of commit 7c9d934 for dfrtp_1 and dlclkp_2, an earlier one for sdlclkp_4), read at the index points of both by their own bilinear interpolation:
+
+| table | grid | largest move (ps) | runs at hot_low, tt_025C_1v80 | CPU (s) at hot_low, tt_025C_1v80 |
+| --- | --- | --- | --- | --- |
+| dfrtp_1 removal | 8x7 to 8x9 | +15.57 at (1.5, 1.5) ns | 4,708, 5,170 | 364, 434 |
+| dfrtp_1 recovery | 12x5, the same | +0.98 at (0.2822, 0.1733) ns | 2,111, 1,687 | 157, 126 |
+| dlclkp_2 CLK low pulse | 21 to 17 | -321.99 at 1.5 ns | 1,884, 1,470 | 516, 431 |
+| sdlclkp_4 CLK low pulse | 24 to 19 | -324.91 at 1.5 ns | 1,412, 1,311 | 573, 558 |
+
+Every other constraint table of the three cells moved by at most 2.49 ps. The new tables at the points of the review's searches, in ps:
+
+| corner | table | point (ns) | table | the review's search |
+| --- | --- | --- | --- | --- |
+| hot_low | dfrtp_1 removal | (1.278, 1.278) | 685.41 | 687.4 |
+| hot_low | dfrtp_1 removal | (0.391, 0.337) | 388.42 | 390.8 |
+| hot_low | dfrtp_1 removal | (0.0644, 1.056) | 503.45 | 503.4 |
+| hot_low | dlclkp_2 CLK low pulse | 0.0406 | 175.56 | 175.5 |
+| hot_low | dlclkp_2 CLK low pulse | 0.278 | 292.10 | 288.1 |
+| hot_low | dlclkp_2 CLK low pulse | 1.375 | 643.41 | 643.9 |
+| hot_low | sdlclkp_4 CLK low pulse | 0.0177 | 156.28 | 156.0 |
+| hot_low | sdlclkp_4 CLK low pulse | 0.332 | 350.35 | 346.6 |
+| hot_low | sdlclkp_4 CLK low pulse | 1.375 | 719.10 | 719.7 |
+| tt_025C_1v80 | dfrtp_1 removal | (1.278, 1.278) | 636.72 | |
+| tt_025C_1v80 | dlclkp_2 CLK low pulse | 1.375 | 749.21 | |
+
+At 0.278 and 0.332 ns the latch taking 0 sets the table (291.98 ps for dlclkp_2 from the start after the history), inside the slews where the first fix's rule has a failing window above a passing one. At tt_025C_1v80 the enable held high needs more than at hot_low at slow slews (749.69 against 643.83 ps at 1.375 ns, one-off sessions of commit ec5efc6); the cause was not looked into.
+
+### Sign-off and benches
+
+`make sample JOBS=2` on that cache wrote the CI sample (only sdfxtp_1's CLK to Q was simulated, in 276 s of wall time), and `liberty/sample/hot_low/` holds its new dfrtp_1 and dlclkp_2 files; sdfxtp_1's is byte for byte the same. `signoff run signoff/ancor.toml` on it ended SIGNOFF PASS in 422 s, with its three faults caught. The constraint bench's worst errors, over both corners, in ps against 5: dfrtp_1 setup 1.68, hold 1.46, recovery 1.24, removal 2.50, pulse width 0.78, and the fixed row 2.39 (687.80 ps searched against 685.41 ps at hot_low, 639.11 against 636.72 ps at tt_025C_1v80); dlclkp_2 setup 1.09, hold 0.98, pulse width 0.89; no point undecided. sdlclkp_4 is no part of the CI sample, so its bench ran alone on the rebuilt files (`bin/ancor tools/bench.tcl sky130_fd_sc_hd__sdlclkp_4` with the sign-off's variables set by hand): setup 1.36 and 1.41, hold 2.57 and 2.46, pulse width 0.91 and 0.74 ps at hot_low and tt_025C_1v80, no point undecided. The full sign-off has not run, because sdfxtp_1, edfxtp_1 and dlxtp_1 have no tt_025C_1v80 build of this code.
+
+`bin/ancor tools/settle.tcl hot_low 2` on the four changed tables at hot_low searched 16 points (each side state at the index point nearest the middle and at the one the held start raised most) from both starts and after holds of 10 ns, 100 ns and 1 us. The first run lost sdlclkp_4's two GATE=0 groups to a stray kill of its ngspice processes and was run again for that table. No search is undecided and no hold needs more than the larger start by more than 0.02 ps (dfrtp_1's recovery after 1 us). dfrtp_1's removal shows what the edge does: at (0.1733, 0.1733) ns it needs 298.44 ps right after the history, 298.40, 297.91 and 295.43 ps after 10 ns, 100 ns and 1 us, and 289.96 ps from the operating point; at (1.5, 1.5) ns, 739.47 ps after the history and 724.34 ps from the operating point.
