@@ -323,7 +323,7 @@ The Design review of the ANCOR plan (review of the fifth change) numbers the fin
      - The CI budget's lines summed to exactly 100 CPU-min, with the unit tests (one stream) and the sdfxtp_1 fault's one session counted at half their time, so two cores would need about 63 min.
      - Blows the 60-minute two-core budget
      - CI's figures are taken on a quiet machine, single streams count at their full wall time, and the proof is a run of ``.ci/run`` on a clean clone pinned to two cores with nothing else on them.
-     - The review's pinned run of commit 97aa3ee: green in 41.0 min and 73.8 CPU-min. The refinement rules below add 14 % to the CI sample's runs (the constraints report), so the pinned run is made again with them (the constraints report, Refinement that judges each cell's middle).
+     - The review's pinned run of commit 97aa3ee: green in 41.0 min and 73.8 CPU-min. The pinned run of commit 20118b6, with the refinement rules and rows 37 and 38: green in 51.5 min and 93.4 CPU-min (the constraints report, CI on two cores).
    * - 31
      - A sample that drops sdfxtp_1 at tt_025C_1v80 fails ``liberty`` there, because ``signoff`` judges every cell of ``[library]`` at every corner, and moves the tt median onto dfrtp_1 alone.
      - Makes CI fail or skews a gate

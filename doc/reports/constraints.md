@@ -581,3 +581,8 @@ At 0.278 and 0.332 ns the latch taking 0 sets the table (291.98 ps for dlclkp_2 
 `make sample JOBS=2` on that cache wrote the CI sample (only sdfxtp_1's CLK to Q was simulated, in 276 s of wall time), and `liberty/sample/hot_low/` holds its new dfrtp_1 and dlclkp_2 files; sdfxtp_1's is byte for byte the same. `signoff run signoff/ancor.toml` on it ended SIGNOFF PASS in 422 s, with its three faults caught. The constraint bench's worst errors, over both corners, in ps against 5: dfrtp_1 setup 1.68, hold 1.46, recovery 1.24, removal 2.50, pulse width 0.78, and the fixed row 2.39 (687.80 ps searched against 685.41 ps at hot_low, 639.11 against 636.72 ps at tt_025C_1v80); dlclkp_2 setup 1.09, hold 0.98, pulse width 0.89; no point undecided. sdlclkp_4 is no part of the CI sample, so its bench ran alone on the rebuilt files (`bin/ancor tools/bench.tcl sky130_fd_sc_hd__sdlclkp_4` with the sign-off's variables set by hand): setup 1.36 and 1.41, hold 2.57 and 2.46, pulse width 0.91 and 0.74 ps at hot_low and tt_025C_1v80, no point undecided. The full sign-off has not run, because sdfxtp_1, edfxtp_1 and dlxtp_1 have no tt_025C_1v80 build of this code.
 
 `bin/ancor tools/settle.tcl hot_low 2` on the four changed tables at hot_low searched 16 points (each side state at the index point nearest the middle and at the one the held start raised most) from both starts and after holds of 10 ns, 100 ns and 1 us. The first run lost sdlclkp_4's two GATE=0 groups to a stray kill of its ngspice processes and was run again for that table. No search is undecided and no hold needs more than the larger start by more than 0.02 ps (dfrtp_1's recovery after 1 us). dfrtp_1's removal shows what the edge does: at (0.1733, 0.1733) ns it needs 298.44 ps right after the history, 298.40, 297.91 and 295.43 ps after 10 ns, 100 ns and 1 us, and 289.96 ps from the operating point; at (1.5, 1.5) ns, 739.47 ps after the history and 724.34 ps from the operating point.
+
+### CI on two cores
+
+`.ci/run` on a clean clone of commit 20118b6 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` on this 8-core machine with nothing else on those two cores, ended SIGNOFF PASS and `463 passed, 0 failed`, with the four listed misses, in 51.5 min of wall time and 93.4 CPU-min (user and system time of the run, `/usr/bin/time`). The unit tests took 222 s, the CI sample 2,418 s and the sign-off 448 s. The sample's sessions took 78.7 CPU-min by their own CPU figures, dfrtp_1's removal 300 and 346 CPU-s at hot_low and tt_025C_1v80 and dlclkp_2's CLK low pulse 491 and 405 CPU-s, with the same runs as the rebuild above (4,708 and 5,170 for the removal). So CI now fits the 60 minutes that two cores give, with 8.5 minutes to spare.
+

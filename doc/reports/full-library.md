@@ -71,4 +71,4 @@ The dfrtp_1 and dlclkp_2 files of `liberty/hot_low/` are the same, number for nu
 
 ## The CI sample on two cores
 
-The CI sample (every delay arc of dfrtp_1, dlclkp_2 and sdfxtp_1, and one constraint table of each kind of dfrtp_1 and dlclkp_2) ran the same sessions inside the full run. They used 50.0 CPU-min at hot_low and 55.4 CPU-min at tt_025C_1v80, 105.4 CPU-min together. On two cores the sample alone would therefore take about 53 minutes, and with the unit tests and the sign-off CI would run past 60 minutes. This is an estimate from the CPU times, because the machine had 8 cores and was shared. The sample must shrink before CI runs on two cores, and `signoff/pending` lists it. CI prints the wall time of each of its steps.
+The CI sample (every delay arc of dfrtp_1, dlclkp_2 and sdfxtp_1, and one constraint table of each kind of dfrtp_1 and dlclkp_2) ran the same sessions inside the full run. They used 50.0 CPU-min at hot_low and 55.4 CPU-min at tt_025C_1v80, 105.4 CPU-min together. On two cores the sample alone would therefore take about 53 minutes, and with the unit tests and the sign-off CI would run past 60 minutes. This is an estimate from the CPU times, because the machine had 8 cores and was shared. CI prints the wall time of each of its steps, and a run pinned to two cores has since ended in 51.5 min (the constraints report, section CI on two cores).
