@@ -275,9 +275,9 @@ proc ancor::bench::run {corner_name cell_name library folder jobs} {
     set id [dict get $group id]
     set table [dict get $group table]
     set result [dict get $state groups $id]
+    set row [expr {[dict exists $group row] ? [dict get $group row] : ""}]
     foreach job [dict get $group bench_jobs] {
       set key [ancor::grid::key {*}[lindex $job 0]]
-      set row [expr {[dict exists $group row] ? [dict get $group row] : ""}]
       if {[dict get $result status] eq "failed" || ![dict exists $result merged $key]} {
         if {$row ne ""} {
           dict set row_errors $row undecided

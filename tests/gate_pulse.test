@@ -1,44 +1,18 @@
 package require tcltest
 namespace import -force tcltest::*
 
-# dlclkp_2's CLK low pulse at hot_low, by default at a CLK slew of 1.375 ns, one trial a
-# deck of ancor::deck, judged as the planner judges it: 1 when the trial at OFFSET (ns)
-# passes
+source [file join [file dirname [info script]] deck_trial.tcl]
+
+# dlclkp_2's CLK low pulse at hot_low, by default at a CLK slew of 1.375 ns: 1 when the
+# trial at OFFSET (ns) passes
 proc gate_pulse_trial {state offset {slew 1.375}} {
   lindex [gate_pulse_outcome $state $offset $slew] 0
 }
 
-# The same trial's {pass figure}, the figure as the deck measured it
+# The same trial's {pass figure}
 proc gate_pulse_outcome {state offset slew} {
   set folder [file join [pwd] build test-gate-pulse [string map {" " _ = _} $state]_${slew}_$offset]
-  file delete -force $folder
-  set cell sky130_fd_sc_hd__dlclkp_2
-  ancor::deck hot_low $cell pulse_clock_low -slews $slew -state $state -offset $offset -out $folder
-  exec sh -c "cd $folder && ngspice -b deck.cir > deck.log 2>&1"
-  set channel [open [file join $folder results.txt]]
-  set lines [split [string trim [read $channel]] \n]
-  close $channel
-  foreach group [ancor::prepare_groups $cell [ancor::corner_info hot_low]] {
-    if {[dict get $group name] eq "pulse_clock_low"} {
-      set testbench [ancor::deck::side_state $group $state]
-    }
-  }
-  set vdd [dict get [ancor::corner_info hot_low] vdd]
-  set figures {}
-  foreach run {0 1} {
-    set line [lsearch -inline -regexp $lines "^C $run "]
-    if {![regexp {figure=(\S+) final=(\S+)} $line -> figure final]} {
-      error "no result of run $run in $folder"
-    }
-    lappend figures [list $figure $final]
-  }
-  set check [dict get $testbench check]
-  set reference ""
-  if {[lindex $check 0] eq "capture"} {
-    set reference [lindex $figures 0 0]
-  }
-  lassign [lindex $figures 1] figure final
-  return [list [lindex [ancor::bisect::outcome $check $vdd $reference $figure $final] 0] $figure]
+  lrange [deck_trial sky130_fd_sc_hd__dlclkp_2 pulse_clock_low $slew $state $offset $folder] 1 2
 }
 
 # The latch taking 0: GCLK is within 10 % of ground when CLK's rising edge crosses 50 %,
