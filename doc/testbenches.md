@@ -121,7 +121,7 @@ The worst side state is written: the largest delay, slew and constraint of all s
 
 ## Trial and search
 
-A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A clock gate's latch taking 0 in a CLK low pulse is a stand trial judged from the moment CLK's rising edge crosses 50 %: GCLK must be within 10 % of the swing of ground then and stay there to the end of the run, so the latch has taken 0 while CLK was low. A pulse from which the latch settles to 0 only after CLK has risen fails, and so does a wider one that lets GCLK follow CLK down and up again before the latch settles; judged from the end of the pulse alone, the first would pass below a failing window of the second (at hot_low and a CLK slew of 0.2 ns, 0.205 to 0.240 ns below 0.245 to 0.250 ns, `tests/gate_pulse.test`). A follow trial (the clock gate with its enable held high) passes when the output falls within 10 % of the swing of ground and ends within 10 % of its high level; its figure is its lowest level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
+A constraint lane runs one trial a run. The clock edge (or the first edge of a pulse) is centred on the trial phase's clock time, and the constrained edge lies the offset before it (setup, recovery), after it (hold, removal), or the second edge of the pulse lies the offset after the first. The deck measures the trial's figure and the output's final level, and the planner judges it. A capture trial passes when the output ends within 10 % of the swing of its new level and its delay from the triggering edge is at most 1.1 times the reference, which is the same trial with the constrained edge 2 ns away. A stand trial passes when the standing output stays within 10 % of the swing of its level. A clock gate's latch taking 0 in a CLK low pulse is a stand trial judged from the moment CLK's rising edge crosses 50 %: GCLK must be within 10 % of the swing of ground then and stay there to the end of the run, so the latch has taken 0 while CLK was low. A pulse from which the latch settles to 0 only after CLK has risen fails, and so does a wider one that lets GCLK follow CLK down and up again before the latch settles; judged from the end of the pulse alone, the first would pass below a failing window of the second (at hot_low and a CLK slew of 0.2 ns, 0.205 to 0.240 ns below 0.245 to 0.250 ns, in one-off decks of commit 37e377d; `tests/gate_pulse.test` holds 0.215 and 0.245 ns failing and 0.26 ns passing under the rule above). A follow trial (the clock gate with its enable held high) passes when the output falls within 10 % of the swing of ground and ends within 10 % of its high level; its figure is its lowest level. A pulse narrower than its ramp becomes a triangle that stops short of the rail.
 
 ### Two starts
 
